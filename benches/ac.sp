@@ -1,0 +1,112 @@
+bpf265 ac: frequency response of the filter core at its corner trim code
+* ==============================================================================
+* ac.sp : frequency response of the filter core
+* ==============================================================================
+
+.include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_bias.spice
+.include ../build/netlist/bpf_buf.spice
+.include ../build/netlist/bpf_clamp.spice
+.include ../build/netlist/bpf_cap.spice
+.include ../build/netlist/bpf_capf.spice
+.include ../build/netlist/bpf_trim.spice
+.include ../spice/bpf_pair.spice
+.include ../spice/bpf265_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ------------------------------------------------------------------------------
+* Trim code of each corner
+* ------------------------------------------------------------------------------
+* corner_id 0 typical, 1 slow and cold, 2 fast and hot
+.param code_tt      = 7
+.param code_ss_cold = 1
+.param code_ff_hot  = 12
+.param code = {corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
+
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+
+* ------------------------------------------------------------------------------
+* Supplies, control pins
+* ------------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+
+xtie_bias  en_bias  vdda vssa sg13g2_tiehi
+xtie_cells en_cells vdda vssa sg13g2_tiehi
+xtie_hold  hold     vdda vssa sg13g2_tielo
+
+vtrim0 trim0_src 0 {vdd*bit0}
+vtrim1 trim1_src 0 {vdd*bit1}
+vtrim2 trim2_src 0 {vdd*bit2}
+vtrim3 trim3_src 0 {vdd*bit3}
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+
+* ------------------------------------------------------------------------------
+* Source and load
+* ------------------------------------------------------------------------------
+* 100 ohm differential source, 1 V differential EMF
+vsp srcp 0 dc 0.6 ac 0.5
+vsn srcn 0 dc 0.6 ac 0.5 180
+rsp srcp inp 50
+rsn srcn inn 50
+
+xdut inp inn outp outn en_bias en_cells hold trim0 trim1 trim2 trim3 vdda vssa bpf265_core
+
+cloadp outp 0 0.3p
+cloadn outn 0 0.3p
+
+.control
+save outp outn
+
+* ------------------------------------------------------------------------------
+* Response at the corner code
+* ------------------------------------------------------------------------------
+ac dec 100 10e6 2e9
+meas ac gain_265_db find vdb(outp,outn) at=265e6
+meas ac gain_50 find vdb(outp,outn) at=50e6
+meas ac gain_570 find vdb(outp,outn) at=570e6
+meas ac peak max vdb(outp,outn) from=150e6 to=450e6
+meas ac band_max max vdb(outp,outn) from=206.9e6 to=339.4e6
+let edge_level = peak - 3
+meas ac f_low when vdb(outp,outn)=$&edge_level rise=1 from=60e6 to=265e6
+meas ac f_high when vdb(outp,outn)=$&edge_level fall=1 from=265e6 to=1.5e9
+
+let fc = sqrt(f_low*f_high)
+let fc_error_pct = (fc/265e6 - 1)*100
+let fbw_pct = (f_high - f_low)/fc*100
+let rejection_50_db = gain_265_db - gain_50
+let rejection_570_db = gain_265_db - gain_570
+let peaking_db = band_max - gain_265_db
+let mc_pass = abs(gain_265_db) <= 2 & peaking_db < 1.5
+echo "code = $&code"
+echo "fc_error_pct = $&fc_error_pct"
+echo "fbw_pct = $&fbw_pct"
+echo "rejection_50_db = $&rejection_50_db"
+echo "rejection_570_db = $&rejection_570_db"
+echo "peaking_db = $&peaking_db"
+echo "mc_pass = $&mc_pass"
+wrdata ac_response.txt vdb(outp,outn)
+
+* ------------------------------------------------------------------------------
+* Untrimmed centre
+* ------------------------------------------------------------------------------
+alterparam code_tt = 7
+alterparam code_ss_cold = 7
+alterparam code_ff_hot = 7
+reset
+ac dec 100 10e6 2e9
+meas ac peak_untrimmed max vdb(outp,outn) from=150e6 to=450e6
+let edge_untrimmed = peak_untrimmed - 3
+meas ac f_low_untrimmed when vdb(outp,outn)=$&edge_untrimmed rise=1 from=60e6 to=265e6
+meas ac f_high_untrimmed when vdb(outp,outn)=$&edge_untrimmed fall=1 from=265e6 to=1.5e9
+let fc_untrimmed_error_pct = (sqrt(f_low_untrimmed*f_high_untrimmed)/265e6 - 1)*100
+echo "fc_untrimmed_error_pct = $&fc_untrimmed_error_pct"
+.endc
+
+.end

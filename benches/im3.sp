@@ -1,0 +1,107 @@
+bpf265 im3: in-band two-tone intermodulation of the filter core
+* ==============================================================================
+* im3.sp : in-band two-tone intermodulation at typical
+* ==============================================================================
+
+.include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_bias.spice
+.include ../build/netlist/bpf_buf.spice
+.include ../build/netlist/bpf_clamp.spice
+.include ../build/netlist/bpf_cap.spice
+.include ../build/netlist/bpf_capf.spice
+.include ../build/netlist/bpf_trim.spice
+.include ../spice/bpf_pair.spice
+.include ../spice/bpf265_core.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ------------------------------------------------------------------------------
+* Trim code of each corner
+* ------------------------------------------------------------------------------
+* corner_id 0 typical, 1 slow and cold, 2 fast and hot
+.param code_tt      = 7
+.param code_ss_cold = 1
+.param code_ff_hot  = 12
+.param code = {corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
+
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+
+* ------------------------------------------------------------------------------
+* Supplies, control pins
+* ------------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+
+xtie_bias  en_bias  vdda vssa sg13g2_tiehi
+xtie_cells en_cells vdda vssa sg13g2_tiehi
+xtie_hold  hold     vdda vssa sg13g2_tielo
+
+vtrim0 trim0_src 0 {vdd*bit0}
+vtrim1 trim1_src 0 {vdd*bit1}
+vtrim2 trim2_src 0 {vdd*bit2}
+vtrim3 trim3_src 0 {vdd*bit3}
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+
+* ------------------------------------------------------------------------------
+* Two tones and load
+* ------------------------------------------------------------------------------
+* 100 mV peak differential EMF a tone, 100 ohm differential source.
+* Tones 20 MHz apart share a 200 ns period, so the window below holds whole cycles.
+.param f_one = 255e6
+.param f_two = 275e6
+.param tone  = 0.05
+.csparam cs_f_one = {f_one}
+.csparam cs_f_two = {f_two}
+
+vsp srcp 0 sin(0.6 {tone} {f_one})
+vsp2 srcp2 srcp sin(0 {tone} {f_two})
+vsn srcn 0 sin(0.6 {-tone} {f_one})
+vsn2 srcn2 srcn sin(0 {-tone} {f_two})
+rsp srcp2 inp 50
+rsn srcn2 inn 50
+
+xdut inp inn outp outn en_bias en_cells hold trim0 trim1 trim2 trim3 vdda vssa bpf265_core
+
+cloadp outp 0 0.3p
+cloadn outn 0 0.3p
+
+.control
+save outp outn
+tran 20p 320n 120n 20p
+linearize v(outp) v(outn)
+let out = v(outp) - v(outn)
+let t = time
+
+* One-bin DFT at each tone and product over the whole 200 ns window
+let f_low_im3 = 2*cs_f_one - cs_f_two
+let f_high_im3 = 2*cs_f_two - cs_f_one
+let a_one = 2*sqrt(mean(out*cos(2*pi*cs_f_one*t))^2 + mean(out*sin(2*pi*cs_f_one*t))^2)
+let a_two = 2*sqrt(mean(out*cos(2*pi*cs_f_two*t))^2 + mean(out*sin(2*pi*cs_f_two*t))^2)
+let a_low = 2*sqrt(mean(out*cos(2*pi*f_low_im3*t))^2 + mean(out*sin(2*pi*f_low_im3*t))^2)
+let a_high = 2*sqrt(mean(out*cos(2*pi*f_high_im3*t))^2 + mean(out*sin(2*pi*f_high_im3*t))^2)
+
+* Worst product against the weaker tone
+let fundamental = a_one
+if a_two < a_one
+  let fundamental = a_two
+end
+let product = a_low
+if a_high > a_low
+  let product = a_high
+end
+let im3_dbc = 20*log10(product/fundamental)
+let im3_low_dbc = 20*log10(a_low/a_one)
+let im3_high_dbc = 20*log10(a_high/a_two)
+let tone_out_mv = 1e3*fundamental
+echo "tone_out_mv = $&tone_out_mv"
+echo "im3_low_dbc = $&im3_low_dbc"
+echo "im3_high_dbc = $&im3_high_dbc"
+echo "im3_dbc = $&im3_dbc"
+.endc
+
+.end
