@@ -1,0 +1,211 @@
+* gm.sp : unit transconductor figures for the synthesis
+
+* ==============================================================================
+* gm.sp : unit transconductor figures for the synthesis
+* ==============================================================================
+
+.include ../build/netlist/bpf_gm.spice
+
+.param iref=5u aci=0 aco=0 acnb=0
+.param cload_side=28.3e-6
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+vbias  vddb  0     {vdd}
+vunit  vddu  0     {vdd}
+vtie   vddt  0     {vdd}
+vaux   vddx  0     {vdd}
+vcmref vcm   0     {vdd-0.25}
+
+* Constant-gm stand-in: a bench current into the reference diode of the nb line
+iref   vddb  nb    {iref}
+xmref  nb    nb    0     0     sg13_lv_nmos w=2u l=0.5u ng=1
+
+* ------------------------------------------------------------------------------
+* Unit on its load, outputs shorted differentially, CM held by its own CMFB
+* ------------------------------------------------------------------------------
+
+xdut   vinp  vinn  outp  outn  cmo  cmo  nb  vcm  vddu  0  bpf_gm
+vip    vinp  vcm   0     ac {aci}
+vin    vinn  vcm   0     ac {aci} 180
+vsh    outp  outn  0     ac {aco}
+xclp   outp  0     cap_cmim w={cload_side} l={cload_side} m=1
+xcln   outn  0     cap_cmim w={cload_side} l={cload_side} m=1
+
+* ------------------------------------------------------------------------------
+* Unloaded unit for its own capacitances, nb driven through a series source
+* ------------------------------------------------------------------------------
+
+xcap   cinp  cinn  coutp coutn ccmo ccmo nbc  vcm  vddx  0  bpf_gm
+vcip   cinp  vcm   0     ac {aci}
+vcin   cinn  vcm   0     ac {aci} 180
+vcsh   coutp coutn 0     ac {aco}
+vcnb   nbc   nb    0     ac {acnb}
+
+* ------------------------------------------------------------------------------
+* Three units sharing one node, cmo and cmg tied
+* ------------------------------------------------------------------------------
+
+xtie1  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
+xtie2  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
+xtie3  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
+xctp   toutp 0     cap_cmim w={cload_side} l={cload_side} m=1
+xctn   toutn 0     cap_cmim w={cload_side} l={cload_side} m=1
+
+* ------------------------------------------------------------------------------
+* Unit released from ground and differential clamps
+* ------------------------------------------------------------------------------
+
+xrec   vcm   vcm   routp routn rcm  rcm  nb   vcm  vddx  0  bpf_gm
+xcrp   routp 0     cap_cmim w={cload_side} l={cload_side} m=1
+xcrn   routn 0     cap_cmim w={cload_side} l={cload_side} m=1
+vgnd   gclamp 0    pulse({vdd} 0 30n 200p 200p 1 2)
+vdif   dclamp 0    pulse(0 {vdd} 29n 200p 200p 31n 200)
+xswp   routp gclamp 0     0  sg13_lv_nmos w=4u l=0.13u ng=2
+xswn   routn gclamp 0     0  sg13_lv_nmos w=4u l=0.13u ng=2
+xswd   routp dclamp routn 0  sg13_lv_nmos w=4u l=0.13u ng=2
+
+* ------------------------------------------------------------------------------
+* Powered-down unit: nb at vssa, cmg at vdda, nodes and inputs at vssa
+* ------------------------------------------------------------------------------
+
+vpd    vddp  0     {vdd}
+xpd    0     0     0     0     vddp vddp 0    0    vddp  0  bpf_gm
+
+.control
+set num_threads=1
+
+* ==============================================================================
+* Operating point
+* ==============================================================================
+
+op
+let itot = -i(vunit)*1e6
+let cmerr = ((v(outp)+v(outn))/2 - v(vcm))*1e3
+let cmerr3 = ((v(toutp)+v(toutn))/2 - v(vcm))*1e3
+let vds_tail = v(xdut.tail)*1e3
+let vsd_load = (v(vddu) - v(outp))*1e3
+let tail_margin = vds_tail - @n.xdut.xm0.nsg13_lv_nmos[vdss]*1e3
+let load_margin = vsd_load - @n.xdut.xm5.nsg13_lv_pmos[vdss]*1e3
+let pair_margin = (v(xdut.d1) - v(xdut.tail))*1e3 - @n.xdut.xm1.nsg13_lv_nmos[vdss]*1e3
+let cascode_margin = (v(outn) - v(xdut.d1))*1e3 - @n.xdut.xm3.nsg13_lv_nmos[vdss]*1e3
+let gmid_pair = @n.xdut.xm1.nsg13_lv_nmos[gm]/@n.xdut.xm1.nsg13_lv_nmos[ids]
+echo "itot_ua = $&itot"
+echo "cm_error_mv = $&cmerr"
+echo "cm_error3_mv = $&cmerr3"
+echo "vds_tail_mv = $&vds_tail"
+echo "tail_margin_mv = $&tail_margin"
+echo "vsd_load_mv = $&vsd_load"
+echo "load_margin_mv = $&load_margin"
+echo "pair_margin_mv = $&pair_margin"
+echo "cascode_margin_mv = $&cascode_margin"
+echo "gmid_pair = $&gmid_pair"
+
+* ==============================================================================
+* Transconductance, 1 kHz
+* ==============================================================================
+
+alterparam aci=0.5
+reset
+ac lin 1 1k 1k
+let gm = 2*real(i(vsh))*1e6
+set gm_value = "$&gm"
+echo "gm_us = $&gm"
+
+* ==============================================================================
+* Output conductance, 1 kHz
+* ==============================================================================
+
+alterparam aci=0
+alterparam aco=1
+reset
+ac lin 1 1k 1k
+let gout = -real(i(vsh))*1e6
+let gain = 20*log10($gm_value/gout)
+echo "gout_us = $&gout"
+echo "gain_db = $&gain"
+
+* ==============================================================================
+* Capacitances, 1 MHz
+* ==============================================================================
+
+alterparam aco=0
+alterparam aci=0.5
+reset
+ac lin 1 1meg 1meg
+let cin = imag(-i(vcip))/(2*pi*1e6*0.5)*1e15
+echo "cin_ff = $&cin"
+
+alterparam aci=0
+alterparam aco=1
+reset
+ac lin 1 1meg 1meg
+let cout = imag(-i(vcsh))/(2*pi*1e6*0.5)*1e15
+echo "cout_ff = $&cout"
+
+alterparam aco=0
+alterparam acnb=1
+reset
+ac lin 1 1meg 1meg
+let cnb = imag(-i(vcnb))/(2*pi*1e6)*1e15
+echo "cnb_ff = $&cnb"
+
+* ==============================================================================
+* Reference current sensitivity
+* ==============================================================================
+
+alterparam acnb=0
+alterparam aci=0.5
+alterparam iref=4u
+reset
+ac lin 1 1k 1k
+let gm_low = 2*real(i(vsh))*1e6
+set gm_low = "$&gm_low"
+echo "gm_4ua_us = $gm_low"
+
+alterparam iref=6.5u
+reset
+ac lin 1 1k 1k
+let gm_high = 2*real(i(vsh))*1e6
+set gm_high = "$&gm_high"
+echo "gm_6p5ua_us = $gm_high"
+
+alterparam aci=0
+alterparam aco=1
+reset
+ac lin 1 1k 1k
+let gout_high = -real(i(vsh))*1e6
+let gain_high = 20*log10($gm_high/gout_high)
+echo "gain_6p5ua_db = $&gain_high"
+
+alterparam iref=4u
+reset
+ac lin 1 1k 1k
+let gout_low = -real(i(vsh))*1e6
+let gain_low = 20*log10($gm_low/gout_low)
+echo "gain_4ua_db = $&gain_low"
+
+* ==============================================================================
+* Clamp release and power-down, transient
+* ==============================================================================
+
+alterparam aco=0
+alterparam iref=5u
+reset
+save routp routn vcm i(vpd)
+tran 50p 200n
+let node_cm = (v(routp)+v(routn))/2 - v(vcm)
+let node_vd = v(routp) - v(routn)
+meas tran rec_cm find node_cm at=195n
+meas tran rec_vd find node_vd at=195n
+meas tran ipd avg i(vpd) from=150n to=195n
+let rec_cm_mv = rec_cm*1e3
+let rec_vd_mv = rec_vd*1e3
+let pd_na = -ipd*1e9
+echo "recover_cm_mv = $&rec_cm_mv"
+echo "recover_vd_mv = $&rec_vd_mv"
+echo "pd_na = $&pd_na"
+.endc
+.end
