@@ -1,0 +1,101 @@
+* ==============================================================================
+* bias.sp : bpf_bias start-up, nb wake-up and power-down current
+* ==============================================================================
+* XRAMP starts from a supply ramp with both enables tied to its vdda, and XSEQ
+* runs power-down, start-up, an en_cells cycle and power-down again.
+
+.include ../build/netlist/bpf_bias.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and enables
+* ------------------------------------------------------------------------------
+.param tr   = 100p
+.param t_on = 300n
+.param t_co = 700n
+.param t_ci = 900n
+.param t_pd = 1300n
+
+vramp  vdd_ramp  0  pwl(0 0 10n 0 30n {vdd})
+vseq   vdd_seq   0  {vdd}
+vssa   vssa      0  0
+
+ven_b  en_bias   0  pwl(0 0 {t_on} 0 {t_on+tr} {vdd} {t_pd} {vdd} {t_pd+tr} 0)
+ven_c  en_cells  0  pwl(0 0 {t_on} 0 {t_on+tr} {vdd} {t_co} {vdd} {t_co+tr} 0
++                       {t_ci} 0 {t_ci+tr} {vdd} {t_pd} {vdd} {t_pd+tr} 0)
+
+* ------------------------------------------------------------------------------
+* Cells and loads
+* ------------------------------------------------------------------------------
+xramp  vdd_ramp  vdd_ramp  nb_r  vcm_r  vbg_r  vdd_ramp  vssa  bpf_bias
+xseq   en_bias   en_cells  nb_s  vcm_s  vbg_s  vdd_seq   vssa  bpf_bias
+
+xcnb_r nb_r   vssa  cparasitic C=7p
+xcnb_s nb_s   vssa  cparasitic C=7p
+xccm_r vcm_r  vssa  cparasitic C=1p
+xccm_s vcm_s  vssa  cparasitic C=1p
+xcbg_r vbg_r  vssa  cparasitic C=0.2p
+xcbg_s vbg_s  vssa  cparasitic C=0.2p
+
+* Reference device on nb, as drawn in the tails
+vtail  tail_d  0  0.6
+xtail  tail_d  nb_s  vssa  vssa  sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+
+.control
+set num_threads=1
+save v(nb_r) v(nb_s) v(vcm_s) v(vbg_s) i(vseq) i(vtail) v(vdd_seq)
+tran 50p 1600n
+
+* ------------------------------------------------------------------------------
+* Settled values
+* ------------------------------------------------------------------------------
+meas tran nb_on    avg v(nb_s)    from=680n  to=700n
+meas tran nb_end   avg v(nb_s)    from=1270n to=1300n
+meas tran nb_ramp  avg v(nb_r)    from=1500n to=1600n
+meas tran vcm_v    avg v(vcm_s)   from=1270n to=1300n
+meas tran vbg_v    avg v(vbg_s)   from=1270n to=1300n
+meas tran i_on     avg i(vseq)    from=1270n to=1300n
+meas tran i_tail   avg i(vtail)   from=1270n to=1300n
+meas tran i_pd0    avg i(vseq)    from=200n  to=300n
+meas tran i_pd1    avg i(vseq)    from=1500n to=1600n
+
+* ------------------------------------------------------------------------------
+* Last exits from the 5% band of nb
+* ------------------------------------------------------------------------------
+let dev_en = abs(v(nb_s) - nb_on)
+let dev_rp = abs(v(nb_r) - nb_ramp)
+let dev_ce = abs(v(nb_s) - nb_end)
+let band_en = 0.05*nb_on
+let band_rp = 0.05*nb_ramp
+let band_ce = 0.05*nb_end
+let t_en = -1
+let t_rp = -1
+let t_ce = -1
+meas tran t_en when dev_en=band_en cross=last from=300n to=690n
+meas tran t_rp when dev_rp=band_rp cross=last from=0    to=1500n
+meas tran t_ce when dev_ce=band_ce cross=last from=900n to=1290n
+
+let ok = (t_en gt 0) & (t_rp gt 0) & (t_ce gt 0) & (nb_on gt 0.15) & (nb_ramp gt 0.15)
+let startup_en = 1e9*(t_en - 300n)
+let startup_ramp = 1e9*(t_rp - 10n)
+let startup = max(startup_en, startup_ramp)
+let nb_settle = 1e9*(t_ce - 900n)
+let i_bias = -1e6*i_on
+let pd_current = 1e6*max(abs(i_pd0), abs(i_pd1))
+let i_tail_ua = -1e6*i_tail
+
+if ok
+  echo "startup_ns = $&startup"
+  echo "startup_en_ns = $&startup_en"
+  echo "startup_ramp_ns = $&startup_ramp"
+  echo "nb_settle_ns = $&nb_settle"
+else
+  echo "error: nb never reached its band"
+end
+echo "i_bias_ua = $&i_bias"
+echo "vcm_v = $&vcm_v"
+echo "vbg_v = $&vbg_v"
+echo "nb_v = $&nb_end"
+echo "i_tail_ua = $&i_tail_ua"
+echo "pd_current_ua = $&pd_current"
+.endc
+.end

@@ -1,0 +1,43 @@
+# bpf_clamp
+
+## 1. Design
+
+bpf_clamp holds one differential node during power-down and wake-up. With en low, M9 and M10 ground p and n
+and M11 pulls the load-gate line cmg to vdda, which turns the PMOS loads off. With hold high, the
+transmission gate M12/M13 shorts p to n. The PMOS half carries the current, because the node common mode of
+0.8 to 1.1 V leaves the NMOS half with little drive. Both controls are restored by vdda inverter pairs. No
+state of the inputs gives a path from vdda to vssa, as the clamps only connect nodes to one rail or to each
+other.
+
+## 2. Ports
+
+The ports are listed below in netlist order.
+
+| Port | Direction | Function |
+|---|---|---|
+| p, n | inout | The two sides of a V or U node |
+| cmg | inout | Load-gate line of the node, pulled to vdda when en is low |
+| en | input | High for normal operation, low clamps p and n to vssa |
+| hold | input | High shorts p to n |
+| vdda, vssa | supply | Analog supply and ground |
+
+## 3. Sizing
+
+The ground clamps are W = 0.8 um and the gate W = 0.5 um (NMOS) and 1.5 um (PMOS), all at L = 0.13 um. These
+are the smallest that keep about 25% margin at ss_cold on both times below, to limit the capacitance added
+to the node.
+
+## 4. Results
+
+The testbench clamp grounds 2 pF per side from the node common mode, shorts a 0.3 V difference held on
+1.5 pF per side, and measures the capacitance added to p by an idle clamp (en high, hold low) at 265 MHz.
+It also prints the largest static supply current of the four states of en and hold. The deck is not yet in
+the sign-off configuration, so the figures below come from runs by hand of the same deck on the schematic,
+with the kit's corner libraries.
+
+| Figure | Target | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| discharge_ns (below 50 mV) | 20 | 8.8 | 12.2 | 7.7 |
+| short_ns (below 1 mV) | 20 | 8.8 | 15.6 | 6.0 |
+| cpar_ff (per side) | | 2.33 | 2.38 | 2.28 |
+| i_static_na | | 25.2 | 25.0 | 32.6 |
