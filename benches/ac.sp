@@ -21,7 +21,9 @@ bpf265 ac: frequency response of the filter core at its corner trim code
 .param code_tt      = 7
 .param code_ss_cold = 1
 .param code_ff_hot  = 12
-.param code = {corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
+* trim_code of 0 to 15 overrides the corner's code (sweeps only)
+.param trim_code = -1
+.param code = {trim_code >= 0 ? trim_code : corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -68,14 +70,15 @@ save outp outn
 * Response at the corner code
 * ------------------------------------------------------------------------------
 ac dec 100 10e6 2e9
-meas ac gain_265_db find vdb(outp,outn) at=265e6
-meas ac gain_50 find vdb(outp,outn) at=50e6
-meas ac gain_570 find vdb(outp,outn) at=570e6
-meas ac peak max vdb(outp,outn) from=150e6 to=450e6
-meas ac band_max max vdb(outp,outn) from=206.9e6 to=339.4e6
+let gain_db = db(v(outp) - v(outn))
+meas ac gain_265_db find gain_db at=265e6
+meas ac gain_50 find gain_db at=50e6
+meas ac gain_570 find gain_db at=570e6
+meas ac peak max gain_db from=150e6 to=450e6
+meas ac band_max max gain_db from=206.9e6 to=339.4e6
 let edge_level = peak - 3
-meas ac f_low when vdb(outp,outn)=$&edge_level rise=1 from=60e6 to=265e6
-meas ac f_high when vdb(outp,outn)=$&edge_level fall=1 from=265e6 to=1.5e9
+meas ac f_low when gain_db=edge_level rise=1 from=60e6 to=265e6
+meas ac f_high when gain_db=edge_level fall=1 from=265e6 to=1.5e9
 
 let fc = sqrt(f_low*f_high)
 let fc_error_pct = (fc/265e6 - 1)*100
@@ -91,20 +94,19 @@ echo "rejection_50_db = $&rejection_50_db"
 echo "rejection_570_db = $&rejection_570_db"
 echo "peaking_db = $&peaking_db"
 echo "mc_pass = $&mc_pass"
-wrdata ac_response.txt vdb(outp,outn)
+wrdata ac_response.txt gain_db
 
 * ------------------------------------------------------------------------------
 * Untrimmed centre
 * ------------------------------------------------------------------------------
-alterparam code_tt = 7
-alterparam code_ss_cold = 7
-alterparam code_ff_hot = 7
+alterparam trim_code = 7
 reset
 ac dec 100 10e6 2e9
-meas ac peak_untrimmed max vdb(outp,outn) from=150e6 to=450e6
+let gain_db = db(v(outp) - v(outn))
+meas ac peak_untrimmed max gain_db from=150e6 to=450e6
 let edge_untrimmed = peak_untrimmed - 3
-meas ac f_low_untrimmed when vdb(outp,outn)=$&edge_untrimmed rise=1 from=60e6 to=265e6
-meas ac f_high_untrimmed when vdb(outp,outn)=$&edge_untrimmed fall=1 from=265e6 to=1.5e9
+meas ac f_low_untrimmed when gain_db=edge_untrimmed rise=1 from=60e6 to=265e6
+meas ac f_high_untrimmed when gain_db=edge_untrimmed fall=1 from=265e6 to=1.5e9
 let fc_untrimmed_error_pct = (sqrt(f_low_untrimmed*f_high_untrimmed)/265e6 - 1)*100
 echo "fc_untrimmed_error_pct = $&fc_untrimmed_error_pct"
 .endc

@@ -23,7 +23,9 @@ bpf265 wake: power-down, wake-up, settled tone and re-entry of the whole macro
 .param code_tt      = 7
 .param code_ss_cold = 1
 .param code_ff_hot  = 12
-.param code = {corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
+* trim_code of 0 to 15 overrides the corner's code (sweeps only)
+.param trim_code = -1
+.param code = {trim_code >= 0 ? trim_code : corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -91,6 +93,7 @@ cready ready 0 10f
 .control
 save outp outn ready vdda#branch vddd#branch
 tran 20p $&cs_t_stop 0 50p
+let vout = v(outp) - v(outn)
 
 * ------------------------------------------------------------------------------
 * Ready
@@ -105,8 +108,8 @@ let ready_ns = (t_ready - cs_t_release)*1e9
 let period = 1/cs_f_tone
 let t_final_end = cs_t_reenter - 2e-9
 let t_final_start = t_final_end - 8*period
-meas tran final_max max v(outp,outn) from=$&t_final_start to=$&t_final_end
-meas tran final_min min v(outp,outn) from=$&t_final_start to=$&t_final_end
+meas tran final_max max vout from=$&t_final_start to=$&t_final_end
+meas tran final_min min vout from=$&t_final_start to=$&t_final_end
 let final_amp = (final_max - final_min)/2
 let tone_gain_db = 20*log10(final_amp/(2*cs_tone_amp))
 
@@ -115,8 +118,8 @@ let t_settle = cs_t_release
 let t_a = cs_t_release
 while t_a < t_final_start
   let t_b = t_a + period
-  meas tran window_max max v(outp,outn) from=$&t_a to=$&t_b
-  meas tran window_min min v(outp,outn) from=$&t_a to=$&t_b
+  meas tran window_max max vout from=$&t_a to=$&t_b
+  meas tran window_min min vout from=$&t_a to=$&t_b
   let window_amp = (window_max - window_min)/2
   if window_amp < 0.8913*final_amp | window_amp > 1.1220*final_amp
     let t_settle = t_b

@@ -80,10 +80,15 @@ def transconductor_lines(cell):
 
 
 def grounded_lines(bank):
-    lines = [f"* {bank['node']}: {bank['units']} units a side"]
+    """Units past units - fixed_off leave their fixed plate on vssa, which sets the node's trimmed share."""
+    units, fixed_off = int(bank["units"]), int(bank.get("fixed_off", 0))
+    if not 0 <= fixed_off <= units:
+        raise ValueError(f"node {bank['node']}: fixed_off {fixed_off} outside 0..{units}")
+    lines = [f"* {bank['node']}: {units} units a side, {fixed_off} without their fixed part"]
     for side in sides(bank["node"]):
-        for unit in range(int(bank["units"])):
-            lines.append(f"xc{side}_{unit} {side} {TRIM} vssa bpf_cap")
+        for unit in range(units):
+            fixed = "vssa" if unit >= units - fixed_off else side
+            lines.append(f"xc{side}_{unit} {side} {TRIM} vssa {fixed} bpf_cap")
     return lines
 
 
