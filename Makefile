@@ -19,7 +19,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 RTL        := rtl/bpf_seq.sv rtl/bpf_seq_cosim.sv
 SEQ_VVP    := $(BUILD)/rtl/bpf_seq.vvp
-GENERATED  := $(BUILD)/spice/bpf_pair.spice $(BUILD)/spice/bpf265_core.spice
+GENERATED  := $(BUILD)/spice/bpf_pair.spice $(BUILD)/spice/bpf265_core.spice $(BUILD)/spice/bpf_nodes.spice
 
 .PHONY: all build netlists rtl spice response test pytest signoff sweep-trim clean
 .DELETE_ON_ERROR:
@@ -90,8 +90,16 @@ signoff: build
 # Longer sweeps, outside CI
 # ------------------------------------------------------------------------------
 
+# Every trim code at every corner; the results are committed, misses too.
+TRIM_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
 sweep-trim: build
-	$(PYTHON) scripts/sweep_trim.py --out doc/results/trim_sweep.csv
+	@mkdir -p doc/results
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/bpf265.toml ac --corner $$corner --samples 0 -j 4 \
+	    --at trim_code=$(TRIM_CODES) --out $(BUILD)/sweep/$$corner >$(BUILD)/sweep-$$corner.log || exit 1; \
+	  cp $(BUILD)/sweep/$$corner/spec/values.csv doc/results/trim_sweep_$$corner.csv; \
+	done
 
 clean:
 	rm -rf $(BUILD)

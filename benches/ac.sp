@@ -18,13 +18,14 @@ bpf265 ac: frequency response of the filter core at its corner trim code
 * Trim code of each corner
 * ------------------------------------------------------------------------------
 * corner_id 0 typical, 1 slow and cold, 2 fast and hot
-.param code_tt      = 7
-.param code_ss_cold = 1
-.param code_ff_hot  = 12
+.param code_tt      = 6
+.param code_ss_cold = 2
+.param code_ff_hot  = 11
 * trim_code of 0 to 15 overrides the corner's code (sweeps only)
 .param trim_code = -1
 .param code = {trim_code >= 0 ? trim_code : corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
 
+.csparam cs_code = {code}
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
@@ -86,8 +87,8 @@ let fbw_pct = (f_high - f_low)/fc*100
 let rejection_50_db = gain_265_db - gain_50
 let rejection_570_db = gain_265_db - gain_570
 let peaking_db = band_max - gain_265_db
-let mc_pass = abs(gain_265_db) <= 2 & peaking_db < 1.5
-echo "code = $&code"
+let mc_pass = (abs(gain_265_db) le 2) and (peaking_db lt 1.5)
+echo "trim_code_used = $&cs_code"
 echo "fc_error_pct = $&fc_error_pct"
 echo "fbw_pct = $&fbw_pct"
 echo "rejection_50_db = $&rejection_50_db"

@@ -29,8 +29,8 @@ ven_c  en_cells  0  pwl(0 0 {t_on} 0 {t_on+tr} {vdd} {t_co} {vdd} {t_co+tr} 0
 xramp  vdd_ramp  vdd_ramp  nb_r  vcm_r  vbg_r  vdd_ramp  vssa  bpf_bias
 xseq   en_bias   en_cells  nb_s  vcm_s  vbg_s  vdd_seq   vssa  bpf_bias
 
-xcnb_r nb_r   vssa  cparasitic C=7p
-xcnb_s nb_s   vssa  cparasitic C=7p
+xcnb_r nb_r   vssa  cparasitic C=8p
+xcnb_s nb_s   vssa  cparasitic C=8p
 xccm_r vcm_r  vssa  cparasitic C=1p
 xccm_s vcm_s  vssa  cparasitic C=1p
 xcbg_r vbg_r  vssa  cparasitic C=0.2p

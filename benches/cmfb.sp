@@ -8,7 +8,7 @@
 
 * Capacitance per side of each node. The number of units is the number of
 * instance lines under each node heading.
-.param cnode_a=1.0p
+.param cnode_a=2.4p
 .param cnode_b=2.0p
 .param av=1 ai=0
 
@@ -22,7 +22,7 @@ iref   vdda  nb    5u
 xmref  nb    nb    0     0     sg13_lv_nmos w=2u l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
-* Node A, 12 units: cmo and cmg broken by voltage and current injection
+* Node A, 21 units: cmo and cmg broken by voltage and current injection
 * ------------------------------------------------------------------------------
 
 vinja  cmga  cmoa  0     ac {av}
@@ -41,6 +41,15 @@ xa9    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
 xa10   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
 xa11   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
 xa12   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa13   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa14   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa15   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa16   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa17   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa18   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa19   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa20   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xa21   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
 
 * ------------------------------------------------------------------------------
 * Node B, 4 units

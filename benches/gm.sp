@@ -6,8 +6,13 @@
 
 .include ../build/netlist/bpf_gm.spice
 
-.param iref=5u aci=0 aco=0 acnb=0
+.param iref=5u aci=0 aco=0 acnb=0 acph=0
 .param cload_side=28.3e-6
+
+* Reference current that gives G = 0.5 mS at each corner
+* corner_id 0 typical, 1 slow and cold, 2 fast and hot
+.param iunit_tt=5u iunit_ss_cold=5.3u iunit_ff_hot=4.9u
+.param iunit = {corner_id == 1 ? iunit_ss_cold : corner_id == 2 ? iunit_ff_hot : iunit_tt}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -17,6 +22,10 @@ vbias  vddb  0     {vdd}
 vunit  vddu  0     {vdd}
 vtie   vddt  0     {vdd}
 vaux   vddx  0     {vdd}
+vphs   vddh  0     {vdd}
+
+* The unit current rides on an unloaded source so that .control can read it
+vunitp iunitv 0    {iunit}
 vcmref vcm   0     {vdd-0.25}
 
 * Constant-gm stand-in: a bench current into the reference diode of the nb line
@@ -43,6 +52,16 @@ vcip   cinp  vcm   0     ac {aci}
 vcin   cinn  vcm   0     ac {aci} 180
 vcsh   coutp coutn 0     ac {aco}
 vcnb   nbc   nb    0     ac {acnb}
+
+* ------------------------------------------------------------------------------
+* Unit with its outputs held at vcm, for the phase of G
+* ------------------------------------------------------------------------------
+
+xph    hinp  hinn  houtp houtn hcm  hcm  nb   vcm  vddh  0  bpf_gm
+vhip   hinp  vcm   0     ac {acph}
+vhin   hinn  vcm   0     ac {acph} 180
+vhop   houtp vcm   0
+vhon   houtn vcm   0
 
 * ------------------------------------------------------------------------------
 * Three units sharing one node, cmo and cmg tied
@@ -188,10 +207,84 @@ let gain_low = 20*log10($gm_low/gout_low)
 echo "gain_4ua_db = $&gain_low"
 
 * ==============================================================================
+* Phase of G, 150 to 400 MHz
+* ==============================================================================
+
+alterparam aci=0
+alterparam aco=0
+alterparam acph=0.5
+alterparam iref=5u
+reset
+ac lin 1 265meg 265meg
+let g_ph = i(vhop) - i(vhon)
+let phase_ref = 180/pi*cph(g_ph)
+echo "gm_phase_5ua_deg = $&phase_ref"
+
+* ==============================================================================
+* Unit current point, G near 0.5 mS
+* ==============================================================================
+
+op
+let iunit_now = v(iunitv)
+let iunit_ua = iunit_now*1e6
+echo "iunit_ua = $&iunit_ua"
+alterparam iref = $&iunit_now
+reset
+op
+let itot_unit = -i(vunit)*1e6
+echo "itot_unit_ua = $&itot_unit"
+
+ac lin 26 150meg 400meg
+let g_band = mag(i(vhop) - i(vhon))
+let g_max = vecmax(g_band)
+let g_min = vecmin(g_band)
+let flat = 100*(g_max - g_min)/g_min
+echo "gm_flat_pct = $&flat"
+
+ac lin 1 265meg 265meg
+let g_ph = i(vhop) - i(vhon)
+let phase = 180/pi*cph(g_ph)
+let delay = -phase/360/265e6*1e12
+echo "gm_phase_deg = $&phase"
+echo "gm_delay_ps = $&delay"
+
+alterparam acph=0
+alterparam aci=0.5
+reset
+ac lin 1 1k 1k
+let gm_unit = 2*real(i(vsh))*1e6
+set gm_unit = "$&gm_unit"
+echo "gm_unit_us = $gm_unit"
+
+alterparam aci=0
+alterparam aco=1
+reset
+ac lin 1 1k 1k
+let gout_unit = -real(i(vsh))*1e6
+let gain_unit = 20*log10($gm_unit/gout_unit)
+echo "gout_unit_us = $&gout_unit"
+echo "gain_unit_db = $&gain_unit"
+
+alterparam aco=0
+alterparam aci=0.5
+reset
+ac lin 1 1meg 1meg
+let cin_unit = imag(-i(vcip))/(2*pi*1e6*0.5)*1e15
+echo "cin_unit_ff = $&cin_unit"
+
+alterparam aci=0
+alterparam aco=1
+reset
+ac lin 1 1meg 1meg
+let cout_unit = imag(-i(vcsh))/(2*pi*1e6*0.5)*1e15
+echo "cout_unit_ff = $&cout_unit"
+
+* ==============================================================================
 * Clamp release and power-down, transient
 * ==============================================================================
 
 alterparam aco=0
+alterparam aci=0
 alterparam iref=5u
 reset
 save routp routn vcm i(vpd)

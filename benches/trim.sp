@@ -7,6 +7,9 @@
 .include ../build/netlist/bpf_cap.spice
 .include ../build/netlist/bpf_capf.spice
 .include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_clamp.spice
+.include ../build/netlist/bpf_buf.spice
+.include ../spice/bpf_nodes.spice
 
 .param iref=5u
 .param cdummy=40e-6
@@ -62,99 +65,36 @@ xr3    ra    rb    t0b t1b t2b t3b vdda  bpf_capf
 xr4    ra    rb    t0b t1b t2b t3b vdda  bpf_capf
 
 * ------------------------------------------------------------------------------
-* Node u2 as synthesised: 24 bank units a side, 12 with the fixed plate off
+* Every V and U node with its cells, banks, clamp and wire load
 * ------------------------------------------------------------------------------
 
-* Cells driving u2 (gm_a2 10, gm_x12 1, gm_x32 4 units) with inputs at the
-* common mode. Their cmo and cmg lines are tied, so the node has one CM loop.
-xo1    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo2    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo3    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo4    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo5    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo6    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo7    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo8    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo9    vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo10   vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo11   vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo12   vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo13   vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo14   vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
-xo15   vcm vcm up un ucm ucm nb vcm vdda 0 bpf_gm
+* Each node is alone, its neighbours held at vcm, so the test current sees the
+* node's whole capacitance, the untrimmed cell parasitics included.
+vbgref vbg   0     {vdd-0.1}
+xv1    v1p v1n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_v1
+xu1    u1p u1n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_u1
+xv2    v2p v2n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_v2
+xu2    u2p u2n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_u2
+xv3    v3p v3n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_v3
+xu3    u3p u3n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_u3
 
-* Cells reading u2 (gm_b2, 6 units) into a dummy v2 with its own CM loop
-xi1    up un dp dn dcm dcm nb vcm vdda 0 bpf_gm
-xi2    up un dp dn dcm dcm nb vcm vdda 0 bpf_gm
-xi3    up un dp dn dcm dcm nb vcm vdda 0 bpf_gm
-xi4    up un dp dn dcm dcm nb vcm vdda 0 bpf_gm
-xi5    up un dp dn dcm dcm nb vcm vdda 0 bpf_gm
-xi6    up un dp dn dcm dcm nb vcm vdda 0 bpf_gm
-xdp    dp    0     cap_cmim w={cdummy} l={cdummy} m=1
-xdn    dn    0     cap_cmim w={cdummy} l={cdummy} m=1
-
-* Wire load 10 fF plus 1.5 fF a pin (21 pins), and a bpf_clamp's 10 fF off
-* capacitance, as estimates until the clamp is drawn
-xwp    up    0     cparasitic c=51.5f
-xwn    un    0     cparasitic c=51.5f
-
-xup1   up t0 t1 t2 t3 0 up bpf_cap
-xup2   up t0 t1 t2 t3 0 up bpf_cap
-xup3   up t0 t1 t2 t3 0 up bpf_cap
-xup4   up t0 t1 t2 t3 0 up bpf_cap
-xup5   up t0 t1 t2 t3 0 up bpf_cap
-xup6   up t0 t1 t2 t3 0 up bpf_cap
-xup7   up t0 t1 t2 t3 0 up bpf_cap
-xup8   up t0 t1 t2 t3 0 up bpf_cap
-xup9   up t0 t1 t2 t3 0 up bpf_cap
-xup10  up t0 t1 t2 t3 0 up bpf_cap
-xup11  up t0 t1 t2 t3 0 up bpf_cap
-xup12  up t0 t1 t2 t3 0 up bpf_cap
-xup13  up t0 t1 t2 t3 0 0  bpf_cap
-xup14  up t0 t1 t2 t3 0 0  bpf_cap
-xup15  up t0 t1 t2 t3 0 0  bpf_cap
-xup16  up t0 t1 t2 t3 0 0  bpf_cap
-xup17  up t0 t1 t2 t3 0 0  bpf_cap
-xup18  up t0 t1 t2 t3 0 0  bpf_cap
-xup19  up t0 t1 t2 t3 0 0  bpf_cap
-xup20  up t0 t1 t2 t3 0 0  bpf_cap
-xup21  up t0 t1 t2 t3 0 0  bpf_cap
-xup22  up t0 t1 t2 t3 0 0  bpf_cap
-xup23  up t0 t1 t2 t3 0 0  bpf_cap
-xup24  up t0 t1 t2 t3 0 0  bpf_cap
-
-xun1   un t0 t1 t2 t3 0 un bpf_cap
-xun2   un t0 t1 t2 t3 0 un bpf_cap
-xun3   un t0 t1 t2 t3 0 un bpf_cap
-xun4   un t0 t1 t2 t3 0 un bpf_cap
-xun5   un t0 t1 t2 t3 0 un bpf_cap
-xun6   un t0 t1 t2 t3 0 un bpf_cap
-xun7   un t0 t1 t2 t3 0 un bpf_cap
-xun8   un t0 t1 t2 t3 0 un bpf_cap
-xun9   un t0 t1 t2 t3 0 un bpf_cap
-xun10  un t0 t1 t2 t3 0 un bpf_cap
-xun11  un t0 t1 t2 t3 0 un bpf_cap
-xun12  un t0 t1 t2 t3 0 un bpf_cap
-xun13  un t0 t1 t2 t3 0 0  bpf_cap
-xun14  un t0 t1 t2 t3 0 0  bpf_cap
-xun15  un t0 t1 t2 t3 0 0  bpf_cap
-xun16  un t0 t1 t2 t3 0 0  bpf_cap
-xun17  un t0 t1 t2 t3 0 0  bpf_cap
-xun18  un t0 t1 t2 t3 0 0  bpf_cap
-xun19  un t0 t1 t2 t3 0 0  bpf_cap
-xun20  un t0 t1 t2 t3 0 0  bpf_cap
-xun21  un t0 t1 t2 t3 0 0  bpf_cap
-xun22  un t0 t1 t2 t3 0 0  bpf_cap
-xun23  un t0 t1 t2 t3 0 0  bpf_cap
-xun24  un t0 t1 t2 t3 0 0  bpf_cap
-
-* Differential test current, +1 A into up and -1 A into un
-iup    0     up    dc 0 ac 1
-iun    0     un    dc 0 ac 1 180
+* Differential test current into each node, +1 A into p and -1 A into n
+iv1p   0     v1p  dc 0 ac 1
+iv1n   0     v1n  dc 0 ac 1 180
+iu1p   0     u1p  dc 0 ac 1
+iu1n   0     u1n  dc 0 ac 1 180
+iv2p   0     v2p  dc 0 ac 1
+iv2n   0     v2n  dc 0 ac 1 180
+iu2p   0     u2p  dc 0 ac 1
+iu2n   0     u2n  dc 0 ac 1 180
+iv3p   0     v3p  dc 0 ac 1
+iv3n   0     v3n  dc 0 ac 1 180
+iu3p   0     u3p  dc 0 ac 1
+iu3n   0     u3n  dc 0 ac 1 180
 
 .control
 set num_threads=1
-save vga#branch vfa#branch vfb#branch vrb#branch up un vdda
+save vga#branch vfa#branch vfb#branch vrb#branch vdda v1p v1n u1p u1n v2p v2n u2p u2n v3p v3n u3p u3n
 
 * ==============================================================================
 * All 16 codes at 265 MHz
@@ -170,7 +110,12 @@ let cg = vector(16)
 let cf = vector(16)
 let cfa = vector(16)
 let cfb = vector(16)
-let cn = vector(16)
+let cn_v1 = vector(16)
+let cn_u1 = vector(16)
+let cn_v2 = vector(16)
+let cn_u2 = vector(16)
+let cn_v3 = vector(16)
+let cn_u3 = vector(16)
 let gg = vector(16)
 let gf = vector(16)
 let runs = 0
@@ -212,7 +157,12 @@ while code < 16
   let const.gf[code] = real(vfb#branch)
   let const.cfa[code] = imag(-vfa#branch) / w - const.cf[code]
   let const.cfb[code] = imag(-vrb#branch) / w - const.cf[code]
-  let const.cn[code] = imag(2 / (v(up) - v(un))) / w
+  let const.cn_v1[code] = imag(2 / (v(v1p) - v(v1n))) / w
+  let const.cn_u1[code] = imag(2 / (v(u1p) - v(u1n))) / w
+  let const.cn_v2[code] = imag(2 / (v(v2p) - v(v2n))) / w
+  let const.cn_u2[code] = imag(2 / (v(u2p) - v(u2n))) / w
+  let const.cn_v3[code] = imag(2 / (v(v3p) - v(v3n))) / w
+  let const.cn_u3[code] = imag(2 / (v(u3p) - v(u3n))) / w
   let const.code = code + 1
 end
 setplot const
@@ -223,13 +173,10 @@ setplot const
 
 let mg = (cg[0] + cg[15]) / 2
 let mf = (cf[0] + cf[15]) / 2
-let mn = (cn[0] + cn[15]) / 2
 let span_cap = (cg[15] - cg[0]) / (cg[15] + cg[0]) * 100
 let span_capf = (cf[15] - cf[0]) / (cf[15] + cf[0]) * 100
-let span_node = (cn[15] - cn[0]) / (cn[15] + cn[0]) * 100
 let step_cap = 0
 let step_capf = 0
-let step_node = 0
 let k = 0
 while k < 15
   let s = abs(cg[k + 1] - cg[k]) / mg * 100
@@ -240,11 +187,113 @@ while k < 15
   if s > step_capf
     let step_capf = s
   end
-  let s = abs(cn[k + 1] - cn[k]) / mn * 100
-  if s > step_node
-    let step_node = s
+  let k = k + 1
+end
+
+* Whole nodes: the narrowest span and the largest step of the six
+let span_node = 1e9
+let step_node = 0
+let mid_v1 = (cn_v1[0] + cn_v1[15]) / 2
+let span_v1 = (cn_v1[15] - cn_v1[0]) / (cn_v1[15] + cn_v1[0]) * 100
+let step_v1 = 0
+let k = 0
+while k < 15
+  let s = abs(cn_v1[k + 1] - cn_v1[k]) / mid_v1 * 100
+  if s > step_v1
+    let step_v1 = s
   end
   let k = k + 1
+end
+if span_v1 < span_node
+  let span_node = span_v1
+end
+if step_v1 > step_node
+  let step_node = step_v1
+end
+let mid_u1 = (cn_u1[0] + cn_u1[15]) / 2
+let span_u1 = (cn_u1[15] - cn_u1[0]) / (cn_u1[15] + cn_u1[0]) * 100
+let step_u1 = 0
+let k = 0
+while k < 15
+  let s = abs(cn_u1[k + 1] - cn_u1[k]) / mid_u1 * 100
+  if s > step_u1
+    let step_u1 = s
+  end
+  let k = k + 1
+end
+if span_u1 < span_node
+  let span_node = span_u1
+end
+if step_u1 > step_node
+  let step_node = step_u1
+end
+let mid_v2 = (cn_v2[0] + cn_v2[15]) / 2
+let span_v2 = (cn_v2[15] - cn_v2[0]) / (cn_v2[15] + cn_v2[0]) * 100
+let step_v2 = 0
+let k = 0
+while k < 15
+  let s = abs(cn_v2[k + 1] - cn_v2[k]) / mid_v2 * 100
+  if s > step_v2
+    let step_v2 = s
+  end
+  let k = k + 1
+end
+if span_v2 < span_node
+  let span_node = span_v2
+end
+if step_v2 > step_node
+  let step_node = step_v2
+end
+let mid_u2 = (cn_u2[0] + cn_u2[15]) / 2
+let span_u2 = (cn_u2[15] - cn_u2[0]) / (cn_u2[15] + cn_u2[0]) * 100
+let step_u2 = 0
+let k = 0
+while k < 15
+  let s = abs(cn_u2[k + 1] - cn_u2[k]) / mid_u2 * 100
+  if s > step_u2
+    let step_u2 = s
+  end
+  let k = k + 1
+end
+if span_u2 < span_node
+  let span_node = span_u2
+end
+if step_u2 > step_node
+  let step_node = step_u2
+end
+let mid_v3 = (cn_v3[0] + cn_v3[15]) / 2
+let span_v3 = (cn_v3[15] - cn_v3[0]) / (cn_v3[15] + cn_v3[0]) * 100
+let step_v3 = 0
+let k = 0
+while k < 15
+  let s = abs(cn_v3[k + 1] - cn_v3[k]) / mid_v3 * 100
+  if s > step_v3
+    let step_v3 = s
+  end
+  let k = k + 1
+end
+if span_v3 < span_node
+  let span_node = span_v3
+end
+if step_v3 > step_node
+  let step_node = step_v3
+end
+let mid_u3 = (cn_u3[0] + cn_u3[15]) / 2
+let span_u3 = (cn_u3[15] - cn_u3[0]) / (cn_u3[15] + cn_u3[0]) * 100
+let step_u3 = 0
+let k = 0
+while k < 15
+  let s = abs(cn_u3[k + 1] - cn_u3[k]) / mid_u3 * 100
+  if s > step_u3
+    let step_u3 = s
+  end
+  let k = k + 1
+end
+if span_u3 < span_node
+  let span_node = span_u3
+end
+if step_u3 > step_node
+  let step_node = step_u3
 end
 
 * Q of each bit from the admittance it adds to code 0
@@ -293,7 +342,22 @@ end
 if cf[0] <= 0
   let sane = 0
 end
-if cn[0] <= 0
+if cn_v1[0] <= 0
+  let sane = 0
+end
+if cn_u1[0] <= 0
+  let sane = 0
+end
+if cn_v2[0] <= 0
+  let sane = 0
+end
+if cn_u2[0] <= 0
+  let sane = 0
+end
+if cn_v3[0] <= 0
+  let sane = 0
+end
+if cn_u3[0] <= 0
   let sane = 0
 end
 if q_min <= 0
@@ -314,20 +378,29 @@ if sane = 1
   echo "q_min = $&q_min"
   let cap_mid_ff = mg / 4 * 1e15
   let capf_mid_ff = mf / 4 * 1e15
-  let node_mid_ff = mn * 1e15
   let capf_a_ground_ff = cfa[15] / 4 * 1e15
   let capf_b0_ground_ff = cfb[0] / 4 * 1e15
   let capf_b15_ground_ff = cfb[15] / 4 * 1e15
   echo "cap_mid_ff = $&cap_mid_ff"
   echo "capf_mid_ff = $&capf_mid_ff"
-  echo "node_mid_ff = $&node_mid_ff"
+  echo "span_v1_pct = $&span_v1"
+  echo "step_v1_pct = $&step_v1"
+  echo "span_u1_pct = $&span_u1"
+  echo "step_u1_pct = $&step_u1"
+  echo "span_v2_pct = $&span_v2"
+  echo "step_v2_pct = $&step_v2"
+  echo "span_u2_pct = $&span_u2"
+  echo "step_u2_pct = $&step_u2"
+  echo "span_v3_pct = $&span_v3"
+  echo "step_v3_pct = $&step_v3"
+  echo "span_u3_pct = $&span_u3"
+  echo "step_u3_pct = $&step_u3"
   echo "capf_a_ground_ff = $&capf_a_ground_ff"
   echo "capf_b0_ground_ff = $&capf_b0_ground_ff"
   echo "capf_b15_ground_ff = $&capf_b15_ground_ff"
   let cg_ff = cg / 4 * 1e15
   let cf_ff = cf / 4 * 1e15
-  let cn_ff = cn * 1e15
-  print cg_ff cf_ff cn_ff
+  print cg_ff cf_ff
 else
   echo "trim bench error: a sweep is missing or a capacitance or Q came out non-positive"
 end

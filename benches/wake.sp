@@ -20,9 +20,9 @@ bpf265 wake: power-down, wake-up, settled tone and re-entry of the whole macro
 * ------------------------------------------------------------------------------
 * Trim code of each corner
 * ------------------------------------------------------------------------------
-.param code_tt      = 7
-.param code_ss_cold = 1
-.param code_ff_hot  = 12
+.param code_tt      = 6
+.param code_ss_cold = 2
+.param code_ff_hot  = 11
 * trim_code of 0 to 15 overrides the corner's code (sweeps only)
 .param trim_code = -1
 .param code = {trim_code >= 0 ? trim_code : corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
@@ -35,9 +35,9 @@ bpf265 wake: power-down, wake-up, settled tone and re-entry of the whole macro
 * ------------------------------------------------------------------------------
 * Timing of the run
 * ------------------------------------------------------------------------------
-.param t_release = 100n
-.param t_reenter = 560n
-.param t_stop    = 770n
+.param t_release = 40n
+.param t_reenter = 420n
+.param t_stop    = 630n
 .param tone_amp  = 0.05
 .param f_tone    = 265e6
 
@@ -141,7 +141,7 @@ meas tran i_vdda_run avg i(vdda) from=$&t_run_start to=$&t_run_end
 meas tran i_vddd_run avg i(vddd) from=$&t_run_start to=$&t_run_end
 let power_mw = -(i_vdda_run*cs_vdd + i_vddd_run*cs_vddd)*1e3
 
-let t_before_start = cs_t_release - 20e-9
+let t_before_start = cs_t_release - 25e-9
 let t_before_end = cs_t_release - 5e-9
 let t_after_start = cs_t_reenter + 195e-9
 let t_after_end = cs_t_reenter + 205e-9

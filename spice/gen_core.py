@@ -170,7 +170,9 @@ def pair_text(design):
 
 def core_text(design, pair_ports):
     cells = [cell for cell in design["transconductors"] if not in_pair(cell)]
-    coupling = design.get("input_coupling", {"cap_w_um": 36.5, "cap_l_um": 36.5, "res_w_um": 0.5, "res_l_um": 8.0})
+    coupling = design.get("input_coupling")
+    if coupling is None:
+        raise ValueError("design has no input_coupling sizes")
     lines = banner("bpf265_core.spice", "bpf265 filter core without the sequencer")
     lines += [".subckt bpf265_core inp inn outp outn en_bias en_cells hold trim0 trim1 trim2 trim3 vdda vssa", ""]
 
@@ -181,10 +183,13 @@ def core_text(design, pair_ports):
 
     lines += ["* ------------------------------------------------------------------------------",
               "* Input coupling", "* ------------------------------------------------------------------------------",
-              "* The gates return to vcm through rppd, giving a 16 MHz high-pass that settles in the wake-up window."]
+              "* The gates return to vcm through rppd, a high-pass near 18 MHz that settles in the wake-up window.",
+              "* The shunt divides the input down by the fraction of a unit step that gm_in cannot."]
     for pin, gate in (("inp", "gip"), ("inn", "gin")):
-        lines.append(f"xcc_{pin} {pin} {gate} cap_cmim w={coupling['cap_w_um']}e-6 l={coupling['cap_l_um']}e-6 m=1")
-        lines.append(f"xrb_{pin} {gate} vcm vssa rppd w={coupling['res_w_um']}e-6 l={coupling['res_l_um']}e-6 m=1 b=0")
+        lines.append(f"xcc_{pin} {pin} {gate} cap_cmim w={coupling['cap_w_um']:.2f}e-6 l={coupling['cap_l_um']:.2f}e-6 m=1")
+        if coupling["shunt_w_um"] > 0:
+            lines.append(f"xcs_{pin} {gate} vssa cap_cmim w={coupling['shunt_w_um']:.2f}e-6 l={coupling['shunt_l_um']:.2f}e-6 m=1")
+        lines.append(f"xrb_{pin} {gate} vcm vssa rppd w={coupling['res_w_um']:.2f}e-6 l={coupling['res_l_um']:.2f}e-6 m=1 b=0")
     lines.append("")
 
     lines += ["* ------------------------------------------------------------------------------",
@@ -217,6 +222,51 @@ def core_text(design, pair_ports):
     return "\n".join(lines)
 
 
+def node_fixture_text(design):
+    """One subcircuit a V or U node: its banks, clamp and wire load, every cell
+    that drives it with inputs at vcm, and every cell that reads it into a dummy
+    node. The trim bench measures each node's whole capacitance with these."""
+    lines = banner("bpf_nodes.spice", "every filter node alone, for the trim bench")
+    cells = design["transconductors"]
+    for node in ALL_NODES:
+        p, n = sides(node)
+        lines += [f".subckt bpf_node_{node} p n {TRIM} {TRIM_BAR} nb vcm vbg vdda vssa", ""]
+        for bank in design["grounded"]:
+            if bank["node"] == node:
+                units, fixed_off = int(bank["units"]), int(bank.get("fixed_off", 0))
+                for side, name in (("p", p), ("n", n)):
+                    for unit in range(units):
+                        fixed = "vssa" if unit >= units - fixed_off else side
+                        lines.append(f"xc{name}_{unit} {side} {TRIM} vssa {fixed} bpf_cap")
+        for bank in design["floating"]:
+            if node in (bank["a"], bank["b"]):
+                for side in ("p", "n"):
+                    for unit in range(int(bank["units"])):
+                        a, b = (side, "vcm") if node == bank["a"] else ("vcm", side)
+                        lines.append(f"xcf{bank['a']}{bank['b']}{side}_{unit} {a} {b} {TRIM_BAR} vdda bpf_capf")
+        for cell in cells:
+            for unit in range(int(cell["units"])):
+                if cell["to"] == node and cell["from"] == node:
+                    lines.append(f"x{cell['name']}_{unit} p n n p cm cm nb vcm vdda vssa bpf_gm")
+                elif cell["to"] == node:
+                    out = ("p", "n") if cell["sign"] > 0 else ("n", "p")
+                    lines.append(f"x{cell['name']}_{unit} vcm vcm {out[0]} {out[1]} cm cm nb vcm vdda vssa bpf_gm")
+                elif cell["from"] == node:
+                    lines.append(f"x{cell['name']}_{unit} p n dp dn dcm dcm nb vcm vdda vssa bpf_gm")
+        lines.append("xdummyp dp vssa cap_cmim w=40e-6 l=40e-6 m=1")
+        lines.append("xdummyn dn vssa cap_cmim w=40e-6 l=40e-6 m=1")
+        lines.append(f"xclamp p n cm vdda vssa vdda vssa bpf_clamp")
+        if node == "v3":
+            lines.append("xbuf p n bufp bufn vbg nb vdda vdda vssa bpf_buf")
+            lines.append("xloadp bufp vssa cap_cmim w=14.1e-6 l=14.1e-6 m=1")
+            lines.append("xloadn bufn vssa cap_cmim w=14.1e-6 l=14.1e-6 m=1")
+        load_ff = WIRE_TRUNK_FF + WIRE_STUB_FF * pins_on(node, cells)
+        lines.append(f"xwirep p vssa cparasitic c={load_ff:.1f}f")
+        lines.append(f"xwiren n vssa cparasitic c={load_ff:.1f}f")
+        lines += [f".ends bpf_node_{node}", ""]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--design", default=ROOT / "synth" / "design.json")
@@ -227,6 +277,7 @@ def main(argv=None):
     out = Path(args.out)
     (out / "bpf_pair.spice").write_text(pair)
     (out / "bpf265_core.spice").write_text(core_text(design, ports))
+    (out / "bpf_nodes.spice").write_text(node_fixture_text(design))
     return 0
 
 

@@ -33,12 +33,14 @@ GAIN_RATIOS      = (16, 20, 25)
 # Score weights of the integer search, per gm unit and per unit of 5x shortfall
 POWER_WEIGHT     = 0.25
 PARASITIC_WEIGHT = 0.5
+UNIT_BUDGET      = 60        # transconductor units, about 4.8 mA of the 10 mW
 
 FILTER_NODES     = ("v1", "v2", "v3", "u1", "u2", "u3")
 CORNERS          = ("tt", "ss_cold", "ff_hot")
 
 UNIT_KEYS = ("g_unit_s", "g_out_s", "c_in_f", "c_out_f", "c_buf_f", "c_clamp_f", "buffer_gain",
-             "c_couple_f", "wire_node_f", "wire_pin_f")
+             "c_couple_f", "wire_node_f", "wire_pin_f", "g_buf_s", "g_phase_deg")
+SIGNED_KEYS = ("g_phase_deg",)
 CAP_KEYS  = ("c_fixed_f", "c_lsb_f", "residual_share")
 B_KEYS    = ("b_ground_f", "b_ground_step_f")
 FLOATING  = (("v1", "v2", "c12"), ("v3", "v2", "c23"))
@@ -62,7 +64,7 @@ def load_units(path):
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"{path}: [{where}] {key} is not a number")
-        if value <= 0 and key != "residual_share":
+        if value <= 0 and key not in ("residual_share", *SIGNED_KEYS):
             raise ValueError(f"{path}: [{where}] {key} must be positive")
         return float(value)
 
@@ -82,6 +84,14 @@ def load_units(path):
         units["cap"][form] = {key: number(table, key, f"cap.{form}") for key in keys}
         if not 0 <= units["cap"][form]["residual_share"] < 0.5:
             raise ValueError(f"{path}: [cap.{form}] residual_share out of range")
+
+    table = data.get("calibration")
+    if table is None:
+        raise KeyError(f"{path}: no [calibration] table")
+    if "gain_offset_db" not in table or isinstance(table["gain_offset_db"], bool) \
+            or not isinstance(table["gain_offset_db"], (int, float)) or not math.isfinite(table["gain_offset_db"]):
+        raise ValueError(f"{path}: [calibration] gain_offset_db is missing or not a number")
+    units["calibration"] = {"gain_offset_db": float(table["gain_offset_db"])}
 
     for corner in CORNERS:
         table = data.get("corner", {}).get(corner)
@@ -129,7 +139,7 @@ class Network:
 
     def __init__(self, nodes, cells, ground=None, floating=None, output="v3",
                  g_unit=1.0, g_out=0.0, c_in=0.0, c_out=0.0, extra=None, output_gain=1.0,
-                 wire_pin=0.0, input_gain=1.0):
+                 wire_pin=0.0, input_gain=1.0, loss=None, delay=0.0):
         self.nodes = list(nodes)
         self.index = {name: k for k, name in enumerate(self.nodes)}
         self.cells = [dict(cell) for cell in cells]
@@ -141,6 +151,8 @@ class Network:
         self.g_unit, self.g_out, self.c_in, self.c_out = g_unit, g_out, c_in, c_out
         self.wire_pin = wire_pin
         self.input_gain = input_gain
+        self.loss = dict(loss or {})
+        self.delay = delay
         for cell in self.cells:
             if cell["sign"] not in (1, -1):
                 raise ValueError(f"cell {cell['name']} sign must be +1 or -1")
@@ -156,15 +168,19 @@ class Network:
             values[cell["to"]] += (self.c_out + self.wire_pin) * cell["units"]
         return values
 
-    def matrices(self):
+    def parts(self):
+        """Capacitance, conductance and transconductance matrices, and the input drive."""
         n = len(self.nodes)
         cap = np.zeros((n, n))
         cond = np.zeros((n, n))
+        trans = np.zeros((n, n))
         drive = np.zeros(n)
         for name, value in self.parasitic().items():
             cap[self.index[name], self.index[name]] += value
         for name, value in self.ground.items():
             cap[self.index[name], self.index[name]] += value
+        for name, value in self.loss.items():
+            cond[self.index[name], self.index[name]] += value
         for a, b, value in self.floating:
             i, j = self.index[a], self.index[b]
             cap[i, i] += value
@@ -178,16 +194,26 @@ class Network:
             if cell["from"] == "in":
                 drive[target] += g * self.input_gain
             else:
-                cond[target, self.index[cell["from"]]] -= g
-        return cap, cond, drive
+                trans[target, self.index[cell["from"]]] -= g
+        return cap, cond, trans, drive
+
+    def matrices(self):
+        """Frequency-independent form, with the cells' excess phase left out."""
+        cap, cond, trans, drive = self.parts()
+        return cap, cond + trans, drive
 
     def response(self, freqs):
-        """Complex gain from the input to the output, times the output gain."""
-        cap, cond, drive = self.matrices()
+        """Complex gain from the input to the output, times the output gain.
+
+        Every transconductor, the input cell too, lags by its excess delay.
+        """
+        cap, cond, trans, drive = self.parts()
         out = self.index[self.output]
+        freqs = np.atleast_1d(freqs)
         result = np.empty(len(freqs), dtype=complex)
-        for k, f in enumerate(np.atleast_1d(freqs)):
-            x = np.linalg.solve(2j * math.pi * f * cap + cond, drive)
+        for k, f in enumerate(freqs):
+            lag = np.exp(-2j * math.pi * f * self.delay)
+            x = np.linalg.solve(2j * math.pi * f * cap + cond + trans * lag, drive * lag)
             result[k] = x[out] * self.output_gain
         return result
 
@@ -346,10 +372,11 @@ def build_network(design, units, corner="tt", code=CODE_TT):
     return Network(FILTER_NODES, design["cells"], ground, floating, "v3",
                    g_unit=unit["g_unit_s"] * g_scale, g_out=unit["g_out_s"] * g_scale,
                    output_gain=unit["buffer_gain"],
-                   **load_figures(unit, design["cells"], design["floating"], units["cap"]["floating"]))
+                   **load_figures(unit, design["cells"], design["floating"], units["cap"]["floating"],
+                                  design.get("input_shunt_f", 0.0)))
 
 
-def load_figures(unit, cells, floating, cap_f):
+def load_figures(unit, cells, floating, cap_f, input_shunt=0.0):
     """Pin, wire, clamp and buffer loads, and the input coupling divider.
 
     The switches of a floating bank load its b side, by b_ground_f a unit at
@@ -361,7 +388,8 @@ def load_figures(unit, cells, floating, cap_f):
         extra[item["b"]] += item["units"] * cap_f["b_ground_f"]
     gate = sum(cell["units"] for cell in cells if cell["from"] == "in") * unit["c_in_f"]
     return {"c_in": unit["c_in_f"], "c_out": unit["c_out_f"], "extra": extra, "wire_pin": unit["wire_pin_f"],
-            "input_gain": unit["c_couple_f"] / (unit["c_couple_f"] + gate)}
+            "input_gain": unit["c_couple_f"] / (unit["c_couple_f"] + gate + input_shunt),
+            "loss": {"v3": unit["g_buf_s"]}, "delay": -unit["g_phase_deg"] / 360 / F_CENTRE}
 
 
 def cross_pair(first, second, units_forward, units_back, gamma):
@@ -694,7 +722,8 @@ def score(design, units):
     except (ValueError, np.linalg.LinAlgError):
         return 1e9, None
     value = (fig["centre_error_pct"] / 0.5) ** 2 + ((fig["fbw_pct"] - 52) / 1.0) ** 2
-    value += (fig["gain_265_db"] / 0.3) ** 2 + (max(0.0, fig["ripple_db"] - 0.5) / 0.2) ** 2
+    expected_gain = fig["gain_265_db"] + units["calibration"]["gain_offset_db"]
+    value += (expected_gain / 0.3) ** 2 + (max(0.0, fig["ripple_db"] - 0.5) / 0.2) ** 2
     for key in ("rejection_50_db", "rejection_570_db"):
         value += (max(0.0, 32 - fig[key]) / 0.5) ** 2
     zeros = fig["zeros_mhz"]
@@ -703,6 +732,7 @@ def score(design, units):
     value += ((zeros[0] - F_ZERO_LOW / 1e6) / 10) ** 2 + ((zeros[1] - F_ZERO_HIGH / 1e6) / 40) ** 2
     for ratio in parasitic_rule(design, units).values():
         value += PARASITIC_WEIGHT * max(0.0, PARASITIC_X - ratio) ** 2
+    value += max(0, sum(cell["units"] for cell in design["cells"]) - UNIT_BUDGET) ** 2
     return value, fig
 
 
@@ -805,6 +835,49 @@ def synthesise(units, log=print, limit=None):
         refined.append((value + POWER_WEIGHT * total_units, value, choice, design, fig))
     refined.sort(key=lambda item: item[0])
     return proto, refined[0]
+
+
+# ==============================================================================
+# Input divider
+# ==============================================================================
+
+MIM_F_PER_UM2 = 1.5e-15       # cap_cmim area capacitance
+RPPD_OHM_SQ   = 260.0         # rppd sheet resistance
+TAU_COUPLE_S  = 9e-9          # input high-pass time constant, inside the wake-up window
+
+
+def set_gain(design, units):
+    """Whole input cells bring the expected gain to 0 dB or just above, and a
+    shunt capacitor at the gates takes off the rest.
+
+    The expected gain is the model's at tt and code 7 plus the calibration offset.
+    """
+    design = {key: ([dict(item) for item in value] if isinstance(value, list) else value)
+              for key, value in design.items()}
+    design["input_shunt_f"] = 0.0
+    offset = units["calibration"]["gain_offset_db"]
+    cell = next(cell for cell in design["cells"] if cell["from"] == "in")
+    while figures(build_network(design, units))["gain_265_db"] + offset < 0:
+        cell["units"] += 1
+    excess_db = figures(build_network(design, units))["gain_265_db"] + offset
+    unit = unit_at(units, "tt")
+    gates = unit["c_couple_f"] + cell["units"] * unit["c_in_f"]
+    design["input_shunt_f"] = gates * (10 ** (excess_db / 20) - 1)
+    return design
+
+
+def input_coupling(design, units):
+    """Drawn sizes of the coupling capacitor, the gate shunt and the bias resistor, in um."""
+    unit = unit_at(units, "tt")
+    couple = unit["c_couple_f"]
+    shunt = design["input_shunt_f"]
+    gates = sum(cell["units"] for cell in design["cells"] if cell["from"] == "in") * unit["c_in_f"]
+    resistance = TAU_COUPLE_S / (couple + shunt + gates)
+    width = 0.5
+    side = lambda value: math.sqrt(value / MIM_F_PER_UM2)
+    return {"cap_w_um": side(couple), "cap_l_um": side(couple),
+            "shunt_w_um": side(shunt) if shunt > 0 else 0.0, "shunt_l_um": side(shunt) if shunt > 0 else 0.0,
+            "res_w_um": width, "res_l_um": resistance / RPPD_OHM_SQ * width, "res_ohm": resistance}
 
 
 # ==============================================================================
@@ -984,6 +1057,8 @@ def write_design(design, units, summary, path):
                             for cell in design["cells"]],
         "grounded": design["ground"],
         "floating": design["floating"],
+        "input_shunt_f": design["input_shunt_f"],
+        "input_coupling": input_coupling(design, units),
         "codes": {corner: summary["corners"][corner]["code"] for corner in CORNERS},
         "predicted_tt": summary["figures"],
         "predicted_at_code": {corner: summary["corners"][corner]["figures"] for corner in CORNERS},
@@ -1012,10 +1087,11 @@ def main(argv=None):
     if args.design:
         with open(args.design) as handle:
             data = json.load(handle)
-        design = {"cells": data["transconductors"], "ground": data["grounded"], "floating": data["floating"]}
+        design = set_gain({"cells": data["transconductors"], "ground": data["grounded"],
+                           "floating": data["floating"]}, units)
     else:
         _, best = synthesise(units)
-        design = best[3]
+        design = set_gain(best[3], units)
     summary = report(design, units)
     write_design(design, units, summary, args.out)
     print(f"\nwrote {args.out}")

@@ -2,70 +2,124 @@
 
 ## 1. Design
 
-bpf_bias is a constant-gm reference built on rppd. M7 (two reference units, W = 4 um, L = 0.5 um) and M8
-(K = 4) share their gates, and R1 in the source of M8 sets the loop current, about 10 uA a branch at tt.
-The PMOS mirror M9/M10 closes the loop on the line pg. Because M7 runs at the density of the reference
-device (5 uA in W = 2 um, L = 0.5 um), the tail line nb is a copy of its gate voltage and moves over the
-corners as constant-gm dictates.
+bpf_bias sets the tail line nb so that the differential transconductance G of every bpf_gm unit tracks
+1/R of the kit's rppd. The filter's time constants are C/G, so G must follow the resistor for the capacitor
+trim budget to hold. A constant-gm core alone does not achieve this, because the bpf_gm input pair runs in
+moderate inversion with short channels and cascodes, and its G follows the tail current rather than 1/R.
 
-The nb line is driven by its own diode M19, 40 reference units fed with 200 uA by M17 (20 times M10). The
-diode keeps the line at the reference density while giving enough current and transconductance to charge the
-7 pF of tail gates in the wake-up window.
+The loop is built from a replica of the bpf_gm half circuit. M32 and M33 are copies of one pair device
+(W = 16 um, L = 0.15 um, four fingers), both with their gates on vcm, each under a copy of the pair cascode
+(M34, M35, gate on vdda). M36 is a copy of the bpf_gm tail on the local line nbr, so the replica source node
+ta sits at the tail voltage of the units. The PMOS mirror M37/M38 forces M33 to carry twice the current of
+M32, and R5 (rppd, 1 um x 6.4 um) in the source of M32 takes up the gate-voltage difference. At balance
+Vgs(2I) - Vgs(I) = I x R5, so the secant transconductance of the cascoded device between I and 2I is 1/R5.
 
-The node common-mode reference vcm is taken below vdda across the rppd string R2 + R3. The string current
-is the sum of two parts. M30 copies one NMOS Vgs from the two-diode stack M28/M29 onto R4, and M23 adds a
-small constant-gm share. The Vgs/R4 part falls with temperature and with a slow process, and the
-constant-gm part rises, so their sum holds the drop near 0.25 V at every corner. The string runs at about
-52 uA so that vbg, tapped 0.1 V below vdda between R2 and R3, stays stiff enough to recharge the buffer's
-coupling capacitors at wake-up.
+The bpf_gm pair device runs at 1.5 I, midway between the two replica currents, so its G is 1/R5 to second
+order in every inversion region. Because the cascodes are copied as well, the loss of transconductance through
+the pair's output conductance is part of the replica and follows the corners.
+
+The servo amplifier M39 to M43 compares the drains xb and xa of the mirror and drives xq, the gate line of
+the PMOS feeds M44 (into the local diode M45 on nbr) and M17 (into the nb diode M19, ten times larger). The
+amplifier holds xb at xa, which gives the two mirror devices the same Vsd and the two replica devices the
+same drain voltage. Without it the drain of M33 followed the supply, and drain-induced barrier lowering in
+the 0.15 um device moved G·R by about 2% per 0.24 V of supply. C6 (cap_cmim, 10 um x 10 um) on xq sets the
+dominant pole. The amplifier tail M43 is fed from n1 of the constant-gm core.
+
+The constant-gm core M7 to M10 with R1 is kept. It biases the servo amplifier, the vcm generator and the
+start-up sense, and it starts first. The node common-mode reference vcm is taken below vdda across the rppd
+string R2 + R3. M30 copies one NMOS Vgs from the two-diode stack M28/M29 onto R4, and M23 adds a small
+constant-gm share. The two parts move in opposite directions over process and temperature, so the drop stays
+near 0.25 V. vbg is tapped 0.1 V below vdda between R2 and R3.
+
+The nb line is driven by M19, 40 units of the reference device (W = 2 um, L = 0.5 um), so it still carries
+the gate voltage of a unit at its own current, about 5 to 7 uA. M19 and M45 share the same density and the
+feeds M17 and M44 share the same gate, so nb equals nbr. The local loop therefore never sees the 8 pF of the
+nb line, and nb can be released by en_cells while the loop keeps running.
+
+## 2. Start-up
+
+The replica loop has a state with no current, in which xb can sit below xa and hold xq at vdda. Two devices
+remove it. M48 presets xb to vdda while the block is off, and the weak M49 (W = 0.15 um, L = 8 um) keeps
+pulling xb up while it is on, so the amplifier always turns the feeds on first. M49 adds a fraction of a
+percent to the current of M38, which shifts G by less than that.
+
+The mirror M37/M38 uses L = 0.15 um with W/L near 160 to keep its Vsg low and the replica cascodes in
+saturation. An earlier L = 0.5 um version had 1.2 pF on xa, which the small initial replica current charged
+too slowly, and the loop relaxed for about 250 ns before it settled. The short devices cut that capacitance by
+a factor of ten. Their poor output resistance does no harm because the servo holds their Vsd equal.
 
 The start-up device M14 pulls pg down while the sense node st is high, and M12 releases it once n1 rises.
-It is pulled to vssa directly rather than into n1, because an injector into n1 lost its drive as n1 rose and
-left pg slewing for 50 ns at ss_cold.
 
-## 2. Ports
+## 3. Ports
 
 The ports are listed below in netlist order.
 
 | Port | Direction | Function |
 |---|---|---|
-| en_bias | input | High enables the core. Restored by a vdda inverter pair |
+| en_bias | input | High enables the block. Restored by a vdda inverter pair |
 | en_cells | input | High releases nb to the cells, low holds nb at vssa. Restored by a vdda inverter |
-| nb | output | Tail bias line, gate voltage of the reference device at its constant-gm current |
+| nb | output | Tail bias line, gate voltage of a W=2u L=0.5u unit at the current that makes G = 1/R of rppd |
 | vcm | output | Node common-mode reference, vdda - 0.25 V. Gates only |
 | vbg | output | Buffer gate bias, vdda - 0.1 V. High-value resistors only |
 | vdda, vssa | supply | Analog supply and ground |
 
-## 3. Power-down
+## 4. Power-down
 
-With en_bias low, pg is pulled to vdda (M15), n1 and st to vssa (M16, M13), and the string switch M31 is
-opened, so every branch has a device with its gate at a rail. nb, vcm and vbg then sit at vssa (M21, M24,
-and vbg through R3). With en_cells low and the core running, M18 opens the nb feed and M20 grounds nb.
+With en_bias low, pg and xq are pulled to vdda (M15, M46), n1, st and nbr to vssa (M16, M13, M47), xb is
+preset to vdda (M48) and the string switch M31 is opened, so every branch has a device with its gate at a
+rail. nb, vcm and vbg then sit at vssa (M21, M24, and vbg through R3). With en_cells low and the core running,
+M18 opens the nb feed and M20 grounds nb.
 
-## 4. Results
+## 5. Results
+
+The testbench gmtrack feeds nb and vcm of three bpf_gm units from the block, with both enables tied to vdda,
+8 pF of cparasitic on nb and 1 pF of cap_cmim per output side. G is taken as in the gm bench from one unit
+with its outputs shorted differentially at 1 kHz. R is the resistance of an rppd of the same geometry as R5,
+driven alone with 10 uA in the same deck. The table below gives the schematic figures of gmtrack at each
+corner, run by hand with the corner's model sections, temperature and supply. The crossings are ss at -20 C
+and 1.32 V, and ff at 85 C and 1.08 V. The change of G x R is taken against tt.
+
+| Figure | tt | ss_cold | ff_hot | ss, 1.32 V | ff, 1.08 V |
+|---|---|---|---|---|---|
+| gm_us | 495.1 | 457.4 | 532.5 | 477.6 | 521.1 |
+| r_kohm | 1.714 | 1.869 | 1.563 | 1.869 | 1.563 |
+| gr_product | 0.8488 | 0.8550 | 0.8320 | 0.8925 | 0.8142 |
+| change of G x R | 0 | +0.7% | -2.0% | +5.2% | -4.1% |
+| itot_ua | 67.0 | 49.2 | 88.7 | 52.4 | 86.2 |
+| gain_db | 47.5 | 52.0 | 41.2 | 52.3 | 40.0 |
+| vcm error (mV) | -1.4 | -7.2 | -0.6 | -26.5 | +19.8 |
+
+The G x R product must stay within 3% at the three corners and within 5% at the crossings. The crossing at
+ss and 1.32 V misses by 0.2%. With an ideal vcm of exactly vdda - 0.25 V the same loop moved G x R by less
+than 1% between 1.08 V and 1.32 V, so the residue at the crossings comes from the vcm error, which shifts the
+cascode and output operating points of the units but not of the replica.
 
 The testbench bias starts one copy from a 20 ns supply ramp with both enables tied to vdda, and sequences a
-second copy through power-down, start-up, an en_cells cycle and power-down again, with 7 pF of cparasitic on
+second copy through power-down, start-up, an en_cells cycle and power-down again, with 8 pF of cparasitic on
 nb. The table below gives the schematic figures of `signoff sim signoff/bpf265.toml bias --corner C`.
-Start-up is taken to within 5% of the final nb, from the enable edge or from the start of the ramp.
+Start-up is taken to within 5% of the final nb, from the enable edge or from the start of the ramp, and must
+not exceed 150 ns.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup_ns | 27.4 | 32.2 | 32.2 |
-| startup_en_ns | 19.5 | 20.5 | 17.9 |
-| startup_ramp_ns | 27.4 | 32.2 | 32.2 |
-| nb_settle_ns | 10.7 | 23.7 | 5.0 |
-| i_bias_ua | 238 | 166 | 340 |
-| nb_v | 0.339 | 0.393 | 0.287 |
-| i_tail_ua (reference device on nb) | 4.95 | 3.06 | 7.54 |
+| startup_ns | 65.8 | 101.3 | 39.2 |
+| startup_en_ns | 49.6 | 69.4 | 31.3 |
+| startup_ramp_ns | 65.8 | 101.3 | 39.2 |
+| nb_settle_ns | 14.8 | 20.6 | 10.7 |
+| i_bias_ua | 367 | 310 | 449 |
+| nb_v | 0.351 | 0.419 | 0.281 |
+| i_tail_ua (reference device on nb) | 5.90 | 5.07 | 7.04 |
 | vcm_v | 0.949 | 0.823 | 1.069 |
 | vbg_v | 1.095 | 0.971 | 1.215 |
-| pd_current_ua | 0.011 | 0.002 | 0.295 |
+| pd_current_ua | 0.016 | 0.005 | 0.452 |
 
-The crossed corners were run once by hand with the same deck, on the schematic. At ss, -20 C and 1.32 V,
-startup_ns was 26.3, vcm_v 1.043 and i_tail_ua 3.64. At ff, 85 C and 1.08 V, startup_ns was 37.4, vcm_v 0.850
-and i_tail_ua 6.72. Note that the tail current rises by about 20% from 1.08 V to 1.32 V at the slow corner,
-through the output conductance of M17.
+The bias testbench was also run once at the crossings with `--at vdd=1.32` at ss_cold and `--at vdd=1.08`
+at ff_hot, on the schematic. At ss and 1.32 V startup_ns was 80.0, vcm_v 1.044 and i_tail_ua 4.60. At ff and
+1.08 V startup_ns was 40.6, vcm_v 0.850 and i_tail_ua 7.58.
 
-The bias block adds the gate load of the buffer sinks to nb (two W = 240 um, L = 0.5 um devices, about 2 pF)
-when the buffer is enabled. The testbench carries only the 7 pF of the transconductor tails.
+## 6. Not covered
+
+No mismatch samples were run. The replica and the units are matched only by layout, and a pair offset in
+M32/M33 or M37/M38 enters G x R directly. The stability of the servo loop was judged from the start-up
+transients only, with no loop-gain run. The vcm generator is unchanged and leaves vcm 26 mV low at ss and
+1.32 V.

@@ -11,6 +11,16 @@ by PMOS current sources (M5, M6). The cascode gates sit on vdda. The pair drain 
 vdda while the outputs sit 0.25 V below it, so the pair and the cascode share the headroom in the same way at
 every supply. Without the cascode the short input pair gives a cell gain of only 25 to 30 dB.
 
+The phase of G sets the Q of the filter's resonators, because two lagging units in a gyrator act as a negative
+conductance of about G times the lag on each node. Most of the lag comes from the cascode node (pair drain to
+cascode source), whose capacitance is dominated by gate overlap and junctions that scale with width. The pair
+is therefore narrow (7 um at L = 0.13 um) and runs at 34 uA per side, and the cascode uses L = 0.15 um, which
+puts the cascode pole near 6 GHz. The remaining delay of about 30 ps (2.8 degrees at tt without the
+lead) is cancelled by C7 and C8, which couple
+each input onto the output of the opposite device (inn onto outn, inp onto outp). Each injects jwC times the
+input voltage in the same sense as the pair current, a lead of C / G. The lead caps load the input and the
+output of the unit by 8.3 fF each, and the cin and cout figures of section 5 include them.
+
 A cross-coupled NMOS pair (M14, M15) with its own small tail (M16) cancels about half of the remaining output
 conductance. Its tail is mirrored from nb, so its gm follows the constant-gm bias. A cross-coupled PMOS pair
 from vdda was rejected. Its gates would sit at the node common mode, so it would run at Vsg = vdda - vcm, about
@@ -21,10 +31,10 @@ to 1.25 uA, and the cell cannot latch.
 
 The common-mode feedback is a differential-difference stage. M8 and M9 compare outp with vcm, and M11 and M12
 compare outn with vcm. The drains of the vcm devices feed the diode M7, which is the cmo output. The level
-above ties cmo to cmg, so M7 and the loads form a mirror of ratio 5.5. At balance M7 carries 5 uA, and the
+above ties cmo to cmg, so M7 and the loads form a mirror of ratio 6.8. At balance M7 carries 5 uA, and the
 loads then carry the current that the tail and the negative-conductance pair draw on each side. C1 and C2
-(13 fF each) couple the outputs straight onto cmo, a path past the sensing pairs that cancels part of the
-phase lag at cmo. With C1 and C2 cut to 1u x 1u the cmfb bench gave 58.6 degrees at tt instead of 73.4.
+(4.1 fF each) couple the outputs straight onto cmo, a path past the sensing pairs that cancels part of the
+phase lag at cmo. Without them the cmfb bench gave 47.7 degrees at ss_cold, which leaves too little margin.
 There is no resistor on the outputs.
 
 ## 2. Ports
@@ -47,90 +57,110 @@ Every device is listed below with its size and the reason for it.
 
 | Device | Type | W / L / ng | Reason |
 |---|---|---|---|
-| M1, M2 | nmos | 16u / 0.15u / 4 | Short L for low input capacitance, gm/Id 18 to 25 at 25 to 31 uA |
-| M0 | nmos | 20u / 0.5u / 10 | 10 x the nb reference device, 50 uA at tt |
-| M3, M4 | nmos | 4u / 0.3u / 2 | Narrow, so that Vgs leaves Vds to both pair and cascode at ff_hot |
-| M5, M6 | pmos | 24u / 0.5u / 6 | Vdsat 0.13 to 0.17 V at Vsd 0.25 V, L for low gds |
+| M1, M2 | nmos | 7u / 0.13u / 2 | Narrow for low input capacitance and low drain overlap on the cascode node |
+| M0 | nmos | 26u / 0.5u / 13 | 13 x the nb reference device, 68 uA at tt |
+| M3, M4 | nmos | 6u / 0.15u / 2 | Short L for a fast cascode node, width leaves the pair its Vds at ff_hot |
+| M5, M6 | pmos | 36u / 0.75u / 6 | Vdsat 0.16 V (tt) to 0.18 V (ff_hot) at Vsd 0.25 V, L for gain at ff_hot |
 | M14, M15 | nmos | 0.3u / 1u / 1 | gm near 9 uS, about half of the conductance left after the cascode |
 | M16 | nmos | 0.5u / 0.5u / 1 | Quarter of the reference, bounds the latch current |
-| M7 | pmos | 4.4u / 0.5u / 1 | M5 / 5.5, carries the 5 uA that balances the loads at vcm |
+| M7 | pmos | 5.3u / 0.75u / 1 | M5 / 6.8, carries the 5 uA that balances the loads at vcm |
 | M8, M9, M11, M12 | nmos | 1u / 1u / 1 | Long, for linear range over the node swing |
 | M10, M13 | nmos | 2u / 0.5u / 1 | 1 x the reference, 5 uA each |
-| C1, C2 | cap_cmim | 3u x 3u | Feedforward onto cmo, sets the loop phase |
+| C1, C2 | cap_cmim | 1.6u x 1.6u | Feedforward onto cmo, sets the loop phase |
+| C7, C8 | cap_cmim | 2.3u x 2.3u | Phase lead, 8.3 fF equals G times the delay left by the cascode node |
 | C3 to C6 | cap_cpara | 2 to 3 fF | Estimated wire loads on tail, pair drains and cmo |
 
-The tail ratio to the nb reference is 10 for the pair, 2 x 1 for the sensing pairs and 0.25 for the
-negative-conductance pair, 12.25 in all.
+The tail ratio to the nb reference is 13 for the pair, 2 x 1 for the sensing pairs and 0.25 for the
+negative-conductance pair, 15.25 in all.
 
 ## 4. Headroom
 
-One-device operating points were run first, with the drain at the node common mode. The pair device
-(W=16u L=0.15u ng=4) and the load device (W=24u L=0.5u ng=6) each carried 25 uA. Their figures are listed
-below.
+The pair and the cascode share Vgs1 less the two saturation voltages. The margins below (Vds less Vdsat) come
+from the operating point of the gm bench at a 5 uA reference. The tightest corner is fast and hot, where the
+pair Vgs is lowest.
 
-| Corner | NMOS Vth (V) | NMOS Vgs (V) | NMOS gm/Id (1/V) | PMOS Vth (V) | PMOS Vsg (V) | PMOS Vdsat at Vsd 0.25 V (V) |
-|---|---|---|---|---|---|---|
-| ss_cold (1.08 V, -20 C) | 0.515 | 0.515 | 24.5 | 0.431 | 0.526 | 0.131 |
-| ff_hot (1.32 V, 85 C) | 0.404 | 0.375 | 19.4 | 0.283 | 0.379 | 0.169 |
-
-At ss_cold the pair Vgs is 0.52 V, so the tail keeps 0.30 V.
-The tightest corner is fast and hot at low supply, where the cascode sits at its saturation edge
-(section 6).
+| Corner | Tail margin (mV) | Pair margin (mV) | Cascode margin (mV) | Load margin (mV) |
+|---|---|---|---|---|
+| tt | 270 | 92 | 148 | 102 |
+| ss_cold | 120 | 120 | 222 | 125 |
+| ff_hot | 427 | 63 | 67 | 76 |
 
 ## 5. Results
 
-The figures below come from the gm and cmfb benches on the schematic, at each corner with a 5 uA reference.
-The gm bench holds the outputs on 1.2 pF of cap_cmim per side, shorted differentially so that the cell's own
-loop sets the common mode. Capacitances are AC admittances at 1 MHz of an unloaded unit. The cmfb bench breaks
-the cmo and cmg lines of a 12-unit node on 1.0 pF per side and of a 4-unit node on 2.0 pF per side, and takes
-the return ratio from one voltage-injection and one current-injection run.
+The figures below come from the gm and cmfb benches on the schematic. The gm bench holds the outputs on
+1.2 pF of cap_cmim per side, shorted differentially so that the cell's own loop sets the common mode.
+Capacitances are AC admittances at 1 MHz of an unloaded unit. The phase of G is taken at 265 MHz on a unit
+whose outputs are held at vcm by 0 V sources, with G = (current into outp - current into outn) /
+(v(inp) - v(inn)), and the flatness is the spread of |G| from 150 to 400 MHz.
+
+The gm bench runs each corner at two reference currents. The unit current (iunit) is the reference that gives
+G = 0.5 mS at that corner and stands for the constant-gm bias, and 5 uA is the fixed reference.
+The unit current points are listed first.
+
+| Figure | tt (5 uA) | ss_cold (5.3 uA) | ff_hot (4.9 uA) |
+|---|---|---|---|
+| gm_unit_us | 497.0 | 501.4 | 500.8 |
+| gm_phase_deg (negative is a lag) | -1.23 | -1.30 | -1.21 |
+| gm_delay_ps | 12.9 | 13.7 | 12.7 |
+| gm_flat_pct | 0.29 | 0.34 | 0.24 |
+| gout_unit_us | 2.41 | 1.57 | 4.18 |
+| gain_unit_db | 46.3 | 50.1 | 41.6 |
+| cin_unit_ff | 20.6 | 21.5 | 19.8 |
+| cout_unit_ff | 48.3 | 47.8 | 47.8 |
+| itot_unit_ua | 80.3 | 69.1 | 93.0 |
+
+The same figures at the fixed 5 uA reference, with the cmfb bench, follow.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gm_us | 496.9 | 499.6 | 485.7 |
-| gout_us | 2.12 | 1.51 | 3.91 |
-| gain_db | 47.4 | 50.4 | 41.9 |
-| gm_4ua_us, gm_6p5ua_us | 426, 594 | 425, 603 | 420, 574 |
-| gain_4ua_db, gain_6p5ua_db | 48.9, 45.7 | 52.0, 48.7 | 43.0, 40.5 |
-| gmid_pair | 20.9 | 24.8 | 18.1 |
-| itot_ua | 67.3 | 55.3 | 78.5 |
-| cin_ff | 28.4 | 28.5 | 28.7 |
-| cout_ff | 40.6 | 41.3 | 40.4 |
-| cnb_ff | 88.9 | 89.2 | 89.4 |
-| vds_tail_mv, tail_margin_mv | 477, 340 | 300, 183 | 662, 502 |
-| vsd_load_mv, load_margin_mv | 261, 109 | 261, 132 | 260, 81 |
-| pair_margin_mv | 77 | 117 | 33 |
-| cascode_margin_mv | 96 | 164 | 22 |
-| cm_error_mv (one unit, three tied units) | -11.1 | -11.0 | -9.6 |
-| recover_cm_mv, recover_vd_mv | -11.1, 0.08 | -11.0, 0.11 | -9.6, 0.04 |
-| pd_na | 1.7 | 0.12 | 38.5 |
-| pm_deg (worse node) | 73.4 | 73.2 | 74.5 |
-| ugf_mhz (12 units on 1.0 pF) | 89.4 | 91.2 | 83.5 |
+| gm_us | 497.0 | 481.7 | 507.2 |
+| gm_phase_5ua_deg | -1.23 | -1.34 | -1.20 |
+| gout_us | 2.41 | 1.44 | 4.28 |
+| gain_db | 46.3 | 50.5 | 41.5 |
+| gm_4ua_us, gm_6p5ua_us | 429, 590 | 413, 576 | 441, 597 |
+| gain_4ua_db, gain_6p5ua_db | 47.5, 44.8 | 52.1, 48.7 | 42.5, 40.2 |
+| gmid_pair | 16.0 | 18.8 | 14.1 |
+| itot_ua | 80.3 | 65.4 | 94.6 |
+| cin_ff | 20.6 | 21.5 | 19.8 |
+| cout_ff | 47.8 | 48.2 | 47.9 |
+| cnb_ff | 111.7 | 112.5 | 112.1 |
+| cm_error_mv (one unit, three tied units) | -10.0 | -8.0 | -11.5 |
+| recover_cm_mv, recover_vd_mv | -10.0, 0.08 | -8.0, 0.12 | -11.5, 0.03 |
+| pd_na | 1.1 | 0.07 | 33.7 |
+| pm_deg (worse node) | 51.9 | 50.7 | 54.2 |
+| ugf_mhz (21 units on 2.4 pF) | 58.4 | 59.3 | 54.6 |
+
+The cmfb bench breaks the cmo and cmg lines of a 21-unit node on 2.4 pF per side (node A) and of a 4-unit
+node on 2.0 pF per side (node B), and takes the return ratio from one voltage-injection and one
+current-injection run. Node B has the lower margin at every corner.
 
 The recovery figures are taken 135 ns after the ground clamps and then the differential clamp release the
 outputs. The powered-down unit has nb at vssa and cmo and cmg at vdda, with its nodes at vssa.
 
-Note that the unit current follows the tail. The figures above hold the reference at 5 uA at every corner,
-while the constant-gm bias moves it, and the tail Vds of 0.66 V at ff_hot adds channel-length modulation.
+Note that the unit current follows the tail. At fast and hot the tail Vds of 0.59 V adds channel-length
+modulation, so the tail carries about 16 times the reference instead of 13, and less reference is needed for
+0.5 mS there than at typical.
 
 ## 6. Crossings and mismatch
 
-These runs were made once, outside the sign-off corners.
+These runs were made once on the schematic, outside the sign-off corners, at the unit current of the nearer
+corner.
 
 | Run | Result |
 |---|---|
-| gm, ff process, 85 C, 1.08 V | gain 42.3 dB, gm 448 uS, cascode margin -2 mV (at the edge), pair margin 35 mV |
-| gm, ss process, -20 C, 1.32 V | gain 48.5 dB, gm 561 uS, all margins above 110 mV |
-| cmfb, ff process, 85 C, 1.08 V | pm_deg 74.5, ugf 78 MHz |
-| gm, ss_cold, 5 mismatch samples | gout 0.98 to 1.71 uS, gain 49.5 to 54.0 dB, cm_error -17.3 to +3.0 mV |
-| gm, ff_hot, 5 mismatch samples | gout 3.53 to 4.15 uS, gain 41.5 to 42.7 dB, cm_error -15.7 to +4.8 mV |
+| gm, ff process, 85 C, 1.08 V, 4.9 uA | gm 460 uS, phase -1.32 deg, gain 42.9 dB, pair margin 63 mV, cascode margin 44 mV |
+| gm, ss process, -20 C, 1.32 V, 5.3 uA | gm 564 uS, phase -1.18 deg, gain 48.0 dB, all margins above 110 mV |
+| cmfb, ff process, 85 C, 1.08 V | pm_deg 54.0, ugf 51 MHz |
 
-The net output conductance stayed positive in every run. Five samples say nothing about yield, and the
-common-mode error in mismatch approaches the 20 mV target, so the sense pairs are the first candidates for
-a larger area.
+The net output conductance stayed positive in every run. Mismatch samples were not run on this sizing.
 
 ## 7. Not covered
 
 The cell's own two-tone linearity was not run. The filter's im3 bench covers it at typical. The loop margin
 assumes no transmission backwards across the cmo and cmg break, which holds to the extent that the Cgd of the
 sensing pairs can be neglected.
+
+C7 and C8 also pass the output voltage back to the input of the same unit. In a gyrator the two units couple
+the same pair of nodes with opposite signs, so their lead capacitors form a straight and a crossed bridge of
+equal value, and what remains is capacitance on each node. Terminations and single coupling units keep a
+bridge of 8.3 fF per side. The filter benches were not rerun with this sizing.
