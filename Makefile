@@ -3,6 +3,7 @@
 # ==============================================================================
 
 SHELL      := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
 PDK        := ihp-sg13g2
 export PDK_ROOT PDK
@@ -68,7 +69,7 @@ $(GENERATED) &: spice/gen_core.py synth/design.json
 # ------------------------------------------------------------------------------
 
 response: build
-	$(SIGNOFF) sim signoff/bpf265.toml ac --corner tt | tee $(BUILD)/response_tt.txt
+	$(SIGNOFF) sim signoff/bpf265.toml ac --corner tt --samples 0 | tee $(BUILD)/response_tt.txt
 	$(PYTHON) scripts/plot_response.py $(BUILD)/signoff/bpf265.sim.ac --out $(BUILD)/response_tt.png
 
 # ------------------------------------------------------------------------------

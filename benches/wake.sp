@@ -38,7 +38,7 @@ bpf265 wake: power-down, wake-up, settled tone and re-entry of the whole macro
 .param t_release = 40n
 .param t_reenter = 420n
 .param t_stop    = 630n
-.param tone_amp  = 0.05
+.param tone_amp  = 0.01
 .param f_tone    = 265e6
 
 .csparam cs_vdd       = {vdd}
@@ -78,7 +78,9 @@ rtrim3 trim3_src trim3 1k
 * ------------------------------------------------------------------------------
 * Tone source and loads
 * ------------------------------------------------------------------------------
-* 100 ohm differential source, tone_amp peak on each side (2*tone_amp differential EMF)
+* 100 ohm differential source, tone_amp peak on each side (2*tone_amp differential EMF).
+* The tone is 20 mV peak differential, a small-signal level: at 100 mV the
+* internal nodes compress (see bench im3), which is not what this bench judges.
 vsp srcp 0 sin(0.6 {tone_amp} {f_tone})
 vsn srcn 0 sin(0.6 {-tone_amp} {f_tone})
 rsp srcp inp 50

@@ -1,0 +1,107 @@
+# ==============================================================================
+# test_gen_core.py : the netlist writer and the response reader
+# ==============================================================================
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "spice"))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_core                                      # noqa: E402
+import plot_response                                 # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Netlist writer
+# ------------------------------------------------------------------------------
+
+def small_design():
+    return json.loads((CASES / "design_small.json").read_text())
+
+
+def test_sign_crosses_the_outputs():
+    straight, crossed = (gen_core.transconductor_lines(cell)[1]
+                         for cell in small_design()["transconductors"][:2])
+    assert straight.split()[1:5] == ["v1p", "v1n", "u1p", "u1n"]
+    assert crossed.split()[1:5] == ["u1p", "u1n", "v1n", "v1p"]
+
+
+def test_every_unit_is_its_own_instance():
+    cell = dict(small_design()["transconductors"][0], units=3)
+    lines = [line for line in gen_core.transconductor_lines(cell) if not line.startswith("*")]
+    assert len(lines) == 3
+    assert len({line.split()[0] for line in lines}) == 3
+    assert not any(" m=" in line for line in lines)
+
+
+def test_fixed_plates_off_on_the_last_units():
+    lines = [line for line in gen_core.grounded_lines({"node": "u1", "units": 4, "fixed_off": 1})
+             if not line.startswith("*")]
+    fixed = [line.split()[7] for line in lines]
+    assert fixed == ["u1p", "u1p", "u1p", "vssa", "u1n", "u1n", "u1n", "vssa"]
+
+
+def test_fixed_off_beyond_units_fails():
+    with pytest.raises(ValueError):
+        gen_core.grounded_lines({"node": "u1", "units": 2, "fixed_off": 3})
+
+
+def test_missing_key_fails(tmp_path):
+    design = small_design()
+    del design["transconductors"][0]["sign"]
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(ValueError):
+        gen_core.load(path)
+
+
+def test_unknown_node_fails(tmp_path):
+    design = small_design()
+    design["transconductors"][0]["to"] = "u7"
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(ValueError):
+        gen_core.load(path)
+
+
+# ------------------------------------------------------------------------------
+# Response reader
+# ------------------------------------------------------------------------------
+
+def test_response_reads_columns(tmp_path):
+    frequency = np.geomspace(10e6, 2e9, 40)
+    gain = -20 * np.log10(frequency / 265e6) ** 2
+    path = tmp_path / "ac_response.txt"
+    path.write_text("\n".join(f"{f:.6e} {g:.6e}" for f, g in zip(frequency, gain)))
+    read_frequency, read_gain = plot_response.read_response(path)
+    assert read_frequency[0] == pytest.approx(10e6)
+    assert read_gain[np.argmin(abs(read_frequency - 265e6))] == pytest.approx(0, abs=0.5)
+    assert read_gain[0] == pytest.approx(-20 * np.log10(10e6 / 265e6) ** 2, rel=1e-4)
+    assert read_gain[-1] == pytest.approx(-20 * np.log10(2e9 / 265e6) ** 2, rel=1e-4)
+
+
+def test_response_garbled_fails(tmp_path):
+    path = tmp_path / "ac_response.txt"
+    path.write_text("1e6 -3\nnot a number\n" + "\n".join(f"{k}e7 0" for k in range(2, 20)))
+    with pytest.raises(ValueError):
+        plot_response.read_response(path)
+
+
+def test_response_falling_frequency_fails(tmp_path):
+    path = tmp_path / "ac_response.txt"
+    path.write_text("\n".join(f"{20 - k}e7 0" for k in range(15)))
+    with pytest.raises(ValueError):
+        plot_response.read_response(path)
+
+
+def test_response_missing_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plot_response.find_response(tmp_path)

@@ -1,0 +1,63 @@
+# bpf265 design failures
+
+Each entry below is a failure met while the macro was designed, with its cause and the fix taken. Figures are
+from the schematic unless an entry says otherwise, and each names the bench that showed it.
+
+## 1. Transconductor
+
+| No. | Failure | Cause | Fix |
+|---|---|---|---|
+| G1 | Unit gain 25 to 29 dB (bench gm) | Intrinsic gain of a 0.13 to 0.2 um input pair is only 10 to 18 | NMOS cascode with its gate on vdda |
+| G2 | Cascode in triode at ff_hot, margin -54 mV (bench gm) | A wide cascode has too little Vgs, so it takes the pair's headroom | Narrow cascode that splits the headroom with the pair |
+| G3 | Loads near triode at ff_hot (bench gm) | Narrow PMOS loads have a Vdsat close to their 0.25 V | Loads widened, later lengthened to 0.75 um for output conductance |
+| G4 | PMOS cross-coupled negative-conductance pair unusable | It runs at Vsg = vdda - vcm = 0.25 V, so its current moves 500-fold over corners, and it latches after a clamp | Cross-coupled NMOS pair with its own tail, which bounds the positive feedback |
+| G5 | CMFB margin against accuracy (bench cmfb) | An amplifier with enough gain for a 20 mV error left 58 degrees on the 12-unit node | 4 fF feed-forward capacitors from the outputs onto cmo |
+| G6 | Filter peaking by 10 dB at the low band edge (bench ac, tt) | Every unit lagged by 5.8 degrees at 265 MHz, the pole of the cascode node; two lagging cells in a gyrator act as a negative conductance on the resonator | Faster cascode (6u/0.15u) and shorter pair (7u/0.13u): lag 2.8 degrees |
+| G7 | Response peaked by 25 dB at 317 MHz (bench ac, tt) | 8 fF lead capacitors from each input to its output cut the lag to 1.2 degrees but coupled every output back to its input, which in unbalanced gyrators is a capacitive V-U coupling that the model lacked | Lead capacitors removed; the synthesis models the remaining lag instead |
+| G8 | Lead capacitor onto the cascode node did nothing | That node follows the input at about gm1/gm3, so the capacitor carries almost no current | Abandoned |
+
+## 2. Bias
+
+| No. | Failure | Cause | Fix |
+|---|---|---|---|
+| B1 | vcm reference 0.21 to 0.41 V below vdda over corners (bench bias) | A mirrored constant-gm current through a resistor rises with temperature and fast process | String current Vgs/R4 plus a small constant-gm share: 0.251 to 0.257 V |
+| B2 | Start-up 72 ns at ss_cold, later 273 to 350 ns (bench bias) | Injector tied into a node that rises, and 1.2 pF on the replica mirror charged by a small current | Injector pulls the PMOS gate line; short wide mirror, stronger servo tail: 39 to 101 ns |
+| B3 | Unit G -30% at ss_cold, +27% at ff_hot with the first bias (benches gm, gmtrack) | The constant-gm core held the gm of its own devices, while the unit's pair runs near weak inversion at another density | Replica of the unit's pair at I and 2I under a copy of its cascode, R5 between them, servo amplifier: G x R within +1.0 / -1.4% |
+| B4 | Start-up stuck at nb = 0.04 V | A zero-current state of the servo | Preset of xb in power-down and a weak pull-up |
+| B5 | Supply sensitivity of G x R of 2% per 0.24 V | The replica drain followed the supply | Servo amplifier holds both replica drains equal |
+
+## 3. Buffer and clamps
+
+| No. | Failure | Cause | Fix |
+|---|---|---|---|
+| O1 | Buffer settled in 130 ns (bench buf) | Gate pull-downs loaded vbg, and both coupling capacitors recharged through 7.7 kOhm | PMOS switch opens the vbg path when off; string at 4x the current: 73 ns tt, 102 ns ss_cold |
+| O2 | Shorter sinks carried less current | Short devices have a higher threshold in this kit | Sinks kept at L = 0.5 um |
+| O3 | Buffer gain -2.0 dB against a -1.5 +- 0.3 dB target (bench buf) | Body effect and output conductance of the follower, and the coupling divider | Not fixed in the buffer; the synthesis takes the measured gain |
+
+## 4. Capacitor banks and trim
+
+| No. | Failure | Cause | Fix |
+|---|---|---|---|
+| C1 | Uneven steps, 3.63% (bench trim) | One-finger bits had another open-switch residual than the wider bits | Equal fingers in every bit, LSB plate 0.7% larger |
+| C2 | First floating bank spanned 41% | A large open-switch residual was assumed, but the series switch leaves almost none | Fixed plate resized |
+| C3 | Floating bank loads its switch side with 30 to 106 fF a unit | PMOS width needed for a bit Q of 50 at ss_cold | The load is measured and carried onto v2 in the synthesis |
+| C4 | Node span 20.0% at ff_hot, step 3.71% at ss_cold (bench trim, every node) | A third to a half of each node is untrimmed cell capacitance, which does not follow cap_cmim's corner | Open: see `signoff/pending` |
+
+## 5. Synthesis and the filter
+
+| No. | Failure | Cause | Fix |
+|---|---|---|---|
+| F1 | The 5x parasitic rule is missed on five of six nodes | Cell capacitance per unit of G, and V1 and V3 carry many units | Open: unit capacitance cut from 69 to 52 fF a unit; rule still printed as missed |
+| F2 | Not predistortable at a unit gain of 16 to 25 | Loss shift above the lowest pole's real part | Unit gain of 41 to 50 dB |
+| F3 | Model gain 1.4 dB above the transistors at tt, and the offset moves with corner (bench ac) | Losses and phase the model leaves out | Gain calibration at tt; the corner spread is open |
+| F4 | Gain +2.6 dB at ss_cold and -1.8 dB at ff_hot, bandwidth 43.9 and 44.0% (bench ac) | The response is very sensitive to the remaining 2.8 degree lag and to the unit losses | Open: see `signoff/pending` |
+| F5 | Gain could only move in 3.5 dB steps | gm_in is a whole number of units | A shunt cap_cmim at the input gates divides off the excess |
+
+## 6. Benches and tools
+
+| No. | Failure | Cause | Fix |
+|---|---|---|---|
+| T1 | `meas` on `vdb(outp,outn)` found no vector | ngspice's measure does not take a two-node difference there | The difference is made with `let` first |
+| T2 | PMOS drain and source swapped in a typed schematic | The kit's PMOS symbol has its source on top | Labels placed from the symbol's own pin list |
+| T3 | A whole-macro transient took 20 minutes | About 2,000 PSP devices, a quarter of them bank switches | Shorter timeline; the run stays in CI with a longer limit |
+| T4 | A measure that finds no crossing voids the run | signoff refuses a run whose measure found nothing | Settling is taken as the last crossing of the band |
