@@ -5,7 +5,7 @@
 .include ../build/netlist/bpf_bias.spice
 .include ../build/netlist/bpf_gm.spice
 
-.param aci=0 aco=0
+.param aci=0 aco=0 acph=0
 .param cload_side=25.8e-6
 .param r_len=6.4e-6
 
@@ -49,6 +49,19 @@ xc1n   l1n    0      cap_cmim w={cload_side} l={cload_side} m=1
 xld2   vcm    vcm    l2p    l2n    l2c    l2c    nb     vcm    vddl   0      bpf_gm
 xc2p   l2p    0      cap_cmim w={cload_side} l={cload_side} m=1
 xc2n   l2n    0      cap_cmim w={cload_side} l={cload_side} m=1
+
+* ------------------------------------------------------------------------------
+* Unit with its outputs held at vcm, for the phase of G in the filter's bias
+* ------------------------------------------------------------------------------
+
+* The outputs go to a bench copy of vcm, so their current does not load the bias block
+vphs   vddh   0      {vdd}
+ehold  vhold  0      vcm    0      1
+xph    hinp   hinn   houtp  houtn  hcm    hcm    nb     vcm    vddh   0      bpf_gm
+vhip   hinp   vcm    0      ac {acph}
+vhin   hinn   vcm    0      ac {acph} 180
+vhop   houtp  vhold  0
+vhon   houtn  vhold  0
 
 * ------------------------------------------------------------------------------
 * Kit resistor alone, same geometry as the one in the bias block
@@ -101,11 +114,31 @@ reset
 ac lin 1 1k 1k
 let gout = -real(i(vsh))*1e6
 let gain = 20*log10($gm_value/gout)
+set gain_value = "$&gain"
+set gout_value = "$&gout"
+
+* ==============================================================================
+* Output conductance and phase of G, 265 MHz
+* ==============================================================================
+
+ac lin 1 265e6 265e6
+let gout_265 = -real(i(vsh))*1e6
+set gout_265_value = "$&gout_265"
+
+alterparam aco=0
+alterparam acph=0.5
+reset
+ac lin 1 265e6 265e6
+let g_265 = i(vhop) - i(vhon)
+let phase_265 = 180/pi*cph(g_265)
 
 if $run_ok eq 1
   echo "gm_us = $gm_value"
   echo "gr_product = $gr_value"
-  echo "gain_db = $&gain"
+  echo "gain_db = $gain_value"
+  echo "gout_us = $gout_value"
+  echo "gout_265_us = $gout_265_value"
+  echo "gm_phase_deg = $&phase_265"
 else
   echo "error: bias not running at the operating point"
 end

@@ -220,3 +220,69 @@ def test_unreadable_file_fails(tmp_path):
 def test_trim_code_outside_range_fails(units):
     with pytest.raises(ValueError):
         synth.bank_capacitance(units["cap"]["ground"], 16)
+
+
+# ==============================================================================
+# Lag, buffer loss, gain setting and input parts
+# ==============================================================================
+
+def one_node(delay=0.0, loss=None):
+    """Input cell of 1 mS into a node of 1 pF and a 1 mS termination."""
+    cells = [{"name": "gm_in", "from": "in", "to": "v1", "units": 1, "sign": 1},
+             {"name": "gm_t1", "from": "v1", "to": "v1", "units": 1, "sign": -1}]
+    return synth.Network(["v1"], cells, {"v1": 1e-12}, [], "v1", g_unit=1e-3, delay=delay, loss=loss)
+
+
+def test_delay_turns_the_phase():
+    """H = G e^-jwt / (jwC + G e^-jwt) with G = 1 mS, C = 1 pF, t = 100 ps."""
+    f = 1e8
+    w = 2 * math.pi * f
+    lag = np.exp(-1j * w * 100e-12)
+    expected = lag / (1j * w * 1e-9 + lag)
+    late = one_node(delay=100e-12).response([f])[0]
+    assert late == pytest.approx(expected, rel=1e-9)
+    assert np.angle(late) < np.angle(one_node().response([f])[0])
+
+
+def test_lag_raises_the_gain_of_a_resonator(units, design):
+    quick = synth.build_network(design, units)
+    late = synth.build_network(design, units)
+    late.delay = quick.delay * 1.3
+    assert synth.figures(late)["gain_265_db"] > synth.figures(quick)["gain_265_db"]
+
+
+def test_loss_lowers_the_gain():
+    plain = abs(one_node().response([1e6])[0])
+    lossy = abs(one_node(loss={"v1": 1e-3}).response([1e6])[0])
+    assert plain == pytest.approx(1.0, rel=1e-3)
+    assert lossy == pytest.approx(0.5, rel=1e-3)
+
+
+def test_gain_setting_lands_on_zero(units, design):
+    placed = synth.set_gain(design, units)
+    expected = synth.figures(synth.build_network(placed, units))["gain_265_db"]
+    assert expected + units["calibration"]["gain_offset_db"] == pytest.approx(0.0, abs=0.05)
+    assert placed["input_shunt_f"] >= 0
+
+
+def test_input_parts_keep_the_time_constant(units, design):
+    placed = synth.set_gain(design, units)
+    parts = synth.input_coupling(placed, units)
+    gates = sum(cell["units"] for cell in placed["cells"] if cell["from"] == "in") * units["unit"]["tt"]["c_in_f"]
+    total = units["unit"]["tt"]["c_couple_f"] + placed["input_shunt_f"] + gates
+    assert parts["res_ohm"] * total == pytest.approx(synth.TAU_COUPLE_S, rel=1e-6)
+    assert parts["cap_w_um"] ** 2 * synth.MIM_F_PER_UM2 == pytest.approx(units["unit"]["tt"]["c_couple_f"], rel=1e-6)
+
+
+def test_unit_budget_costs_score(units, design):
+    big = {key: ([dict(item) for item in value] if isinstance(value, list) else value) for key, value in design.items()}
+    big["cells"][0]["units"] += synth.UNIT_BUDGET
+    assert synth.score(big, units)[0] > synth.score(design, units)[0] + synth.UNIT_BUDGET
+
+
+def test_missing_calibration_fails(tmp_path):
+    text = UNITS_FILE.read_text()
+    path = tmp_path / "gm_unit.toml"
+    path.write_text(re.sub(r"(?m)^gain_offset_db.*$", "", text))
+    with pytest.raises(ValueError):
+        synth.load_units(path)

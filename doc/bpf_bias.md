@@ -8,8 +8,8 @@ trim budget to hold. A constant-gm core alone does not achieve this, because the
 moderate inversion with short channels and cascodes, and its G follows the tail current rather than 1/R.
 
 The loop is built from a replica of the bpf_gm half circuit. M32 and M33 are copies of one pair device
-(W = 16 um, L = 0.15 um, four fingers), both with their gates on vcm, each under a copy of the pair cascode
-(M34, M35, gate on vdda). M36 is a copy of the bpf_gm tail on the local line nbr, so the replica source node
+(W = 7 um, L = 0.13 um, two fingers), both with their gates on vcm, each under a copy of the pair cascode
+(M34, M35, W = 6 um, L = 0.15 um, gate on vdda). M36 is a copy of the bpf_gm tail (W = 26 um, L = 0.5 um) on the local line nbr, so the replica source node
 ta sits at the tail voltage of the units. The PMOS mirror M37/M38 forces M33 to carry twice the current of
 M32, and R5 (rppd, 1 um x 6.4 um) in the source of M32 takes up the gate-voltage difference. At balance
 Vgs(2I) - Vgs(I) = I x R5, so the secant transconductance of the cascoded device between I and 2I is 1/R5.
@@ -88,6 +88,20 @@ and 1.32 V, and ff at 85 C and 1.08 V. The change of G x R is taken against tt.
 | itot_ua | 67.0 | 49.2 | 88.7 | 52.4 | 86.2 |
 | gain_db | 47.5 | 52.0 | 41.2 | 52.3 | 40.0 |
 | vcm error (mV) | -1.4 | -7.2 | -0.6 | -26.5 | +19.8 |
+
+The table above was taken with the earlier bpf_gm unit (pair W = 16 um, L = 0.15 um). After the unit's
+pair and cascode were made faster, the replica devices were resized to match, and `signoff sim
+signoff/bpf265.toml gmtrack --corner C --samples 0` (schematic) gave the figures below. The crossings were
+not run again with this sizing.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm_us | 497.8 | 461.1 | 538.5 |
+| r_kohm | 1.714 | 1.869 | 1.563 |
+| gr_product | 0.8534 | 0.8617 | 0.8414 |
+| change of G x R | 0 | +1.0% | -1.4% |
+| itot_ua | 80.5 | 61.5 | 102.7 |
+| gain_db | 46.4 | 51.8 | 41.1 |
 
 The G x R product must stay within 3% at the three corners and within 5% at the crossings. The crossing at
 ss and 1.32 V misses by 0.2%. With an ideal vcm of exactly vdda - 0.25 V the same loop moved G x R by less

@@ -15,11 +15,14 @@ The phase of G sets the Q of the filter's resonators, because two lagging units 
 conductance of about G times the lag on each node. Most of the lag comes from the cascode node (pair drain to
 cascode source), whose capacitance is dominated by gate overlap and junctions that scale with width. The pair
 is therefore narrow (7 um at L = 0.13 um) and runs at 34 uA per side, and the cascode uses L = 0.15 um, which
-puts the cascode pole near 6 GHz. The remaining delay of about 30 ps (2.8 degrees at tt without the
-lead) is cancelled by C7 and C8, which couple
-each input onto the output of the opposite device (inn onto outn, inp onto outp). Each injects jwC times the
-input voltage in the same sense as the pair current, a lead of C / G. The lead caps load the input and the
-output of the unit by 8.3 fF each, and the cin and cout figures of section 5 include them.
+puts the cascode pole near 6 GHz. The remaining lag of about 30 ps (2.8 degrees at 265 MHz, gm bench, tt) is
+not cancelled in the cell. The synthesis carries it as a delay on every transconductance (bpf265 element
+synthesis, section 1).
+
+Lead capacitors from each input onto the output of the opposite device were tried and removed. They cut the
+lag from 2.8 to 1.2 degrees (gm bench, tt), but they also pass each output back to its own input. The two
+units of a gyrator are not equal in size, so this reverse path does not cancel and acts as a capacitive
+coupling between the V and U nodes. With them the filter peaked by 25 dB at 317 MHz (bench ac, tt, schematic).
 
 A cross-coupled NMOS pair (M14, M15) with its own small tail (M16) cancels about half of the remaining output
 conductance. Its tail is mirrored from nb, so its gm follows the constant-gm bias. A cross-coupled PMOS pair
@@ -67,7 +70,6 @@ Every device is listed below with its size and the reason for it.
 | M8, M9, M11, M12 | nmos | 1u / 1u / 1 | Long, for linear range over the node swing |
 | M10, M13 | nmos | 2u / 0.5u / 1 | 1 x the reference, 5 uA each |
 | C1, C2 | cap_cmim | 1.6u x 1.6u | Feedforward onto cmo, sets the loop phase |
-| C7, C8 | cap_cmim | 2.3u x 2.3u | Phase lead, 8.3 fF equals G times the delay left by the cascode node |
 | C3 to C6 | cap_cpara | 2 to 3 fF | Estimated wire loads on tail, pair drains and cmo |
 
 The tail ratio to the nb reference is 13 for the pair, 2 x 1 for the sensing pairs and 0.25 for the
@@ -87,48 +89,49 @@ pair Vgs is lowest.
 
 ## 5. Results
 
-The figures below come from the gm and cmfb benches on the schematic. The gm bench holds the outputs on
-1.2 pF of cap_cmim per side, shorted differentially so that the cell's own loop sets the common mode.
-Capacitances are AC admittances at 1 MHz of an unloaded unit. The phase of G is taken at 265 MHz on a unit
-whose outputs are held at vcm by 0 V sources, with G = (current into outp - current into outn) /
-(v(inp) - v(inn)), and the flatness is the spread of |G| from 150 to 400 MHz.
+Every figure in this section was taken on the schematic, with each bench run once per corner and no mismatch
+samples. The gm bench holds the outputs on 1.2 pF of cap_cmim per side, shorted differentially so that the
+cell's own loop sets the common mode. Capacitances are AC admittances at 1 MHz of an unloaded unit. The phase
+of G is taken at 265 MHz on a unit whose outputs are held at vcm by 0 V sources, with G = (current into outp -
+current into outn) / (v(inp) - v(inn)), and the flatness is the spread of |G| from 150 to 400 MHz. The output
+conductance is measured across both outputs.
 
 The gm bench runs each corner at two reference currents. The unit current (iunit) is the reference that gives
 G = 0.5 mS at that corner and stands for the constant-gm bias, and 5 uA is the fixed reference.
-The unit current points are listed first.
+The unit current points are listed first (gm bench).
 
 | Figure | tt (5 uA) | ss_cold (5.3 uA) | ff_hot (4.9 uA) |
 |---|---|---|---|
 | gm_unit_us | 497.0 | 501.4 | 500.8 |
-| gm_phase_deg (negative is a lag) | -1.23 | -1.30 | -1.21 |
-| gm_delay_ps | 12.9 | 13.7 | 12.7 |
-| gm_flat_pct | 0.29 | 0.34 | 0.24 |
+| gm_phase_deg (negative is a lag) | -2.82 | -3.03 | -2.64 |
+| gm_delay_ps | 29.6 | 31.8 | 27.7 |
+| gm_flat_pct | 0.09 | 0.12 | 0.08 |
 | gout_unit_us | 2.41 | 1.57 | 4.18 |
 | gain_unit_db | 46.3 | 50.1 | 41.6 |
-| cin_unit_ff | 20.6 | 21.5 | 19.8 |
-| cout_unit_ff | 48.3 | 47.8 | 47.8 |
+| cin_unit_ff | 12.3 | 12.4 | 12.3 |
+| cout_unit_ff | 39.5 | 39.2 | 40.3 |
 | itot_unit_ua | 80.3 | 69.1 | 93.0 |
 
-The same figures at the fixed 5 uA reference, with the cmfb bench, follow.
+The same figures at the fixed 5 uA reference (gm bench) follow, with the phase margin of the cmfb bench.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gm_us | 497.0 | 481.7 | 507.2 |
-| gm_phase_5ua_deg | -1.23 | -1.34 | -1.20 |
+| gm_phase_5ua_deg | -2.82 | -3.14 | -2.61 |
 | gout_us | 2.41 | 1.44 | 4.28 |
 | gain_db | 46.3 | 50.5 | 41.5 |
 | gm_4ua_us, gm_6p5ua_us | 429, 590 | 413, 576 | 441, 597 |
 | gain_4ua_db, gain_6p5ua_db | 47.5, 44.8 | 52.1, 48.7 | 42.5, 40.2 |
 | gmid_pair | 16.0 | 18.8 | 14.1 |
 | itot_ua | 80.3 | 65.4 | 94.6 |
-| cin_ff | 20.6 | 21.5 | 19.8 |
-| cout_ff | 47.8 | 48.2 | 47.9 |
+| cin_ff | 12.3 | 12.4 | 12.3 |
+| cout_ff | 39.5 | 39.1 | 40.4 |
 | cnb_ff | 111.7 | 112.5 | 112.1 |
 | cm_error_mv (one unit, three tied units) | -10.0 | -8.0 | -11.5 |
 | recover_cm_mv, recover_vd_mv | -10.0, 0.08 | -8.0, 0.12 | -11.5, 0.03 |
 | pd_na | 1.1 | 0.07 | 33.7 |
-| pm_deg (worse node) | 51.9 | 50.7 | 54.2 |
-| ugf_mhz (21 units on 2.4 pF) | 58.4 | 59.3 | 54.6 |
+| pm_deg (worse node, cmfb bench) | 51.7 | 50.6 | 54.1 |
+| ugf_mhz (21 units on 2.4 pF, cmfb bench) | 59.8 | 61.0 | 55.7 |
 
 The cmfb bench breaks the cmo and cmg lines of a 21-unit node on 2.4 pF per side (node A) and of a 4-unit
 node on 2.0 pF per side (node B), and takes the return ratio from one voltage-injection and one
@@ -141,15 +144,33 @@ Note that the unit current follows the tail. At fast and hot the tail Vds of 0.5
 modulation, so the tail carries about 16 times the reference instead of 13, and less reference is needed for
 0.5 mS there than at typical.
 
+In the filter the units are biased by bpf_bias. The gmtrack bench feeds one unit from bpf_bias and gives
+the figures below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm_us | 497.8 | 461.1 | 538.5 |
+| gm_phase_deg | -2.82 | -3.26 | -2.49 |
+| gout_us | 2.39 | 1.18 | 4.76 |
+| gain_db | 46.4 | 51.9 | 41.1 |
+| itot_ua | 80.5 | 61.5 | 102.7 |
+| G x R against tt (%) | 0 | +1.0 | -1.4 |
+
+The lag and the output conductance both move with the corner. Slow and cold gives more lag and less loss than
+typical, and fast and hot gives less lag and more loss.
+
 ## 6. Crossings and mismatch
 
 These runs were made once on the schematic, outside the sign-off corners, at the unit current of the nearer
-corner.
+corner. They were made while the lead capacitors of section 1 were still in the cell and were not repeated
+after their removal. The capacitors do not change the operating point or the gm and gain figures, which are
+taken at 1 kHz. Their removal moved the cmfb margin by 0.2 degrees or less at the sign-off corners. The phase
+of G at the crossings was not measured again and is left out.
 
 | Run | Result |
 |---|---|
-| gm, ff process, 85 C, 1.08 V, 4.9 uA | gm 460 uS, phase -1.32 deg, gain 42.9 dB, pair margin 63 mV, cascode margin 44 mV |
-| gm, ss process, -20 C, 1.32 V, 5.3 uA | gm 564 uS, phase -1.18 deg, gain 48.0 dB, all margins above 110 mV |
+| gm, ff process, 85 C, 1.08 V, 4.9 uA | gm 460 uS, gain 42.9 dB, pair margin 63 mV, cascode margin 44 mV |
+| gm, ss process, -20 C, 1.32 V, 5.3 uA | gm 564 uS, gain 48.0 dB, all margins above 110 mV |
 | cmfb, ff process, 85 C, 1.08 V | pm_deg 54.0, ugf 51 MHz |
 
 The net output conductance stayed positive in every run. Mismatch samples were not run on this sizing.
@@ -160,7 +181,6 @@ The cell's own two-tone linearity was not run. The filter's im3 bench covers it 
 assumes no transmission backwards across the cmo and cmg break, which holds to the extent that the Cgd of the
 sensing pairs can be neglected.
 
-C7 and C8 also pass the output voltage back to the input of the same unit. In a gyrator the two units couple
-the same pair of nodes with opposite signs, so their lead capacitors form a straight and a crossed bridge of
-equal value, and what remains is capacitance on each node. Terminations and single coupling units keep a
-bridge of 8.3 fF per side. The filter benches were not rerun with this sizing.
+The cell has no deliberate path from its outputs back to its inputs. What remains is the gate-drain overlap of
+the pair behind the cascode, which was not measured on its own. The filter's response with this sizing, and
+how far it depends on the lag of the units, is given in bpf265 element synthesis, section 6.

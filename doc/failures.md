@@ -50,7 +50,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | F1 | The 5x parasitic rule is missed on five of six nodes | Cell capacitance per unit of G, and V1 and V3 carry many units | Open: unit capacitance cut from 69 to 52 fF a unit; rule still printed as missed |
 | F2 | Not predistortable at a unit gain of 16 to 25 | Loss shift above the lowest pole's real part | Unit gain of 41 to 50 dB |
 | F3 | Model gain 1.4 dB above the transistors at tt, and the offset moves with corner (bench ac) | Losses and phase the model leaves out | Gain calibration at tt; the corner spread is open |
-| F4 | Gain +2.6 dB at ss_cold and -1.8 dB at ff_hot, bandwidth 43.9 and 44.0% (bench ac) | The response is very sensitive to the remaining 2.8 degree lag and to the unit losses | Open: see `signoff/pending` |
+| F4 | Gain +2.6 dB at ss_cold and -1.8 dB at ff_hot, bandwidth 43.9 and 44.0% (bench ac) | The response is very sensitive to the unit's lag, which in the filter moves from -3.26 degrees at ss_cold to -2.49 at ff_hot (bench gmtrack), and to the output conductance, 1.2 to 4.8 uS. The synthesis took the tt unit figures at every corner and counted the output conductance at half its per-side value, so it predicted neither | Open: see section 7 |
 | F5 | Gain could only move in 3.5 dB steps | gm_in is a whole number of units | A shunt cap_cmim at the input gates divides off the excess |
 
 ## 6. Benches and tools
@@ -61,3 +61,17 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | T2 | PMOS drain and source swapped in a typed schematic | The kit's PMOS symbol has its source on top | Labels placed from the symbol's own pin list |
 | T3 | A whole-macro transient took 20 minutes | About 2,000 PSP devices, a quarter of them bank switches | Shorter timeline; the run stays in CI with a longer limit |
 | T4 | A measure that finds no crossing voids the run | signoff refuses a run whose measure found nothing | Settling is taken as the last crossing of the band |
+
+## 7. Attempts on the corner response
+
+The rows gain_265 and bandwidth miss at ss_cold and ff_hot. The attempts below were run on the schematic with
+bench ac (or the same deck run by hand with the corner's model sections), each with the corner's trim code.
+
+| No. | Change | tt | ss_cold | ff_hot | Result |
+|---|---|---|---|---|---|
+| A1 | Committed design (gain +dB, centre %, FBW %) | +0.46, +0.11, 45.2 | +2.59, +1.35, 43.9 | -1.84, -0.90, 44.0 | Gain and FBW miss at both extremes |
+| A2 | rppd of about 460 ohm in series with each used bank unit, design not placed again | -2.11, -1.42, 40.6 | not run | -4.35, -1.88, 40.2 | Damping rises everywhere; the tt to ff_hot gap stays 2.2 dB, because the trim code cancels the resistor's R x C spread while the lag does not follow it |
+| A3 | Always-on NMOS (W 1 um, L 0.13 um) in series with each used fixed plate, design not placed again | -1.47, -0.69, 42.0 | -0.67, -1.83, 36.4 | -3.24, -1.22, 41.8 | The ss_cold to ff_hot spread falls from 4.4 to 2.6 dB, as the switch resistance moves the same way as the lag; FBW misses until the design is placed again with the switch modelled |
+
+A3 needs the synthesis to model the switch as a bank admittance jwC/(1 + jwRC) with R per corner, to score
+all three corners, and a new port on bpf_cap for the fixed plate's switch side.
