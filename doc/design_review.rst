@@ -138,9 +138,15 @@ given below.
    * - S1
      - The trim span was checked on the bank alone, while the untrimmed cell
        parasitics on each V and U node shrink the node's span below 25%.
-     - See section 3 of ``doc/bpf_cap.md`` for the bank sizing against the
-       whole node, and bench ``trim``, which measures a loaded node too.
+     - Held. Bench ``trim`` now measures every V and U node with all its
+       cells, bank units, clamp, wire load and buffer attached
+       (``spice/bpf_nodes.spice``), and its figures are the worst of the
+       six nodes. The banks leave the fixed plate of some units off so that
+       the trimmed share of each node comes near 25.6% in the model, but the
+       measured nodes still miss: V1 spans 21.1% at tt and 20.0% at ff_hot.
+       Both trim rows stand in ``signoff/pending``.
    * - S2
      - The sequencer has no defined state when the supplies rise with pd low.
-     - Open. The datasheet requires pd high until both supplies are valid;
-       a power-on reset is listed in ``signoff/pending``.
+     - Held, open. The datasheet requires pd high until both supplies are
+       valid. A power-on reset and a bench case with pd low from the start
+       are listed in ``signoff/pending``.

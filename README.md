@@ -19,7 +19,35 @@ clocked wake-up sequencer that raises READY.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives every locked row of the specification with the figures of the `signoff run` of this
+revision, all from the schematic (no layout is drawn yet), at the corner's fixed trim code. A row marked
+"missed" is listed with its reason in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.46 | 2.59 | -1.84 | ac | missed at ss_cold, ff_hot |
+| Centre error after trim (%) | -4 to 4 | 0.11 | 1.35 | -0.90 | ac | met |
+| Fractional bandwidth (%) | 45 to 60 | 45.2 | 43.9 | 44.0 | ac | missed at ss_cold, ff_hot |
+| Rejection at 50 MHz (dB) | 25 or more | 43.6 | 45.6 | 41.7 | ac | met |
+| Rejection at 570 MHz (dB) | 25 or more | 45.9 | 46.4 | 44.9 | ac | met |
+| Centre error at code 7 (%) | printed | -3.4 | -16.1 | 12.1 | ac | printed |
+| Mismatch yield, 40 samples | 0.975 or more | | see note | | ac | missed |
+| Trim span of the narrowest node (%) | 25 or more | 21.1 | 22.2 | 20.0 | trim | missed |
+| Largest trim step of any node (%) | 3.5 or less | 3.56 | 4.04 | 3.58 | trim | missed |
+| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | -0.17 | 1.44 | -2.17 | wake | met at tt (function_tt), missed at ff_hot |
+| Wake-up, PD release to READY and tone settled (ns) | 300 or less | 189 | 189 | 184 | wake | met |
+| Active power (mW) | 10 or less | 7.54 | | | wake | met |
+| Powered-down current (uA) | 10 or less | | | 2.72 | wake | met |
+| CMFB phase margin, heaviest node (deg) | 45 or more | 51.7 | 50.6 | 54.1 | cmfb | met |
+| Bias start-up (ns) | 150 or less | 67.6 | 102.3 | 39.9 | bias | met |
+| Model centre against transistors (%) | -2 to 2 | | | | model | not built |
+| Sequencer bench, reset test, flow | 0 failures, 0 unknown, no violation, slack 0 or more | | | | seq_* | not built |
+| In-band IM3 (dBc), stretch | -35 or less | -14.0 | | | im3 | missed (stretch) |
+| Input-referred noise (nV/rtHz), stretch | 25 or less | 19.0 | | | noise | met (stretch) |
+
+In the mismatch run at ss_cold the response peaks by up to 14 dB, and 21 of the 40 samples lose a band edge
+altogether, so no yield figure is printed. The whole CI run took 39 minutes on 8 cores, most of it in the
+whole-macro transient at ss_cold; that is above the 30 minutes aimed at.
 
 ## Use
 

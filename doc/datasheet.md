@@ -13,7 +13,7 @@ places one above it. All signal paths are fully differential.
 
 The input is AC-coupled onto an input transconductor that drives V1, and V3 drives an AC-coupled
 source-follower buffer. Every transconductor is a whole number of one unit cell, so the filter is built from
-53 identical units. A constant-gm bias servos a replica of the unit so that its transconductance tracks 1/R
+54 identical units. A constant-gm bias servos a replica of the unit so that its transconductance tracks 1/R
 of the kit's rppd, and a 4-bit capacitor trim takes out the R x C spread of the process. A wake-up
 sequencer brings the bias, the cells and the clamps up in order and raises READY.
 
@@ -64,8 +64,43 @@ benches fix for each corner.
 
 ## 5. Electrical characteristics
 
-RESULTS_TABLE
+The figures below are from the `signoff run` of this revision on the schematic, at each corner's trim
+code, with the 100 ohm differential source and 0.3 pF on each output. The corners are listed in section 4.
+
+| Parameter | Condition | tt | ss_cold | ff_hot | Unit | Bench |
+|---|---|---|---|---|---|---|
+| Gain at 265 MHz | differential output over source EMF | 0.46 | 2.59 | -1.84 | dB | ac |
+| Centre frequency error | after trim | 0.11 | 1.35 | -0.90 | % | ac |
+| Centre frequency error | code 7 | -3.4 | -16.1 | 12.1 | % | ac |
+| Fractional bandwidth | -3 dB edges against peak gain | 45.2 | 43.9 | 44.0 | % | ac |
+| Rejection | 50 MHz, against 265 MHz | 43.6 | 45.6 | 41.7 | dB | ac |
+| Rejection | 570 MHz, against 265 MHz | 45.9 | 46.4 | 44.9 | dB | ac |
+| In-band peaking | 206.9 to 339.4 MHz | 0.91 | 2.65 | 0.22 | dB | ac |
+| Settled tone gain | 265 MHz, 20 mV peak differential | -0.17 | 1.44 | -2.17 | dB | wake |
+| Wake-up time | pd release to ready and tone within 1 dB | 189 | 189 | 184 | ns | wake |
+| Supply power | active, all supplies | 7.54 | 5.36 | 10.35 | mW | wake |
+| Powered-down vdda current | larger of before release and 200 ns after re-entry | 0.083 | 0.009 | 2.72 | uA | wake |
+| Input-referred noise | 265 MHz, .noise | 19.0 | | | nV/rtHz | noise |
+| In-band IM3 | two tones of 100 mV peak differential | -14.0 | | | dBc | im3 |
+| Trim span, narrowest node | (C15 - C0)/(C15 + C0) | 21.1 | 22.2 | 20.0 | % | trim |
+| Trim step, largest of any node | of the mid-range capacitance | 3.56 | 4.04 | 3.58 | % | trim |
+
+The limits of the specification are met at tt for every row above but the trim rows and the stretch IM3 row.
+At ss_cold and ff_hot the gain, the bandwidth and the settled tone gain are outside their limits, because the
+response is sensitive to the 2.5 to 3.3 degree lag of the unit transconductor and to its output conductance,
+both of which move over corners. The linearity is poor: at 100 mV peak differential the internal U1 node swings
+three times the input, and the settled tone gain falls by about 4 dB, so the wake bench drives a 20 mV tone.
+Power at ff_hot exceeds 10 mW; the specification bounds power at tt only.
 
 ## 6. Verification
 
-VERIFICATION_TEXT
+Every figure in this datasheet is from the schematic in ngspice, with the kit's junction areas and
+estimated wire loads; no layout has been drawn or extracted. The whole macro runs with the sequencer as
+compiled SystemVerilog in d_cosim (bench wake) at tt, ss_cold and ff_hot. The filter core alone is judged
+in bench ac, with 40 fixed-seed mismatch samples at ss_cold. Each leaf cell has its own bench (gm, gmtrack,
+cmfb, bias, buf, clamp, trim), described in its note in this folder.
+
+The following was not run: the real-number model and its agreement with the transistors, the sequencer's
+self-checking bench, reset test and OpenROAD flow, the crossings of the corners for most blocks, a wake-up
+run with vddd 50 mV away from vdda, and a power-up with pd low. The open items and their reasons are in
+`signoff/pending`, and the design failures met so far in `failures.md`.
