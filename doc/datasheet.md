@@ -39,7 +39,7 @@ The macro has the pins below. Every analog pin is referred to vssa.
 ## 3. Operation
 
 With pd high every current source is off, both sides of every V and U node and the buffer gates are pulled
-to vssa, and the outputs are low. When pd falls, the sequencer synchronises the release to clk and raises
+to vssa, and the buffer's followers and sinks are off. When pd falls, the sequencer synchronises the release to clk and raises
 en_bias, which starts the bias alone. Six clock cycles later it raises en_cells, which releases the ground
 clamps and starts every tail, load and common-mode loop, while the differential clamps still hold each node
 pair together. Eight cycles later it opens the differential clamps, and two cycles after that it raises

@@ -61,6 +61,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | T2 | PMOS drain and source swapped in a typed schematic | The kit's PMOS symbol has its source on top | Labels placed from the symbol's own pin list |
 | T3 | A whole-macro transient took 20 minutes | About 2,000 PSP devices, a quarter of them bank switches | Shorter timeline; the run stays in CI with a longer limit |
 | T4 | A measure that finds no crossing voids the run | signoff refuses a run whose measure found nothing | Settling is taken as the last crossing of the band |
+| T5 | Bench trim at ss_cold ran past its 30-minute limit in CI | Every code's operating point fails dynamic gmin stepping and falls back to true gmin stepping; a 10 GOhm shunt on every node did not help | Limit raised to 60 minutes; the cause is open |
 
 ## 7. Attempts on the corner response
 
