@@ -46,7 +46,7 @@ revision, all from the schematic (no layout is drawn yet), at the corner's fixed
 | Input-referred noise (nV/rtHz), stretch | 25 or less | 19.0 | | | noise | met (stretch) |
 
 In the mismatch run at ss_cold the response peaks by up to 14 dB, and 21 of the 40 samples lose a band edge
-altogether, so no yield figure is printed. A whole CI run on 8 cores took 39 to 45 minutes in the runs made
+altogether, so no yield figure is printed. A whole CI run on 8 cores took 39 to 48 minutes in the runs made
 so far, most of it in the whole-macro transient and the trim bench at ss_cold, above the 30 minutes aimed at.
 
 ## Use
