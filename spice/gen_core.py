@@ -79,16 +79,19 @@ def transconductor_lines(cell):
     return lines
 
 
-def grounded_lines(bank):
-    """Units past units - fixed_off leave their fixed plate on vssa, which sets the node's trimmed share."""
+def grounded_lines(bank, pins=None):
+    """Units past units - fixed_off leave their fixed plate on vssa, which sets the node's trimmed share.
+
+    pins puts the two sides on other nets, as the node fixtures do; names stay the node's.
+    """
     units, fixed_off = int(bank["units"]), int(bank.get("fixed_off", 0))
     if not 0 <= fixed_off <= units:
         raise ValueError(f"node {bank['node']}: fixed_off {fixed_off} outside 0..{units}")
     lines = [f"* {bank['node']}: {units} units a side, {fixed_off} without their fixed part"]
-    for side in sides(bank["node"]):
+    for side, pin in zip(sides(bank["node"]), pins or sides(bank["node"])):
         for unit in range(units):
-            fixed = "vssa" if unit >= units - fixed_off else side
-            lines.append(f"xc{side}_{unit} {side} {TRIM} vssa {fixed} bpf_cap")
+            fixed = "vssa" if unit >= units - fixed_off else pin
+            lines.append(f"xc{side}_{unit} {pin} {TRIM} vssa {fixed} bpf_cap")
     return lines
 
 
@@ -229,15 +232,10 @@ def node_fixture_text(design):
     lines = banner("bpf_nodes.spice", "every filter node alone, for the trim bench")
     cells = design["transconductors"]
     for node in ALL_NODES:
-        p, n = sides(node)
         lines += [f".subckt bpf_node_{node} p n {TRIM} {TRIM_BAR} nb vcm vbg vdda vssa", ""]
         for bank in design["grounded"]:
             if bank["node"] == node:
-                units, fixed_off = int(bank["units"]), int(bank.get("fixed_off", 0))
-                for side, name in (("p", p), ("n", n)):
-                    for unit in range(units):
-                        fixed = "vssa" if unit >= units - fixed_off else side
-                        lines.append(f"xc{name}_{unit} {side} {TRIM} vssa {fixed} bpf_cap")
+                lines += [line for line in grounded_lines(bank, ("p", "n")) if not line.startswith("*")]
         for bank in design["floating"]:
             if node in (bank["a"], bank["b"]):
                 for side in ("p", "n"):
