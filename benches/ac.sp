@@ -70,24 +70,35 @@ save outp outn
 * ------------------------------------------------------------------------------
 * Response at the corner code
 * ------------------------------------------------------------------------------
-ac dec 100 10e6 2e9
+* The stop band is taken first, and its two gains are kept in variables because
+* the band sweep below opens a new plot.
+ac dec 20 10e6 2e9
 let gain_db = db(v(outp) - v(outn))
-meas ac gain_265_db find gain_db at=265e6
 meas ac gain_50 find gain_db at=50e6
 meas ac gain_570 find gain_db at=570e6
+set gain_50_kept = $&gain_50
+set gain_570_kept = $&gain_570
+wrdata ac_response.txt gain_db
+
+* A linear grid of 2 MHz (0.75% at 265 MHz) so that a sharp in-band peak is
+* read within a few tenths of a dB; a log grid of 2.3% read it up to 3 dB low.
+ac lin 231 100e6 560e6
+let gain_db = db(v(outp) - v(outn))
+meas ac gain_265_db find gain_db at=265e6
 meas ac peak max gain_db from=150e6 to=450e6
 meas ac band_max max gain_db from=206.9e6 to=339.4e6
 let edge_level = peak - 3
-meas ac f_low when gain_db=edge_level rise=1 from=60e6 to=265e6
-meas ac f_high when gain_db=edge_level fall=1 from=265e6 to=1.5e9
+meas ac f_low when gain_db=edge_level rise=1 from=100e6 to=265e6
+meas ac f_high when gain_db=edge_level fall=1 from=265e6 to=560e6
 
 let fc = sqrt(f_low*f_high)
 let fc_error_pct = (fc/265e6 - 1)*100
 let fbw_pct = (f_high - f_low)/fc*100
-let rejection_50_db = gain_265_db - gain_50
-let rejection_570_db = gain_265_db - gain_570
+let rejection_50_db = gain_265_db - $gain_50_kept
+let rejection_570_db = gain_265_db - $gain_570_kept
 let peaking_db = band_max - gain_265_db
 let mc_pass = (abs(gain_265_db) le 2) and (peaking_db lt 1.5)
+
 echo "trim_code_used = $&cs_code"
 echo "fc_error_pct = $&fc_error_pct"
 echo "fbw_pct = $&fbw_pct"
@@ -95,19 +106,21 @@ echo "rejection_50_db = $&rejection_50_db"
 echo "rejection_570_db = $&rejection_570_db"
 echo "peaking_db = $&peaking_db"
 echo "mc_pass = $&mc_pass"
-wrdata ac_response.txt gain_db
 
 * ------------------------------------------------------------------------------
 * Untrimmed centre
 * ------------------------------------------------------------------------------
+* Printed only. At code 7 the band of a far corner lies well off 265 MHz, and an
+* edge may fall outside the sweep, so the bench lists these measures in may_fail:
+* a miss here never voids the trimmed figures above.
 alterparam trim_code = 7
 reset
-ac dec 100 10e6 2e9
+ac lin 251 100e6 600e6
 let gain_db = db(v(outp) - v(outn))
-meas ac peak_untrimmed max gain_db from=150e6 to=450e6
+meas ac peak_untrimmed max gain_db from=120e6 to=500e6
 let edge_untrimmed = peak_untrimmed - 3
-meas ac f_low_untrimmed when gain_db=edge_untrimmed rise=1 from=60e6 to=265e6
-meas ac f_high_untrimmed when gain_db=edge_untrimmed fall=1 from=265e6 to=1.5e9
+meas ac f_low_untrimmed when gain_db=edge_untrimmed rise=1 from=100e6 to=500e6
+meas ac f_high_untrimmed when gain_db=edge_untrimmed fall=1 from=$&f_low_untrimmed to=600e6
 let fc_untrimmed_error_pct = (sqrt(f_low_untrimmed*f_high_untrimmed)/265e6 - 1)*100
 echo "fc_untrimmed_error_pct = $&fc_untrimmed_error_pct"
 .endc

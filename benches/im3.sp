@@ -53,9 +53,10 @@ rtrim3 trim3_src trim3 1k
 * Two tones and load
 * ------------------------------------------------------------------------------
 * 100 mV peak differential EMF a tone, 100 ohm differential source.
-* Tones 20 MHz apart share a 200 ns period, so the window below holds whole cycles.
-.param f_one = 255e6
-.param f_two = 275e6
+* Tones at multiples of 20 MHz, so the 100 ns window below holds whole cycles
+* of both tones and of both third-order products.
+.param f_one = 260e6
+.param f_two = 280e6
 .param tone  = 0.05
 .csparam cs_f_one = {f_one}
 .csparam cs_f_two = {f_two}
@@ -72,9 +73,11 @@ xdut inp inn outp outn en_bias en_cells hold trim0 trim1 trim2 trim3 vdda vssa b
 cloadp outp 0 0.3p
 cloadn outn 0 0.3p
 
+.options method=trap
+
 .control
 save outp outn
-tran 20p 320n 120n 20p
+tran 50p 180n 80n 50p
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
 let t = time

@@ -35,11 +35,17 @@ bpf265 wake: power-down, wake-up, settled tone and re-entry of the whole macro
 * ------------------------------------------------------------------------------
 * Timing of the run
 * ------------------------------------------------------------------------------
-.param t_release = 40n
-.param t_reenter = 420n
-.param t_stop    = 630n
-.param tone_amp  = 0.01
+* Trapezoidal integration: gear's numerical damping at the 100 ps step took
+* 0.25 dB off the tone against the ac bench.
+.options method=trap
+
+* Re-entry falls on a whole number of tone periods, where the cancelling source
+* below stops the tone, so the power-down stretch runs with a quiet input.
 .param f_tone    = 265e6
+.param t_release = 40n
+.param t_reenter = {100/f_tone}
+.param t_stop    = {t_reenter + 210n}
+.param tone_amp  = 0.002
 
 .csparam cs_vdd       = {vdd}
 .csparam cs_vddd      = {vddd}
@@ -79,10 +85,12 @@ rtrim3 trim3_src trim3 1k
 * Tone source and loads
 * ------------------------------------------------------------------------------
 * 100 ohm differential source, tone_amp peak on each side (2*tone_amp differential EMF).
-* The tone is 20 mV peak differential, a small-signal level: at 100 mV the
-* internal nodes compress (see bench im3), which is not what this bench judges.
-vsp srcp 0 sin(0.6 {tone_amp} {f_tone})
-vsn srcn 0 sin(0.6 {-tone_amp} {f_tone})
+* The tone is 4 mV peak differential. At 20 mV the units' pairs already compress
+* the gain by 0.6 dB at tt, so a larger tone would not give the small-signal gain.
+vsp srcp0 0 sin(0.6 {tone_amp} {f_tone})
+vsn srcn0 0 sin(0.6 {-tone_amp} {f_tone})
+vspx srcp srcp0 sin(0 {-tone_amp} {f_tone} {t_reenter})
+vsnx srcn srcn0 sin(0 {tone_amp} {f_tone} {t_reenter})
 rsp srcp inp 50
 rsn srcn inn 50
 
@@ -94,7 +102,7 @@ cready ready 0 10f
 
 .control
 save outp outn ready vdda#branch vddd#branch
-tran 20p $&cs_t_stop 0 50p
+tran 50p $&cs_t_stop 0 100p
 let vout = v(outp) - v(outn)
 
 * ------------------------------------------------------------------------------
