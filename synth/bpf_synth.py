@@ -13,21 +13,22 @@ import tomllib
 
 import numpy as np
 
+import network
+from network import (CODES, CORNERS, F_CENTRE, F_REJECT, FILTER_NODES, FLOATING, W_CENTRE, Network,
+                     bank_capacitance, coupling_report, coupling_sign, coupling_zeros, cross_pair, edges,
+                     figures, prototype_network, rejection, ripple, span_and_step, sweep, to_db, worst)
+
 # ==============================================================================
 # Targets
 # ==============================================================================
 
-F_CENTRE         = 265e6
-W_CENTRE         = 2 * math.pi * F_CENTRE
 F_EDGE_LOW       = 205e6
 F_EDGE_HIGH      = 343e6
 F_ZERO_LOW       = 140e6
 F_ZERO_HIGH      = 500e6
-F_REJECT         = (50e6, 570e6)
 GAIN_V3_DB       = 1.6
 PARASITIC_X      = 5.0
 CODE_TT          = 7
-CODES            = range(16)
 GAIN_RATIOS      = (16, 20, 25)
 
 # Score weights of the integer search, per gm unit and per unit of 5x shortfall
@@ -35,15 +36,12 @@ POWER_WEIGHT     = 0.25
 PARASITIC_WEIGHT = 0.5
 UNIT_BUDGET      = 60        # transconductor units, about 4.8 mA of the 10 mW
 
-FILTER_NODES     = ("v1", "v2", "v3", "u1", "u2", "u3")
-CORNERS          = ("tt", "ss_cold", "ff_hot")
 
 UNIT_KEYS = ("g_unit_s", "g_out_s", "c_in_f", "c_out_f", "c_buf_f", "c_clamp_f", "buffer_gain",
              "c_couple_f", "wire_node_f", "wire_pin_f", "g_buf_s", "g_phase_deg")
 SIGNED_KEYS = ("g_phase_deg",)
 CAP_KEYS  = ("c_fixed_f", "c_lsb_f", "residual_share")
 B_KEYS    = ("b_ground_f", "b_ground_step_f")
-FLOATING  = (("v1", "v2", "c12"), ("v3", "v2", "c23"))
 
 HERE = pathlib.Path(__file__).resolve().parent
 
@@ -107,301 +105,39 @@ def unit_at(units, corner):
     return units["unit"].get(corner, units["unit"]["tt"])
 
 
-# ==============================================================================
-# Capacitor banks
-# ==============================================================================
-
-def bank_capacitance(cap, code, with_fixed=True):
-    """Per-side capacitance of one bank unit at a trim code."""
-    if not 0 <= code <= 15 or int(code) != code:
-        raise ValueError(f"trim code {code} outside 0..15")
-    switched = cap["c_lsb_f"] * (15 * cap["residual_share"] + (1 - cap["residual_share"]) * code)
-    return switched + (cap["c_fixed_f"] if with_fixed else 0.0)
-
-
-def span_and_step(values):
-    """Span (C15 - C0)/(C15 + C0) and largest step over mid range, both in percent."""
-    values = np.asarray(values, dtype=float)
-    if values.shape != (16,) or not np.all(np.isfinite(values)):
-        raise ValueError("need 16 finite capacitances, codes 0 to 15")
-    middle = (values[0] + values[15]) / 2
-    span = (values[15] - values[0]) / (values[15] + values[0]) * 100
-    step = np.max(np.abs(np.diff(values))) / middle * 100
-    return span, step
-
-
-# ==============================================================================
-# Network as built
-# ==============================================================================
-
-class Network:
-    """Differential gm-C network, per-side capacitances, differential gm."""
-
-    def __init__(self, nodes, cells, ground=None, floating=None, output="v3",
-                 g_unit=1.0, g_out=0.0, c_in=0.0, c_out=0.0, extra=None, output_gain=1.0,
-                 wire_pin=0.0, input_gain=1.0, loss=None, delay=0.0):
-        self.nodes = list(nodes)
-        self.index = {name: k for k, name in enumerate(self.nodes)}
-        self.cells = [dict(cell) for cell in cells]
-        self.ground = dict(ground or {})
-        self.floating = [tuple(item) for item in (floating or [])]
-        self.extra = dict(extra or {})
-        self.output = output
-        self.output_gain = output_gain
-        self.g_unit, self.g_out, self.c_in, self.c_out = g_unit, g_out, c_in, c_out
-        self.wire_pin = wire_pin
-        self.input_gain = input_gain
-        self.loss = dict(loss or {})
-        self.delay = delay
-        for cell in self.cells:
-            if cell["sign"] not in (1, -1):
-                raise ValueError(f"cell {cell['name']} sign must be +1 or -1")
-            if cell["to"] not in self.index or (cell["from"] not in self.index and cell["from"] != "in"):
-                raise ValueError(f"cell {cell['name']} joins an unknown node")
-
-    def parasitic(self):
-        """Untrimmed capacitance per node: cell pins plus fixed extras."""
-        values = {name: self.extra.get(name, 0.0) for name in self.nodes}
-        for cell in self.cells:
-            if cell["from"] in values:
-                values[cell["from"]] += (self.c_in + self.wire_pin) * cell["units"]
-            values[cell["to"]] += (self.c_out + self.wire_pin) * cell["units"]
-        return values
-
-    def parts(self):
-        """Capacitance, conductance and transconductance matrices, and the input drive."""
-        n = len(self.nodes)
-        cap = np.zeros((n, n))
-        cond = np.zeros((n, n))
-        trans = np.zeros((n, n))
-        drive = np.zeros(n)
-        for name, value in self.parasitic().items():
-            cap[self.index[name], self.index[name]] += value
-        for name, value in self.ground.items():
-            cap[self.index[name], self.index[name]] += value
-        for name, value in self.loss.items():
-            cond[self.index[name], self.index[name]] += value
-        for a, b, value in self.floating:
-            i, j = self.index[a], self.index[b]
-            cap[i, i] += value
-            cap[j, j] += value
-            cap[i, j] -= value
-            cap[j, i] -= value
-        for cell in self.cells:
-            g = cell["sign"] * cell["units"] * self.g_unit
-            target = self.index[cell["to"]]
-            cond[target, target] += cell["units"] * self.g_out
-            if cell["from"] == "in":
-                drive[target] += g * self.input_gain
-            else:
-                trans[target, self.index[cell["from"]]] -= g
-        return cap, cond, trans, drive
-
-    def matrices(self):
-        """Frequency-independent form, with the cells' excess phase left out."""
-        cap, cond, trans, drive = self.parts()
-        return cap, cond + trans, drive
-
-    def response(self, freqs):
-        """Complex gain from the input to the output, times the output gain.
-
-        Every transconductor, the input cell too, lags by its excess delay.
-        """
-        cap, cond, trans, drive = self.parts()
-        out = self.index[self.output]
-        freqs = np.atleast_1d(freqs)
-        result = np.empty(len(freqs), dtype=complex)
-        for k, f in enumerate(freqs):
-            lag = np.exp(-2j * math.pi * f * self.delay)
-            x = np.linalg.solve(2j * math.pi * f * cap + cond + trans * lag, drive * lag)
-            result[k] = x[out] * self.output_gain
-        return result
-
-    def poles(self):
-        cap, cond, _ = self.matrices()
-        return np.linalg.eigvals(-np.linalg.solve(cap, cond))
-
-    def zeros(self, scale=W_CENTRE):
-        """Transfer zeros from the Cramer numerator, fitted on a circle of radius scale."""
-        cap, cond, drive = self.matrices()
-        out = self.index[self.output]
-        n = len(self.nodes)
-        norm = np.max(np.abs(cond)) + scale * np.max(np.abs(cap))
-        points = 4 * n
-        turns = np.exp(2j * math.pi * (np.arange(points) + 0.5) / points)
-        values = np.empty(points, dtype=complex)
-        for k, turn in enumerate(turns):
-            matrix = (turn * scale * cap + cond) / norm
-            matrix[:, out] = drive / norm
-            values[k] = np.linalg.det(matrix)
-        # undo the half-step rotation of the sample points
-        coeffs = np.fft.fft(values) / points * np.exp(-1j * math.pi * np.arange(points) / points)
-        coeffs = coeffs[: n + 1]
-        coeffs[np.abs(coeffs) < 1e-9 * np.max(np.abs(coeffs))] = 0
-        nonzero = np.nonzero(coeffs)[0]
-        poly = coeffs[: nonzero[-1] + 1][::-1]
-        return np.roots(poly) * scale
-
-    def gamma(self):
-        """Reciprocal inductance matrix of the V nodes and their capacitance."""
-        cap, cond, _ = self.matrices()
-        v = [self.index[name] for name in self.nodes if name.startswith("v")]
-        u = [self.index[name] for name in self.nodes if name.startswith("u")]
-        c_u = cap[np.ix_(u, u)]
-        gamma = -cond[np.ix_(v, u)] @ np.linalg.solve(c_u, cond[np.ix_(u, v)])
-        return gamma, cap[np.ix_(v, v)]
+def corner_figures(units, corner):
+    """Network figures of one corner: the tt unit scaled by the kit's R x C spread."""
+    unit = unit_at(units, corner)
+    spread = units["corner"][corner]
+    cap_scale = spread["cap_scale"]
+    g_scale = cap_scale / spread["rc_scale"]
+    result = {"g_unit_s": unit["g_unit_s"] * g_scale, "g_out_side_s": unit["g_out_s"] * g_scale,
+              "lag_deg": unit["g_phase_deg"], "c_in_f": unit["c_in_f"], "c_out_f": unit["c_out_f"],
+              "buffer_gain": unit["buffer_gain"], "c_buf_f": unit["c_buf_f"], "g_buf_s": unit["g_buf_s"],
+              "c_clamp_f": unit["c_clamp_f"], "c_couple_f": unit["c_couple_f"],
+              "wire_node_f": unit["wire_node_f"], "wire_pin_f": unit["wire_pin_f"]}
+    result.update({"g_half_s": result["g_unit_s"] / 2, "g_out_half_side_s": result["g_out_side_s"] / 2,
+                   "c_in_half_f": result["c_in_f"] / 2, "c_out_half_f": result["c_out_f"] / 2})
+    for form in ("ground", "floating"):
+        bank = dict(units["cap"][form], r_switch_lsb_ohm=0.0)
+        bank["c_fixed_f"] *= cap_scale
+        bank["c_lsb_f"] *= cap_scale
+        result[form] = bank
+    result["floating"]["a_ground_f"] = 0.0
+    return result
 
 
-# ==============================================================================
-# Measurements
-# ==============================================================================
-
-def to_db(values):
-    return 20 * np.log10(np.abs(values))
+def build_network(design, units, corner="tt", code=CODE_TT):
+    return network.build_network(design, corner_figures(units, corner), code, switch_loss=False)
 
 
-def edges(freqs, gain_db, drop_db=3.0):
-    """Lower and upper crossing of peak minus drop_db, by linear interpolation."""
-    freqs = np.asarray(freqs, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if freqs.shape != gain_db.shape or len(freqs) < 3 or np.any(np.diff(freqs) <= 0):
-        raise ValueError("need rising frequencies and one gain per frequency")
-    if not np.all(np.isfinite(gain_db)):
-        raise ValueError("gain holds a non-finite value")
-    peak = int(np.argmax(gain_db))
-    level = gain_db[peak] - drop_db
-    below = np.nonzero(gain_db[:peak] < level)[0]
-    above = np.nonzero(gain_db[peak:] < level)[0]
-    if len(below) == 0 or len(above) == 0:
-        raise ValueError("response does not fall by the drop on both sides of its peak")
-    i = below[-1]
-    j = peak + above[0]
-    low = freqs[i] + (level - gain_db[i]) * (freqs[i + 1] - freqs[i]) / (gain_db[i + 1] - gain_db[i])
-    high = freqs[j - 1] + (level - gain_db[j - 1]) * (freqs[j] - freqs[j - 1]) / (gain_db[j] - gain_db[j - 1])
-    return low, high
-
-
-def rejection(freqs, gain_db, at, reference=F_CENTRE):
-    """Gain at the reference frequency less the gain at each frequency in at, dB."""
-    freqs = np.asarray(freqs, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    points = [reference, *at]
-    if min(points) < freqs[0] or max(points) > freqs[-1]:
-        raise ValueError("rejection frequency outside the sweep")
-    ref = np.interp(reference, freqs, gain_db)
-    return [ref - np.interp(f, freqs, gain_db) for f in at]
-
-
-def ripple(freqs, gain_db, low, high):
-    """Peak less the deepest dip between the outermost in-band maxima, dB."""
-    inside = np.nonzero((freqs >= low) & (freqs <= high))[0]
-    band = gain_db[inside]
-    maxima = [k for k in range(1, len(band) - 1) if band[k] >= band[k - 1] and band[k] >= band[k + 1]]
-    if len(maxima) < 2:
-        return 0.0
-    return float(np.max(band) - np.min(band[maxima[0]:maxima[-1] + 1]))
-
-
-def worst(values):
-    """Smallest of several figures that must all be large."""
-    values = list(values)
-    if not values or not all(math.isfinite(v) for v in values):
-        raise ValueError("no finite figure to take the worst of")
-    return min(values)
-
-
-def sweep():
-    return np.concatenate([np.linspace(20e6, 180e6, 161), np.linspace(180.5e6, 380e6, 400),
-                           np.linspace(381e6, 800e6, 420)])
-
-
-def figures(network, freqs=None):
-    """Edges, centre, FBW, gain, rejections and zeros of one network."""
-    freqs = sweep() if freqs is None else freqs
-    gain_db = to_db(network.response(freqs))
-    low, high = edges(freqs, gain_db)
-    centre = math.sqrt(low * high)
-    rej = rejection(freqs, gain_db, F_REJECT)
-    zeros = network.zeros()
-    finite = sorted(abs(z) / (2 * math.pi) for z in zeros if abs(z.imag) > 0.2 * W_CENTRE)
-    return {
-        "edge_low_mhz":     low / 1e6,
-        "edge_high_mhz":    high / 1e6,
-        "centre_mhz":       centre / 1e6,
-        "centre_error_pct": (centre / F_CENTRE - 1) * 100,
-        "fbw_pct":          (high - low) / centre * 100,
-        "gain_265_db":      float(np.interp(F_CENTRE, freqs, gain_db)),
-        "peak_db":          float(np.max(gain_db)),
-        "ripple_db":        ripple(freqs, gain_db, low, high),
-        "rejection_50_db":  float(rej[0]),
-        "rejection_570_db": float(rej[1]),
-        "rejection_worst_db": worst(rej),
-        "zeros_mhz":        sorted(set(round(f / 1e6, 2) for f in finite)),
-    }
+def node_trim(design, units, name, corner="tt"):
+    return network.node_trim(design, corner_figures(units, corner), name)
 
 
 # ==============================================================================
 # Coupled-resonator prototype
 # ==============================================================================
-
-def coupling_sign(gamma):
-    """Output sign of a cross cell that realises a reciprocal-inductance term.
-
-    With the U-to-V cell of the gyrator crossed (-1), the cross cell's term is
-    gamma_ij = sign * G_b * G_x / C_u, so its sign follows gamma.
-    """
-    return 1 if gamma > 0 else -1
-
-
-def build_network(design, units, corner="tt", code=CODE_TT):
-    """Network as built from a design dictionary at one corner and code."""
-    unit = unit_at(units, corner)
-    spread = units["corner"][corner]
-    cap_scale = spread["cap_scale"]
-    g_scale = cap_scale / spread["rc_scale"]
-    ground = {}
-    for item in design["ground"]:
-        full = item["units"] - item["fixed_off"]
-        value = (item["units"] * bank_capacitance(units["cap"]["ground"], code, with_fixed=False)
-                 + full * units["cap"]["ground"]["c_fixed_f"])
-        ground[item["node"]] = value * cap_scale
-    floating = [(item["a"], item["b"], item["units"] * bank_capacitance(units["cap"]["floating"], code)
-                 * cap_scale) for item in design["floating"]]
-    for item in design["floating"]:
-        ground[item["b"]] += item["units"] * units["cap"]["floating"]["b_ground_step_f"] * code
-    return Network(FILTER_NODES, design["cells"], ground, floating, "v3",
-                   g_unit=unit["g_unit_s"] * g_scale, g_out=unit["g_out_s"] * g_scale,
-                   output_gain=unit["buffer_gain"],
-                   **load_figures(unit, design["cells"], design["floating"], units["cap"]["floating"],
-                                  design.get("input_shunt_f", 0.0)))
-
-
-def load_figures(unit, cells, floating, cap_f, input_shunt=0.0):
-    """Pin, wire, clamp and buffer loads, and the input coupling divider.
-
-    The switches of a floating bank load its b side, by b_ground_f a unit at
-    code 0, which counts as untrimmed parasitic there.
-    """
-    extra = {name: unit["c_clamp_f"] + unit["wire_node_f"] for name in FILTER_NODES}
-    extra["v3"] += unit["c_buf_f"]
-    for item in floating:
-        extra[item["b"]] += item["units"] * cap_f["b_ground_f"]
-    gate = sum(cell["units"] for cell in cells if cell["from"] == "in") * unit["c_in_f"]
-    return {"c_in": unit["c_in_f"], "c_out": unit["c_out_f"], "extra": extra, "wire_pin": unit["wire_pin_f"],
-            "input_gain": unit["c_couple_f"] / (unit["c_couple_f"] + gate + input_shunt),
-            "loss": {"v3": unit["g_buf_s"]}, "delay": -unit["g_phase_deg"] / 360 / F_CENTRE}
-
-
-def cross_pair(first, second, units_forward, units_back, gamma):
-    """Both cross cells of one magnetic coupling between resonators first and second."""
-    sign = coupling_sign(gamma)
-    return [
-        {"name": f"gm_x{first}{second}", "from": f"v{first}", "to": f"u{second}",
-         "units": units_forward, "sign": sign},
-        {"name": f"gm_x{second}{first}", "from": f"v{second}", "to": f"u{first}",
-         "units": units_back, "sign": sign},
-    ]
-
 
 def cells_from_prototype(g_in, g_t1, g_t3, gyrator, cross):
     """Cell list from integer units.
@@ -421,49 +157,6 @@ def cells_from_prototype(g_in, g_t1, g_t3, gyrator, cross):
     for (first, second), (forward, back, gamma) in cross.items():
         cells += cross_pair(first, second, forward, back, gamma)
     return cells
-
-
-def prototype_network(c_ground, c_float, gamma, g_term, g_unit, output=None):
-    """V-domain prototype realised with unit gyrators, for tests and fits.
-
-    c_ground: per-node grounded C (F), c_float: {(i, j): C}, gamma: symmetric
-    reciprocal inductance matrix (1/H), g_term: {node index: G (S)}. Every
-    gyrator cell is one unit of g_unit, and the input cell drives v1.
-    """
-    size = len(c_ground)
-    nodes = [f"v{k + 1}" for k in range(size)] + [f"u{k + 1}" for k in range(size)]
-    cells = [{"name": "gm_in", "from": "in", "to": "v1", "units": 1.0, "sign": 1}]
-    ground = {f"v{k + 1}": c_ground[k] for k in range(size)}
-    for k in range(size):
-        ground[f"u{k + 1}"] = g_unit ** 2 / gamma[k][k]
-        cells.append({"name": f"gm_a{k + 1}", "from": f"v{k + 1}", "to": f"u{k + 1}", "units": 1.0, "sign": 1})
-        cells.append({"name": f"gm_b{k + 1}", "from": f"u{k + 1}", "to": f"v{k + 1}", "units": 1.0, "sign": -1})
-    for i in range(size):
-        for j in range(i + 1, size):
-            if gamma[i][j] != 0:
-                cells += cross_pair(i + 1, j + 1, abs(gamma[j][i]) / gamma[j][j],
-                                    abs(gamma[i][j]) / gamma[i][i], gamma[i][j])
-    for k, g in g_term.items():
-        cells.append({"name": f"gm_t{k + 1}", "from": f"v{k + 1}", "to": f"v{k + 1}",
-                      "units": g / g_unit, "sign": -1})
-    floating = [(f"v{i + 1}", f"v{j + 1}", value) for (i, j), value in c_float.items()]
-    return Network(nodes, cells, ground, floating, output or f"v{size}", g_unit=g_unit)
-
-
-def coupling_report(network):
-    """Resonant frequencies from L = Gamma^-1 and coupling coefficients."""
-    gamma, cap_v = network.gamma()
-    inductance = np.linalg.inv(gamma)
-    size = len(gamma)
-    result = {"f0_mhz": [], "k": {}, "gamma": gamma.tolist(), "inductance_h": inductance.tolist()}
-    for k in range(size):
-        result["f0_mhz"].append(1 / (2 * math.pi * math.sqrt(inductance[k, k] * cap_v[k, k])) / 1e6)
-    for i in range(size):
-        for j in range(i + 1, size):
-            mutual = (inductance[i, j] + inductance[j, i]) / 2
-            result["k"][f"{i + 1}{j + 1}"] = mutual / math.sqrt(inductance[i, i] * inductance[j, j])
-            result["k"][f"m{i + 1}{j + 1}_h"] = mutual
-    return result
 
 
 # ==============================================================================
@@ -586,14 +279,14 @@ def proto_gamma(proto):
 
 def continuous_network(cells, node_caps, units, corner="tt"):
     """Network with unquantised grounded totals, used while fitting."""
-    unit = unit_at(units, corner)
-    figures_ = load_figures(unit, cells, floating_estimate(node_caps, units), units["cap"]["floating"])
+    corner_ = corner_figures(units, corner)
+    figures_ = network.load_figures(corner_, cells, floating_estimate(node_caps, units))
     probe = Network(FILTER_NODES, cells, {}, [], "v3", **figures_)
     parasitic = probe.parasitic()
     ground = {name: node_caps[name] - parasitic[name] for name in FILTER_NODES}
     floating = [(a, b, node_caps[key]) for a, b, key in FLOATING]
-    return Network(FILTER_NODES, cells, ground, floating, "v3", g_unit=unit["g_unit_s"],
-                   g_out=unit["g_out_s"], output_gain=unit["buffer_gain"], **figures_)
+    return Network(FILTER_NODES, cells, ground, floating, "v3", g_unit=corner_["g_unit_s"],
+                   g_out=corner_["g_out_side_s"], output_gain=corner_["buffer_gain"], **figures_)
 
 
 CAP_NAMES = ("v1", "v2", "v3", "u1", "u2", "u3", "c12", "c23")
@@ -603,16 +296,6 @@ def floating_estimate(node_caps, units):
     """Floating banks in fractional units, for the b-side load while fitting."""
     per_unit = bank_capacitance(units["cap"]["floating"], CODE_TT)
     return [{"a": a, "b": b, "units": node_caps[key] / per_unit} for a, b, key in FLOATING]
-
-
-def coupling_zeros(network):
-    """Zeros of the 1-2 and 2-3 couplings from Gamma and the floating capacitors."""
-    gamma, cap_v = network.gamma()
-    result = []
-    for i, j in ((0, 1), (1, 2)):
-        mutual = -(gamma[i, j] + gamma[j, i]) / 2
-        result.append(math.copysign(math.sqrt(abs(mutual / -cap_v[i, j])), mutual) / (2 * math.pi))
-    return result
 
 
 def fit_caps(cells, node_caps, units, iterations=40):
@@ -637,34 +320,6 @@ def fit_caps(cells, node_caps, units, iterations=40):
 # The bank's largest step is about 1 % above its mean, and a node's parasitic
 # share moves its step by a few percent at the corners, so the mean is held low.
 WINDOW = (3.34, 3.47)
-
-
-def node_trim(design, units, name, corner="tt"):
-    """Capacitance of one node at every code, parasitic included.
-
-    A V node counts the floating banks on it, which follow the same code. At a
-    corner the MIM parts scale with cap_scale and the device parts stay.
-    """
-    scale = units["corner"][corner]["cap_scale"]
-    cap_g = dict(units["cap"]["ground"])
-    cap_f = dict(units["cap"]["floating"])
-    for key in ("c_fixed_f", "c_lsb_f"):
-        cap_g[key] *= scale
-        cap_f[key] *= scale
-    net = build_network(design, units)
-    parasitic = net.parasitic()[name]
-    item = next(entry for entry in design["ground"] if entry["node"] == name)
-    values = []
-    for code in CODES:
-        value = (item["units"] * bank_capacitance(cap_g, code, with_fixed=False)
-                 + (item["units"] - item["fixed_off"]) * cap_g["c_fixed_f"] + parasitic)
-        for entry in design["floating"]:
-            if name in (entry["a"], entry["b"]):
-                value += entry["units"] * bank_capacitance(cap_f, code)
-            if name == entry["b"]:
-                value += entry["units"] * cap_f["b_ground_step_f"] * code
-        values.append(value)
-    return values, parasitic
 
 
 def node_options(total, parasitic, floating_units, b_units, units):
@@ -695,9 +350,8 @@ def quantise(cells, node_caps, units):
     floating = []
     for a, b, key in FLOATING:
         floating.append({"a": a, "b": b, "units": max(1, int(round(node_caps[key] / per_unit)))})
-    unit = unit_at(units, "tt")
     probe = Network(FILTER_NODES, cells, {}, [], "v3",
-                    **load_figures(unit, cells, floating, units["cap"]["floating"]))
+                    **network.load_figures(corner_figures(units, "tt"), cells, floating))
     parasitic = probe.parasitic()
     ground = []
     for name in FILTER_NODES:

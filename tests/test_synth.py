@@ -110,7 +110,10 @@ def test_corners_trim_into_limits(units, design):
 def test_floating_capacitors_follow_the_code(units, design):
     low = synth.build_network(design, units, "tt", 0)
     high = synth.build_network(design, units, "tt", 15)
-    for (_, _, c0), (_, _, c15) in zip(low.floating, high.floating):
+    for a, b in (("v1", "v2"), ("v3", "v2")):
+        i, j = low.index[a], low.index[b]
+        c0 = -low.matrices()[0][i, j]
+        c15 = -high.matrices()[0][i, j]
         assert (c15 - c0) / (c15 + c0) == pytest.approx(0.257, abs=0.01)
 
 

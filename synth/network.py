@@ -1,0 +1,546 @@
+# ==============================================================================
+# network.py : gm-C network of bpf265 as built, and its response
+# ==============================================================================
+
+import math
+import pathlib
+import tomllib
+
+import numpy as np
+
+# ==============================================================================
+# Constants
+# ==============================================================================
+
+F_CENTRE     = 265e6
+W_CENTRE     = 2 * math.pi * F_CENTRE
+F_REJECT     = (50e6, 570e6)
+CODES        = range(16)
+CODE_MID     = 7
+FILTER_NODES = ("v1", "v2", "v3", "u1", "u2", "u3")
+CORNERS      = ("tt", "ss_cold", "ff_hot")
+FLOATING     = (("v1", "v2", "c12"), ("v3", "v2", "c23"))
+
+# ==============================================================================
+# Figures per corner
+# ==============================================================================
+
+# Conductances and transconductances in S, capacitances in F, resistances in ohm,
+# the lag in degrees at 265 MHz. G is differential, everything else per side.
+CELL_KEYS = ("g_unit_s", "g_out_side_s", "lag_deg", "c_in_f", "c_out_f",
+             "g_half_s", "g_out_half_side_s", "c_in_half_f", "c_out_half_f",
+             "buffer_gain", "c_buf_f", "g_buf_s", "c_clamp_f")
+GROUND_KEYS   = ("c_fixed_f", "c_lsb_f", "residual_share", "r_switch_lsb_ohm")
+FLOATING_KEYS = ("c_fixed_f", "c_lsb_f", "residual_share", "r_switch_lsb_ohm",
+                 "a_ground_f", "b_ground_f", "b_ground_step_f")
+ESTIMATE_KEYS = ("c_couple_f", "wire_node_f", "wire_pin_f")
+SIGNED_KEYS   = ("lag_deg", "residual_share", "gain_offset_db")
+OPTIONAL_KEYS = ("lead_r_ohm",)
+
+
+def _number(table, key, where, path):
+    if key not in table:
+        raise KeyError(f"{path}: [{where}] has no {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{path}: [{where}] {key} is not a number")
+    if value <= 0 and key not in SIGNED_KEYS:
+        raise ValueError(f"{path}: [{where}] {key} must be positive")
+    return float(value)
+
+
+def _load(path):
+    path = pathlib.Path(path)
+    with open(path, "rb") as handle:
+        return path, tomllib.load(handle)
+
+
+def read_figures(table_path, estimates_path):
+    """Per-corner cell figures from the generated table, with the wire and input estimates.
+
+    Returns {corner: {key: value, "ground": {...}, "floating": {...}}} and the
+    calibration and source notes under "calibration" and "source".
+    """
+    table_path, table = _load(table_path)
+    estimates_path, estimates = _load(estimates_path)
+
+    common = estimates.get("estimate")
+    if common is None:
+        raise KeyError(f"{estimates_path}: no [estimate] table")
+    common = {key: _number(common, key, "estimate", estimates_path) for key in ESTIMATE_KEYS}
+    calibration = estimates.get("calibration")
+    if calibration is None:
+        raise KeyError(f"{estimates_path}: no [calibration] table")
+    offset = _number(calibration, "gain_offset_db", "calibration", estimates_path)
+
+    result = {"source": table.get("source", {}), "calibration": {"gain_offset_db": offset}}
+    for corner in CORNERS:
+        data = table.get("corner", {}).get(corner)
+        if data is None:
+            raise KeyError(f"{table_path}: no [corner.{corner}] table")
+        figures_ = {key: _number(data, key, f"corner.{corner}", table_path) for key in CELL_KEYS}
+        for key in OPTIONAL_KEYS:
+            if key in data:
+                figures_[key] = _number(data, key, f"corner.{corner}", table_path)
+        for form, keys in (("ground", GROUND_KEYS), ("floating", FLOATING_KEYS)):
+            bank = data.get(form)
+            if bank is None:
+                raise KeyError(f"{table_path}: no [corner.{corner}.{form}] table")
+            figures_[form] = {key: _number(bank, key, f"corner.{corner}.{form}", table_path) for key in keys}
+            if not 0 <= figures_[form]["residual_share"] < 0.5:
+                raise ValueError(f"{table_path}: [corner.{corner}.{form}] residual_share out of range")
+        figures_.update(common)
+        result[corner] = figures_
+    return result
+
+
+# ==============================================================================
+# Capacitor banks
+# ==============================================================================
+
+def bank_capacitance(cap, code, with_fixed=True):
+    """Per-side capacitance of one bank unit at a trim code."""
+    if not 0 <= code <= 15 or int(code) != code:
+        raise ValueError(f"trim code {code} outside 0..15")
+    switched = cap["c_lsb_f"] * (15 * cap["residual_share"] + (1 - cap["residual_share"]) * code)
+    return switched + (cap["c_fixed_f"] if with_fixed else 0.0)
+
+
+def bank_switched(cap, code):
+    """MIM of the bits switched in, the part that sees the switch resistance."""
+    return cap["c_lsb_f"] * (1 - cap["residual_share"]) * code
+
+
+def switch_tau(cap):
+    return cap["r_switch_lsb_ohm"] * cap["c_lsb_f"]
+
+
+def span_and_step(values):
+    """Span (C15 - C0)/(C15 + C0) and largest step over mid range, both in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (16,) or not np.all(np.isfinite(values)):
+        raise ValueError("need 16 finite capacitances, codes 0 to 15")
+    middle = (values[0] + values[15]) / 2
+    span = (values[15] - values[0]) / (values[15] + values[0]) * 100
+    step = np.max(np.abs(np.diff(values))) / middle * 100
+    return span, step
+
+
+# ==============================================================================
+# Network as built
+# ==============================================================================
+
+class Network:
+    """Differential gm-C network: per-side capacitances and conductances, differential G.
+
+    A cell of n units carries n times the unit's G, output conductance and pin
+    capacitances, n a multiple of one half. Half cells use the half-cell figures
+    g_half etc. when they are given, otherwise half the unit's.
+    lossy lists capacitors (a, b or None, C, tau) whose admittance is
+    jwC / (1 + jw tau): switched bits behind their switch, fixed plates behind
+    a lead. They are part of the capacitance matrix at low frequency.
+    """
+
+    def __init__(self, nodes, cells, ground=None, floating=None, output="v3",
+                 g_unit=1.0, g_out=0.0, c_in=0.0, c_out=0.0, extra=None, output_gain=1.0,
+                 wire_pin=0.0, input_gain=1.0, loss=None, delay=0.0, half=None, lossy=None):
+        self.nodes = list(nodes)
+        self.index = {name: k for k, name in enumerate(self.nodes)}
+        self.cells = [dict(cell) for cell in cells]
+        self.ground = dict(ground or {})
+        self.floating = [tuple(item) for item in (floating or [])]
+        self.extra = dict(extra or {})
+        self.output = output
+        self.output_gain = output_gain
+        self.g_unit, self.g_out, self.c_in, self.c_out = g_unit, g_out, c_in, c_out
+        self.half = dict(half or {})
+        self.wire_pin = wire_pin
+        self.input_gain = input_gain
+        self.loss = dict(loss or {})
+        self.delay = delay
+        self.lossy = [tuple(item) for item in (lossy or [])]
+        for cell in self.cells:
+            if cell["sign"] not in (1, -1):
+                raise ValueError(f"cell {cell['name']} sign must be +1 or -1")
+            if cell["to"] not in self.index or (cell["from"] not in self.index and cell["from"] != "in"):
+                raise ValueError(f"cell {cell['name']} joins an unknown node")
+
+    def split(self, units):
+        """Whole units and half cells of a count, 2.5 as two whole and one half."""
+        whole = math.floor(units)
+        rest = units - whole
+        if abs(rest) < 1e-9:
+            return whole, 0
+        if abs(rest - 0.5) < 1e-9 and self.half:
+            return whole, 1
+        return units, 0
+
+    def cell_figure(self, units, key):
+        whole, halves = self.split(units)
+        unit = {"g": self.g_unit, "g_out": self.g_out, "c_in": self.c_in, "c_out": self.c_out}[key]
+        return whole * unit + halves * self.half.get(key, unit / 2)
+
+    def parasitic(self):
+        """Untrimmed capacitance per node: cell pins plus fixed extras."""
+        values = {name: self.extra.get(name, 0.0) for name in self.nodes}
+        for cell in self.cells:
+            pins = sum(self.split(cell["units"]))
+            if cell["from"] in values:
+                values[cell["from"]] += self.cell_figure(cell["units"], "c_in") + self.wire_pin * pins
+            values[cell["to"]] += self.cell_figure(cell["units"], "c_out") + self.wire_pin * pins
+        return values
+
+    def stamp(self, a, b):
+        n = len(self.nodes)
+        matrix = np.zeros((n, n))
+        i = self.index[a]
+        matrix[i, i] = 1
+        if b is not None:
+            j = self.index[b]
+            matrix[j, j] = 1
+            matrix[i, j] = matrix[j, i] = -1
+        return matrix
+
+    def parts(self):
+        """Capacitance, conductance and transconductance matrices, and the input drive."""
+        n = len(self.nodes)
+        cap = np.zeros((n, n))
+        cond = np.zeros((n, n))
+        trans = np.zeros((n, n))
+        drive = np.zeros(n)
+        for name, value in self.parasitic().items():
+            cap[self.index[name], self.index[name]] += value
+        for name, value in self.ground.items():
+            cap[self.index[name], self.index[name]] += value
+        for name, value in self.loss.items():
+            cond[self.index[name], self.index[name]] += value
+        for a, b, value in self.floating:
+            cap += value * self.stamp(a, b)
+        for a, b, value, _ in self.lossy:
+            cap += value * self.stamp(a, b)
+        for cell in self.cells:
+            g = cell["sign"] * self.cell_figure(cell["units"], "g")
+            target = self.index[cell["to"]]
+            cond[target, target] += self.cell_figure(cell["units"], "g_out")
+            if cell["from"] == "in":
+                drive[target] += g * self.input_gain
+            else:
+                trans[target, self.index[cell["from"]]] -= g
+        return cap, cond, trans, drive
+
+    def matrices(self):
+        """Frequency-independent form, with the cells' lag and the series resistances left out."""
+        cap, cond, trans, drive = self.parts()
+        return cap, cond + trans, drive
+
+    def response(self, freqs):
+        """Complex gain from the input to the output, times the output gain.
+
+        Every transconductor, the input cell too, lags by its excess delay.
+        """
+        cap, cond, trans, drive = self.parts()
+        out = self.index[self.output]
+        s = 2j * math.pi * np.atleast_1d(np.asarray(freqs, dtype=float))[:, None, None]
+        lag = np.exp(-s * self.delay)
+        admittance = s * cap + cond + trans * lag
+        for a, b, value, tau in self.lossy:
+            admittance = admittance + s * value * (1 / (1 + s * tau) - 1) * self.stamp(a, b)
+        rhs = drive[None, :, None] * lag
+        x = np.linalg.solve(admittance, rhs)
+        return x[:, out, 0] * self.output_gain
+
+    def poles(self):
+        cap, cond, _ = self.matrices()
+        return np.linalg.eigvals(-np.linalg.solve(cap, cond))
+
+    def zeros(self, scale=W_CENTRE):
+        """Transfer zeros from the Cramer numerator, fitted on a circle of radius scale."""
+        cap, cond, drive = self.matrices()
+        out = self.index[self.output]
+        n = len(self.nodes)
+        norm = np.max(np.abs(cond)) + scale * np.max(np.abs(cap))
+        points = 4 * n
+        turns = np.exp(2j * math.pi * (np.arange(points) + 0.5) / points)
+        values = np.empty(points, dtype=complex)
+        for k, turn in enumerate(turns):
+            matrix = (turn * scale * cap + cond) / norm
+            matrix[:, out] = drive / norm
+            values[k] = np.linalg.det(matrix)
+        # undo the half-step rotation of the sample points
+        coeffs = np.fft.fft(values) / points * np.exp(-1j * math.pi * np.arange(points) / points)
+        coeffs = coeffs[: n + 1]
+        coeffs[np.abs(coeffs) < 1e-9 * np.max(np.abs(coeffs))] = 0
+        nonzero = np.nonzero(coeffs)[0]
+        poly = coeffs[: nonzero[-1] + 1][::-1]
+        return np.roots(poly) * scale
+
+    def gamma(self):
+        """Reciprocal inductance matrix of the V nodes and their capacitance."""
+        cap, cond, _ = self.matrices()
+        v = [self.index[name] for name in self.nodes if name.startswith("v")]
+        u = [self.index[name] for name in self.nodes if name.startswith("u")]
+        c_u = cap[np.ix_(u, u)]
+        gamma = -cond[np.ix_(v, u)] @ np.linalg.solve(c_u, cond[np.ix_(u, v)])
+        return gamma, cap[np.ix_(v, v)]
+
+
+# ==============================================================================
+# Building the filter from a design
+# ==============================================================================
+
+def lag_delay(lag_deg):
+    return -lag_deg / 360 / F_CENTRE
+
+
+def half_figures(corner):
+    return {"g": corner["g_half_s"], "g_out": corner["g_out_half_side_s"],
+            "c_in": corner["c_in_half_f"], "c_out": corner["c_out_half_f"]}
+
+
+def load_figures(corner, cells, floating, input_shunt=0.0):
+    """Pin, wire, clamp and buffer loads, and the input coupling divider.
+
+    The switches of a floating bank load its b side, by b_ground_f a unit at
+    code 0, which counts as untrimmed parasitic there, and its bit plates load
+    the a side by a_ground_f.
+    """
+    cap_f = corner["floating"]
+    extra = {name: corner["c_clamp_f"] + corner["wire_node_f"] for name in FILTER_NODES}
+    extra["v3"] += corner["c_buf_f"]
+    for item in floating:
+        extra[item["b"]] += item["units"] * cap_f["b_ground_f"]
+        extra[item["a"]] += item["units"] * cap_f["a_ground_f"]
+    probe = Network(FILTER_NODES, [], half=half_figures(corner), c_in=corner["c_in_f"])
+    gate = sum(probe.cell_figure(cell["units"], "c_in") for cell in cells if cell["from"] == "in")
+    return {"c_in": corner["c_in_f"], "c_out": corner["c_out_f"], "extra": extra,
+            "wire_pin": corner["wire_pin_f"],
+            "input_gain": corner["c_couple_f"] / (corner["c_couple_f"] + gate + input_shunt),
+            "loss": {"v3": corner["g_buf_s"]}, "delay": lag_delay(corner["lag_deg"]),
+            "half": half_figures(corner)}
+
+
+def build_network(design, corner, code=CODE_MID, lead_tau=0.0, switch_loss=True):
+    """Network as built from a design dictionary with one corner's figures at one code.
+
+    lead_tau puts every node's fixed plates behind a lead of that time constant.
+    """
+    cap_g, cap_f = corner["ground"], corner["floating"]
+    ground = {}
+    lossy = []
+    tau_g = switch_tau(cap_g) if switch_loss else 0.0
+    tau_f = switch_tau(cap_f) if switch_loss else 0.0
+    for item in design["ground"]:
+        full = item["units"] - item["fixed_off"]
+        residual = item["units"] * (bank_capacitance(cap_g, code, with_fixed=False) - bank_switched(cap_g, code))
+        ground[item["node"]] = residual
+        lossy.append((item["node"], None, item["units"] * bank_switched(cap_g, code), tau_g))
+        lossy.append((item["node"], None, full * cap_g["c_fixed_f"], lead_tau))
+    floating = []
+    for item in design["floating"]:
+        fixed_and_residual = bank_capacitance(cap_f, code) - bank_switched(cap_f, code)
+        floating.append((item["a"], item["b"], item["units"] * fixed_and_residual))
+        lossy.append((item["a"], item["b"], item["units"] * bank_switched(cap_f, code), tau_f))
+        ground[item["b"]] += item["units"] * cap_f["b_ground_step_f"] * code
+    lossy = [item for item in lossy if item[2] > 0]
+    return Network(FILTER_NODES, design["cells"], ground, floating, "v3",
+                   g_unit=corner["g_unit_s"], g_out=corner["g_out_side_s"],
+                   output_gain=corner["buffer_gain"], lossy=lossy,
+                   **load_figures(corner, design["cells"], design["floating"],
+                                  design.get("input_shunt_f", 0.0)))
+
+
+def node_trim(design, corner, name):
+    """Capacitance of one node at every code, and its untrimmed part.
+
+    A V node counts the floating banks on it, which follow the same code. The
+    untrimmed part is every capacitance that is not cap_cmim: cell pins, clamp,
+    wire, buffer and switch loads.
+    """
+    cap_g, cap_f = corner["ground"], corner["floating"]
+    parasitic = build_network(design, corner).parasitic()[name]
+    item = next(entry for entry in design["ground"] if entry["node"] == name)
+    values = []
+    for code in CODES:
+        value = (item["units"] * bank_capacitance(cap_g, code, with_fixed=False)
+                 + (item["units"] - item["fixed_off"]) * cap_g["c_fixed_f"] + parasitic)
+        for entry in design["floating"]:
+            if name in (entry["a"], entry["b"]):
+                value += entry["units"] * bank_capacitance(cap_f, code)
+            if name == entry["b"]:
+                value += entry["units"] * cap_f["b_ground_step_f"] * code
+        values.append(value)
+    return values, parasitic
+
+
+def untrimmed_share(design, corner):
+    """Share p of each node's mid-range capacitance that does not follow cap_cmim."""
+    shares = {}
+    for name in FILTER_NODES:
+        values, parasitic = node_trim(design, corner, name)
+        shares[name] = parasitic / ((values[0] + values[15]) / 2)
+    return shares
+
+
+# ==============================================================================
+# Measurements
+# ==============================================================================
+
+def to_db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def edges(freqs, gain_db, drop_db=3.0):
+    """Lower and upper crossing of peak minus drop_db, by linear interpolation."""
+    freqs = np.asarray(freqs, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if freqs.shape != gain_db.shape or len(freqs) < 3 or np.any(np.diff(freqs) <= 0):
+        raise ValueError("need rising frequencies and one gain per frequency")
+    if not np.all(np.isfinite(gain_db)):
+        raise ValueError("gain holds a non-finite value")
+    peak = int(np.argmax(gain_db))
+    level = gain_db[peak] - drop_db
+    below = np.nonzero(gain_db[:peak] < level)[0]
+    above = np.nonzero(gain_db[peak:] < level)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise ValueError("response does not fall by the drop on both sides of its peak")
+    i = below[-1]
+    j = peak + above[0]
+    low = freqs[i] + (level - gain_db[i]) * (freqs[i + 1] - freqs[i]) / (gain_db[i + 1] - gain_db[i])
+    high = freqs[j - 1] + (level - gain_db[j - 1]) * (freqs[j] - freqs[j - 1]) / (gain_db[j] - gain_db[j - 1])
+    return low, high
+
+
+def rejection(freqs, gain_db, at, reference=F_CENTRE):
+    """Gain at the reference frequency less the gain at each frequency in at, dB."""
+    freqs = np.asarray(freqs, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    points = [reference, *at]
+    if min(points) < freqs[0] or max(points) > freqs[-1]:
+        raise ValueError("rejection frequency outside the sweep")
+    ref = np.interp(reference, freqs, gain_db)
+    return [ref - np.interp(f, freqs, gain_db) for f in at]
+
+
+def ripple(freqs, gain_db, low, high):
+    """Peak less the deepest dip between the outermost in-band maxima, dB."""
+    inside = np.nonzero((freqs >= low) & (freqs <= high))[0]
+    band = gain_db[inside]
+    maxima = [k for k in range(1, len(band) - 1) if band[k] >= band[k - 1] and band[k] >= band[k + 1]]
+    if len(maxima) < 2:
+        return 0.0
+    return float(np.max(band) - np.min(band[maxima[0]:maxima[-1] + 1]))
+
+
+def worst(values):
+    """Smallest of several figures that must all be large."""
+    values = list(values)
+    if not values or not all(math.isfinite(v) for v in values):
+        raise ValueError("no finite figure to take the worst of")
+    return min(values)
+
+
+def sweep():
+    return np.concatenate([np.linspace(20e6, 180e6, 161), np.linspace(180.5e6, 380e6, 400),
+                           np.linspace(381e6, 800e6, 420)])
+
+
+def figures(network, freqs=None):
+    """Edges, centre, FBW, gain, rejections and zeros of one network."""
+    freqs = sweep() if freqs is None else freqs
+    gain_db = to_db(network.response(freqs))
+    low, high = edges(freqs, gain_db)
+    centre = math.sqrt(low * high)
+    rej = rejection(freqs, gain_db, F_REJECT)
+    zeros = network.zeros()
+    finite = sorted(abs(z) / (2 * math.pi) for z in zeros if abs(z.imag) > 0.2 * W_CENTRE)
+    return {
+        "edge_low_mhz":       low / 1e6,
+        "edge_high_mhz":      high / 1e6,
+        "centre_mhz":         centre / 1e6,
+        "centre_error_pct":   (centre / F_CENTRE - 1) * 100,
+        "fbw_pct":            (high - low) / centre * 100,
+        "gain_265_db":        float(np.interp(F_CENTRE, freqs, gain_db)),
+        "peak_db":            float(np.max(gain_db)),
+        "ripple_db":          ripple(freqs, gain_db, low, high),
+        "rejection_50_db":    float(rej[0]),
+        "rejection_570_db":   float(rej[1]),
+        "rejection_worst_db": worst(rej),
+        "zeros_mhz":          sorted(set(round(f / 1e6, 2) for f in finite)),
+    }
+
+
+# ==============================================================================
+# Couplings
+# ==============================================================================
+
+def coupling_sign(gamma):
+    """Output sign of a cross cell that realises a reciprocal-inductance term.
+
+    With the U-to-V cell of the gyrator crossed (-1), the cross cell's term is
+    gamma_ij = sign * G_b * G_x / C_u, so its sign follows gamma.
+    """
+    return 1 if gamma > 0 else -1
+
+
+def cross_pair(first, second, units_forward, units_back, gamma):
+    """Both cross cells of one magnetic coupling between resonators first and second."""
+    sign = coupling_sign(gamma)
+    return [
+        {"name": f"gm_x{first}{second}", "from": f"v{first}", "to": f"u{second}",
+         "units": units_forward, "sign": sign},
+        {"name": f"gm_x{second}{first}", "from": f"v{second}", "to": f"u{first}",
+         "units": units_back, "sign": sign},
+    ]
+
+
+def prototype_network(c_ground, c_float, gamma, g_term, g_unit, output=None):
+    """V-domain prototype realised with unit gyrators, for tests and fits.
+
+    c_ground: per-node grounded C (F), c_float: {(i, j): C}, gamma: symmetric
+    reciprocal inductance matrix (1/H), g_term: {node index: G (S)}. Every
+    gyrator cell is one unit of g_unit, and the input cell drives v1.
+    """
+    size = len(c_ground)
+    nodes = [f"v{k + 1}" for k in range(size)] + [f"u{k + 1}" for k in range(size)]
+    cells = [{"name": "gm_in", "from": "in", "to": "v1", "units": 1.0, "sign": 1}]
+    ground = {f"v{k + 1}": c_ground[k] for k in range(size)}
+    for k in range(size):
+        ground[f"u{k + 1}"] = g_unit ** 2 / gamma[k][k]
+        cells.append({"name": f"gm_a{k + 1}", "from": f"v{k + 1}", "to": f"u{k + 1}", "units": 1.0, "sign": 1})
+        cells.append({"name": f"gm_b{k + 1}", "from": f"u{k + 1}", "to": f"v{k + 1}", "units": 1.0, "sign": -1})
+    for i in range(size):
+        for j in range(i + 1, size):
+            if gamma[i][j] != 0:
+                cells += cross_pair(i + 1, j + 1, abs(gamma[j][i]) / gamma[j][j],
+                                    abs(gamma[i][j]) / gamma[i][i], gamma[i][j])
+    for k, g in g_term.items():
+        cells.append({"name": f"gm_t{k + 1}", "from": f"v{k + 1}", "to": f"v{k + 1}",
+                      "units": g / g_unit, "sign": -1})
+    floating = [(f"v{i + 1}", f"v{j + 1}", value) for (i, j), value in c_float.items()]
+    return Network(nodes, cells, ground, floating, output or f"v{size}", g_unit=g_unit)
+
+
+def coupling_report(network):
+    """Resonant frequencies from L = Gamma^-1 and coupling coefficients."""
+    gamma, cap_v = network.gamma()
+    inductance = np.linalg.inv(gamma)
+    size = len(gamma)
+    result = {"f0_mhz": [], "k": {}, "gamma": gamma.tolist(), "inductance_h": inductance.tolist()}
+    for k in range(size):
+        result["f0_mhz"].append(1 / (2 * math.pi * math.sqrt(inductance[k, k] * cap_v[k, k])) / 1e6)
+    for i in range(size):
+        for j in range(i + 1, size):
+            mutual = (inductance[i, j] + inductance[j, i]) / 2
+            result["k"][f"{i + 1}{j + 1}"] = mutual / math.sqrt(inductance[i, i] * inductance[j, j])
+            result["k"][f"m{i + 1}{j + 1}_h"] = mutual
+    return result
+
+
+def coupling_zeros(network):
+    """Zeros of the 1-2 and 2-3 couplings from Gamma and the floating capacitors."""
+    gamma, cap_v = network.gamma()
+    result = []
+    for i, j in ((0, 1), (1, 2)):
+        mutual = -(gamma[i, j] + gamma[j, i]) / 2
+        result.append(math.copysign(math.sqrt(abs(mutual / -cap_v[i, j])), mutual) / (2 * math.pi))
+    return result
