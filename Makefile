@@ -22,7 +22,7 @@ RTL        := rtl/bpf_seq.sv rtl/bpf_seq_cosim.sv
 SEQ_VVP    := $(BUILD)/rtl/bpf_seq.vvp
 GENERATED  := $(BUILD)/spice/bpf_pair.spice $(BUILD)/spice/bpf265_core.spice $(BUILD)/spice/bpf_nodes.spice
 
-.PHONY: all build netlists rtl spice response test pytest signoff sweep-trim clean
+.PHONY: all build netlists rtl spice response test pytest signoff sweep-trim unit-table unit-runs clean
 .DELETE_ON_ERROR:
 
 all: build response
@@ -101,6 +101,43 @@ sweep-trim: build
 	    --at trim_code=$(TRIM_CODES) --out $(BUILD)/sweep/$$corner >$(BUILD)/sweep-$$corner.log || exit 1; \
 	  cp $(BUILD)/sweep/$$corner/spec/values.csv doc/results/trim_sweep_$$corner.csv; \
 	done
+
+# ------------------------------------------------------------------------------
+# Corner figures of the cells for the synthesis
+# ------------------------------------------------------------------------------
+
+# One folder a run, at most two runs at once, the long trim runs first. signoff
+# sim exits non-zero when a row misses, so a run counts as made when it left its
+# log, and unit_table.py judges the figures.
+UNIT_BENCHES := trim gm gmtrack buf clamp
+UNIT_CORNERS := ss_cold tt ff_hot
+UNIT_RUNS    := $(foreach bench,$(UNIT_BENCHES),$(foreach corner,$(UNIT_CORNERS),$(BUILD)/sim/$(bench)_$(corner).done))
+
+UNIT_KEPT    := synth/unit_runs
+
+# The logs, decks and cell netlists of the runs are kept beside the table they made.
+unit-table: build
+	$(MAKE) -j2 unit-runs
+	rm -rf $(UNIT_KEPT)
+	@for bench in $(UNIT_BENCHES); do for corner in $(UNIT_CORNERS); do \
+	  run=$(BUILD)/sim/$${bench}_$$corner; kept=$(UNIT_KEPT)/$${bench}_$$corner; \
+	  mkdir -p $$kept/spec/$$bench/$$corner; \
+	  cp $$run/spec/$$bench/$$corner/run.log $$run/spec/$$bench/$$corner/run.sp $$kept/spec/$$bench/$$corner/; \
+	  cp -r $$run/netlists $$kept/; \
+	done; done
+	$(PYTHON) scripts/unit_table.py --runs $(UNIT_KEPT) --out synth/unit_figures.toml
+
+unit-runs: $(UNIT_RUNS)
+
+# The stem is BENCH_CORNER, and no bench name holds an underscore.
+.SECONDEXPANSION:
+$(BUILD)/sim/%.done: benches/$$(firstword $$(subst _, ,$$*)).sp $(NETLISTS) $(GENERATED)
+	@stem=$*; bench=$${stem%%_*}; corner=$${stem#*_}; \
+	rm -rf $(BUILD)/sim/$$stem; mkdir -p $(BUILD)/sim; \
+	echo "sim      $$bench at $$corner"; \
+	$(SIGNOFF) sim signoff/bpf265.toml $$bench --corner $$corner --out $(BUILD)/sim/$$stem >$(BUILD)/sim/$$stem.txt 2>&1 || true; \
+	test -s $(BUILD)/sim/$$stem/spec/$$bench/$$corner/run.log
+	@touch $@
 
 clean:
 	rm -rf $(BUILD)

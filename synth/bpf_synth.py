@@ -4,9 +4,11 @@
 # ==============================================================================
 
 import argparse
+import copy
 import itertools
 import json
 import math
+import multiprocessing
 import pathlib
 import sys
 import tomllib
@@ -14,7 +16,7 @@ import tomllib
 import numpy as np
 
 import network
-from network import (CODES, CORNERS, F_CENTRE, F_REJECT, FILTER_NODES, FLOATING, W_CENTRE, Network,
+from network import (CODE_MID, CODES, CORNERS, F_CENTRE, F_REJECT, FILTER_NODES, FLOATING, W_CENTRE, Network,
                      bank_capacitance, coupling_report, coupling_sign, coupling_zeros, cross_pair, edges,
                      figures, prototype_network, rejection, ripple, span_and_step, sweep, to_db, worst)
 
@@ -27,112 +29,45 @@ F_EDGE_HIGH      = 343e6
 F_ZERO_LOW       = 140e6
 F_ZERO_HIGH      = 500e6
 GAIN_V3_DB       = 1.6
-PARASITIC_X      = 5.0
-CODE_TT          = 7
+FBW_TARGET       = 52.0
+RIPPLE_TARGET    = 0.5
+SHARE_TARGET     = 0.15      # untrimmed share p of a node
+CODE_TT          = CODE_MID
 GAIN_RATIOS      = (16, 20, 25)
 
-# Score weights of the integer search, per gm unit and per unit of 5x shortfall
+# Score weights of the integer search, per gm unit and per unit of share excess
 POWER_WEIGHT     = 0.25
-PARASITIC_WEIGHT = 0.5
+SHARE_WEIGHT     = 0.5
 UNIT_BUDGET      = 60        # transconductor units, about 4.8 mA of the 10 mW
 
-
-UNIT_KEYS = ("g_unit_s", "g_out_s", "c_in_f", "c_out_f", "c_buf_f", "c_clamp_f", "buffer_gain",
-             "c_couple_f", "wire_node_f", "wire_pin_f", "g_buf_s", "g_phase_deg")
-SIGNED_KEYS = ("g_phase_deg",)
-CAP_KEYS  = ("c_fixed_f", "c_lsb_f", "residual_share")
-B_KEYS    = ("b_ground_f", "b_ground_step_f")
-
 HERE = pathlib.Path(__file__).resolve().parent
+TABLE = HERE / "unit_figures.toml"
+ESTIMATES = HERE / "estimates.toml"
 
 
 # ==============================================================================
-# Unit figures
+# Figures
 # ==============================================================================
 
-def load_units(path):
-    """Read gm_unit.toml and check every figure the synthesis needs."""
-    path = pathlib.Path(path)
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-
-    def number(table, key, where):
-        if key not in table:
-            raise KeyError(f"{path}: [{where}] has no {key}")
-        value = table[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{path}: [{where}] {key} is not a number")
-        if value <= 0 and key not in ("residual_share", *SIGNED_KEYS):
-            raise ValueError(f"{path}: [{where}] {key} must be positive")
-        return float(value)
-
-    units = {"source": str(data.get("source", path.name)), "unit": {}, "cap": {}, "corner": {}}
-    unit_tables = data.get("unit", {})
-    if "tt" not in unit_tables:
-        raise KeyError(f"{path}: no [unit.tt] table")
-    for corner, table in unit_tables.items():
-        units["unit"][corner] = {key: number(table, key, f"unit.{corner}") for key in UNIT_KEYS}
-        units["unit"][corner]["estimate"] = bool(table.get("estimate", False))
-
-    for form in ("ground", "floating"):
-        table = data.get("cap", {}).get(form)
-        if table is None:
-            raise KeyError(f"{path}: no [cap.{form}] table")
-        keys = CAP_KEYS + (B_KEYS if form == "floating" else ())
-        units["cap"][form] = {key: number(table, key, f"cap.{form}") for key in keys}
-        if not 0 <= units["cap"][form]["residual_share"] < 0.5:
-            raise ValueError(f"{path}: [cap.{form}] residual_share out of range")
-
-    table = data.get("calibration")
-    if table is None:
-        raise KeyError(f"{path}: no [calibration] table")
-    if "gain_offset_db" not in table or isinstance(table["gain_offset_db"], bool) \
-            or not isinstance(table["gain_offset_db"], (int, float)) or not math.isfinite(table["gain_offset_db"]):
-        raise ValueError(f"{path}: [calibration] gain_offset_db is missing or not a number")
-    units["calibration"] = {"gain_offset_db": float(table["gain_offset_db"])}
-
-    for corner in CORNERS:
-        table = data.get("corner", {}).get(corner)
-        if table is None:
-            raise KeyError(f"{path}: no [corner.{corner}] table")
-        units["corner"][corner] = {key: number(table, key, f"corner.{corner}")
-                                   for key in ("rc_scale", "cap_scale")}
-    return units
+def load(table=TABLE, estimates=ESTIMATES):
+    """Cell figures of every corner, with the estimates and the calibration."""
+    return network.read_figures(table, estimates)
 
 
-def unit_at(units, corner):
-    """Unit figures of one corner, falling back to tt where none were measured."""
-    return units["unit"].get(corner, units["unit"]["tt"])
+def build(design, figs, corner="tt", code=CODE_MID, lead_tau=0.0):
+    return network.build_network(design, figs[corner], code, lead_tau)
 
 
-def corner_figures(units, corner):
-    """Network figures of one corner: the tt unit scaled by the kit's R x C spread."""
-    unit = unit_at(units, corner)
-    spread = units["corner"][corner]
-    cap_scale = spread["cap_scale"]
-    g_scale = cap_scale / spread["rc_scale"]
-    result = {"g_unit_s": unit["g_unit_s"] * g_scale, "g_out_side_s": unit["g_out_s"] * g_scale,
-              "lag_deg": unit["g_phase_deg"], "c_in_f": unit["c_in_f"], "c_out_f": unit["c_out_f"],
-              "buffer_gain": unit["buffer_gain"], "c_buf_f": unit["c_buf_f"], "g_buf_s": unit["g_buf_s"],
-              "c_clamp_f": unit["c_clamp_f"], "c_couple_f": unit["c_couple_f"],
-              "wire_node_f": unit["wire_node_f"], "wire_pin_f": unit["wire_pin_f"]}
-    result.update({"g_half_s": result["g_unit_s"] / 2, "g_out_half_side_s": result["g_out_side_s"] / 2,
-                   "c_in_half_f": result["c_in_f"] / 2, "c_out_half_f": result["c_out_f"] / 2})
-    for form in ("ground", "floating"):
-        bank = dict(units["cap"][form], r_switch_lsb_ohm=0.0)
-        bank["c_fixed_f"] *= cap_scale
-        bank["c_lsb_f"] *= cap_scale
-        result[form] = bank
-    result["floating"]["a_ground_f"] = 0.0
+def with_cells(figs, corner, lag_deg=None, g_out_side=None):
+    """Copy of the figures with one corner's lag or output conductance replaced."""
+    result = copy.deepcopy(figs)
+    row = result[corner]
+    if lag_deg is not None:
+        row["lag_deg"] = lag_deg
+    if g_out_side is not None:
+        row["g_out_half_side_s"] *= g_out_side / row["g_out_side_s"]
+        row["g_out_side_s"] = g_out_side
     return result
-
-
-def build_network(design, units, corner="tt", code=CODE_TT):
-    return network.build_network(design, corner_figures(units, corner), code, switch_loss=False)
-
-
-def node_trim(design, units, name, corner="tt"):
-    return network.node_trim(design, corner_figures(units, corner), name)
 
 
 # ==============================================================================
@@ -244,14 +179,18 @@ def unit_step(cap):
     return cap["c_lsb_f"] * (1 - cap["residual_share"])
 
 
-def realise(proto, choice, units, node_caps=None):
-    """Cells in integer units and continuous node capacitances.
+def in_steps(value, quantum):
+    """Nearest multiple of the quantum, at least one quantum."""
+    return max(quantum, round(value / quantum) * quantum)
 
-    choice holds g0 (V-level conductance scale, S) and the integer units.
+
+def realise(proto, choice, figs, node_caps=None):
+    """Cells in units and continuous node capacitances.
+
+    choice holds g0 (V-level conductance scale, S) and the unit counts.
     node_caps, if given, overrides the total per-node capacitances (F).
     """
-    unit = unit_at(units, "tt")
-    g_u = unit["g_unit_s"]
+    g_u = figs["tt"]["g_unit_s"]
     g0 = choice["g0"]
     w = W_CENTRE
     gamma = proto_gamma(proto)
@@ -277,36 +216,36 @@ def proto_gamma(proto):
             [0.0, -proto["c23"] * wz2, proto["g33"]]]
 
 
-def continuous_network(cells, node_caps, units, corner="tt"):
+def continuous_network(cells, node_caps, figs, corner="tt"):
     """Network with unquantised grounded totals, used while fitting."""
-    corner_ = corner_figures(units, corner)
-    figures_ = network.load_figures(corner_, cells, floating_estimate(node_caps, units))
-    probe = Network(FILTER_NODES, cells, {}, [], "v3", **figures_)
+    row = figs[corner]
+    loads = network.load_figures(row, cells, floating_estimate(node_caps, figs))
+    probe = Network(FILTER_NODES, cells, {}, [], "v3", **loads)
     parasitic = probe.parasitic()
     ground = {name: node_caps[name] - parasitic[name] for name in FILTER_NODES}
     floating = [(a, b, node_caps[key]) for a, b, key in FLOATING]
-    return Network(FILTER_NODES, cells, ground, floating, "v3", g_unit=corner_["g_unit_s"],
-                   g_out=corner_["g_out_side_s"], output_gain=corner_["buffer_gain"], **figures_)
+    return Network(FILTER_NODES, cells, ground, floating, "v3", g_unit=row["g_unit_s"],
+                   g_out=row["g_out_side_s"], output_gain=row["buffer_gain"], **loads)
 
 
 CAP_NAMES = ("v1", "v2", "v3", "u1", "u2", "u3", "c12", "c23")
 
 
-def floating_estimate(node_caps, units):
-    """Floating banks in fractional units, for the b-side load while fitting."""
-    per_unit = bank_capacitance(units["cap"]["floating"], CODE_TT)
+def floating_estimate(node_caps, figs):
+    """Floating banks in fractional units, for the side loads while fitting."""
+    per_unit = bank_capacitance(figs["tt"]["floating"], CODE_TT)
     return [{"a": a, "b": b, "units": node_caps[key] / per_unit} for a, b, key in FLOATING]
 
 
-def fit_caps(cells, node_caps, units, iterations=40):
+def fit_caps(cells, node_caps, figs, iterations=40):
     """Refit every capacitance to the targets with the cells as quantised."""
     start = np.log([node_caps[name] for name in CAP_NAMES])
-    probe = continuous_network(cells, node_caps, units)
+    probe = continuous_network(cells, node_caps, figs)
     parasitic = probe.parasitic()
 
     def residual(x):
         caps = dict(zip(CAP_NAMES, np.exp(x)))
-        net = continuous_network(cells, caps, units)
+        net = continuous_network(cells, caps, figs)
         res = list(target_residual(net))
         low, high = coupling_zeros(net)
         res += [2 * math.log(abs(low) / F_ZERO_LOW), 2 * math.log(abs(high) / F_ZERO_HIGH)]
@@ -322,10 +261,10 @@ def fit_caps(cells, node_caps, units, iterations=40):
 WINDOW = (3.34, 3.47)
 
 
-def node_options(total, parasitic, floating_units, b_units, units):
+def node_options(total, parasitic, floating_units, b_units, figs):
     """Every (units, fixed_off) that keeps a node's step inside the window."""
-    cap_g = units["cap"]["ground"]
-    cap_f = units["cap"]["floating"]
+    cap_g = figs["tt"]["ground"]
+    cap_f = figs["tt"]["floating"]
     b_step = b_units * cap_f["b_ground_step_f"]
     float_mid = floating_units * (bank_capacitance(cap_f, 0) + bank_capacitance(cap_f, 15)) / 2 + 7.5 * b_step
     float_step = floating_units * unit_step(cap_f) + b_step
@@ -344,20 +283,19 @@ def node_options(total, parasitic, floating_units, b_units, units):
     return options
 
 
-def quantise(cells, node_caps, units):
+def quantise(cells, node_caps, figs):
     """Design dictionary with every capacitance in bank units, nearest values."""
-    per_unit = bank_capacitance(units["cap"]["floating"], CODE_TT)
+    per_unit = bank_capacitance(figs["tt"]["floating"], CODE_TT)
     floating = []
     for a, b, key in FLOATING:
         floating.append({"a": a, "b": b, "units": max(1, int(round(node_caps[key] / per_unit)))})
-    probe = Network(FILTER_NODES, cells, {}, [], "v3",
-                    **network.load_figures(corner_figures(units, "tt"), cells, floating))
+    probe = Network(FILTER_NODES, cells, {}, [], "v3", **network.load_figures(figs["tt"], cells, floating))
     parasitic = probe.parasitic()
     ground = []
     for name in FILTER_NODES:
         attached = sum(item["units"] for item in floating if name in (item["a"], item["b"]))
         b_units = sum(item["units"] for item in floating if name == item["b"])
-        options = node_options(node_caps[name], parasitic[name], attached, b_units, units)
+        options = node_options(node_caps[name], parasitic[name], attached, b_units, figs)
         if not options:
             raise ValueError(f"no bank realises node {name}")
         at_code, count, omitted = min(options, key=lambda option: abs(option[0] / node_caps[name] - 1))
@@ -366,33 +304,108 @@ def quantise(cells, node_caps, units):
 
 
 # ==============================================================================
+# Trim code of a corner
+# ==============================================================================
+
+def corner_figures(design, figs, corner, code, lead_tau=0.0):
+    try:
+        return figures(build(design, figs, corner, code, lead_tau))
+    except (ValueError, np.linalg.LinAlgError):
+        return None
+
+
+def best_code(design, figs, corner, lead_tau=0.0):
+    """Code whose centre lies nearest 265 MHz, by a walk from the mid code.
+
+    The centre falls as the code rises, about 1.7 % a code, so the walk starts
+    at the code that the mid code's error points to.
+    """
+    seen = {}
+
+    def error(code):
+        if code not in seen:
+            seen[code] = corner_figures(design, figs, corner, code, lead_tau)
+        fig = seen[code]
+        return math.inf if fig is None else abs(fig["centre_error_pct"])
+
+    start = seen.setdefault(CODE_MID, corner_figures(design, figs, corner, CODE_MID, lead_tau))
+    code = CODE_MID
+    if start is not None:
+        code = min(15, max(0, CODE_MID + round(start["centre_error_pct"] / 1.7)))
+    while True:
+        here = error(code)
+        moves = [c for c in (code - 1, code + 1) if 0 <= c <= 15 and error(c) < here]
+        if not moves:
+            break
+        code = min(moves, key=error)
+    if seen.get(code) is None:
+        for candidate in CODES:
+            error(candidate)
+        found = [c for c in CODES if seen[c] is not None]
+        if not found:
+            return None, None
+        code = min(found, key=error)
+    return code, seen[code]
+
+
+def corner_codes(design, figs, lead_tau=0.0):
+    """Trim code of each corner nearest the centre, with its figures."""
+    result = {}
+    for corner in CORNERS:
+        code, fig = best_code(design, figs, corner, lead_tau)
+        if fig is None:
+            raise ValueError(f"no trim code gives a response at {corner}")
+        untrimmed = corner_figures(design, figs, corner, CODE_MID, lead_tau)
+        result[corner] = {"code": code, "figures": fig,
+                          "untrimmed_centre_error_pct": untrimmed["centre_error_pct"] if untrimmed else None}
+    return result
+
+
+# ==============================================================================
 # Integer search
 # ==============================================================================
 
-def score(design, units):
-    """Scalar misfit of a quantised design at tt, code 7."""
-    try:
-        fig = figures(build_network(design, units))
-    except (ValueError, np.linalg.LinAlgError):
-        return 1e9, None
-    value = (fig["centre_error_pct"] / 0.5) ** 2 + ((fig["fbw_pct"] - 52) / 1.0) ** 2
-    expected_gain = fig["gain_265_db"] + units["calibration"]["gain_offset_db"]
-    value += (expected_gain / 0.3) ** 2 + (max(0.0, fig["ripple_db"] - 0.5) / 0.2) ** 2
+def corner_score(fig, offset):
+    expected = fig["gain_265_db"] + offset
+    value = (fig["centre_error_pct"] / 0.5) ** 2 + ((fig["fbw_pct"] - FBW_TARGET) / 1.0) ** 2
+    value += (expected / 0.3) ** 2 + (max(0.0, fig["ripple_db"] - RIPPLE_TARGET) / 0.2) ** 2
     for key in ("rejection_50_db", "rejection_570_db"):
         value += (max(0.0, 32 - fig[key]) / 0.5) ** 2
     zeros = fig["zeros_mhz"]
     if len(zeros) != 2:
-        return 1e6, fig
+        return 1e6
     value += ((zeros[0] - F_ZERO_LOW / 1e6) / 10) ** 2 + ((zeros[1] - F_ZERO_HIGH / 1e6) / 40) ** 2
-    for ratio in parasitic_rule(design, units).values():
-        value += PARASITIC_WEIGHT * max(0.0, PARASITIC_X - ratio) ** 2
-    value += max(0, sum(cell["units"] for cell in design["cells"]) - UNIT_BUDGET) ** 2
-    return value, fig
+    return value
 
 
-def descend(design, units, rounds=6):
-    """Coordinate search over the integer capacitor choices and gm_in."""
-    best, fig = score(design, units)
+def score(design, figs, lead_tau=0.0):
+    """Misfit of a quantised design at all three corners, each at its own code."""
+    offset = figs["calibration"]["gain_offset_db"]
+    value = 0.0
+    result = {}
+    for corner in CORNERS:
+        code, fig = best_code(design, figs, corner, lead_tau)
+        if fig is None:
+            return 1e9, None
+        value += corner_score(fig, offset)
+        result[corner] = dict(fig, code=code)
+    for share in network.untrimmed_share(design, figs["tt"]).values():
+        value += SHARE_WEIGHT * (max(0.0, share - SHARE_TARGET) / 0.05) ** 2
+    value += max(0, total_units(design) - UNIT_BUDGET) ** 2
+    return value, result
+
+
+def total_units(design):
+    return sum(cell["units"] for cell in design["cells"])
+
+
+def descend(design, figs, quantum=1.0, rounds=6, log=None):
+    """Coordinate search over the capacitor choices and the cell counts.
+
+    With whole units only gm_in moves among the cells, as before; with half
+    units every cell may move by a half.
+    """
+    best, fig = score(design, figs)
     for _ in range(rounds):
         improved = False
         moves = []
@@ -403,7 +416,9 @@ def descend(design, units, rounds=6):
             moves.append(("pair", k, None, -1))
         for k in range(len(design["floating"])):
             moves += [("floating", k, "units", 1), ("floating", k, "units", -1)]
-        moves += [("cell", 0, "units", 1), ("cell", 0, "units", -1)]
+        movable = range(len(design["cells"])) if quantum < 1 else [0]
+        for k in movable:
+            moves += [("cell", k, "units", quantum), ("cell", k, "units", -quantum)]
         for kind, k, field, delta in moves:
             trial = json.loads(json.dumps(design))
             if kind == "ground":
@@ -415,18 +430,20 @@ def descend(design, units, rounds=6):
                 trial["floating"][k][field] += delta
             else:
                 trial["cells"][k][field] += delta
-            if not legal(trial, units):
+            if not legal(trial, figs, quantum):
                 continue
-            value, trial_fig = score(trial, units)
+            value, trial_fig = score(trial, figs)
             if value < best - 1e-9:
                 design, best, fig, improved = trial, value, trial_fig, True
+        if log:
+            log(f"  round score {best:.2f}")
         if not improved:
             break
     return design, best, fig
 
 
-def legal(design, units):
-    if any(cell["units"] < 1 for cell in design["cells"]):
+def legal(design, figs, quantum=1.0):
+    if any(cell["units"] < quantum for cell in design["cells"]):
         return False
     if any(item["units"] < 1 for item in design["floating"]):
         return False
@@ -434,59 +451,76 @@ def legal(design, units):
         if item["units"] < 1 or not 0 <= item["fixed_off"] <= item["units"]:
             return False
     for name in FILTER_NODES:
-        values, _ = node_trim(design, units, name)
+        values, _ = network.node_trim(design, figs["tt"], name)
         _, step = span_and_step(values)
         if not WINDOW[0] <= step <= WINDOW[1]:
             return False
     return True
 
 
-def candidates(proto, units):
-    """Integer unit sets from the prototype over a range of impedance levels."""
-    g_u = unit_at(units, "tt")["g_unit_s"]
+def candidates(proto, figs, quantum=1.0):
+    """Unit sets from the prototype over a range of impedance levels."""
+    g_u = figs["tt"]["g_unit_s"]
     gamma = proto_gamma(proto)
+    steps = (1, 2) if quantum == 1 else (0.5, 1, 1.5, 2)
     for g0 in np.arange(1.5e-3, 6.01e-3, 0.5e-3):
-        for x21, x12, a3, u_cap in itertools.product((1, 2), (1, 2), (2, 3, 4), (1.0e-12, 1.6e-12, 2.4e-12)):
+        for x21, x12, a3, u_cap in itertools.product(steps, steps, (2, 3, 4), (1.0e-12, 1.6e-12, 2.4e-12)):
             choice = {"g0": float(g0), "x21": x21, "x12": x12, "a3": a3}
-            choice["a1"] = max(1, round(x21 * gamma[0][0] / abs(gamma[0][1])))
-            choice["a2"] = max(1, round(x12 * gamma[1][1] / abs(gamma[1][0])))
-            choice["x32"] = max(1, round(choice["a2"] * abs(gamma[1][2]) / gamma[1][1]))
-            choice["x23"] = max(1, round(a3 * abs(gamma[2][1]) / gamma[2][2]))
-            choice["t1"] = max(1, round(proto["gt1"] * g0 / g_u))
-            choice["t3"] = max(1, round(proto["gt3"] * g0 / g_u))
+            choice["a1"] = in_steps(x21 * gamma[0][0] / abs(gamma[0][1]), quantum)
+            choice["a2"] = in_steps(x12 * gamma[1][1] / abs(gamma[1][0]), quantum)
+            choice["x32"] = in_steps(choice["a2"] * abs(gamma[1][2]) / gamma[1][1], quantum)
+            choice["x23"] = in_steps(a3 * abs(gamma[2][1]) / gamma[2][2], quantum)
+            choice["t1"] = in_steps(proto["gt1"] * g0 / g_u, quantum)
+            choice["t3"] = in_steps(proto["gt3"] * g0 / g_u, quantum)
             for k in (1, 2, 3):
                 per_b = choice[f"a{k}"] * g_u ** 2 / (gamma[k - 1][k - 1] * g0 * W_CENTRE)
-                choice[f"b{k}"] = max(1, round(u_cap / per_b))
+                choice[f"b{k}"] = in_steps(u_cap / per_b, quantum)
             matched = 2 * math.sqrt(choice["t1"] * choice["t3"]) * 10 ** (GAIN_V3_DB / 20)
-            for extra in (0, 1):
+            for extra in (0, quantum):
                 trial = dict(choice)
-                trial["in"] = max(1, int(matched) + extra)
+                trial["in"] = max(quantum, math.floor(matched / quantum) * quantum + extra)
                 yield trial
 
 
-def synthesise(units, log=print, limit=None):
+def place(job):
+    """Fitted, quantised and scored design of one unit set, or None."""
+    proto, choice, figs = job
+    cells, caps = realise(proto, choice, figs)
+    try:
+        caps, _ = fit_caps(cells, caps, figs)
+        design = quantise(cells, caps, figs)
+    except (ValueError, np.linalg.LinAlgError):
+        return None
+    value, _ = score(design, figs)
+    return value + POWER_WEIGHT * total_units(design), value, choice, design
+
+
+def refine(job):
+    design, figs, quantum = job
+    design, value, fig = descend(design, figs, quantum)
+    return value + POWER_WEIGHT * total_units(design), value, design, fig
+
+
+def synthesise(figs, quantum=1.0, log=print, limit=None, keep=6, jobs=1):
     proto, cost, _ = fit_prototype()
     log(f"prototype fitted, cost {cost:.3g}")
-    results = []
-    for number, choice in enumerate(candidates(proto, units)):
-        if limit is not None and number >= limit:
-            break
-        cells, caps = realise(proto, choice, units)
-        try:
-            caps, _ = fit_caps(cells, caps, units)
-            design = quantise(cells, caps, units)
-        except (ValueError, np.linalg.LinAlgError):
-            continue
-        value, fig = score(design, units)
-        total_units = sum(cell["units"] for cell in cells)
-        results.append((value + POWER_WEIGHT * total_units, value, choice, design))
-    results.sort(key=lambda item: item[0])
-    log(f"{len(results)} unit sets quantised, refining the best 6")
-    refined = []
-    for _, _, choice, design in results[:6]:
-        design, value, fig = descend(design, units)
-        total_units = sum(cell["units"] for cell in design["cells"])
-        refined.append((value + POWER_WEIGHT * total_units, value, choice, design, fig))
+    choices = list(candidates(proto, figs, quantum))[:limit]
+    work = [(proto, choice, figs) for choice in choices]
+    if jobs > 1:
+        with multiprocessing.Pool(jobs) as pool:
+            results = pool.map(place, work, chunksize=4)
+    else:
+        results = [place(job) for job in work]
+    results = sorted((row for row in results if row is not None), key=lambda item: item[0])
+    log(f"{len(choices)} unit sets, {len(results)} quantised, refining the best {keep}")
+    work = [(design, figs, quantum) for _, _, _, design in results[:keep]]
+    if jobs > 1:
+        with multiprocessing.Pool(min(jobs, len(work))) as pool:
+            refined = pool.map(refine, work)
+    else:
+        refined = [refine(job) for job in work]
+    for total, value, design, _ in refined:
+        log(f"  refined to score {value:.2f}, {total_units(design):g} units")
     refined.sort(key=lambda item: item[0])
     return proto, refined[0]
 
@@ -500,33 +534,41 @@ RPPD_OHM_SQ   = 260.0         # rppd sheet resistance
 TAU_COUPLE_S  = 9e-9          # input high-pass time constant, inside the wake-up window
 
 
-def set_gain(design, units):
-    """Whole input cells bring the expected gain to 0 dB or just above, and a
-    shunt capacitor at the gates takes off the rest.
+def input_gates(design, row):
+    probe = Network(FILTER_NODES, [], c_in=row["c_in_f"], half=network.half_figures(row))
+    return sum(probe.cell_figure(cell["units"], "c_in") for cell in design["cells"] if cell["from"] == "in")
 
-    The expected gain is the model's at tt and code 7 plus the calibration offset.
+
+def set_gain(design, figs, quantum=1.0):
+    """Input cells in steps of the quantum bring the expected gain at tt to 0 dB
+    or just above, and a shunt capacitor at the gates takes off the rest.
+
+    The expected gain is the model's at tt and its own code plus the calibration offset.
     """
     design = {key: ([dict(item) for item in value] if isinstance(value, list) else value)
               for key, value in design.items()}
     design["input_shunt_f"] = 0.0
-    offset = units["calibration"]["gain_offset_db"]
+    offset = figs["calibration"]["gain_offset_db"]
     cell = next(cell for cell in design["cells"] if cell["from"] == "in")
-    while figures(build_network(design, units))["gain_265_db"] + offset < 0:
-        cell["units"] += 1
-    excess_db = figures(build_network(design, units))["gain_265_db"] + offset
-    unit = unit_at(units, "tt")
-    gates = unit["c_couple_f"] + cell["units"] * unit["c_in_f"]
+
+    def expected():
+        _, fig = best_code(design, figs, "tt")
+        return fig["gain_265_db"] + offset
+
+    while expected() < 0:
+        cell["units"] += quantum
+    excess_db = expected()
+    gates = figs["tt"]["c_couple_f"] + input_gates(design, figs["tt"])
     design["input_shunt_f"] = gates * (10 ** (excess_db / 20) - 1)
     return design
 
 
-def input_coupling(design, units):
+def input_coupling(design, figs):
     """Drawn sizes of the coupling capacitor, the gate shunt and the bias resistor, in um."""
-    unit = unit_at(units, "tt")
-    couple = unit["c_couple_f"]
+    row = figs["tt"]
+    couple = row["c_couple_f"]
     shunt = design["input_shunt_f"]
-    gates = sum(cell["units"] for cell in design["cells"] if cell["from"] == "in") * unit["c_in_f"]
-    resistance = TAU_COUPLE_S / (couple + shunt + gates)
+    resistance = TAU_COUPLE_S / (couple + shunt + input_gates(design, row))
     width = 0.5
     side = lambda value: math.sqrt(value / MIM_F_PER_UM2)
     return {"cap_w_um": side(couple), "cap_l_um": side(couple),
@@ -535,27 +577,27 @@ def input_coupling(design, units):
 
 
 # ==============================================================================
-# Rules and corner trim
+# Rules, sensitivities and the lead
 # ==============================================================================
 
-def parasitic_rule(design, units):
+def parasitic_rule(design, figs, corner="tt"):
     """Node capacitance at code 7 over its own parasitic, per node."""
-    net = build_network(design, units)
+    net = build(design, figs, corner)
     cap, _, _ = net.matrices()
     parasitic = net.parasitic()
     return {name: cap[k, k] / parasitic[name] for k, name in enumerate(net.nodes)}
 
 
-def loss_check(design, units, ratios=GAIN_RATIOS):
+def loss_check(design, figs, ratios=GAIN_RATIOS):
     """Loss shift of the cells' output conductance against the lowest pole."""
-    base = build_network(design, units)
+    base = build(design, figs)
     poles = base.poles()
     lowest = min(abs(p.real) for p in poles if abs(p.imag) > 0.1 * W_CENTRE)
     cap, _, _ = base.matrices()
-    unit = unit_at(units, "tt")
+    row = figs["tt"]
     rows = []
-    for ratio in (unit["g_unit_s"] / unit["g_out_s"], *ratios):
-        g_out = unit["g_unit_s"] / ratio
+    for ratio in (row["g_unit_s"] / row["g_out_side_s"], *ratios):
+        g_out = row["g_unit_s"] / ratio
         load = {name: 0.0 for name in FILTER_NODES}
         for cell in design["cells"]:
             load[cell["to"]] += cell["units"] * g_out
@@ -564,10 +606,8 @@ def loss_check(design, units, ratios=GAIN_RATIOS):
             v, u = base.index[f"v{k}"], base.index[f"u{k}"]
             shifts.append((load[f"v{k}"] / cap[v, v] + load[f"u{k}"] / cap[u, u]) / 2)
         shift = max(shifts)
-        net = build_network(design, units)
-        net.g_out = g_out
         try:
-            fig = figures(net)
+            fig = figures(build(design, with_cells(figs, "tt", g_out_side=g_out)))
         except ValueError:
             fig = None
         rows.append({"gain_ratio": ratio, "loss_shift_w0": shift / W_CENTRE,
@@ -576,39 +616,107 @@ def loss_check(design, units, ratios=GAIN_RATIOS):
     return rows
 
 
-def corner_codes(design, units):
-    """Trim code of each corner nearest the centre, with its figures."""
-    result = {}
+LAG_PROBE_DEG = 0.25
+GOUT_PROBE_S  = 0.5e-6
+
+
+def sensitivities(design, figs, corner, code, lead_tau=0.0):
+    """Slope of the 265 MHz gain against the lag (dB per degree) and against the
+    per-side output conductance of a unit (dB per uS), at a fixed code."""
+    row = figs[corner]
+
+    def gain(changed):
+        fig = corner_figures(design, changed, corner, code, lead_tau)
+        return math.nan if fig is None else fig["gain_265_db"]
+
+    lag = (gain(with_cells(figs, corner, lag_deg=row["lag_deg"] + LAG_PROBE_DEG))
+           - gain(with_cells(figs, corner, lag_deg=row["lag_deg"] - LAG_PROBE_DEG))) / (2 * LAG_PROBE_DEG)
+    g_out = (gain(with_cells(figs, corner, g_out_side=row["g_out_side_s"] + GOUT_PROBE_S))
+             - gain(with_cells(figs, corner, g_out_side=row["g_out_side_s"] - GOUT_PROBE_S))) / (2 * GOUT_PROBE_S * 1e6)
+    return {"db_per_deg": -lag, "db_per_us": g_out}
+
+
+def lead_tau(figs, corner, r_unit):
+    """Time constant of a lead of r_unit ohm behind one unit's fixed plate."""
+    return r_unit * figs[corner]["ground"]["c_fixed_f"]
+
+
+def lead_study(design, figs, resistances, codes=None):
+    """Gain and bandwidth at each corner with a lead behind every fixed plate.
+
+    resistances holds the lead resistance per unit of fixed plate (one bpf_cap's
+    fixed plate), the same at every corner. codes fixes each corner's code,
+    otherwise each corner takes its own best code.
+    """
+    rows = []
+    for resistance in resistances:
+        row = {"r_unit_ohm": resistance}
+        for corner in CORNERS:
+            tau = lead_tau(figs, corner, resistance)
+            if codes:
+                code, fig = codes[corner], corner_figures(design, figs, corner, codes[corner], tau)
+            else:
+                code, fig = best_code(design, figs, corner, tau)
+            row[corner] = None if fig is None else dict(fig, code=code)
+        rows.append(row)
+    return rows
+
+
+def lead_for_gain(design, figs, corner, code, target_db, low=0.0, high=5000.0):
+    """Lead resistance per unit of fixed plate that brings the 265 MHz gain to target_db."""
+    def gain(resistance):
+        fig = corner_figures(design, figs, corner, code, lead_tau(figs, corner, resistance))
+        return math.nan if fig is None else fig["gain_265_db"]
+
+    g_low, g_high = gain(low), gain(high)
+    if not (g_low >= target_db >= g_high):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        if gain(middle) > target_db:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def print_lead(design, figs, resistances, codes, log=print):
+    """Gain and bandwidth per corner against the lead, at fixed and at re-chosen codes."""
+    offset = figs["calibration"]["gain_offset_db"]
+    log("")
+    log("lead behind every fixed plate, R per unit of fixed plate (model)")
+    log(f"  {'R (ohm)':>8s}" + "".join(f"{corner + ' gain / fbw':>22s}" for corner in CORNERS))
+    for fixed, label in ((codes, "codes held"), (None, "codes re-chosen")):
+        log(f"  {label}")
+        for row in lead_study(design, figs, resistances, fixed):
+            cells = []
+            for corner in CORNERS:
+                fig = row[corner]
+                cells.append(f"{'none':>22s}" if fig is None else
+                             f"{fig['gain_265_db'] + offset:+9.2f} / {fig['fbw_pct']:4.1f} @{fig['code']:2d}")
+            log(f"  {row['r_unit_ohm']:8.0f}" + "".join(f"{cell:>22s}" for cell in cells))
+    log("  R per unit of fixed plate for 0 dB expected gain at the held code")
     for corner in CORNERS:
-        best = None
-        for code in CODES:
-            try:
-                fig = figures(build_network(design, units, corner, code))
-            except ValueError:
-                continue
-            if best is None or abs(fig["centre_error_pct"]) < abs(best[1]["centre_error_pct"]):
-                best = (code, fig)
-        if best is None:
-            raise ValueError(f"no trim code gives a response at {corner}")
-        untrimmed = figures(build_network(design, units, corner, CODE_TT))
-        result[corner] = {"code": best[0], "figures": best[1],
-                          "untrimmed_centre_error_pct": untrimmed["centre_error_pct"]}
-    return result
+        resistance = lead_for_gain(design, figs, corner, codes[corner], -offset)
+        text = "not reached" if resistance is None else f"{resistance:.0f} ohm, tau {lead_tau(figs, corner, resistance) * 1e12:.2f} ps"
+        log(f"  {corner:8s} {text}")
 
 
-def node_spans(design, units):
+def node_spans(design, figs):
     rows = {}
     for name in FILTER_NODES:
-        values, parasitic = node_trim(design, units, name)
-        span, step = span_and_step(values)
-        rows[name] = {"span_pct": span, "step_pct": step, "c0_f": values[0], "c15_f": values[15],
-                      "parasitic_f": parasitic}
-        for corner in CORNERS[1:]:
-            span, step = span_and_step(node_trim(design, units, name, corner)[0])
-            rows[name][f"span_{corner}_pct"] = span
-            rows[name][f"step_{corner}_pct"] = step
+        row = {}
+        for corner in CORNERS:
+            values, parasitic = network.node_trim(design, figs[corner], name)
+            span, step = span_and_step(values)
+            suffix = "" if corner == "tt" else f"_{corner}"
+            row[f"span{suffix}_pct"] = span
+            row[f"step{suffix}_pct"] = step
+            if corner == "tt":
+                row.update({"c0_f": values[0], "c15_f": values[15], "parasitic_f": parasitic})
+        rows[name] = row
     for form in ("ground", "floating"):
-        values = [bank_capacitance(units["cap"][form], code) for code in CODES]
+        values = [bank_capacitance(figs["tt"][form], code) for code in CODES]
         span, step = span_and_step(values)
         rows[f"bank_{form}"] = {"span_pct": span, "step_pct": step, "c0_f": values[0], "c15_f": values[15],
                                 "parasitic_f": 0.0}
@@ -633,20 +741,54 @@ def rounded(value, digits=4):
     return value
 
 
-def report(design, units, log=print):
-    net = build_network(design, units)
+def corner_table(design, figs, codes, log=print, lead=0.0):
+    """Predicted figures, gain slopes and untrimmed shares per corner."""
+    offset = figs["calibration"]["gain_offset_db"]
+    rows = {}
+    for corner in CORNERS:
+        tau = lead_tau(figs, corner, lead)
+        code = codes[corner]
+        fig = corner_figures(design, figs, corner, code, tau)
+        if fig is None:
+            rows[corner] = None
+            continue
+        slopes = sensitivities(design, figs, corner, code, tau)
+        rows[corner] = dict(fig, code=code, expected_gain_db=fig["gain_265_db"] + offset, **slopes,
+                            share=network.untrimmed_share(design, figs[corner]))
+    names = [("code", "code", "{:.0f}"),
+             ("gain_265_db", "gain at 265 MHz, model (dB)", "{:+.2f}"),
+             ("expected_gain_db", "gain with calibration (dB)", "{:+.2f}"),
+             ("fbw_pct", "bandwidth (%)", "{:.1f}"),
+             ("centre_error_pct", "centre error (%)", "{:+.2f}"),
+             ("rejection_50_db", "rejection 50 MHz (dB)", "{:.1f}"),
+             ("rejection_570_db", "rejection 570 MHz (dB)", "{:.1f}"),
+             ("ripple_db", "ripple (dB)", "{:.2f}"),
+             ("db_per_deg", "gain per degree more lag (dB)", "{:+.2f}"),
+             ("db_per_us", "gain per uS more g_out a side (dB)", "{:+.3f}")]
+    log(f"  {'':36s}" + "".join(f"{corner:>10s}" for corner in CORNERS))
+    for key, label, form in names:
+        cells = [form.format(rows[c][key]) if rows[c] else "none" for c in CORNERS]
+        log(f"  {label:36s}" + "".join(f"{cell:>10s}" for cell in cells))
+    for name in FILTER_NODES:
+        cells = [f"{rows[c]['share'][name]:.3f}" if rows[c] else "none" for c in CORNERS]
+        log(f"  {'untrimmed share p, ' + name:36s}" + "".join(f"{cell:>10s}" for cell in cells))
+    return rows
+
+
+def report(design, figs, log=print):
+    net = build(design, figs)
     fig = figures(net)
     couplings = coupling_report(net)
-    inductance = np.array(couplings["inductance_h"])
-    ratio = parasitic_rule(design, units)
-    losses = loss_check(design, units)
-    codes = corner_codes(design, units)
-    spans = node_spans(design, units)
+    ratio = parasitic_rule(design, figs)
+    losses = loss_check(design, figs)
+    codes = corner_codes(design, figs)
+    spans = node_spans(design, figs)
 
     log("")
-    log("cells (units of %.3g mS)" % (unit_at(units, "tt")["g_unit_s"] * 1e3))
+    log("cells (units of %.3g mS at tt)" % (figs["tt"]["g_unit_s"] * 1e3))
     for cell in design["cells"]:
-        log(f"  {cell['name']:8s} {cell['from']:>3s} -> {cell['to']:3s} {cell['units']:3d}  sign {cell['sign']:+d}")
+        log(f"  {cell['name']:8s} {cell['from']:>3s} -> {cell['to']:3s} {cell['units']:5g}  sign {cell['sign']:+d}")
+    log(f"  {total_units(design):g} units in all")
     log("grounded banks (per side)")
     for item in design["ground"]:
         log(f"  {item['node']:3s} {item['units']:3d} units, {item['fixed_off']:2d} with fixed plate off")
@@ -665,12 +807,15 @@ def report(design, units, log=print):
         f"  M13 {couplings['k']['m13_h'] * 1e9:+.3f} nH")
 
     log("")
-    log("R9 node capacitance over own parasitic (rule 5x)")
-    for name, value in ratio.items():
-        log(f"  {name:3s} {value:6.2f}  {'met' if value >= PARASITIC_X else 'MISSED'}")
+    log("each corner at its own trim code (model, corner figures)")
+    table = corner_table(design, figs, {corner: codes[corner]["code"] for corner in CORNERS}, log)
 
     log("")
-    log("R4 loss shift against lowest pole real part (per w0)")
+    log("node capacitance over own parasitic at tt, code 7")
+    log("  " + "  ".join(f"{name} {value:5.2f}" for name, value in ratio.items()))
+
+    log("")
+    log("loss shift against lowest pole real part (per w0), tt")
     for row in losses:
         extra = ""
         if row["figures"]:
@@ -679,40 +824,52 @@ def report(design, units, log=print):
             f"  {'ok' if row['predistortable'] else 'NOT PREDISTORTABLE'}{extra}")
 
     log("")
-    log("R14 and R1 trim code per corner, C12 and C23 trimmed too")
-    for corner, row in codes.items():
-        f = row["figures"]
-        log(f"  {corner:8s} code {row['code']:2d}  centre {f['centre_error_pct']:+5.2f} %  fbw {f['fbw_pct']:5.1f} %"
-            f"  gain {f['gain_265_db']:+5.2f} dB  rej {f['rejection_50_db']:4.1f}/{f['rejection_570_db']:4.1f} dB"
-            f"  untrimmed {row['untrimmed_centre_error_pct']:+5.2f} %")
-
-    log("")
-    log("trim span and step, parasitic included")
-    log("  mean step, tt; span and step also at ss_cold and ff_hot for the nodes")
+    log("trim span and step per node, parasitic included (mean step)")
     for name, row in spans.items():
-        line = (f"  {name:14s} span {row['span_pct']:6.2f} %  step {row['step_pct']:5.2f} %"
-                f"  {row['c0_f'] * 1e15:7.1f} to {row['c15_f'] * 1e15:7.1f} fF")
+        line = f"  {name:14s} tt {row['span_pct']:6.2f} / {row['step_pct']:4.2f} %"
         if "span_ss_cold_pct" in row:
             line += "".join(f"  {corner} {row[f'span_{corner}_pct']:5.2f} / {row[f'step_{corner}_pct']:4.2f}"
                             for corner in CORNERS[1:])
         log(line)
 
     return {"figures": fig, "couplings": couplings, "parasitic_ratio": ratio, "loss_check": losses,
-            "corners": codes, "trim": spans}
+            "corners": codes, "corner_table": table, "trim": spans}
 
 
-def write_design(design, units, summary, path):
-    unit = unit_at(units, "tt")
+def compare_bench(design, figs, bench, log=print):
+    """Model beside the ac bench at the bench's codes, for the design the bench ran."""
+    offset = figs["calibration"]["gain_offset_db"]
+    log("")
+    log(f"model against the ac bench ({bench['source']})")
+    log(f"  {'':28s}" + "".join(f"{corner + ' model':>16s}{'bench':>8s}" for corner in CORNERS))
+    rows = {}
+    for corner in CORNERS:
+        rows[corner] = corner_figures(design, figs, corner, int(bench[corner]["code"]))
+    for key, label in (("gain_265_db", "gain at 265 MHz (dB)"), ("fbw_pct", "bandwidth (%)"),
+                       ("centre_error_pct", "centre error (%)")):
+        cells = []
+        for corner in CORNERS:
+            model = rows[corner][key] + (offset if key == "gain_265_db" else 0.0)
+            cells.append(f"{model:>16.2f}{bench[corner][key]:>8.2f}")
+        log(f"  {label:28s}" + "".join(cells))
+    spread_model = rows["ss_cold"]["gain_265_db"] - rows["ff_hot"]["gain_265_db"]
+    spread_bench = bench["ss_cold"]["gain_265_db"] - bench["ff_hot"]["gain_265_db"]
+    log(f"  gain spread ss_cold less ff_hot: model {spread_model:.2f} dB, bench {spread_bench:.2f} dB")
+    return rows
+
+
+def write_design(design, figs, summary, path):
     output = {
         "generated_by": "synth/bpf_synth.py",
-        "note": "Generated file. Edit synth/gm_unit.toml or the script and run it again.",
-        "unit_figures": {"source": units["source"], "tt": unit, "cap": units["cap"]},
+        "note": "Generated file. Edit synth/estimates.toml, make unit-table or the script and run it again.",
+        "unit_figures": {"source": "synth/unit_figures.toml",
+                         **{corner: figs[corner] for corner in CORNERS}},
         "transconductors": [{key: cell[key] for key in ("name", "from", "to", "units", "sign")}
                             for cell in design["cells"]],
         "grounded": design["ground"],
         "floating": design["floating"],
         "input_shunt_f": design["input_shunt_f"],
-        "input_coupling": input_coupling(design, units),
+        "input_coupling": design.get("input_coupling") or input_coupling(design, figs),
         "codes": {corner: summary["corners"][corner]["code"] for corner in CORNERS},
         "predicted_tt": summary["figures"],
         "predicted_at_code": {corner: summary["corners"][corner]["figures"] for corner in CORNERS},
@@ -729,25 +886,67 @@ def write_design(design, units, summary, path):
         handle.write("\n")
 
 
+def read_design(path):
+    with open(path) as handle:
+        data = json.load(handle)
+    design = {"cells": data["transconductors"], "ground": data["grounded"], "floating": data["floating"],
+              "input_shunt_f": data.get("input_shunt_f", 0.0)}
+    if "input_coupling" in data:
+        design["input_coupling"] = data["input_coupling"]
+    return design
+
+
+def read_bench(path=ESTIMATES):
+    """ac bench figures of the design it ran, or None where none are recorded."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    bench = data.get("bench_ac")
+    if bench is None:
+        return None
+    for corner in CORNERS:
+        row = bench.get(corner)
+        if row is None:
+            raise KeyError(f"{path}: no [bench_ac.{corner}] table")
+        for key in ("code", "gain_265_db", "fbw_pct", "centre_error_pct"):
+            if isinstance(row.get(key), bool) or not isinstance(row.get(key), (int, float)):
+                raise ValueError(f"{path}: [bench_ac.{corner}] {key} is missing or not a number")
+    return bench
+
+
+def same_cells(design, bench):
+    """Whether a design holds the cell and bank counts that the bench ran."""
+    counts = [cell["units"] for cell in design["cells"]] + [item["units"] for item in design["ground"]] \
+        + [item["fixed_off"] for item in design["ground"]] + [item["units"] for item in design["floating"]]
+    return counts == list(bench.get("counts", []))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Synthesise the bpf265 element values.")
-    parser.add_argument("--units", default=str(HERE / "gm_unit.toml"))
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--estimates", default=str(ESTIMATES))
     parser.add_argument("--out", default=str(HERE / "design.json"))
     parser.add_argument("--design", help="report on an existing design.json instead of searching")
+    parser.add_argument("--half", action="store_true", help="quantise the cells in half units")
+    parser.add_argument("--jobs", type=int, default=1, help="worker processes for the search")
+    parser.add_argument("--lead", help="lead resistances per unit of fixed plate to study, ohm, comma separated")
     args = parser.parse_args(argv)
 
-    units = load_units(args.units)
-    print(f"unit figures: {args.units} ({units['source']})")
+    figs = load(args.table, args.estimates)
+    quantum = 0.5 if args.half else 1.0
+    print(f"cell figures: {args.table}, estimates: {args.estimates}")
     if args.design:
-        with open(args.design) as handle:
-            data = json.load(handle)
-        design = set_gain({"cells": data["transconductors"], "ground": data["grounded"],
-                           "floating": data["floating"]}, units)
+        design = read_design(args.design)
     else:
-        _, best = synthesise(units)
-        design = set_gain(best[3], units)
-    summary = report(design, units)
-    write_design(design, units, summary, args.out)
+        _, best = synthesise(figs, quantum, jobs=args.jobs)
+        design = set_gain(best[2], figs, quantum)
+    summary = report(design, figs)
+    bench = read_bench(args.estimates)
+    if bench and same_cells(design, bench):
+        compare_bench(design, figs, bench)
+    if args.lead:
+        print_lead(design, figs, [float(value) for value in args.lead.split(",")],
+                   {corner: summary["corners"][corner]["code"] for corner in CORNERS})
+    write_design(design, figs, summary, args.out)
     print(f"\nwrote {args.out}")
     return 0
 

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "synth"))
 
 import bpf_synth as synth  # noqa: E402
 
-UNITS_FILE = ROOT / "synth" / "gm_unit.toml"
+TABLE_FILE = ROOT / "synth" / "unit_figures.toml"
+ESTIMATES_FILE = ROOT / "synth" / "estimates.toml"
 DESIGN_FILE = ROOT / "synth" / "design.json"
 G_UNIT = 1e-3
 
@@ -74,26 +75,26 @@ def test_mixed_coupling_hand_case():
 # ==============================================================================
 
 @pytest.fixture(scope="module")
-def units():
-    return synth.load_units(UNITS_FILE)
+def figs():
+    return synth.load(TABLE_FILE, ESTIMATES_FILE)
 
 
 @pytest.fixture(scope="module")
 def design():
-    with open(DESIGN_FILE) as handle:
-        data = json.load(handle)
-    return {"cells": data["transconductors"], "ground": data["grounded"], "floating": data["floating"]}
+    return synth.read_design(DESIGN_FILE)
 
 
-def test_corner_spread_is_the_kits(units):
-    assert units["corner"]["ss_cold"]["rc_scale"] == pytest.approx(1.201)
-    assert units["corner"]["ff_hot"]["rc_scale"] == pytest.approx(0.819)
+def test_banks_follow_the_kits_mim_corner(figs):
+    for form in ("ground", "floating"):
+        tt = figs["tt"][form]["c_fixed_f"]
+        assert figs["ss_cold"][form]["c_fixed_f"] / tt == pytest.approx(1.1, abs=0.01)
+        assert figs["ff_hot"][form]["c_fixed_f"] / tt == pytest.approx(0.9, abs=0.01)
 
 
 @pytest.mark.xfail(reason="listed miss: the committed design centres best at code 6 at tt, not the mid code 7",
                    strict=False)
-def test_corners_trim_into_limits(units, design):
-    codes = synth.corner_codes(design, units)
+def test_corners_trim_into_limits(figs, design):
+    codes = synth.corner_codes(design, figs)
     assert codes["tt"]["code"] == synth.CODE_TT
     for corner in ("ss_cold", "ff_hot"):
         row = codes[corner]
@@ -107,14 +108,25 @@ def test_corners_trim_into_limits(units, design):
         assert low < figure["edge_low_mhz"] and high > figure["edge_high_mhz"]
 
 
-def test_floating_capacitors_follow_the_code(units, design):
-    low = synth.build_network(design, units, "tt", 0)
-    high = synth.build_network(design, units, "tt", 15)
+def test_floating_capacitors_follow_the_code(figs, design):
+    low = synth.build(design, figs, "tt", 0)
+    high = synth.build(design, figs, "tt", 15)
     for a, b in (("v1", "v2"), ("v3", "v2")):
         i, j = low.index[a], low.index[b]
         c0 = -low.matrices()[0][i, j]
         c15 = -high.matrices()[0][i, j]
-        assert (c15 - c0) / (c15 + c0) == pytest.approx(0.257, abs=0.01)
+        assert (c15 - c0) / (c15 + c0) == pytest.approx(0.254, abs=0.01)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_code_walk_finds_the_nearest_centre(figs, design, corner):
+    code, _ = synth.best_code(design, figs, corner)
+    errors = {}
+    for candidate in range(16):
+        figure = synth.corner_figures(design, figs, corner, candidate)
+        if figure is not None:
+            errors[candidate] = abs(figure["centre_error_pct"])
+    assert code == min(errors, key=errors.get)
 
 
 # ==============================================================================
@@ -184,56 +196,72 @@ def test_span_needs_sixteen_codes():
 
 
 # ==============================================================================
-# Unit figures
+# Cell figures
 # ==============================================================================
 
-def test_missing_unit_figure_fails(tmp_path):
-    text = re.sub(r"(?m)^c_out_f\b", "c_output_f", UNITS_FILE.read_text())
-    path = tmp_path / "gm_unit.toml"
+def rewrite(tmp_path, pattern, replacement, count=1):
+    text, made = re.subn(pattern, replacement, TABLE_FILE.read_text(), count=count, flags=re.M)
+    assert made
+    path = tmp_path / "unit_figures.toml"
     path.write_text(text)
+    return path
+
+
+def test_missing_cell_figure_fails(tmp_path):
+    path = rewrite(tmp_path, r"^c_out_f\b", "c_output_f")
     with pytest.raises(KeyError, match="c_out_f"):
-        synth.load_units(path)
+        synth.load(path, ESTIMATES_FILE)
 
 
-def test_garbled_unit_figure_fails(tmp_path):
-    text = re.sub(r"(?m)^g_unit_s\s*=.*$", 'g_unit_s = "half a millisiemens"', UNITS_FILE.read_text())
-    path = tmp_path / "gm_unit.toml"
-    path.write_text(text)
+def test_garbled_cell_figure_fails(tmp_path):
+    path = rewrite(tmp_path, r"^g_unit_s\s*=.*$", 'g_unit_s = "half a millisiemens"')
     with pytest.raises(ValueError):
-        synth.load_units(path)
+        synth.load(path, ESTIMATES_FILE)
 
 
 def test_missing_corner_fails(tmp_path):
-    text = UNITS_FILE.read_text().replace("[corner.ff_hot]", "[corner.ff_fast]")
-    path = tmp_path / "gm_unit.toml"
-    path.write_text(text)
+    path = rewrite(tmp_path, r"^\[corner\.ff_hot\]", "[corner.ff_fast]")
     with pytest.raises(KeyError, match="ff_hot"):
-        synth.load_units(path)
+        synth.load(path, ESTIMATES_FILE)
 
 
 def test_unreadable_file_fails(tmp_path):
-    path = tmp_path / "gm_unit.toml"
-    path.write_text("[unit.tt\ng_unit_s = ")
+    path = tmp_path / "unit_figures.toml"
+    path.write_text("[corner.tt\ng_unit_s = ")
     with pytest.raises(Exception):
-        synth.load_units(path)
+        synth.load(path, ESTIMATES_FILE)
     with pytest.raises(FileNotFoundError):
-        synth.load_units(tmp_path / "absent.toml")
+        synth.load(tmp_path / "absent.toml", ESTIMATES_FILE)
 
 
-def test_trim_code_outside_range_fails(units):
+def test_missing_calibration_fails(tmp_path):
+    path = tmp_path / "estimates.toml"
+    path.write_text(re.sub(r"(?m)^gain_offset_db.*$", "", ESTIMATES_FILE.read_text()))
+    with pytest.raises(KeyError):
+        synth.load(TABLE_FILE, path)
+
+
+def test_missing_bench_figure_fails(tmp_path):
+    path = tmp_path / "estimates.toml"
+    path.write_text(re.sub(r"(?m)^fbw_pct.*$", "", ESTIMATES_FILE.read_text(), count=1))
+    with pytest.raises(ValueError, match="fbw_pct"):
+        synth.read_bench(path)
+
+
+def test_trim_code_outside_range_fails(figs):
     with pytest.raises(ValueError):
-        synth.bank_capacitance(units["cap"]["ground"], 16)
+        synth.bank_capacitance(figs["tt"]["ground"], 16)
 
 
 # ==============================================================================
-# Lag, buffer loss, gain setting and input parts
+# Lag, losses, half cells and the lead
 # ==============================================================================
 
-def one_node(delay=0.0, loss=None):
+def one_node(delay=0.0, loss=None, **extra):
     """Input cell of 1 mS into a node of 1 pF and a 1 mS termination."""
     cells = [{"name": "gm_in", "from": "in", "to": "v1", "units": 1, "sign": 1},
              {"name": "gm_t1", "from": "v1", "to": "v1", "units": 1, "sign": -1}]
-    return synth.Network(["v1"], cells, {"v1": 1e-12}, [], "v1", g_unit=1e-3, delay=delay, loss=loss)
+    return synth.Network(["v1"], cells, {"v1": 1e-12}, [], "v1", g_unit=1e-3, delay=delay, loss=loss, **extra)
 
 
 def test_delay_turns_the_phase():
@@ -247,11 +275,10 @@ def test_delay_turns_the_phase():
     assert np.angle(late) < np.angle(one_node().response([f])[0])
 
 
-def test_lag_raises_the_gain_of_a_resonator(units, design):
-    quick = synth.build_network(design, units)
-    late = synth.build_network(design, units)
-    late.delay = quick.delay * 1.3
-    assert synth.figures(late)["gain_265_db"] > synth.figures(quick)["gain_265_db"]
+def test_more_lag_raises_the_gain(figs, design):
+    slopes = synth.sensitivities(design, figs, "tt", 6)
+    assert slopes["db_per_deg"] > 0
+    assert slopes["db_per_us"] < 0
 
 
 def test_loss_lowers_the_gain():
@@ -261,31 +288,50 @@ def test_loss_lowers_the_gain():
     assert lossy == pytest.approx(0.5, rel=1e-3)
 
 
-def test_gain_setting_lands_on_zero(units, design):
-    placed = synth.set_gain(design, units)
-    expected = synth.figures(synth.build_network(placed, units))["gain_265_db"]
-    assert expected + units["calibration"]["gain_offset_db"] == pytest.approx(0.0, abs=0.05)
+def test_output_conductance_counts_per_side():
+    """Two cells of 1 mS with 0.5 mS a side each: H = 1 / (1 + 2 x 0.5) = 0.5 at low frequency."""
+    lossy = abs(one_node(g_out=0.5e-3).response([1e3])[0])
+    assert lossy == pytest.approx(0.5, rel=1e-3)
+
+
+def test_half_cells():
+    """2.5 units are two whole units and one half cell, with the half cell's own figures where given."""
+    plain = synth.Network(["v1"], [], g_unit=1e-3, c_out=40e-15)
+    assert plain.cell_figure(2.5, "g") == pytest.approx(2.5e-3)
+    half = synth.Network(["v1"], [], g_unit=1e-3, c_out=40e-15,
+                         half={"g": 0.5e-3, "g_out": 0.0, "c_in": 0.0, "c_out": 23e-15})
+    assert half.split(2.5) == (2, 1)
+    assert half.cell_figure(2.5, "c_out") == pytest.approx(103e-15)
+    assert half.cell_figure(3, "c_out") == pytest.approx(120e-15)
+
+
+def test_lead_puts_a_resistor_behind_the_plate():
+    """Node of C = 1 pF behind R = 100 ohm: Y = jwC / (1 + jwRC), driven by 1 mS, loaded by 1 mS."""
+    f = 1e9
+    s = 2j * math.pi * f
+    node = one_node(lossy=[("v1", None, 1e-12, 100e-12)])
+    node.ground = {}
+    expected = 1 / (s * 1e-12 / (1 + s * 100e-12) + 1e-3) * 1e-3
+    assert node.response([f])[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_gain_setting_lands_on_zero(figs, design):
+    placed = synth.set_gain(design, figs)
+    _, figure = synth.best_code(placed, figs, "tt")
+    assert figure["gain_265_db"] + figs["calibration"]["gain_offset_db"] == pytest.approx(0.0, abs=0.05)
     assert placed["input_shunt_f"] >= 0
 
 
-def test_input_parts_keep_the_time_constant(units, design):
-    placed = synth.set_gain(design, units)
-    parts = synth.input_coupling(placed, units)
-    gates = sum(cell["units"] for cell in placed["cells"] if cell["from"] == "in") * units["unit"]["tt"]["c_in_f"]
-    total = units["unit"]["tt"]["c_couple_f"] + placed["input_shunt_f"] + gates
+def test_input_parts_keep_the_time_constant(figs, design):
+    placed = synth.set_gain(design, figs)
+    parts = synth.input_coupling(placed, figs)
+    gates = sum(cell["units"] for cell in placed["cells"] if cell["from"] == "in") * figs["tt"]["c_in_f"]
+    total = figs["tt"]["c_couple_f"] + placed["input_shunt_f"] + gates
     assert parts["res_ohm"] * total == pytest.approx(synth.TAU_COUPLE_S, rel=1e-6)
-    assert parts["cap_w_um"] ** 2 * synth.MIM_F_PER_UM2 == pytest.approx(units["unit"]["tt"]["c_couple_f"], rel=1e-6)
+    assert parts["cap_w_um"] ** 2 * synth.MIM_F_PER_UM2 == pytest.approx(figs["tt"]["c_couple_f"], rel=1e-6)
 
 
-def test_unit_budget_costs_score(units, design):
+def test_unit_budget_costs_score(figs, design):
     big = {key: ([dict(item) for item in value] if isinstance(value, list) else value) for key, value in design.items()}
     big["cells"][0]["units"] += synth.UNIT_BUDGET
-    assert synth.score(big, units)[0] > synth.score(design, units)[0] + synth.UNIT_BUDGET
-
-
-def test_missing_calibration_fails(tmp_path):
-    text = UNITS_FILE.read_text()
-    path = tmp_path / "gm_unit.toml"
-    path.write_text(re.sub(r"(?m)^gain_offset_db.*$", "", text))
-    with pytest.raises(ValueError):
-        synth.load_units(path)
+    assert synth.score(big, figs)[0] > synth.score(design, figs)[0] + synth.UNIT_BUDGET

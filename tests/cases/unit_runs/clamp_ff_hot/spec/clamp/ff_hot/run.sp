@@ -1,0 +1,2 @@
+* run at ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs
+* deck of the unit-table tests
