@@ -700,6 +700,35 @@ def print_lead(design, figs, resistances, codes, log=print):
         resistance = lead_for_gain(design, figs, corner, codes[corner], -offset)
         text = "not reached" if resistance is None else f"{resistance:.0f} ohm, tau {lead_tau(figs, corner, resistance) * 1e12:.2f} ps"
         log(f"  {corner:8s} {text}")
+    log("  R at tt and ss_cold that brings their gain to that of ff_hot, codes held")
+    log(f"  {'ff_hot':>8s}{'gain':>8s}{'tt':>8s}{'ss_cold':>9s}{'ss/ff':>7s}{'tt/ff':>7s}{'fbw tt/ss/ff (%)':>20s}")
+    for row in lead_match(design, figs, codes, resistances):
+        if row is None:
+            continue
+        ratio = lambda value: f"{value / row['ff_hot']:7.2f}" if row["ff_hot"] > 0 else f"{'':7s}"
+        log(f"  {row['ff_hot']:8.0f}{row['gain_db'] + offset:+8.2f}{row['tt']:8.0f}{row['ss_cold']:9.0f}"
+            f"{ratio(row['ss_cold'])}{ratio(row['tt'])}{row['fbw']:>20s}")
+
+
+def lead_match(design, figs, codes, resistances):
+    """For each lead at ff_hot, the leads at tt and ss_cold that give the same 265 MHz gain."""
+    rows = []
+    for resistance in resistances:
+        fig = corner_figures(design, figs, "ff_hot", codes["ff_hot"], lead_tau(figs, "ff_hot", resistance))
+        if fig is None:
+            rows.append(None)
+            continue
+        row = {"ff_hot": resistance, "gain_db": fig["gain_265_db"]}
+        widths = []
+        for corner in ("tt", "ss_cold"):
+            found = lead_for_gain(design, figs, corner, codes[corner], fig["gain_265_db"], high=20000.0)
+            row[corner] = math.nan if found is None else found
+            other = None if found is None else corner_figures(design, figs, corner, codes[corner],
+                                                               lead_tau(figs, corner, found))
+            widths.append("none" if other is None else f"{other['fbw_pct']:.1f}")
+        row["fbw"] = "/".join(widths + [f"{fig['fbw_pct']:.1f}"])
+        rows.append(row)
+    return rows
 
 
 def node_spans(design, figs):
