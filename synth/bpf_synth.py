@@ -956,6 +956,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(HERE / "design.json"))
     parser.add_argument("--design", help="report on an existing design.json instead of searching")
     parser.add_argument("--half", action="store_true", help="quantise the cells in half units")
+    parser.add_argument("--candidate", default="build/synth/candidate.json",
+                        help="where a searched design goes when it does not beat the one in --out")
+    parser.add_argument("--replace", action="store_true",
+                        help="let a searched design that wins at every corner replace the one in --out")
     parser.add_argument("--jobs", type=int, default=1, help="worker processes for the search")
     parser.add_argument("--lead", help="lead resistances per unit of fixed plate to study, ohm, comma separated")
     args = parser.parse_args(argv)
@@ -963,6 +967,7 @@ def main(argv=None):
     figs = load(args.table, args.estimates)
     quantum = 0.5 if args.half else 1.0
     print(f"cell figures: {args.table}, estimates: {args.estimates}")
+    out = pathlib.Path(args.out)
     if args.design:
         design = read_design(args.design)
     else:
@@ -975,9 +980,39 @@ def main(argv=None):
     if args.lead:
         print_lead(design, figs, [float(value) for value in args.lead.split(",")],
                    {corner: summary["corners"][corner]["code"] for corner in CORNERS})
-    write_design(design, figs, summary, args.out)
-    print(f"\nwrote {args.out}")
+
+    # A searched design replaces the one in --out only when asked and only if it
+    # scores better at every corner. spice/gen_core.py cannot yet build half cells.
+    if not args.design and out.exists():
+        old = read_design(out)
+        print("")
+        print(f"design in {out}")
+        old_codes = corner_codes(old, figs)
+        corner_table(old, figs, {corner: old_codes[corner]["code"] for corner in CORNERS})
+        better = better_everywhere(design, old, figs)
+        print("corner scores, new against old: " + ", ".join(
+            f"{corner} {new:.1f} / {previous:.1f}" for corner, (new, previous) in better["scores"].items()))
+        if not better["all"] or not args.replace:
+            out = pathlib.Path(args.candidate)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            reason = "it is not better at every corner" if not better["all"] else "--replace was not given"
+            print(f"{args.out} is kept, because {reason}")
+    write_design(design, figs, summary, out)
+    print(f"\nwrote {out}")
     return 0
+
+
+def better_everywhere(design, old, figs):
+    """Corner scores of two designs, each corner at its own code, and whether the first wins at all three."""
+    offset = figs["calibration"]["gain_offset_db"]
+    scores = {}
+    for corner in CORNERS:
+        values = []
+        for candidate in (design, old):
+            _, fig = best_code(candidate, figs, corner)
+            values.append(math.inf if fig is None else corner_score(fig, offset))
+        scores[corner] = tuple(values)
+    return {"scores": scores, "all": all(new < previous for new, previous in scores.values())}
 
 
 if __name__ == "__main__":
