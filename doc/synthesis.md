@@ -162,7 +162,7 @@ A lead in series with the fixed plates of every node (a triode NMOS with its gat
 | 400 | -0.73 / 45.0 | +1.05 / 45.1 (code 1) | -2.84 / 43.2 |
 | 600 | -1.31 / 44.1 | +0.21 / 44.4 (code 1) | -3.25 / 42.6 |
 
-Bringing tt and ss_cold to the gain of ff_hot takes 846 ohm at tt and 1131 ohm at ss_cold with no lead at ff_hot, and 1149 and 1335 ohm against 400 ohm at ff_hot (model, codes 6, 1 and 11). The lead at ss_cold must therefore be 3.3 times that at ff_hot when ff_hot has 400 ohm, and 2.4 times when it has 600 ohm, against the ratio of about 1.31 that a triode NMOS tracking the cascode pole gives, and it costs 1.5 to 2.5 points of bandwidth. On this design a tracking lead alone cannot close the spread, which is set mostly by the output conductance (section 6). The lead is placed with the design again once its resistance is measured at the three corners.
+Bringing tt and ss_cold to the gain of ff_hot takes 846 ohm at tt and 1131 ohm at ss_cold with no lead at ff_hot, and 1149 and 1335 ohm against 400 ohm at ff_hot (model, codes 6, 1 and 11). The lead at ss_cold must therefore be 3.3 times that at ff_hot when ff_hot has 400 ohm, and 2.4 times when it has 600 ohm, against the ratio of about 1.31 that a triode NMOS tracking the cascode pole gives, and it narrows the band at tt and ss_cold to 40.5 to 42.9%. On this design a tracking lead alone cannot close the spread, which is set mostly by the output conductance (section 6). The lead is placed with the design again once its resistance is measured at the three corners.
 
 ## 8. Searched designs
 
