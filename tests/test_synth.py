@@ -335,3 +335,10 @@ def test_unit_budget_costs_score(figs, design):
     big = {key: ([dict(item) for item in value] if isinstance(value, list) else value) for key, value in design.items()}
     big["cells"][0]["units"] += synth.UNIT_BUDGET
     assert synth.score(big, figs)[0] > synth.score(design, figs)[0] + synth.UNIT_BUDGET
+
+
+def test_a_design_replaces_another_only_when_better_everywhere(figs, design):
+    candidate = synth.read_design(ROOT / "synth" / "design_half.json")
+    assert synth.better_everywhere(candidate, design, figs)["all"]
+    assert not synth.better_everywhere(design, candidate, figs)["all"]
+    assert not synth.better_everywhere(design, design, figs)["all"]
