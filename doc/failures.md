@@ -53,7 +53,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | F4 | Gain +2.6 dB at ss_cold and -1.8 dB at ff_hot, bandwidth 43.9 and 44.0% (bench ac) | The response is very sensitive to the unit's lag, which in the filter moves from -3.26 degrees at ss_cold to -2.49 at ff_hot (bench gmtrack), and to the output conductance, 1.2 to 4.8 uS. The synthesis took the tt unit figures at every corner and counted the output conductance at half its per-side value, so it predicted neither | Open: see section 7 |
 | F5 | Gain could only move in 3.5 dB steps | gm_in is a whole number of units | A shunt cap_cmim at the input gates divides off the excess |
 | F6 | Model gain spread under 1 dB against 4.4 dB on the transistors (bench ac, model) | F4's two causes | Cell figures per corner from the block benches in a generated table, output conductance per side; the model now spreads by 4.63 dB against 4.43 dB, within 0.16 dB at each corner |
-| F7 | Model bandwidth at ss_cold 27.3% against 43.9% on the transistors (bench ac, model) | The model's band is more peaked in its upper half at ss_cold, so its -3 dB edge falls at 287 MHz | Open: the ss_cold shape is not traced; gain and the other corners agree |
+| F7 | Model bandwidth at ss_cold 27.3% against 43.9% on the transistors (bench ac, model) | The model's band dips by 3.5 dB near 300 MHz at ss_cold, just past the -3 dB level under its peak, so its upper edge falls at 287 MHz; 0.26 degrees less lag or 1.1 uS more output conductance a side gives 45.8 to 46.2% | Open: the figure is ill-conditioned there; the ss_cold dip is not traced further |
 | F8 | A lead on the fixed plates cannot close the corner spread of the committed design (model) | Bringing tt and ss_cold to the ff_hot gain needs 2.4 to 3.3 times the ff_hot lead at ss_cold, against about 1.31 from a triode NMOS, and narrows the band at tt and ss_cold to 40.5 to 42.9% | Open: place the design again with the lead's measured resistance |
 | F9 | No whole-unit design scores better than the committed one at every corner (model) | gm_x12 of one unit forces gm_a1 to eleven units, and u1 carries their output conductance | Half units: a 63.5-unit candidate wins at all three corners but still misses gain at ss_cold (+1.75 dB) and ff_hot (-1.83 dB) and bandwidth at ff_hot (44.7%); kept beside the design until gen_core builds half cells |
 

@@ -147,7 +147,7 @@ The committed design was run on the ac bench (schematic) at codes 6, 2 and 11. T
 | Centre error (%) | +1.22 | +0.11 | -5.42 | +1.35 | -0.43 | -0.90 |
 | Peaking (dB) | 0.29 | 0.91 | 2.12 | 2.65 | 0.11 | 0.22 |
 
-The model now gives the transistors' gain spread. From ss_cold to ff_hot it spreads by 4.63 dB against 4.43 dB on the bench, within 0.04 dB at ss_cold and 0.16 dB at ff_hot. Before, with the tt unit figures at every corner and the output conductance at half its per-side value, it spread by less than 1 dB. The bandwidth agrees within 1.3 points at tt and ff_hot. At ss_cold the model's band is more peaked in its upper half than the bench's, so its -3 dB bandwidth reads 27.3% against 43.9%, and its centre error follows the narrow band. The calibration offset fell from -1.42 dB to -0.66 dB, because the bit switches' resistance (0.18 dB at tt) and the doubled output conductance are now in the model.
+The model now gives the transistors' gain spread. From ss_cold to ff_hot it spreads by 4.63 dB against 4.43 dB on the bench, within 0.04 dB at ss_cold and 0.16 dB at ff_hot. Before, with the tt unit figures at every corner and the output conductance at half its per-side value, it spread by less than 1 dB. The bandwidth agrees within 1.3 points at tt and ff_hot. At ss_cold the model's band dips by 3.5 dB near 300 MHz, just below the -3 dB level under its 225 MHz peak, so its -3 dB bandwidth reads 27.3% against 43.9% and its centre error follows the narrow band. The figure sits on a threshold there: 0.26 degrees less lag or 1.1 uS more output conductance a side lifts the dip above the level, and the model's bandwidth reads 45.8% and 46.2% (gain +2.21 and +2.24 dB). The calibration offset fell from -1.42 dB to -0.66 dB, because the bit switches' resistance (0.18 dB at tt) and the doubled output conductance are now in the model.
 
 Taken one at a time on the same model, holding the lag at its tt value at the two other corners cuts the spread to 3.44 dB, and holding the output conductance per side at its tt value cuts it to 2.61 dB. Counting the output conductance across both outputs, as before, puts the tt gain 0.73 dB higher. Both the output conductance and the lag raise Q at ss_cold and lower it at ff_hot, and the gain moves by about 1.5 dB a degree of lag and 0.3 dB a uS a side.
 
