@@ -66,6 +66,9 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | T3 | A whole-macro transient took 20 minutes | About 2,000 PSP devices, a quarter of them bank switches | Shorter timeline; the run stays in CI with a longer limit |
 | T4 | A measure that finds no crossing voids the run | signoff refuses a run whose measure found nothing | Settling is taken as the last crossing of the band |
 | T5 | Bench trim at ss_cold ran past its 30-minute limit in CI | Every code's operating point fails dynamic gmin stepping and falls back to true gmin stepping; a 10 GOhm shunt on every node did not help | Limit raised to 60 minutes; the cause is open |
+| T6 | Transients at ss_cold ran 2 to 2.5 times longer than at tt (bench wake 26 min, tt 12 min) | With the SPARSE 1.3 solver the matrix factor took 89 s of a 215 s core transient at ss_cold against 10 s at tt, at the same iteration count | KLU for every analysis but .noise (`[spice] options`): the same core transient took 123 s at ss_cold, figures unchanged to five digits |
+| T7 | The wake tone gain sat 0.6 dB (tt), 1.2 dB (ss_cold) and 0.3 dB (ff_hot) below the 265 MHz gain of bench ac | A 20 mV differential tone already compresses the units' pairs: the same core transient gave +0.45 dB at 2 mV and -0.17 dB at 20 mV, against +0.46 dB in ac, at 10 ps and at 50 ps steps alike | Wake tone at 4 mV differential, integrated with the trapezoidal rule, because gear at 100 ps took a further 0.25 dB off: +0.44 dB at tt |
+| T8 | A centre met at ss_cold (+1.35%) came from a log grid of 2.3% that read the ss_cold peak 1 to 2 dB low, which put both -3 dB edges too far out | bench ac took peak and edges on its log sweep | Band on a 2 MHz linear grid: ss_cold reads a 5.2 dB peak, edges 216 and 269 MHz, centre -9.1%, FBW 22%; the centre row is listed open at ss_cold |
 
 ## 7. Attempts on the corner response
 
