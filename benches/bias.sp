@@ -1,8 +1,9 @@
 * ==============================================================================
-* bias.sp : bpf_bias start-up, nb wake-up and power-down current
+* bias.sp : bpf_bias start-up, servo loop margin and power-down current
 * ==============================================================================
-* XRAMP starts from a supply ramp with both enables tied to its vdda, and XSEQ
-* runs power-down, start-up, an en_cells cycle and power-down again.
+* XRAMP starts from a supply ramp with both enables tied to its vdda, XSEQ runs
+* power-down, start-up, an en_cells cycle and power-down again, and XAC, always
+* on, gives the loop gain of the servo amplifier at xq.
 
 .include ../build/netlist/bpf_bias.spice
 
@@ -26,15 +27,39 @@ ven_c  en_cells  0  pwl(0 0 {t_on} 0 {t_on+tr} {vdd} {t_co} {vdd} {t_co+tr} 0
 * ------------------------------------------------------------------------------
 * Cells and loads
 * ------------------------------------------------------------------------------
-xramp  vdd_ramp  vdd_ramp  nb_r  vcm_r  vbg_r  vdd_ramp  vssa  bpf_bias
-xseq   en_bias   en_cells  nb_s  vcm_s  vbg_s  vdd_seq   vssa  bpf_bias
+xramp  vdd_ramp  vdd_ramp  nb_r  vcm_r  vbg_r  vcmi_r  vdd_ramp  vssa  bpf_bias
+xseq   en_bias   en_cells  nb_s  vcm_s  vbg_s  vcmi_s  vdd_seq   vssa  bpf_bias
+vac    vdd_ac    0         {vdd}
+xac    vdd_ac    vdd_ac    nb_a  vcm_a  vbg_a  vcmi_a  vdd_ac    vssa  bpf_bias
 
+* Line loads as in the core: nb, vcm and vbg wiring and gates
 xcnb_r nb_r   vssa  cparasitic C=8p
 xcnb_s nb_s   vssa  cparasitic C=8p
+xcnb_a nb_a   vssa  cparasitic C=8p
 xccm_r vcm_r  vssa  cparasitic C=1p
 xccm_s vcm_s  vssa  cparasitic C=1p
+xccm_a vcm_a  vssa  cparasitic C=1p
 xcbg_r vbg_r  vssa  cparasitic C=0.2p
 xcbg_s vbg_s  vssa  cparasitic C=0.2p
+xcbg_a vbg_a  vssa  cparasitic C=0.2p
+
+* Input network of the core on vcm_in: gate returns, coupling and shunt plates
+.subckt input_network vcmi vssa
+xrbp   gp     vcmi  vssa  rppd w=0.50e-6 l=8.02e-6 m=1 b=0
+xrbn   gn     vcmi  vssa  rppd w=0.50e-6 l=8.02e-6 m=1 b=0
+xccp   gp     vssa  cap_cmim w=36.51e-6 l=36.51e-6 m=1
+xccn   gn     vssa  cap_cmim w=36.51e-6 l=36.51e-6 m=1
+xcsp   gp     vssa  cap_cmim w=9.04e-6 l=9.04e-6 m=1
+xcsn   gn     vssa  cap_cmim w=9.04e-6 l=9.04e-6 m=1
+.ends input_network
+xin_r  vcmi_r vssa  input_network
+xin_s  vcmi_s vssa  input_network
+xin_a  vcmi_a vssa  input_network
+
+* Loop probe: a test current into xq, and a plate that grounds the replica's
+* tail line nbr for AC, to open the loop in the second run
+iprobe vssa   xac.xq   dc 0 ac 1
+cbreak xac.nbr vssa  1e-18
 
 * Reference device on nb, as drawn in the tails
 vtail  tail_d  0  0.6
@@ -42,7 +67,7 @@ xtail  tail_d  nb_s  vssa  vssa  sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 .control
 set num_threads=1
-save v(nb_r) v(nb_s) v(vcm_s) v(vbg_s) i(vseq) i(vtail) v(vdd_seq)
+save v(nb_r) v(nb_s) v(vcm_s) v(vbg_s) v(vcmi_s) i(vseq) i(vtail) v(vdd_seq) v(xac.xq) v(xac.xa) v(xac.xb) v(xac.nbr)
 tran 50p 1600n
 
 * ------------------------------------------------------------------------------
@@ -53,6 +78,7 @@ meas tran nb_end   avg v(nb_s)    from=1270n to=1300n
 meas tran nb_ramp  avg v(nb_r)    from=1500n to=1600n
 meas tran vcm_v    avg v(vcm_s)   from=1270n to=1300n
 meas tran vbg_v    avg v(vbg_s)   from=1270n to=1300n
+meas tran vcmi_v   avg v(vcmi_s)  from=1270n to=1300n
 meas tran i_on     avg i(vseq)    from=1270n to=1300n
 meas tran i_tail   avg i(vtail)   from=1270n to=1300n
 meas tran i_pd0    avg i(vseq)    from=200n  to=300n
@@ -94,8 +120,41 @@ end
 echo "i_bias_ua = $&i_bias"
 echo "vcm_v = $&vcm_v"
 echo "vbg_v = $&vbg_v"
+echo "vcm_in_v = $&vcmi_v"
 echo "nb_v = $&nb_end"
 echo "i_tail_ua = $&i_tail_ua"
 echo "pd_current_ua = $&pd_current"
+
+* ------------------------------------------------------------------------------
+* Servo loop gain: T = Z(open) / Z(closed) - 1 at xq
+* ------------------------------------------------------------------------------
+* xq is driven by the servo's output current, so opening the loop at nbr leaves
+* the passive admittance of xq as it is.
+op
+let servo_error = abs(v(xac.xb) - v(xac.xa))*1e3
+set servo_error_value = "$&servo_error"
+ac dec 50 1k 10g
+let z_closed = v(xac.xq)
+alter cbreak capacitance = 1
+ac dec 50 1k 10g
+let loop = v(xac.xq)/ac1.z_closed - 1
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac f_unity when loop_mag=1 fall=1
+meas ac phase_unity find loop_phase at=f_unity
+let loop_dc = real(loop[0])
+let loop_dc_db = 20*log10(loop_dc)
+let servo_pm = 180 + phase_unity
+let servo_ugf = f_unity/1e6
+let loop_ok = (loop_dc gt 10) & ($servo_error_value lt 30)
+
+if loop_ok
+  echo "servo_pm_deg = $&servo_pm"
+  echo "servo_ugf_mhz = $&servo_ugf"
+  echo "servo_dc_gain_db = $&loop_dc_db"
+else
+  echo "error: servo loop not in regulation or without gain"
+end
+
 .endc
 .end

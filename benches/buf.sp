@@ -34,7 +34,7 @@ vmeas_n  v3_n     in_n   0
 * ------------------------------------------------------------------------------
 * Enabled copy for AC
 * ------------------------------------------------------------------------------
-xbias_ac vdda     vdda     nb_a  vcm_a  vbg_a  vdda    vssa  bpf_bias
+xbias_ac vdda     vdda     nb_a  vcm_a  vbg_a  vcmi_a  vdda    vssa  bpf_bias
 xbuf_ac  in_p  in_n  out_p  out_n  vbg_a  nb_a  vdda  vdda_b  vssa  bpf_buf
 xcnb_a   nb_a     vssa  cparasitic C=7p
 cout_p   out_p    0     0.3p
@@ -49,7 +49,7 @@ rtr_p    tr_src_p tr_p   1k
 rtr_n    tr_src_n tr_n   1k
 ctr_p    tr_p     0      1.2p
 ctr_n    tr_n     0      1.2p
-xbias_tr en_bias  en_cells nb_t  vcm_t  vbg_t  vdda_t  vssa  bpf_bias
+xbias_tr en_bias  en_cells nb_t  vcm_t  vbg_t  vcmi_t  vdda_t  vssa  bpf_bias
 xbuf_tr  tr_p  tr_n  tro_p  tro_n  vbg_t  nb_t  en_cells  vdda_t  vssa  bpf_buf
 xcnb_t   nb_t     vssa  cparasitic C=7p
 ctro_p   tro_p    0     0.3p

@@ -41,10 +41,10 @@ vb3    t3b   0     {vdd}
 * ------------------------------------------------------------------------------
 
 vga    ga    0     {vdd-0.25} ac 1
-xg1    ga    t0 t1 t2 t3 0 ga    bpf_cap
-xg2    ga    t0 t1 t2 t3 0 ga    bpf_cap
-xg3    ga    t0 t1 t2 t3 0 ga    bpf_cap
-xg4    ga    t0 t1 t2 t3 0 ga    bpf_cap
+xg1    ga    t0 t1 t2 t3 0 ga 0  bpf_cap
+xg2    ga    t0 t1 t2 t3 0 ga 0  bpf_cap
+xg3    ga    t0 t1 t2 t3 0 ga 0  bpf_cap
+xg4    ga    t0 t1 t2 t3 0 ga 0  bpf_cap
 
 * ------------------------------------------------------------------------------
 * Four floating units, driven from a and from b in turn

@@ -91,7 +91,7 @@ def grounded_lines(bank, pins=None):
     for side, pin in zip(sides(bank["node"]), pins or sides(bank["node"])):
         for unit in range(units):
             fixed = "vssa" if unit >= units - fixed_off else pin
-            lines.append(f"xc{side}_{unit} {pin} {TRIM} vssa {fixed} bpf_cap")
+            lines.append(f"xc{side}_{unit} {pin} {TRIM} vssa {fixed} vssa bpf_cap")
     return lines
 
 
@@ -181,18 +181,18 @@ def core_text(design, pair_ports):
 
     lines += ["* ------------------------------------------------------------------------------",
               "* Bias, trim buffers", "* ------------------------------------------------------------------------------",
-              "xbias en_bias en_cells nb vcm vbg vdda vssa bpf_bias",
+              "xbias en_bias en_cells nb vcm vbg vcm_in vdda vssa bpf_bias",
               f"xtrim trim0 trim1 trim2 trim3 {TRIM} {TRIM_BAR} vdda vssa bpf_trim", ""]
 
     lines += ["* ------------------------------------------------------------------------------",
               "* Input coupling", "* ------------------------------------------------------------------------------",
-              "* The gates return to vcm through rppd, a high-pass near 18 MHz that settles in the wake-up window.",
+              "* The gates return to vcm_in through rppd, a high-pass near 18 MHz that settles in the wake-up window.",
               "* The shunt divides the input down by the fraction of a unit step that gm_in cannot."]
     for pin, gate in (("inp", "gip"), ("inn", "gin")):
         lines.append(f"xcc_{pin} {pin} {gate} cap_cmim w={coupling['cap_w_um']:.2f}e-6 l={coupling['cap_l_um']:.2f}e-6 m=1")
         if coupling["shunt_w_um"] > 0:
             lines.append(f"xcs_{pin} {gate} vssa cap_cmim w={coupling['shunt_w_um']:.2f}e-6 l={coupling['shunt_l_um']:.2f}e-6 m=1")
-        lines.append(f"xrb_{pin} {gate} vcm vssa rppd w={coupling['res_w_um']:.2f}e-6 l={coupling['res_l_um']:.2f}e-6 m=1 b=0")
+        lines.append(f"xrb_{pin} {gate} vcm_in vssa rppd w={coupling['res_w_um']:.2f}e-6 l={coupling['res_l_um']:.2f}e-6 m=1 b=0")
     lines.append("")
 
     lines += ["* ------------------------------------------------------------------------------",

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -350 0 0 {name=p2 lab=en_cells}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=nb}
 C {opin.sym} -400 -290 0 0 {name=p4 lab=vcm}
 C {opin.sym} -400 -260 0 0 {name=p5 lab=vbg}
+C {opin.sym} -400 -170 0 0 {name=p8 lab=vcm_in}
 C {iopin.sym} -400 -230 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 -200 0 0 {name=p7 lab=vssa}
 T {---- enable restore ----} -400 -110 0 0 0.3 0.3 {}
@@ -235,7 +236,7 @@ C {lab_pin.sym} 820 1040 0 0 {name=l138 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 860 1070 0 1 {name=l139 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 860 1040 0 1 {name=l140 sig_type=std_logic lab=vssa}
 T {20 uA tail from the core} 800 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1040 0 0 {name=C6 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1040 0 0 {name=C6 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1010 0 1 {name=l141 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1100 1070 0 1 {name=l142 sig_type=std_logic lab=xq}
 T {dominant pole on xq} 1060 1090 0 0 0.15 0.15 {}
@@ -349,3 +350,12 @@ C {sg13g2_pr/cap_cpara.sym} 2400 1560 0 0 {name=C3 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 2400 1530 0 1 {name=l209 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2400 1590 0 1 {name=l210 sig_type=std_logic lab=vssa}
 T {wire load} 2360 1610 0 0 0.15 0.15 {}
+T {---- input common-mode tap ----} -400 1700 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} -200 1810 0 0 {name=R6 w=0.5e-6 l=8.02e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 1780 0 1 {name=l211 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -200 1840 0 1 {name=l212 sig_type=std_logic lab=vcm_in}
+T {as the gate returns, keeps their charge off vcm} -240 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 60 1810 0 0 {name=C11 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 60 1780 0 1 {name=l213 sig_type=std_logic lab=vcm_in}
+C {lab_pin.sym} 60 1840 0 1 {name=l214 sig_type=std_logic lab=vssa}
+T {0.6 pF, filters input common mode} 20 1860 0 0 0.15 0.15 {}

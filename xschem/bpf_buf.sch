@@ -128,3 +128,15 @@ C {sg13g2_pr/cap_cpara.sym} 1360 780 0 0 {name=C21 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 1360 750 0 1 {name=l67 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1360 810 0 1 {name=l68 sig_type=std_logic lab=vssa}
 T {wire load of the gate} 1320 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 520 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 490 0 1 {name=l201 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1600 520 0 0 {name=l202 sig_type=std_logic lab=en_off}
+C {lab_pin.sym} 1640 550 0 1 {name=l203 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1640 520 0 1 {name=l204 sig_type=std_logic lab=vssa}
+T {holds the output at vssa when off} 1580 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 780 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1640 750 0 1 {name=l205 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1600 780 0 0 {name=l206 sig_type=std_logic lab=en_off}
+C {lab_pin.sym} 1640 810 0 1 {name=l207 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1640 780 0 1 {name=l208 sig_type=std_logic lab=vssa}
+T {holds the output at vssa when off} 1580 830 0 0 0.15 0.15 {}

@@ -14,10 +14,11 @@ C {devices/iopin.sym} 0 -350 0 0 {name=p3 lab=t2}
 C {devices/iopin.sym} 0 -320 0 0 {name=p4 lab=t3}
 C {devices/iopin.sym} 0 -290 0 0 {name=p5 lab=vssa}
 C {devices/iopin.sym} 0 -260 0 0 {name=p6 lab=fixed}
+C {devices/iopin.sym} 0 -230 0 0 {name=p7 lab=fbot}
 C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=C0 model=cap_cmim w=6.71e-6 l=6.71e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l0 sig_type=std_logic lab=fixed}
-C {devices/lab_pin.sym} 200 -70 0 0 {name=l1 sig_type=std_logic lab=vssa}
-T {fixed part, 68.6 fF, used when fixed is tied to a} 140 -40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 200 -70 0 0 {name=l1 sig_type=std_logic lab=fbot}
+T {fixed part, 68.6 fF, used when fixed is tied to a, bottom on fbot} 140 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 -130 0 0 {name=C1 model=cap_cmim w=1.525e-6 l=1.525e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -160 0 0 {name=l2 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l3 sig_type=std_logic lab=n0}
