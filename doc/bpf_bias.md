@@ -22,8 +22,12 @@ The servo amplifier M39 to M43 compares the drains xb and xa of the mirror and d
 the PMOS feeds M44 (into the local diode M45 on nbr) and M17 (into the nb diode M19, ten times larger). The
 amplifier holds xb at xa, which gives the two mirror devices the same Vsd and the two replica devices the
 same drain voltage. Without it the drain of M33 followed the supply, and drain-induced barrier lowering in
-the 0.15 um device moved G·R by about 2% per 0.24 V of supply. C6 (cap_cmim, 10 um x 10 um) on xq sets the
+the 0.15 um device moved G·R by about 2% per 0.24 V of supply. C6 (cap_cmim, 25 um x 25 um) on xq sets the
 dominant pole. The amplifier tail M43 is fed from n1 of the constant-gm core.
+
+The input gates of gm_in return through 4.17 kOhm to their own tap vcm_in, so the 4.2 pF of the input
+network is charged through R6 and does not load vcm, the CMFB reference of every unit and the replica's
+gate. R6 matches the gate returns, and C11 filters the input common mode that reaches the tap.
 
 The constant-gm core M7 to M10 with R1 is kept. It biases the servo amplifier, the vcm generator and the
 start-up sense, and it starts first. The node common-mode reference vcm is taken below vdda across the rppd
@@ -61,6 +65,7 @@ The ports are listed below in netlist order.
 | nb | output | Tail bias line, gate voltage of a W=2u L=0.5u unit at the current that makes G = 1/R of rppd |
 | vcm | output | Node common-mode reference, vdda - 0.25 V. Gates only |
 | vbg | output | Buffer gate bias, vdda - 0.1 V. High-value resistors only |
+| vcm_in | output | Input common-mode tap, vcm through R6 (rppd, 0.5 um x 8.02 um) with C11 (0.6 pF) to vssa. Gate returns only |
 | vdda, vssa | supply | Analog supply and ground |
 
 ## 4. Power-down
@@ -103,6 +108,25 @@ not run again with this sizing.
 | itot_ua | 80.5 | 61.5 | 102.7 |
 | gain_db | 46.4 | 51.8 | 41.1 |
 
+The gmtrack bench now drives four units from the same input and shorts each one's outputs, and gr_product is
+G x R of their mean, because one mismatch draw of the bias moves every unit while each unit's own draw
+averages out over the filter. gr_unit is the same figure for one unit. R is taken on 4 x 4 rppd segments of
+1 um x 6.4 um, which keeps the resistor's own mismatch (0.7% a segment) out of the figure. The output
+conductance is printed across both outputs (gout_across_us) and per side (gout_side_us, twice the former),
+and gain_side_db is G over the per-side conductance. The table below gives the figures of
+`signoff sim signoff/bpf265.toml gmtrack --corner C --samples 0` on the schematic as built.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm_us | 497.8 | 461.1 | 538.5 |
+| gr_product | 0.8534 | 0.8617 | 0.8414 |
+| gout_across_us | 2.38 | 1.18 | 4.76 |
+| gout_side_us | 4.77 | 2.36 | 9.52 |
+| gain_side_db | 40.4 | 45.8 | 35.1 |
+
+The per-side gain shows that the gain_db of the tables above, taken on the
+across-both-outputs conductance, read 6 dB high.
+
 The G x R product must stay within 3% at the three corners and within 5% at the crossings. The crossing at
 ss and 1.32 V misses by 0.2%. With an ideal vcm of exactly vdda - 0.25 V the same loop moved G x R by less
 than 1% between 1.08 V and 1.32 V, so the residue at the crossings comes from the vcm error, which shifts the
@@ -110,22 +134,34 @@ cascode and output operating points of the units but not of the replica.
 
 The testbench bias starts one copy from a 20 ns supply ramp with both enables tied to vdda, and sequences a
 second copy through power-down, start-up, an en_cells cycle and power-down again, with 8 pF of cparasitic on
-nb. The table below gives the schematic figures of `signoff sim signoff/bpf265.toml bias --corner C`.
-Start-up is taken to within 5% of the final nb, from the enable edge or from the start of the ramp, and must
-not exceed 150 ns.
+nb and the core's input network (two 4.17 kOhm gate returns with their coupling and shunt plates) on vcm_in.
+A third copy, always on, gives the loop gain of the servo amplifier. A test current is injected into xq and
+the loop is opened in a second AC run by a plate that grounds nbr for AC, so the loop gain is Z(open)/Z(closed)
+- 1 at xq. Start-up is taken to within 5% of the final nb, from the enable edge or from the start of the ramp,
+and must not exceed 150 ns. The servo phase margin must be 45 degrees or more. The table below gives the
+schematic figures of `signoff sim signoff/bpf265.toml bias --corner C` with C6 of 25 um x 25 um.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup_ns | 65.8 | 101.3 | 39.2 |
-| startup_en_ns | 49.6 | 69.4 | 31.3 |
-| startup_ramp_ns | 65.8 | 101.3 | 39.2 |
-| nb_settle_ns | 14.8 | 20.6 | 10.7 |
-| i_bias_ua | 367 | 310 | 449 |
-| nb_v | 0.351 | 0.419 | 0.281 |
-| i_tail_ua (reference device on nb) | 5.90 | 5.07 | 7.04 |
+| startup_ns | 91.7 | 142.0 | 50.0 |
+| startup_en_ns | 82.9 | 134.8 | 44.5 |
+| startup_ramp_ns | 91.7 | 142.0 | 50.0 |
+| nb_settle_ns | 15.5 | 20.2 | 11.8 |
+| servo_pm_deg | 46.4 | 53.3 | 45.8 |
+| servo_ugf_mhz | 49.6 | 36.0 | 58.3 |
+| servo_dc_gain_db | 34.9 | 37.1 | 31.9 |
+| i_bias_ua | 382 | 334 | 452 |
+| nb_v | 0.351 | 0.422 | 0.278 |
+| i_tail_ua (reference device on nb) | 5.94 | 5.35 | 6.75 |
 | vcm_v | 0.949 | 0.823 | 1.069 |
+| vcm_in_v | 0.949 | 0.823 | 1.069 |
 | vbg_v | 1.095 | 0.971 | 1.215 |
-| pd_current_ua | 0.016 | 0.005 | 0.452 |
+| pd_current_ua | 0.015 | 0.004 | 0.425 |
+
+With the earlier C6 of 10 um x 10 um the same loop-gain run gave a phase margin of 26.0, 31.6 and 26.0
+degrees at tt, ss_cold and ff_hot, with unity gain near 90 MHz, and start-up took 40 to 102 ns. With
+30 um x 30 um the margin was 52 to 60 degrees, but start-up at ss_cold took 163.5 ns. The 25 um plate meets
+both rows, with the margin at ff_hot only 0.8 degrees above its limit.
 
 The bias testbench was also run once at the crossings with `--at vdd=1.32` at ss_cold and `--at vdd=1.08`
 at ff_hot, on the schematic. At ss and 1.32 V startup_ns was 80.0, vcm_v 1.044 and i_tail_ua 4.60. At ff and
@@ -133,7 +169,33 @@ at ff_hot, on the schematic. At ss and 1.32 V startup_ns was 80.0, vcm_v 1.044 a
 
 ## 6. Not covered
 
-No mismatch samples were run. The replica and the units are matched only by layout, and a pair offset in
-M32/M33 or M37/M38 enters G x R directly. The stability of the servo loop was judged from the start-up
-transients only, with no loop-gain run. The vcm generator is unchanged and leaves vcm 26 mV low at ss and
-1.32 V.
+The replica is still the single pair of section 1, and its G x R spreads widely under mismatch. Over 40
+samples (seed 1) of `signoff sim signoff/bpf265.toml gmtrack --corner ss_cold --samples 40 --seed 1` the
+mean G x R of four units has a sigma/mean of 12.9% (0.64 to 1.15), against the 2% of the row
+bias_mismatch. Section 7 gives the array replica that was tried. The vcm generator is unchanged and leaves
+vcm 26 mV low at ss and 1.32 V.
+
+## 7. Replica array under mismatch
+
+A replica of many unit devices was built and run on the gmtrack bench, but not taken into the block,
+because its servo loop was unstable. Its small side was 8 copies of the pair device (7 um x 0.13 um) and its
+large side 128 copies, so the density ratio was 16, and R5 (9 branches of two 1 um x 6.15 um segments) sat
+in the source of the large side. Each side had its own cascode copies and 16 PMOS mirror copies a side, and
+the tail was 10 copies of the unit tail with its gate on nb, which removed the nbr to nb mirror (its M45 and
+M19 mismatch alone moved nb by 2.2 mV sigma). The drop across R5 was 124 mV at tt against some 20 mV before.
+
+The table below gives the spread over 40 samples (seed 1) at ss_cold of that array and of the block as it
+is, from the gmtrack bench with four units on the lines.
+
+| Figure | Array replica | Single pair (block as built) |
+|---|---|---|
+| G x R, mean of four units, sigma/mean | 1.81% | 12.9% |
+| G x R, one unit, sigma/mean | 2.47% | 12.6% |
+| nb sigma (mV) | 1.3 | 9.6 |
+| Replica current at tt (uA) | about 770 | about 77 |
+
+One unit alone spreads by 1.5% sigma at a fixed nb (its own tail and pair), which the filter averages over
+its 54 units. The array moved G x R by +1.1% at ss_cold and -1.7% at ff_hot against tt. Its servo loop had
+a loop gain of 35 to 47 dB and two high-impedance nodes, xq and xb, whose poles fell near 1 MHz and a few
+MHz, so the phase margin was negative (about -35 to -57 degrees) at every corner, and larger plates on xq or
+xb, or a zero in series with C6, did not restore it within the start-up row.

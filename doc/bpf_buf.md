@@ -29,24 +29,26 @@ The ports are listed below in netlist order.
 
 With en low, M12 and M22 ground the follower gates, M13 and M23 open the path from vbg so that vbg is not
 loaded, and M6 grounds the local sink gate nbs while M5 disconnects it from nb. Each output then has a
-follower and a sink with their gates at vssa.
+follower and a sink with their gates at vssa, and M14 and M24 (W = 0.3 um, L = 0.13 um) hold the outputs at
+vssa, so they keep a DC path.
 
 ## 4. Results
 
 The testbench buf drives each side from 1 kOhm with 1.2 pF to vssa, which stands for the V3 node, and loads
 each output with 0.3 pF. The gain is the differential output over the differential input at the buffer pins.
-The figures below are from `signoff sim signoff/bpf265.toml buf --corner C`, on the schematic.
+The figures below are from `signoff sim signoff/bpf265.toml buf --corner C`, on the schematic with the
+output pull-downs.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain_db (265 MHz) | -2.04 | -1.98 | -2.07 |
-| gain_150_db | -2.05 | -1.96 | -2.11 |
-| gain_400_db | -2.07 | -2.05 | -2.08 |
-| cin_ff (per side) | 35.8 | 34.7 | 37.3 |
-| gin_us (per side, 265 MHz) | 78.9 | 67.1 | 90.2 |
-| i_buf_ua (both sides) | 1328 | 785 | 2066 |
-| vds_sink_mv | 513 | 365 | 663 |
-| settle_ns (output CM within 1%) | 72.6 | 102 | 55.9 |
+| gain_db (265 MHz) | -2.03 | -1.96 | -2.08 |
+| gain_150_db | -2.04 | -1.97 | -2.12 |
+| gain_400_db | -2.05 | -2.00 | -2.09 |
+| cin_ff (per side) | 35.9 | 34.8 | 37.2 |
+| gin_us (per side, 265 MHz) | 79.2 | 68.3 | 90.1 |
+| i_buf_ua (both sides) | 1574 | 1321 | 1864 |
+| vds_sink_mv | 499 | 330 | 673 |
+| settle_ns (output CM within 1%) | 74.4 | 110.5 | 56.7 |
 
 The gain is flat within 0.1 dB from 150 to 400 MHz, but it sits about 0.5 dB below the -1.5 dB budget line.
 The follower alone gives -1.65 dB at tt, where gmb is 0.096 of gm and the follower and sink output
@@ -54,7 +56,7 @@ conductances together are 0.11 of gm, and the coupling divider costs another 0.3
 a conductance of about 1/Rb, which the synthesis must count on V3 together with cin_ff.
 
 Settling is set by Rb x Cc and by the recharge of both coupling capacitors from vbg. At ss_cold it takes
-102 ns, beyond the 80 ns window of the cells.
+110.5 ns, beyond the 80 ns window of the cells.
 
 The crossed corners were run once by hand. At ss, -20 C and 1.32 V the gain was -1.83 dB and settle_ns 84.9,
 and at ff, 85 C and 1.08 V the gain was -2.20 dB and vds_sink_mv 467.

@@ -4,7 +4,7 @@
 
 bpf_cap is one side of a grounded node capacitor, and bpf_capf one side of a floating coupling capacitor. Each unit is a fixed cap_cmim plus four binary bits. Bit k is a cap_cmim of 2^k equal unit plates (m = 2^k) in series with a switch of 2^(k+1) equal fingers, so every bit keeps the same share of residual capacitance when its switch is open. Code 0 is the smallest capacitance and code 15 the largest. Every capacitor of the filter, C12 and C23 included, follows the same four trim lines.
 
-In bpf_cap the bit plates go to vssa through NMOS switches (0.2 um fingers, L = 0.13 um) whose gates are driven to vdda to switch a bit in. The node sits near vdda - 0.25 V. The fixed plate (68.6 fF) lies between the port `fixed` and vssa. The level above ties `fixed` to `a` to use it, or to vssa to leave it out, and design.json gives for each node how many units have it left out (`fixed_off`). This lets the untrimmed capacitance of the cells on a node take the place of fixed MIM, so the node as a whole keeps the bank's relative step.
+In bpf_cap the bit plates go to vssa through NMOS switches (0.2 um fingers, L = 0.13 um) whose gates are driven to vdda to switch a bit in. The node sits near vdda - 0.25 V. The fixed plate (68.6 fF) lies between the ports `fixed` and `fbot`, and the level above ties `fbot` to vssa. The level above ties `fixed` to `a` to use it, or to vssa to leave it out, and design.json gives for each node how many units have it left out (`fixed_off`). This lets the untrimmed capacitance of the cells on a node take the place of fixed MIM, so the node as a whole keeps the bank's relative step.
 
 In bpf_capf the fixed plate (73.6 fF) lies between `a` and `b`, and each bit plate hangs from `a` and reaches `b` through a PMOS switch (1.8 um fingers, L = 0.13 um, n-well at vdda). Both plates sit at the node common mode, so a bit is switched in by driving its gate tkb to vssa. The PMOS width is set by the Q row at ss_cold, where the gate overdrive is smallest.
 
@@ -18,6 +18,7 @@ The ports of bpf_cap are listed below in netlist order.
 | t0, t1, t2, t3 | input | Trim bits, vdda switches the bit in |
 | vssa | supply | Ground, NMOS bulk and switch sources |
 | fixed | inout | Fixed plate, tied to a (used) or to vssa (left out) |
+| fbot | inout | Bottom of the fixed plate, tied to vssa in the level above |
 
 The ports of bpf_capf are listed below in netlist order.
 
@@ -54,4 +55,4 @@ Both unit forms hold a span of 25 % or more in steps of 3.5 % or less at every c
 
 ## 4. Wiring in the level above
 
-Every unit of a node is instantiated separately, never with m=. Tie `fixed` to the node side for the first `units - fixed_off` units of each node in design.json and to vssa for the rest. Connect `b` of each floating bank to the node named `b` in design.json (v2 for both C12 and C23), because the synthesis counts the switch load there.
+Every unit of a node is instantiated separately, never with m=. Tie `fbot` of every unit to vssa. Tie `fixed` to the node side for the first `units - fixed_off` units of each node in design.json and to vssa for the rest. Connect `b` of each floating bank to the node named `b` in design.json (v2 for both C12 and C23), because the synthesis counts the switch load there.

@@ -25,6 +25,9 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | B3 | Unit G -30% at ss_cold, +27% at ff_hot with the first bias (benches gm, gmtrack) | The constant-gm core held the gm of its own devices, while the unit's pair runs near weak inversion at another density | Replica of the unit's pair at I and 2I under a copy of its cascode, R5 between them, servo amplifier: G x R within +1.0 / -1.4% |
 | B4 | Start-up stuck at nb = 0.04 V | A zero-current state of the servo | Preset of xb in power-down and a weak pull-up |
 | B5 | Supply sensitivity of G x R of 2% per 0.24 V | The replica drain followed the supply | Servo amplifier holds both replica drains equal |
+| B6 | Servo loop phase margin 26.0 to 31.6 degrees, unity gain near 90 MHz (bench bias, loop gain at xq) | C6 of 10 um x 10 um on xq was too small for the loop gain | C6 of 25 um x 25 um: 45.8 to 53.3 degrees, start-up 50 to 142 ns |
+| B7 | G x R spreads by 12.9% sigma/mean over 40 samples at ss_cold (bench gmtrack, mean of four units) | One replica pair sets G from a drop of some 20 mV against a few mV of offset, and the nbr to nb mirror adds 2.2 mV sigma on nb | Open: an array replica (8 and 128 unit copies, tail on nb) gave 1.81%, but its servo loop was unstable (doc/bpf_bias.md section 7) |
+| B8 | Operating point of the array replica with the servo output stuck in 2 of 40 samples (bench gmtrack) | The servo's source node follows xb when xb is high, so xq cannot fall far enough to open M17 | gmtrack fails a run whose servo error exceeds 30 mV; M17 doubled in the array |
 
 ## 3. Buffer and clamps
 
@@ -33,6 +36,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | O1 | Buffer settled in 130 ns (bench buf) | Gate pull-downs loaded vbg, and both coupling capacitors recharged through 7.7 kOhm | PMOS switch opens the vbg path when off; string at 4x the current: 73 ns tt, 102 ns ss_cold |
 | O2 | Shorter sinks carried less current | Short devices have a higher threshold in this kit | Sinks kept at L = 0.5 um |
 | O3 | Buffer gain -2.0 dB against a -1.5 +- 0.3 dB target (bench buf) | Body effect and output conductance of the follower, and the coupling divider | Not fixed in the buffer; the synthesis takes the measured gain |
+| O4 | Buffer outputs without a DC path in power-down | Follower and sink both have their gates at vssa | M14 and M24 hold the outputs at vssa |
 
 ## 4. Capacitor banks and trim
 
