@@ -4,6 +4,7 @@ bpf265 ac: frequency response of the filter core at its corner trim code
 * ==============================================================================
 
 .include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_cmfb.spice
 .include ../build/netlist/bpf_bias.spice
 .include ../build/netlist/bpf_buf.spice
 .include ../build/netlist/bpf_clamp.spice

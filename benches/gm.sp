@@ -5,6 +5,7 @@
 * ==============================================================================
 
 .include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_cmfb.spice
 
 .param iref=5u aci=0 aco=0 acnb=0 acph=0
 .param cload_side=28.3e-6
@@ -36,7 +37,8 @@ xmref  nb    nb    0     0     sg13_lv_nmos w=2u l=0.5u ng=1
 * Unit on its load, outputs shorted differentially, CM held by its own CMFB
 * ------------------------------------------------------------------------------
 
-xdut   vinp  vinn  outp  outn  cmo  cmo  nb  vcm  vddu  0  bpf_gm
+xdut   vinp  vinn  outp  outn  cmo  nb    vddu  0     bpf_gm
+xdcm   outp  outn  cmo   nb    vcm  vddu  0     bpf_cmfb units=1
 vip    vinp  vcm   0     ac {aci}
 vin    vinn  vcm   0     ac {aci} 180
 vsh    outp  outn  0     ac {aco}
@@ -47,7 +49,8 @@ xcln   outn  0     cap_cmim w={cload_side} l={cload_side} m=1
 * Unloaded unit for its own capacitances, nb driven through a series source
 * ------------------------------------------------------------------------------
 
-xcap   cinp  cinn  coutp coutn ccmo ccmo nbc  vcm  vddx  0  bpf_gm
+xcap   cinp  cinn  coutp coutn ccmo nbc   vddx  0     bpf_gm
+xccm   coutp coutn ccmo  nbc   vcm  vddx  0     bpf_cmfb units=1
 vcip   cinp  vcm   0     ac {aci}
 vcin   cinn  vcm   0     ac {aci} 180
 vcsh   coutp coutn 0     ac {aco}
@@ -57,7 +60,8 @@ vcnb   nbc   nb    0     ac {acnb}
 * Unit with its outputs held at vcm, for the phase of G
 * ------------------------------------------------------------------------------
 
-xph    hinp  hinn  houtp houtn hcm  hcm  nb   vcm  vddh  0  bpf_gm
+xph    hinp  hinn  houtp houtn hcm  nb    vddh  0     bpf_gm
+xhcm   houtp houtn hcm   nb    vcm  vddh  0     bpf_cmfb units=1
 vhip   hinp  vcm   0     ac {acph}
 vhin   hinn  vcm   0     ac {acph} 180
 vhop   houtp vcm   0
@@ -67,9 +71,10 @@ vhon   houtn vcm   0
 * Three units sharing one node, cmo and cmg tied
 * ------------------------------------------------------------------------------
 
-xtie1  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
-xtie2  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
-xtie3  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
+xtie1  vcm   vcm   toutp toutn tcm  nb    vddt  0     bpf_gm
+xtie2  vcm   vcm   toutp toutn tcm  nb    vddt  0     bpf_gm
+xtie3  vcm   vcm   toutp toutn tcm  nb    vddt  0     bpf_gm
+xtcm   toutp toutn tcm   nb    vcm  vddt  0     bpf_cmfb units=3
 xctp   toutp 0     cap_cmim w={cload_side} l={cload_side} m=1
 xctn   toutn 0     cap_cmim w={cload_side} l={cload_side} m=1
 
@@ -77,7 +82,8 @@ xctn   toutn 0     cap_cmim w={cload_side} l={cload_side} m=1
 * Unit released from ground and differential clamps
 * ------------------------------------------------------------------------------
 
-xrec   vcm   vcm   routp routn rcm  rcm  nb   vcm  vddx  0  bpf_gm
+xrec   vcm   vcm   routp routn rcm  nb    vddx  0     bpf_gm
+xrcm   routp routn rcm   nb    vcm  vddx  0     bpf_cmfb units=1
 xcrp   routp 0     cap_cmim w={cload_side} l={cload_side} m=1
 xcrn   routn 0     cap_cmim w={cload_side} l={cload_side} m=1
 vgnd   gclamp 0    pulse({vdd} 0 30n 200p 200p 1 2)
@@ -91,7 +97,8 @@ xswd   routp dclamp routn 0  sg13_lv_nmos w=4u l=0.13u ng=2
 * ------------------------------------------------------------------------------
 
 vpd    vddp  0     {vdd}
-xpd    0     0     0     0     vddp vddp 0    0    vddp  0  bpf_gm
+xpd    0     0     0     0     vddp 0     vddp  0     bpf_gm
+xpdcm  0     0     vddp  0     0    vddp  0     bpf_cmfb units=1
 
 .control
 set num_threads=1

@@ -4,6 +4,7 @@ bpf265 noise: input-referred noise of the filter core
 * ==============================================================================
 
 .include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_cmfb.spice
 .include ../build/netlist/bpf_bias.spice
 .include ../build/netlist/bpf_buf.spice
 .include ../build/netlist/bpf_clamp.spice

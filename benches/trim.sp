@@ -7,6 +7,7 @@
 .include ../build/netlist/bpf_cap.spice
 .include ../build/netlist/bpf_capf.spice
 .include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_cmfb.spice
 .include ../build/netlist/bpf_clamp.spice
 .include ../build/netlist/bpf_buf.spice
 .include ../spice/bpf_nodes.spice

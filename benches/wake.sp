@@ -4,6 +4,7 @@ bpf265 wake: power-down, wake-up, settled tone and re-entry of the whole macro
 * ==============================================================================
 
 .include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_cmfb.spice
 .include ../build/netlist/bpf_bias.spice
 .include ../build/netlist/bpf_buf.spice
 .include ../build/netlist/bpf_clamp.spice

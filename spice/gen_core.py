@@ -2,10 +2,11 @@
 # ==============================================================================
 # gen_core.py : types out bpf_pair and bpf265_core from the synthesis
 # ==============================================================================
-"""Write spice/bpf_pair.spice and spice/bpf265_core.spice from synth/design.json.
+"""Write spice/bpf_pair.spice, spice/bpf265_core.spice and spice/bpf_nodes.spice from synth/design.json.
 
-Every transconductor of n units becomes n bpf_gm instances and every capacitor
-of n units n bank instances, because ngspice can drop m= on a subcircuit.
+Every transconductor of n units becomes n bpf_gm instances (a half unit a bpf_gmh)
+and every capacitor of n units n bank instances, because ngspice can drop m= on a
+subcircuit. Each node gets one bpf_cmfb sized for the units that drive it.
 """
 
 import argparse
@@ -54,9 +55,29 @@ def load(path):
                 raise ValueError(f"{path}: transconductor {cell.get('name', '?')} has no '{key}'")
         if cell["from"] not in ("in", *ALL_NODES) or cell["to"] not in ALL_NODES:
             raise ValueError(f"{path}: transconductor {cell['name']} joins unknown nodes")
-        if cell["sign"] not in (1, -1) or int(cell["units"]) < 1:
-            raise ValueError(f"{path}: transconductor {cell['name']} has a bad sign or unit count")
+        if cell["sign"] not in (1, -1):
+            raise ValueError(f"{path}: transconductor {cell['name']} has a bad sign")
+        unit_count(cell)
     return design
+
+
+def unit_count(cell):
+    """Units of a transconductor, a positive multiple of one half."""
+    units = cell["units"]
+    if isinstance(units, bool) or not isinstance(units, (int, float)) or units < 0.5 or (2 * units) % 1:
+        raise ValueError(f"transconductor {cell.get('name', '?')}: {units!r} units is not a positive multiple of 0.5")
+    return units
+
+
+def unit_cells(cell):
+    """Leaf cells of a transconductor: whole units, then a half unit for a count ending in .5."""
+    units = unit_count(cell)
+    return ["bpf_gm"] * int(units) + ["bpf_gmh"] * int(2 * units % 2)
+
+
+def drive_units(node, cells):
+    """Units whose outputs sit on a node, which sizes its bpf_cmfb."""
+    return sum(unit_count(cell) for cell in cells if cell["to"] == node)
 
 
 def in_pair(cell):
@@ -67,16 +88,29 @@ def in_pair(cell):
 # Instance lines
 # ------------------------------------------------------------------------------
 
+def units_text(units):
+    return f"{units:g}"
+
+
 def transconductor_lines(cell):
     in_p, in_n = sides(cell["from"])
     out_p, out_n = sides(cell["to"])
     if cell["sign"] < 0:
         out_p, out_n = out_n, out_p
     line = cm_line(cell["to"])
-    lines = [f"* {cell['name']}: {cell['from']} to {cell['to']}, {cell['units']} units, sign {cell['sign']:+d}"]
-    for unit in range(int(cell["units"])):
-        lines.append(f"x{cell['name']}_{unit} {in_p} {in_n} {out_p} {out_n} {line} {line} nb vcm vdda vssa bpf_gm")
+    lines = [f"* {cell['name']}: {cell['from']} to {cell['to']}, {units_text(cell['units'])} units, sign {cell['sign']:+d}"]
+    for unit, leaf in enumerate(unit_cells(cell)):
+        lines.append(f"x{cell['name']}_{unit} {in_p} {in_n} {out_p} {out_n} {line} nb vdda vssa {leaf}")
     return lines
+
+
+def cmfb_lines(node, cells, pins=None, line=None, name=None):
+    """The node's one common-mode loop; a node that no unit drives gets none."""
+    units = drive_units(node, cells)
+    if not units:
+        return []
+    p, n = pins or sides(node)
+    return [f"x{name or 'cmfb_' + node} {p} {n} {line or cm_line(node)} nb vcm vdda vssa bpf_cmfb units={units_text(units)}"]
 
 
 def grounded_lines(bank, pins=None):
@@ -110,10 +144,10 @@ def clamp_lines(node):
 
 
 def pins_on(node, cells):
-    """Unit pins that touch one side of a node, for its wire load."""
+    """Unit pins that touch one side of a node, for its wire load. A half unit has a pin of its own."""
     count = 0
     for cell in cells:
-        count += int(cell["units"]) * ((cell["from"] == node) + (cell["to"] == node))
+        count += len(unit_cells(cell)) * ((cell["from"] == node) + (cell["to"] == node))
     return count
 
 
@@ -154,6 +188,10 @@ def pair_text(design):
               "* Transconductors", "* ------------------------------------------------------------------------------"]
     for cell in cells:
         lines += transconductor_lines(cell)
+    lines += ["", "* ------------------------------------------------------------------------------",
+              "* Common-mode loops", "* ------------------------------------------------------------------------------"]
+    for node in PAIR_NODES:
+        lines += cmfb_lines(node, design["transconductors"])
     lines += ["", "* ------------------------------------------------------------------------------",
               "* Capacitor banks", "* ------------------------------------------------------------------------------"]
     for bank in design["grounded"]:
@@ -200,10 +238,12 @@ def core_text(design, pair_ports):
               f"xpair {' '.join(pair_ports)} bpf_pair".replace(" en ", " en_cells "), ""]
 
     lines += ["* ------------------------------------------------------------------------------",
-              "* Input, terminations, resonator 3, second cross pair",
+              "* Input, terminations, resonator 3, second cross pair, common-mode loops",
               "* ------------------------------------------------------------------------------"]
     for cell in cells:
         lines += transconductor_lines(cell)
+    for node in ("v3", "u3"):
+        lines += cmfb_lines(node, design["transconductors"])
     lines.append("")
 
     lines += ["* ------------------------------------------------------------------------------",
@@ -226,13 +266,15 @@ def core_text(design, pair_ports):
 
 
 def node_fixture_text(design):
-    """One subcircuit a V or U node: its banks, clamp and wire load, every cell
-    that drives it with inputs at vcm, and every cell that reads it into a dummy
-    node. The trim bench measures each node's whole capacitance with these."""
-    lines = banner("bpf_nodes.spice", "every filter node alone, for the trim bench")
+    """One subcircuit a V or U node: its banks, clamp, wire load and common-mode
+    loop, every cell that drives it with inputs at vcm, and every cell that reads
+    it into a dummy node with a loop of its own. The trim bench measures each
+    node's whole capacitance with these, and the cmfb bench breaks each node's
+    loop between its bpf_cmfb and the load gate line (inject_v, inject_i)."""
+    lines = banner("bpf_nodes.spice", "every filter node alone, for the trim and cmfb benches")
     cells = design["transconductors"]
     for node in ALL_NODES:
-        lines += [f".subckt bpf_node_{node} p n {TRIM} {TRIM_BAR} nb vcm vbg vdda vssa", ""]
+        lines += [f".subckt bpf_node_{node} p n {TRIM} {TRIM_BAR} nb vcm vbg vdda vssa inject_v=0 inject_i=0", ""]
         for bank in design["grounded"]:
             if bank["node"] == node:
                 lines += [line for line in grounded_lines(bank, ("p", "n")) if not line.startswith("*")]
@@ -242,18 +284,25 @@ def node_fixture_text(design):
                     for unit in range(int(bank["units"])):
                         a, b = (side, "vcm") if node == bank["a"] else ("vcm", side)
                         lines.append(f"xcf{bank['a']}{bank['b']}{side}_{unit} {a} {b} {TRIM_BAR} vdda bpf_capf")
+        readers = []
         for cell in cells:
-            for unit in range(int(cell["units"])):
+            for unit, leaf in enumerate(unit_cells(cell)):
                 if cell["to"] == node and cell["from"] == node:
-                    lines.append(f"x{cell['name']}_{unit} p n n p cm cm nb vcm vdda vssa bpf_gm")
+                    lines.append(f"x{cell['name']}_{unit} p n n p cm nb vdda vssa {leaf}")
                 elif cell["to"] == node:
                     out = ("p", "n") if cell["sign"] > 0 else ("n", "p")
-                    lines.append(f"x{cell['name']}_{unit} vcm vcm {out[0]} {out[1]} cm cm nb vcm vdda vssa bpf_gm")
+                    lines.append(f"x{cell['name']}_{unit} vcm vcm {out[0]} {out[1]} cm nb vdda vssa {leaf}")
                 elif cell["from"] == node:
-                    lines.append(f"x{cell['name']}_{unit} p n dp dn dcm dcm nb vcm vdda vssa bpf_gm")
+                    lines.append(f"x{cell['name']}_{unit} p n dp dn dcm nb vdda vssa {leaf}")
+            if cell["from"] == node and cell["to"] != node:
+                readers.append(dict(cell, to="dummy"))
+        lines += cmfb_lines(node, cells, ("p", "n"), "cmo", "cmfb")
+        lines.append("vinject cm cmo 0 ac {inject_v}")
+        lines.append("iinject vssa cmo 0 ac {inject_i}")
+        lines += cmfb_lines("dummy", readers, ("dp", "dn"), "dcm", "dummycmfb")
         lines.append("xdummyp dp vssa cap_cmim w=40e-6 l=40e-6 m=1")
         lines.append("xdummyn dn vssa cap_cmim w=40e-6 l=40e-6 m=1")
-        lines.append(f"xclamp p n cm vdda vssa vdda vssa bpf_clamp")
+        lines.append("xclamp p n cm vdda vssa vdda vssa bpf_clamp")
         if node == "v3":
             lines.append("xbuf p n bufp bufn vbg nb vdda vdda vssa bpf_buf")
             lines.append("xloadp bufp vssa cap_cmim w=14.1e-6 l=14.1e-6 m=1")

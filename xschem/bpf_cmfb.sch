@@ -1,0 +1,96 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {==============================================================================} -600 -760 0 0 0.3 0.3 {}
+T {bpf_cmfb.sch : common-mode loop of one filter node} -600 -730 0 0 0.3 0.3 {}
+T {==============================================================================} -600 -700 0 0 0.3 0.3 {}
+T {Every device scales with units, the count of unit transconductors whose outputs sit on the node.} -600 -660 0 0 0.22 0.22 {}
+T {The negative conductance is an NMOS pair with its own tail. A PMOS pair on the outputs would run at Vsg = vdda - vcm, where its current spreads 500 times over the corners.} -600 -610 0 0 0.22 0.22 {}
+C {iopin.sym} -600 -560 0 0 {name=p1 lab=outp}
+C {iopin.sym} -600 -540 0 0 {name=p2 lab=outn}
+C {opin.sym} -600 -520 0 0 {name=p3 lab=cmg}
+C {ipin.sym} -600 -500 0 0 {name=p4 lab=nb}
+C {ipin.sym} -600 -480 0 0 {name=p5 lab=vcm}
+C {iopin.sym} -600 -460 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -600 -440 0 0 {name=p7 lab=vssa}
+
+T {Negative conductance} 150 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M14 l=1u w="'units*0.3u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l29 lab=outp}
+C {lab_pin.sym} 180 -400 0 0 {name=l30 lab=outn}
+C {lab_pin.sym} 220 -370 0 0 {name=l31 lab=xt}
+C {lab_pin.sym} 220 -400 0 0 {name=l32 lab=vssa}
+T {gm near 9 uS a unit, about two thirds of the load and cascode conductance} 150 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M15 l=1u w="'units*0.3u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l33 lab=outn}
+C {lab_pin.sym} 380 -400 0 0 {name=l34 lab=outp}
+C {lab_pin.sym} 420 -370 0 0 {name=l35 lab=xt}
+C {lab_pin.sym} 420 -400 0 0 {name=l36 lab=vssa}
+T {matches M14} 360 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=M16 l=0.5u w="'units*0.5u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -280 0 0 {name=l37 lab=xt}
+C {lab_pin.sym} 280 -250 0 0 {name=l38 lab=nb}
+C {lab_pin.sym} 320 -220 0 0 {name=l39 lab=vssa}
+C {lab_pin.sym} 320 -250 0 0 {name=l40 lab=vssa}
+T {quarter of the reference a unit, bounds the latch current} 200 -200 0 0 0.2 0.2 {}
+
+T {Common-mode sensing} 150 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=M7 l=0.75u w="'units*5.3u'" ng="'ceil(units)'" m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -430 0 0 {name=l41 lab=vdda}
+C {lab_pin.sym} 680 -400 0 0 {name=l42 lab=cmg}
+C {lab_pin.sym} 720 -370 0 0 {name=l43 lab=cmg}
+C {lab_pin.sym} 720 -400 0 0 {name=l44 lab=vdda}
+T {one unit load / 6.8 a unit, carries the 5 uA a unit that balances the loads at vcm} 600 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M8 l=1u w="'units*1u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l45 lab=vdda}
+C {lab_pin.sym} 180 0 0 0 {name=l46 lab=outp}
+C {lab_pin.sym} 220 30 0 0 {name=l47 lab=sa}
+C {lab_pin.sym} 220 0 0 0 {name=l48 lab=vssa}
+T {long, for linear range over the node swing} 150 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M9 l=1u w="'units*1u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l49 lab=cmg}
+C {lab_pin.sym} 380 0 0 0 {name=l50 lab=vcm}
+C {lab_pin.sym} 420 30 0 0 {name=l51 lab=sa}
+C {lab_pin.sym} 420 0 0 0 {name=l52 lab=vssa}
+T {matches M8} 360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M10 l=0.5u w="'units*2u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 170 0 0 {name=l53 lab=sa}
+C {lab_pin.sym} 280 200 0 0 {name=l54 lab=nb}
+C {lab_pin.sym} 320 230 0 0 {name=l55 lab=vssa}
+C {lab_pin.sym} 320 200 0 0 {name=l56 lab=vssa}
+T {1 x the reference a unit, 5 uA} 250 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M11 l=1u w="'units*1u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l57 lab=vdda}
+C {lab_pin.sym} 580 0 0 0 {name=l58 lab=outn}
+C {lab_pin.sym} 620 30 0 0 {name=l59 lab=sb}
+C {lab_pin.sym} 620 0 0 0 {name=l60 lab=vssa}
+T {matches M8} 560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M12 l=1u w="'units*1u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l61 lab=cmg}
+C {lab_pin.sym} 780 0 0 0 {name=l62 lab=vcm}
+C {lab_pin.sym} 820 30 0 0 {name=l63 lab=sb}
+C {lab_pin.sym} 820 0 0 0 {name=l64 lab=vssa}
+T {matches M8} 760 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M13 l=0.5u w="'units*2u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 170 0 0 {name=l65 lab=sb}
+C {lab_pin.sym} 680 200 0 0 {name=l66 lab=nb}
+C {lab_pin.sym} 720 230 0 0 {name=l67 lab=vssa}
+C {lab_pin.sym} 720 200 0 0 {name=l68 lab=vssa}
+T {matches M10} 650 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 950 -400 0 0 {name=C1 model=cap_cmim w="'sqrt(units)*1.6e-6'" l="'sqrt(units)*1.6e-6'" m=1 spiceprefix=X}
+C {lab_pin.sym} 950 -430 0 0 {name=l69 lab=outp}
+C {lab_pin.sym} 950 -370 0 0 {name=l70 lab=cmg}
+T {feedforward past the sensing pairs, sets the loop phase} 880 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -400 0 0 {name=C2 model=cap_cmim w="'sqrt(units)*1.6e-6'" l="'sqrt(units)*1.6e-6'" m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -430 0 0 {name=l71 lab=outn}
+C {lab_pin.sym} 1100 -370 0 0 {name=l72 lab=cmg}
+T {matches C1} 1060 -340 0 0 0.2 0.2 {}
+
+T {Estimated wire loads} 900 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1250 0 0 0 {name=C6 model=cparasitic C="'units*3f'" spiceprefix=X}
+C {lab_pin.sym} 1250 -30 0 0 {name=l79 lab=cmg}
+C {lab_pin.sym} 1250 30 0 0 {name=l80 lab=vssa}
+T {sense drains to diode} 1210 50 0 0 0.2 0.2 {}
