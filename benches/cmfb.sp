@@ -1,118 +1,152 @@
-* cmfb.sp : common-mode loop margin of the heaviest node
+* cmfb.sp : common-mode loop margin of every filter node
 
 * ==============================================================================
-* cmfb.sp : common-mode loop margin of the heaviest node
+* cmfb.sp : common-mode loop margin of every filter node
 * ==============================================================================
 
 .include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_cmfb.spice
+.include ../build/netlist/bpf_bias.spice
+.include ../build/netlist/bpf_cap.spice
+.include ../build/netlist/bpf_capf.spice
+.include ../build/netlist/bpf_clamp.spice
+.include ../build/netlist/bpf_buf.spice
+.include ../spice/bpf_nodes.spice
 
-* Capacitance per side of each node. The number of units is the number of
-* instance lines under each node heading.
-.param cnode_a=2.4p
-.param cnode_b=2.0p
-.param av=1 ai=0
+
+* Trim code of each corner, as in the ac bench
+.param code = {corner_id == 1 ? 2 : corner_id == 2 ? 11 : 6}
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, enables, trim lines
 * ------------------------------------------------------------------------------
 
 vsup   vdda  0     {vdd}
-vcmref vcm   0     {vdd-0.25}
-iref   vdda  nb    5u
-xmref  nb    nb    0     0     sg13_lv_nmos w=2u l=0.5u ng=1
+ven_b  en_b  0     {vdd}
+ven_c  en_c  0     {vdd}
+vt0    t0    0     {vdd*bit0}
+vt1    t1    0     {vdd*bit1}
+vt2    t2    0     {vdd*bit2}
+vt3    t3    0     {vdd*bit3}
+vb0    t0b   0     {vdd*(1-bit0)}
+vb1    t1b   0     {vdd*(1-bit1)}
+vb2    t2b   0     {vdd*(1-bit2)}
+vb3    t3b   0     {vdd*(1-bit3)}
 
 * ------------------------------------------------------------------------------
-* Node A, 21 units: cmo and cmg broken by voltage and current injection
+* Bias block, shared by every node as in the core
 * ------------------------------------------------------------------------------
 
-vinja  cmga  cmoa  0     ac {av}
-iinja  0     cmoa  0     ac {ai}
-cpa    outpa 0     {cnode_a}
-cna    outna 0     {cnode_a}
-xa1    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa2    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa3    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa4    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa5    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa6    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa7    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa8    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa9    vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa10   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa11   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa12   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa13   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa14   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa15   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa16   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa17   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa18   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa19   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa20   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
-xa21   vcm   vcm   outpa outna cmoa cmga nb  vcm  vdda  0  bpf_gm
+xbias  en_b  en_c  nb    vcm   vbg   vdda  0     bpf_bias
 
 * ------------------------------------------------------------------------------
-* Node B, 4 units
+* Every node with all its cells, loop broken inside the fixture
 * ------------------------------------------------------------------------------
 
-vinjb  cmgb  cmob  0     ac {av}
-iinjb  0     cmob  0     ac {ai}
-cpb    outpb 0     {cnode_b}
-cnb    outnb 0     {cnode_b}
-xb1    vcm   vcm   outpb outnb cmob cmgb nb  vcm  vdda  0  bpf_gm
-xb2    vcm   vcm   outpb outnb cmob cmgb nb  vcm  vdda  0  bpf_gm
-xb3    vcm   vcm   outpb outnb cmob cmgb nb  vcm  vdda  0  bpf_gm
-xb4    vcm   vcm   outpb outnb cmob cmgb nb  vcm  vdda  0  bpf_gm
+xv1    v1p v1n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_v1
+xu1    u1p u1n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_u1
+xv2    v2p v2n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_v2
+xu2    u2p u2n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_u2
+xv3    v3p v3n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_v3
+xu3    u3p u3n t0 t1 t2 t3 t0b t1b t2b t3b nb vcm vbg vdda 0 bpf_node_u3
+
+* Differential test current for the net node conductance, +ag into p, -ag into n
+igv1p  0     v1p   dc 0 ac 0
+igv1n  0     v1n   dc 0 ac 0 180
+igu1p  0     u1p   dc 0 ac 0
+igu1n  0     u1n   dc 0 ac 0 180
+igv2p  0     v2p   dc 0 ac 0
+igv2n  0     v2n   dc 0 ac 0 180
+igu2p  0     u2p   dc 0 ac 0
+igu2n  0     u2n   dc 0 ac 0 180
+igv3p  0     v3p   dc 0 ac 0
+igv3n  0     v3n   dc 0 ac 0 180
+igu3p  0     u3p   dc 0 ac 0
+igu3n  0     u3n   dc 0 ac 0 180
 
 .control
 set num_threads=1
+save v1p v1n u1p u1n v2p v2n u2p u2n v3p v3n u3p u3n
++ nb vcm
++ xv1.cmo xu1.cmo xv2.cmo xu2.cmo xv3.cmo xu3.cmo
++ v.xv1.vinject#branch v.xu1.vinject#branch v.xv2.vinject#branch
++ v.xu2.vinject#branch v.xv3.vinject#branch v.xu3.vinject#branch
 
 * ==============================================================================
-* Voltage injection, then current injection
+* Operating point
 * ==============================================================================
 
 op
-ac dec 40 100k 10g
-let va = v(cmoa)
-let vb = v(cmob)
-alterparam av=0
-alterparam ai=1
-reset
-ac dec 40 100k 10g
-let ia = i(vinja)
-let ib = i(vinjb)
-
-* ==============================================================================
-* Return ratio and margins
-* ==============================================================================
-
-* The driver side (cmo) is taken as unilateral; then the two runs give the return
-* ratio exactly as T = (i2 - v1) / (v1 + 1 - i2).
-let loop_a = (ia - ac1.va)/(ac1.va + 1 - ia)
-let loop_b = (ib - ac1.vb)/(ac1.vb + 1 - ib)
-let mag_a = db(loop_a)
-let mag_b = db(loop_b)
-let phase_a = 180/pi*cph(loop_a)
-let phase_b = 180/pi*cph(loop_b)
-meas ac ugf_a when mag_a=0 fall=1
-meas ac ugf_b when mag_b=0 fall=1
-meas ac phase_ugf_a find phase_a at=ugf_a
-meas ac phase_ugf_b find phase_b at=ugf_b
-meas ac dc_gain_a find mag_a at=100k
-meas ac dc_gain_b find mag_b at=100k
-let pm_a = 180 + phase_ugf_a
-let pm_b = 180 + phase_ugf_b
-let pm = pm_a
-if pm_b < pm_a
-  let pm = pm_b
+let cm_worst = 0
+foreach node v1 u1 v2 u2 v3 u3
+  let cm_now = abs((v({$node}p) + v({$node}n))/2 - v(vcm))*1e3
+  if cm_now > cm_worst
+    let cm_worst = cm_now
+  end
 end
-let ugf = ugf_a/1e6
-echo "pm_a_deg = $&pm_a"
-echo "pm_b_deg = $&pm_b"
-echo "pm_deg = $&pm"
-echo "ugf_mhz = $&ugf"
-let ugf_b_mhz = ugf_b/1e6
-echo "ugf_b_mhz = $&ugf_b_mhz"
-echo "loop_gain_db = $&dc_gain_a"
+echo "cm_error_max_mv = $&cm_worst"
+
+* ==============================================================================
+* Net node conductance per side, 1 kHz
+* ==============================================================================
+
+* Sources are altered rather than parameters, so that no reset repeats the slow
+* operating point of the six nodes.
+foreach node v1 u1 v2 u2 v3 u3
+  alter @ig{$node}p[acmag] = 1
+  alter @ig{$node}n[acmag] = 1
+end
+ac lin 1 1k 1k
+let conductances = vector(6)
+let index = 0
+foreach node v1 u1 v2 u2 v3 u3
+  let g_side = 2/real(v({$node}p) - v({$node}n))*1e6
+  let conductances[index] = g_side
+  echo "gnode_{$node}_us = $&g_side"
+  let index = index + 1
+  alter @ig{$node}p[acmag] = 0
+  alter @ig{$node}n[acmag] = 0
+end
+let g_worst = vecmin(conductances)
+echo "gnode_min_us = $&g_worst"
+setplot const
+let margins = vector(6)
+
+* ==============================================================================
+* Loop margin of each node, broken alone with the other five closed
+* ==============================================================================
+
+* The driver side (cmo) is taken as unilateral; then a voltage-injection and a
+* current-injection run give the return ratio exactly as T = (i2 - v1) / (v1 + 1 - i2).
+let index = 0
+foreach node v1 u1 v2 u2 v3 u3
+  alter @v.x{$node}.vinject[acmag] = 1
+  ac dec 10 1meg 1g
+  set voltage_plot = $curplot
+  alter @v.x{$node}.vinject[acmag] = 0
+  alter @i.x{$node}.iinject[acmag] = 1
+  ac dec 10 1meg 1g
+  alter @i.x{$node}.iinject[acmag] = 0
+  let loop = (v.x{$node}.vinject#branch - {$voltage_plot}.v(x{$node}.cmo))/({$voltage_plot}.v(x{$node}.cmo) + 1 - v.x{$node}.vinject#branch)
+  let loop_mag = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac ugf when loop_mag=0 fall=1
+  meas ac phase_ugf find loop_phase at=ugf
+  meas ac dc_gain find loop_mag at=1meg
+  let pm = 180 + phase_ugf
+  let ugf_mhz = ugf/1e6
+  echo "pm_{$node}_deg = $&pm"
+  echo "ugf_{$node}_mhz = $&ugf_mhz"
+  echo "loop_gain_{$node}_db = $&dc_gain"
+  let const.margins[const.index] = pm
+  let const.index = const.index + 1
+end
+setplot const
+let pm_worst = vecmin(margins)
+echo "pm_deg = $&pm_worst"
 .endc
 .end

@@ -5,9 +5,10 @@
 * ==============================================================================
 
 .include ../build/netlist/bpf_gm.spice
+.include ../build/netlist/bpf_gmh.spice
 .include ../build/netlist/bpf_cmfb.spice
 
-.param iref=5u aci=0 aco=0 acnb=0 acph=0
+.param iref=5u aci=0 aco=0 acnb=0 acph=0 acc=0
 .param cload_side=28.3e-6
 
 * Reference current that gives G = 0.5 mS at each corner
@@ -57,6 +58,14 @@ vcsh   coutp coutn 0     ac {aco}
 vcnb   nbc   nb    0     ac {acnb}
 
 * ------------------------------------------------------------------------------
+* Common-mode loop of one unit alone, for its share of the output capacitance
+* ------------------------------------------------------------------------------
+
+xcmo   mop   mon   mcg   nb    vcm  vddx  0     bpf_cmfb units=1
+vmop   mop   vcm   0     ac {acc}
+vmon   mon   vcm   0     ac {acc} 180
+
+* ------------------------------------------------------------------------------
 * Unit with its outputs held at vcm, for the phase of G
 * ------------------------------------------------------------------------------
 
@@ -66,6 +75,32 @@ vhip   hinp  vcm   0     ac {acph}
 vhin   hinn  vcm   0     ac {acph} 180
 vhop   houtp vcm   0
 vhon   houtn vcm   0
+
+* ------------------------------------------------------------------------------
+* Half unit: on its load, unloaded, and with its outputs held at vcm
+* ------------------------------------------------------------------------------
+
+vhalf  vddf  0     {vdd}
+xhf    finp  finn  foutp foutn fcm  nb    vddf  0     bpf_gmh
+xhfcm  foutp foutn fcm   nb    vcm  vddf  0     bpf_cmfb units=0.5
+vfip   finp  vcm   0     ac {aci}
+vfin   finn  vcm   0     ac {aci} 180
+vfsh   foutp foutn 0     ac {aco}
+xcfp   foutp 0     cap_cmim w={cload_side} l={cload_side} m=1
+xcfn   foutn 0     cap_cmim w={cload_side} l={cload_side} m=1
+
+xhc    kinp  kinn  koutp koutn kcm  nb    vddf  0     bpf_gmh
+xhccm  koutp koutn kcm   nb    vcm  vddf  0     bpf_cmfb units=0.5
+vkip   kinp  vcm   0     ac {aci}
+vkin   kinn  vcm   0     ac {aci} 180
+vksh   koutp koutn 0     ac {aco}
+
+xhp    jinp  jinn  joutp joutn jcm  nb    vddf  0     bpf_gmh
+xhpcm  joutp joutn jcm   nb    vcm  vddf  0     bpf_cmfb units=0.5
+vjip   jinp  vcm   0     ac {acph}
+vjin   jinn  vcm   0     ac {acph} 180
+vjop   joutp vcm   0
+vjon   joutn vcm   0
 
 * ------------------------------------------------------------------------------
 * Three units sharing one node, cmo and cmg tied
@@ -141,17 +176,19 @@ set gm_value = "$&gm"
 echo "gm_us = $&gm"
 
 * ==============================================================================
-* Output conductance, 1 kHz
+* Output conductance per side, 1 kHz
 * ==============================================================================
+
+* vsh drives 1 V across both outputs, so each side moves by 0.5 V.
 
 alterparam aci=0
 alterparam aco=1
 reset
 ac lin 1 1k 1k
-let gout = -real(i(vsh))*1e6
+let gout = -2*real(i(vsh))*1e6
 let gain = 20*log10($gm_value/gout)
-echo "gout_us = $&gout"
-echo "gain_db = $&gain"
+echo "gout_5ua_side_us = $&gout"
+echo "gain_5ua_db = $&gain"
 
 * ==============================================================================
 * Capacitances, 1 MHz
@@ -202,14 +239,14 @@ alterparam aci=0
 alterparam aco=1
 reset
 ac lin 1 1k 1k
-let gout_high = -real(i(vsh))*1e6
+let gout_high = -2*real(i(vsh))*1e6
 let gain_high = 20*log10($gm_high/gout_high)
 echo "gain_6p5ua_db = $&gain_high"
 
 alterparam iref=4u
 reset
 ac lin 1 1k 1k
-let gout_low = -real(i(vsh))*1e6
+let gout_low = -2*real(i(vsh))*1e6
 let gain_low = 20*log10($gm_low/gout_low)
 echo "gain_4ua_db = $&gain_low"
 
@@ -254,6 +291,9 @@ let phase = 180/pi*cph(g_ph)
 let delay = -phase/360/265e6*1e12
 echo "gm_phase_deg = $&phase"
 echo "gm_delay_ps = $&delay"
+let g_half_ph = i(vjop) - i(vjon)
+let phase_half = 180/pi*cph(g_half_ph)
+echo "gm_half_phase_deg = $&phase_half"
 
 alterparam acph=0
 alterparam aci=0.5
@@ -262,15 +302,22 @@ ac lin 1 1k 1k
 let gm_unit = 2*real(i(vsh))*1e6
 set gm_unit = "$&gm_unit"
 echo "gm_unit_us = $gm_unit"
+let gm_half = 2*real(i(vfsh))*1e6
+set gm_half = "$&gm_half"
+echo "gm_half_us = $gm_half"
 
 alterparam aci=0
 alterparam aco=1
 reset
 ac lin 1 1k 1k
-let gout_unit = -real(i(vsh))*1e6
+let gout_unit = -2*real(i(vsh))*1e6
 let gain_unit = 20*log10($gm_unit/gout_unit)
-echo "gout_unit_us = $&gout_unit"
+echo "gout_side_us = $&gout_unit"
 echo "gain_unit_db = $&gain_unit"
+let gout_half = -2*real(i(vfsh))*1e6
+let gain_half = 20*log10($gm_half/gout_half)
+echo "gout_half_side_us = $&gout_half"
+echo "gain_half_db = $&gain_half"
 
 alterparam aco=0
 alterparam aci=0.5
@@ -278,6 +325,8 @@ reset
 ac lin 1 1meg 1meg
 let cin_unit = imag(-i(vcip))/(2*pi*1e6*0.5)*1e15
 echo "cin_unit_ff = $&cin_unit"
+let cin_half = imag(-i(vkip))/(2*pi*1e6*0.5)*1e15
+echo "cin_half_ff = $&cin_half"
 
 alterparam aci=0
 alterparam aco=1
@@ -285,6 +334,16 @@ reset
 ac lin 1 1meg 1meg
 let cout_unit = imag(-i(vcsh))/(2*pi*1e6*0.5)*1e15
 echo "cout_unit_ff = $&cout_unit"
+let cout_half = imag(-i(vksh))/(2*pi*1e6*0.5)*1e15
+echo "cout_half_ff = $&cout_half"
+
+alterparam aco=0
+alterparam acc=0.5
+reset
+ac lin 1 1meg 1meg
+let cout_cmfb = imag(-i(vmop))/(2*pi*1e6*0.5)*1e15
+echo "cout_cmfb_ff = $&cout_cmfb"
+alterparam acc=0
 
 * ==============================================================================
 * Clamp release and power-down, transient
