@@ -105,3 +105,75 @@ def test_response_falling_frequency_fails(tmp_path):
 def test_response_missing_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         plot_response.find_response(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Half units and the common-mode loop of each node
+# ------------------------------------------------------------------------------
+
+def leaves(lines):
+    return [line.split()[-1] for line in lines if not line.startswith("*")]
+
+
+def test_half_count_adds_one_half_unit():
+    cell = dict(small_design()["transconductors"][0], units=2.5)
+    assert leaves(gen_core.transconductor_lines(cell)) == ["bpf_gm", "bpf_gm", "bpf_gmh"]
+
+
+def test_half_alone_is_one_half_unit():
+    cell = dict(small_design()["transconductors"][0], units=0.5)
+    assert leaves(gen_core.transconductor_lines(cell)) == ["bpf_gmh"]
+
+
+def test_whole_count_has_no_half_unit():
+    cell = dict(small_design()["transconductors"][0], units=3)
+    assert leaves(gen_core.transconductor_lines(cell)) == ["bpf_gm"] * 3
+
+
+@pytest.mark.parametrize("units", [0, 1.25, -1, "2", True])
+def test_bad_unit_count_fails(tmp_path, units):
+    design = small_design()
+    design["transconductors"][0]["units"] = units
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(ValueError):
+        gen_core.load(path)
+
+
+def test_cmfb_sized_for_the_units_that_drive_the_node():
+    cells = [
+        {"name": "gm_a", "from": "v1", "to": "u1", "units": 2.5, "sign": 1},
+        {"name": "gm_b", "from": "u1", "to": "v1", "units": 1, "sign": -1},
+        {"name": "gm_c", "from": "v2", "to": "u1", "units": 3, "sign": -1},
+    ]
+    assert gen_core.cmfb_lines("u1", cells) == ["xcmfb_u1 u1p u1n cm_u1 nb vcm vdda vssa bpf_cmfb units=5.5"]
+    assert gen_core.cmfb_lines("v1", cells) == ["xcmfb_v1 v1p v1n cm_v1 nb vcm vdda vssa bpf_cmfb units=1"]
+    assert gen_core.cmfb_lines("v2", cells) == []
+
+
+def test_every_node_gets_exactly_one_cmfb():
+    design = small_design()
+    pair, _ = gen_core.pair_text(design)
+    loops = [line for line in pair.split("\n") if line.endswith(" units=2") and "bpf_cmfb" in line]
+    assert sorted(line.split()[0] for line in loops) == ["xcmfb_u1", "xcmfb_v1"]
+    assert "bpf_cmfb" not in " ".join(line for line in pair.split("\n") if line.startswith("xgm"))
+
+
+def test_units_share_the_load_gate_line_of_their_cmfb():
+    design = small_design()
+    pair, _ = gen_core.pair_text(design)
+    units = [line.split() for line in pair.split("\n") if line.startswith("xgm_a1")]
+    assert units and all(words[5] == "cm_u1" for words in units)
+    loop = next(line.split() for line in pair.split("\n") if line.startswith("xcmfb_u1"))
+    assert loop[3] == "cm_u1"
+
+
+def test_fixture_has_its_cmfb_behind_the_injection_source():
+    fixture = gen_core.node_fixture_text(dict(small_design(), transconductors=[
+        {"name": "gm_a1", "from": "v1", "to": "u1", "units": 1.5, "sign": 1},
+        {"name": "gm_b1", "from": "u1", "to": "v1", "units": 2, "sign": -1}]))
+    body = fixture.split(".subckt bpf_node_u1")[1].split(".ends")[0]
+    assert "xcmfb p n cmo nb vcm vdda vssa bpf_cmfb units=1.5" in body
+    assert "vinject cm cmo 0 ac {inject_v}" in body
+    assert "xdummycmfb dp dn dcm nb vcm vdda vssa bpf_cmfb units=2" in body
+    assert body.count("bpf_gmh") == 1
