@@ -7,7 +7,7 @@ E {}
 T {==============================================================================} -600 -760 0 0 0.3 0.3 {}
 T {bpf_cmfb.sch : common-mode loop of one filter node} -600 -730 0 0 0.3 0.3 {}
 T {==============================================================================} -600 -700 0 0 0.3 0.3 {}
-T {Every device scales with units, the count of unit transconductors whose outputs sit on the node.} -600 -660 0 0 0.22 0.22 {}
+T {Every device scales with units, the count of unit transconductors whose outputs sit on the node, by fingers of the unit width, so that narrow-width effects stay those of one unit.} -600 -660 0 0 0.22 0.22 {}
 T {The negative conductance is an NMOS pair with its own tail. A PMOS pair on the outputs would run at Vsg = vdda - vcm, where its current spreads 500 times over the corners.} -600 -610 0 0 0.22 0.22 {}
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=outp}
 C {iopin.sym} -600 -540 0 0 {name=p2 lab=outn}
@@ -18,19 +18,19 @@ C {iopin.sym} -600 -460 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -600 -440 0 0 {name=p7 lab=vssa}
 
 T {Negative conductance} 150 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M14 l=1u w="'units*0.3u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M14 l=1u w="'units*0.3u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 180 -400 0 0 {name=l30 lab=outn}
 C {lab_pin.sym} 220 -370 0 0 {name=l31 lab=xt}
 C {lab_pin.sym} 220 -400 0 0 {name=l32 lab=vssa}
 T {gm near 9 uS a unit, about two thirds of the load and cascode conductance} 150 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M15 l=1u w="'units*0.3u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=M15 l=1u w="'units*0.3u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 380 -400 0 0 {name=l34 lab=outp}
 C {lab_pin.sym} 420 -370 0 0 {name=l35 lab=xt}
 C {lab_pin.sym} 420 -400 0 0 {name=l36 lab=vssa}
 T {matches M14} 360 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=M16 l=0.5u w="'units*0.5u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=M16 l=0.5u w="'units*0.5u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -280 0 0 {name=l37 lab=xt}
 C {lab_pin.sym} 280 -250 0 0 {name=l38 lab=nb}
 C {lab_pin.sym} 320 -220 0 0 {name=l39 lab=vssa}
@@ -44,13 +44,13 @@ C {lab_pin.sym} 680 -400 0 0 {name=l42 lab=cmg}
 C {lab_pin.sym} 720 -370 0 0 {name=l43 lab=cmg}
 C {lab_pin.sym} 720 -400 0 0 {name=l44 lab=vdda}
 T {one unit load / 6.8 a unit, carries the 5 uA a unit that balances the loads at vcm} 600 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M8 l=1u w="'units*1u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M8 l=1u w="'units*1u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l45 lab=vdda}
 C {lab_pin.sym} 180 0 0 0 {name=l46 lab=outp}
 C {lab_pin.sym} 220 30 0 0 {name=l47 lab=sa}
 C {lab_pin.sym} 220 0 0 0 {name=l48 lab=vssa}
 T {long, for linear range over the node swing} 150 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M9 l=1u w="'units*1u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M9 l=1u w="'units*1u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l49 lab=cmg}
 C {lab_pin.sym} 380 0 0 0 {name=l50 lab=vcm}
 C {lab_pin.sym} 420 30 0 0 {name=l51 lab=sa}
@@ -62,13 +62,13 @@ C {lab_pin.sym} 280 200 0 0 {name=l54 lab=nb}
 C {lab_pin.sym} 320 230 0 0 {name=l55 lab=vssa}
 C {lab_pin.sym} 320 200 0 0 {name=l56 lab=vssa}
 T {1 x the reference a unit, 5 uA} 250 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M11 l=1u w="'units*1u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M11 l=1u w="'units*1u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l57 lab=vdda}
 C {lab_pin.sym} 580 0 0 0 {name=l58 lab=outn}
 C {lab_pin.sym} 620 30 0 0 {name=l59 lab=sb}
 C {lab_pin.sym} 620 0 0 0 {name=l60 lab=vssa}
 T {matches M8} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M12 l=1u w="'units*1u'" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M12 l=1u w="'units*1u'" ng="'ceil(units)'" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l61 lab=cmg}
 C {lab_pin.sym} 780 0 0 0 {name=l62 lab=vcm}
 C {lab_pin.sym} 820 30 0 0 {name=l63 lab=sb}
