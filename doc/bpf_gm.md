@@ -3,8 +3,9 @@
 ## 1. Design
 
 bpf_gm is the unit transconductor of the filter. Every gyrator half, cross-coupling cell, termination and the
-input stage is built from whole units placed in parallel, and the units on one node share that node's
-common-mode loop.
+input stage is built from whole units placed in parallel, with one half unit (bpf_gmh) where a count ends in
+0.5. The units on one node share that node's common-mode loop, bpf_cmfb (doc/bpf_cmfb.md), which drives
+their load gate line cmg.
 
 The signal path is an NMOS differential pair (M1, M2) on an NMOS tail (M0), cascoded by M3 and M4 and loaded
 by PMOS current sources (M5, M6). The cascode gates sit on vdda. The pair drain is then one cascode Vgs below
@@ -15,48 +16,35 @@ The phase of G sets the Q of the filter's resonators, because two lagging units 
 conductance of about G times the lag on each node. Most of the lag comes from the cascode node (pair drain to
 cascode source), whose capacitance is dominated by gate overlap and junctions that scale with width. The pair
 is therefore narrow (7 um at L = 0.13 um) and runs at 34 uA per side, and the cascode uses L = 0.15 um, which
-puts the cascode pole near 6 GHz. The remaining lag of about 30 ps (2.8 degrees at 265 MHz, gm bench, tt) is
-not cancelled in the cell. The synthesis carries it as a delay on every transconductance (bpf265 element
-synthesis, section 1).
+puts the cascode pole near 5.4 GHz. The remaining lag of about 30 ps (2.8 degrees at 265 MHz, gm bench, tt)
+is not cancelled in the cell. It is cancelled at the node by bpf_lead under the fixed capacitor plates
+(section 7).
 
 Lead capacitors from each input onto the output of the opposite device were tried and removed. They cut the
 lag from 2.8 to 1.2 degrees (gm bench, tt), but they also pass each output back to its own input. The two
 units of a gyrator are not equal in size, so this reverse path does not cancel and acts as a capacitive
 coupling between the V and U nodes. With them the filter peaked by 25 dB at 317 MHz (bench ac, tt, schematic).
 
-A cross-coupled NMOS pair (M14, M15) with its own small tail (M16) cancels about half of the remaining output
-conductance. Its tail is mirrored from nb, so its gm follows the constant-gm bias. A cross-coupled PMOS pair
-from vdda was rejected. Its gates would sit at the node common mode, so it would run at Vsg = vdda - vcm, about
-0.25 V, deep in weak inversion. One-device operating points put its current at 2.3 nA at ss_cold, 74 nA at tt
-and 1.2 uA at ff_hot (W/L = 20), a 500-fold spread that over-cancels at ff_hot. Its current also grows without
-bound as one output falls, so it latches after a clamp. The tail of M14 and M15 bounds the positive feedback
-to 1.25 uA, and the cell cannot latch.
-
-The common-mode feedback is a differential-difference stage. M8 and M9 compare outp with vcm, and M11 and M12
-compare outn with vcm. The drains of the vcm devices feed the diode M7, which is the cmo output. The level
-above ties cmo to cmg, so M7 and the loads form a mirror of ratio 6.8. At balance M7 carries 5 uA, and the
-loads then carry the current that the tail and the negative-conductance pair draw on each side. C1 and C2
-(4.1 fF each) couple the outputs straight onto cmo, a path past the sensing pairs that cancels part of the
-phase lag at cmo. Without them the cmfb bench gave 47.7 degrees at ss_cold, which leaves too little margin.
-There is no resistor on the outputs.
+bpf_gmh is half of bpf_gm, every device at half the width, the same length and the same current density. Its
+pair and cascode keep two fingers, so that the drain junctions on the cascode node scale with width as in
+the unit and the lag stays that of the unit.
 
 ## 2. Ports
 
-The ports are listed below in netlist order.
+The ports of bpf_gm and bpf_gmh are listed below in netlist order.
 
 | Port | Direction | Function |
 |---|---|---|
 | inp, inn | input | Differential input, common mode at vcm |
 | outp, outn | output | Differential current output. A positive v(inp) - v(inn) drives current into outp (the inp device drains outn) |
-| cmo | output | Output of the cell's common-mode amplifier (diode M7) |
-| cmg | input | Gate line of the PMOS loads. Tied to cmo of every unit on the same node |
+| cmg | input | Gate line of the PMOS loads, driven by the bpf_cmfb of the node |
 | nb | input | Tail bias line. Gate voltage of a diode-connected sg13_lv_nmos W=2u L=0.5u at 5 uA (tt) |
-| vcm | input | Node common-mode reference, about vdda - 0.25 V. Drives gates only |
 | vdda, vssa | supply | 1.08 to 1.32 V, ground |
 
 ## 3. Devices
 
-Every device is listed below with its size and the reason for it.
+Every device of bpf_gm is listed below with its size and the reason for it. bpf_gmh halves every width, with
+M0 at 13u in 6 fingers (6.5 x the reference) and M5, M6 at 18u in 3 fingers.
 
 | Device | Type | W / L / ng | Reason |
 |---|---|---|---|
@@ -64,16 +52,7 @@ Every device is listed below with its size and the reason for it.
 | M0 | nmos | 26u / 0.5u / 13 | 13 x the nb reference device, 68 uA at tt |
 | M3, M4 | nmos | 6u / 0.15u / 2 | Short L for a fast cascode node, width leaves the pair its Vds at ff_hot |
 | M5, M6 | pmos | 36u / 0.75u / 6 | Vdsat 0.16 V (tt) to 0.18 V (ff_hot) at Vsd 0.25 V, L for gain at ff_hot |
-| M14, M15 | nmos | 0.3u / 1u / 1 | gm near 9 uS, about half of the conductance left after the cascode |
-| M16 | nmos | 0.5u / 0.5u / 1 | Quarter of the reference, bounds the latch current |
-| M7 | pmos | 5.3u / 0.75u / 1 | M5 / 6.8, carries the 5 uA that balances the loads at vcm |
-| M8, M9, M11, M12 | nmos | 1u / 1u / 1 | Long, for linear range over the node swing |
-| M10, M13 | nmos | 2u / 0.5u / 1 | 1 x the reference, 5 uA each |
-| C1, C2 | cap_cmim | 1.6u x 1.6u | Feedforward onto cmo, sets the loop phase |
-| C3 to C6 | cap_cpara | 2 to 3 fF | Estimated wire loads on tail, pair drains and cmo |
-
-The tail ratio to the nb reference is 13 for the pair, 2 x 1 for the sensing pairs and 0.25 for the
-negative-conductance pair, 15.25 in all.
+| C3 to C5 | cap_cpara | 2 to 3 fF | Estimated wire loads on tail and pair drains |
 
 ## 4. Headroom
 
@@ -89,98 +68,144 @@ pair Vgs is lowest.
 
 ## 5. Results
 
-Every figure in this section was taken on the schematic, with each bench run once per corner and no mismatch
-samples. The gm bench holds the outputs on 1.2 pF of cap_cmim per side, shorted differentially so that the
-cell's own loop sets the common mode. Capacitances are AC admittances at 1 MHz of an unloaded unit. The phase
-of G is taken at 265 MHz on a unit whose outputs are held at vcm by 0 V sources, with G = (current into outp -
-current into outn) / (v(inp) - v(inn)), and the flatness is the spread of |G| from 150 to 400 MHz. The output
-conductance is measured across both outputs.
+Every figure in this section was taken on the schematic with the gm bench, run once per corner with no
+mismatch samples. Each unit in the bench has a bpf_cmfb of one unit (units = 1) on its outputs, so every
+output figure includes the unit's share of its node's loop. The bench holds the outputs on 1.2 pF of cap_cmim
+per side, shorted differentially so that the loop sets the common mode. Capacitances are AC admittances per
+side at 1 MHz of an unloaded unit. The phase of G is taken at 265 MHz on a unit whose outputs are held at vcm
+by 0 V sources, with G = (current into outp - current into outn) / (v(inp) - v(inn)), and the flatness is the
+spread of |G| from 150 to 400 MHz. The output conductance is per side (the bench drives 1 V across both
+outputs and doubles the current), and the unit's gain is G over it.
 
 The gm bench runs each corner at two reference currents. The unit current (iunit) is the reference that gives
-G = 0.5 mS at that corner and stands for the constant-gm bias, and 5 uA is the fixed reference.
-The unit current points are listed first (gm bench).
+G = 0.5 mS at that corner and stands for the constant-gm bias, and 5 uA is the fixed reference. The figures
+that the synthesis and the real-number model take are those at the unit current, listed first (gm bench).
 
 | Figure | tt (5 uA) | ss_cold (5.3 uA) | ff_hot (4.9 uA) |
 |---|---|---|---|
 | gm_unit_us | 497.0 | 501.4 | 500.8 |
+| gout_side_us | 4.83 | 3.13 | 8.35 |
+| gain_unit_db | 40.3 | 44.1 | 35.6 |
 | gm_phase_deg (negative is a lag) | -2.82 | -3.03 | -2.64 |
 | gm_delay_ps | 29.6 | 31.8 | 27.7 |
 | gm_flat_pct | 0.09 | 0.12 | 0.08 |
-| gout_unit_us | 2.41 | 1.57 | 4.18 |
-| gain_unit_db | 46.3 | 50.1 | 41.6 |
 | cin_unit_ff | 12.3 | 12.4 | 12.3 |
 | cout_unit_ff | 39.5 | 39.2 | 40.3 |
+| cout_cmfb_ff (part of cout_unit_ff) | 12.1 | 12.2 | 12.1 |
 | itot_unit_ua | 80.3 | 69.1 | 93.0 |
+| gm_half_us | 245.2 | 247.7 | 246.7 |
+| gm_half_phase_deg | -2.89 | -3.09 | -2.71 |
+| cin_half_ff | 6.19 | 6.24 | 6.20 |
+| cout_half_ff | 21.1 | 20.9 | 21.4 |
 
-The same figures at the fixed 5 uA reference (gm bench) follow, with the phase margin of the cmfb bench.
+The half unit's output conductance (gout_half_side_us, 1.58 uS at tt) is printed but is not half of the
+unit's, because a bpf_cmfb of half a unit has a negative-conductance pair of 0.15 um width, narrower than any
+finger on a real node. On a node the half unit shares the node's loop, and its share is half that of a unit.
+
+The same figures at the fixed 5 uA reference (gm bench) follow.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gm_us | 497.0 | 481.7 | 507.2 |
 | gm_phase_5ua_deg | -2.82 | -3.14 | -2.61 |
-| gout_us | 2.41 | 1.44 | 4.28 |
-| gain_db | 46.3 | 50.5 | 41.5 |
-| gm_4ua_us, gm_6p5ua_us | 429, 590 | 413, 576 | 441, 597 |
-| gain_4ua_db, gain_6p5ua_db | 47.5, 44.8 | 52.1, 48.7 | 42.5, 40.2 |
+| gout_5ua_side_us | 4.83 | 2.87 | 8.55 |
+| gain_5ua_db | 40.3 | 44.5 | 35.5 |
+| gm_4ua_us, gm_6p5ua_us | 429, 591 | 413, 576 | 441, 597 |
+| gain_4ua_db, gain_6p5ua_db | 41.5, 38.8 | 46.0, 42.7 | 36.5, 34.1 |
 | gmid_pair | 16.0 | 18.8 | 14.1 |
 | itot_ua | 80.3 | 65.4 | 94.6 |
 | cin_ff | 12.3 | 12.4 | 12.3 |
 | cout_ff | 39.5 | 39.1 | 40.4 |
 | cnb_ff | 111.7 | 112.5 | 112.1 |
-| cm_error_mv (one unit, three tied units) | -10.0 | -8.0 | -11.5 |
+| cm_error_mv (one unit, three units on one loop) | -10.0, -10.3 | -8.0, -8.3 | -11.5, -11.5 |
 | recover_cm_mv, recover_vd_mv | -10.0, 0.08 | -8.0, 0.12 | -11.5, 0.03 |
 | pd_na | 1.1 | 0.07 | 33.7 |
-| pm_deg (worse node, cmfb bench) | 51.7 | 50.6 | 54.1 |
-| ugf_mhz (21 units on 2.4 pF, cmfb bench) | 59.8 | 61.0 | 55.7 |
 
-The cmfb bench breaks the cmo and cmg lines of a 21-unit node on 2.4 pF per side (node A) and of a 4-unit
-node on 2.0 pF per side (node B), and takes the return ratio from one voltage-injection and one
-current-injection run. Node B has the lower margin at every corner.
+The unit's gain is below the 40 dB that the plan needs at ff_hot (35.6 dB) and only just above it at tt
+(40.3 dB). The gain figures printed before this revision took the output conductance across both outputs as
+if it were per side and read 6 dB high. The negative-conductance pair cancels 7.7 uS per side at ss_cold,
+8.4 uS at tt and 8.7 uS at ff_hot (a unit at its unit current with and without the pair's tail, schematic), while the conductance it cancels
+(load and cascode) moves from 10.8 to 17.0 uS. A tail that follows that conductance is not built yet.
 
 The recovery figures are taken 135 ns after the ground clamps and then the differential clamp release the
-outputs. The powered-down unit has nb at vssa and cmo and cmg at vdda, with its nodes at vssa.
+outputs. The powered-down unit has nb at vssa and cmg at vdda, with its nodes at vssa.
 
 Note that the unit current follows the tail. At fast and hot the tail Vds of 0.59 V adds channel-length
 modulation, so the tail carries about 16 times the reference instead of 13, and less reference is needed for
 0.5 mS there than at typical.
 
-In the filter the units are biased by bpf_bias. The gmtrack bench feeds one unit from bpf_bias and gives
-the figures below.
+## 6. Mismatch
+
+Ten mismatch samples (seed 1) of the gm bench were run at ss_cold and ff_hot on the schematic. Each sample
+has one unit with a bpf_cmfb of one unit, the worst case for the loop's own mismatch, because a node's loop
+is made of N unit-width fingers. The ranges over the samples are given below (gm bench).
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| gm_unit_us | 470 to 551 | 478 to 537 |
+| gout_side_us | 2.47 to 5.13 | 6.91 to 10.38 |
+| gain_unit_db | 40.0 to 46.6 | 33.8 to 36.8 |
+| gm_phase_deg | -3.21 to -2.79 | -2.75 to -2.50 |
+| cm_error_mv | -26.4 to 7.7 | -29.9 to 5.7 |
+| pair_margin_mv | 105 to 131 | 50 to 74 |
+| cascode_margin_mv | 203 to 239 | 48 to 84 |
+
+The output conductance per side stayed positive in every sample.
+
+## 7. Lag lead
+
+bpf_lead is a triode NMOS (W 4.4 um, L 1 um, gate on vdda) between the bottom of a fixed cap_cmim plate and
+vssa. The plate's bottom sits at vssa, so the device runs at Vds = 0 and Vgs = vdda. At L = 1 um its
+resistance moves over the corners as the units' lag needs: mobility and threshold make it 629 ohm at ss_cold,
+686 ohm at tt and 803 ohm at ff_hot. A short device (L = 0.13 um) moved the other way (860, 699 and 694 ohm)
+and gave twice the lead at ss_cold that it gave at ff_hot. Together with the fixed share, which the trim code
+moves (less switched capacitance at ss_cold), the lead then follows the lag.
+
+The lead bench builds a representative node: one unit with its bpf_cmfb, three bpf_cap units a side at the
+corner's trim code, their three fixed plates (6.71 um x 6.71 um) each in series with one bpf_lead, and
+13 fF of wire, all on bpf_bias. A copy without the leads gives the lag without them. The node lag is
+-(phase of v(out)/v(in) + 90 degrees) of the integrator, so it includes the loss angle of the output
+conductance. The lead is the difference of the two, and the net lag is the lag of G less the lead
+(lead bench, schematic).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gm_us | 497.8 | 461.1 | 538.5 |
+| lead_r_ohm | 686 | 629 | 803 |
 | gm_phase_deg | -2.82 | -3.26 | -2.49 |
-| gout_us | 2.39 | 1.18 | 4.76 |
-| gain_db | 46.4 | 51.9 | 41.1 |
-| itot_ua | 80.5 | 61.5 | 102.7 |
-| G x R against tt (%) | 0 | +1.0 | -1.4 |
+| node_lag_plain_deg (without lead) | 2.23 | 2.96 | 1.40 |
+| node_lag_lead_deg (with lead) | -0.52 | -0.24 | -1.07 |
+| lead_deg | 2.74 | 3.20 | 2.47 |
+| net_lag_deg | 0.08 | 0.06 | 0.01 |
+| node_c_ff (per side) | 335 | 318 | 353 |
+| fixed_share | 0.62 | 0.71 | 0.53 |
 
-The lag and the output conductance both move with the corner. Slow and cold gives more lag and less loss than
-typical, and fast and hot gives less lag and more loss.
+The net lag is 0.08 degrees or less at all three corners and spreads by 0.06 degrees. The lead at ss_cold is
+1.29 times that at ff_hot.
 
-## 6. Crossings and mismatch
+The lead of a node is about w R C_plate p, with C_plate the plate of one bank unit, R the lead resistance of
+that plate and p the node's fixed share at its corner code. A node whose fixed share at tt is p therefore
+needs R = 686 ohm x 0.62 / p under every fixed plate, which is a bpf_lead of width 4.4 um x p / 0.62 at
+L = 1 um (R scales as 1/W at fixed L). A node with no fixed plate (V3 in the present design) gets no lead
+from this rule. The lead is not yet placed in the core, because bpf_cap has no port for its fixed plate's
+bottom.
+
+## 8. Crossings
 
 These runs were made once on the schematic, outside the sign-off corners, at the unit current of the nearer
-corner. They were made while the lead capacitors of section 1 were still in the cell and were not repeated
-after their removal. The capacitors do not change the operating point or the gm and gain figures, which are
-taken at 1 kHz. Their removal moved the cmfb margin by 0.2 degrees or less at the sign-off corners. The phase
-of G at the crossings was not measured again and is left out.
+corner, on the cell before the common-mode loop was moved into bpf_cmfb and with the lead capacitors of
+section 1 still in it. They were not repeated.
 
 | Run | Result |
 |---|---|
-| gm, ff process, 85 C, 1.08 V, 4.9 uA | gm 460 uS, gain 42.9 dB, pair margin 63 mV, cascode margin 44 mV |
-| gm, ss process, -20 C, 1.32 V, 5.3 uA | gm 564 uS, gain 48.0 dB, all margins above 110 mV |
+| gm, ff process, 85 C, 1.08 V, 4.9 uA | gm 460 uS, pair margin 63 mV, cascode margin 44 mV |
+| gm, ss process, -20 C, 1.32 V, 5.3 uA | gm 564 uS, all margins above 110 mV |
 | cmfb, ff process, 85 C, 1.08 V | pm_deg 54.0, ugf 51 MHz |
 
-The net output conductance stayed positive in every run. Mismatch samples were not run on this sizing.
-
-## 7. Not covered
+## 9. Not covered
 
 The cell's own two-tone linearity was not run. The filter's im3 bench covers it at typical. The loop margin
-assumes no transmission backwards across the cmo and cmg break, which holds to the extent that the Cgd of the
+assumes no transmission backwards across the cmg break, which holds to the extent that the Cgd of the
 sensing pairs can be neglected.
 
 The cell has no deliberate path from its outputs back to its inputs. What remains is the gate-drain overlap of
-the pair behind the cascode, which was not measured on its own. The filter's response with this sizing, and
-how far it depends on the lag of the units, is given in bpf265 element synthesis, section 6.
+the pair behind the cascode, which was not measured on its own.

@@ -15,6 +15,12 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | G6 | Filter peaking by 10 dB at the low band edge (bench ac, tt) | Every unit lagged by 5.8 degrees at 265 MHz, the pole of the cascode node; two lagging cells in a gyrator act as a negative conductance on the resonator | Faster cascode (6u/0.15u) and shorter pair (7u/0.13u): lag 2.8 degrees |
 | G7 | Response peaked by 25 dB at 317 MHz (bench ac, tt) | 8 fF lead capacitors from each input to its output cut the lag to 1.2 degrees but coupled every output back to its input, which in unbalanced gyrators is a capacitive V-U coupling that the model lacked | Lead capacitors removed; the synthesis models the remaining lag instead |
 | G8 | Lead capacitor onto the cascode node did nothing | That node follows the input at about gm1/gm3, so the capacitor carries almost no current | Abandoned |
+| G9 | Unit gain printed 6 dB high, 41.6 dB at ff_hot where the unit gives 35.6 dB (bench gm) | The output conductance was taken across both outputs, half the per-side figure, and used as if per side | Per-side conductance printed (gout_side_us), gain taken against it |
+| G10 | Net node conductance -28 and -39 uS per side on U1 and U2 at ss_cold, nodes latched at the operating point (bench cmfb) | The first bpf_cmfb scaled each device's width with one finger, so the negative-conductance tail of a 15-unit node was one 7.5 um device without the narrow-width threshold of the 0.5 um unit device; it cancelled 12.2 uS a unit instead of 7.7 | Every device of bpf_cmfb made of fingers of the unit width: +35.4 uS on U2 at ss_cold, every node positive |
+| G11 | Loop margin 27 degrees on V2 at tt (bench cmfb) | All six loops were broken at once, each node on a bias block of its own; the loop also runs through nb, so a bias block that serves one node is not the loop of the core | One bias block for the six nodes, one loop broken at a time |
+| G12 | A lead device of 1 um x 0.13 um gave 4.4 degrees of lead at ss_cold against 2.1 at ff_hot (bench lead) | A short triode device keeps nearly the same resistance over corners, while the node's fixed share and the MIM corner already raise the lead at ss_cold | L = 1 um, W = 4.4 um: 629 ohm at ss_cold to 803 ohm at ff_hot, net lag 0.01 to 0.08 degrees |
+| G13 | Unit gain 35.6 dB at ff_hot, 40.3 dB at tt, against 40 dB (bench gm) | The negative-conductance tail is mirrored from nb and cancels 7.7 to 8.7 uS while the load and cascode conductance moves from 10.8 to 17.0 uS per side | Open: a tail that follows the conductance it cancels (replica load at the node's Vsd) is not built |
+| G14 | Bench cmfb at ss_cold ran 27 to more than 40 minutes | The operating point of the six node fixtures fails gmin and source stepping at ss_cold and falls back to the transient operating point, once before every ac analysis | Open |
 
 ## 2. Bias
 

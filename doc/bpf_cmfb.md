@@ -1,0 +1,101 @@
+# bpf_cmfb node common-mode loop
+
+## 1. Design
+
+bpf_cmfb holds the common-mode loop and the negative-conductance pair of one filter node. Exactly one
+bpf_cmfb is placed on each of the six nodes (V1 to V3, U1 to U3), and it drives the load gate line (cmg) of
+every bpf_gm and bpf_gmh whose outputs sit on that node. Its capacitance is counted on the node like that of
+any other cell.
+
+The cell has one parameter, units, which is the number of unit transconductors whose outputs sit on the
+node (a half unit counts 0.5). Every device width is units times the width that one unit needs, made of
+fingers of the unit width (ng = ceil(units)), so that a node of N units behaves as N copies of the loop of
+one unit. The feed-forward plates grow in area with units. spice/gen_core.py writes units from
+synth/design.json.
+
+The common-mode sensing is a differential-difference stage. M8 and M9 compare outp with vcm, and M11 and
+M12 compare outn with vcm. The drains of the vcm devices feed the diode M7, which is cmg itself. M7 and the
+loads form a mirror of ratio 6.8, so at balance M7 carries 5 uA a unit and each load carries the current
+that the unit's tail and the negative-conductance pair draw on its side. C1 and C2 couple the outputs
+straight onto cmg, a path past the sensing pairs that cancels part of the phase lag at cmg.
+
+A cross-coupled NMOS pair (M14, M15) with its own small tail (M16) cancels part of the output conductance of
+the units. Its tail is mirrored from nb, so its gm follows the constant-gm bias. A PMOS pair from vdda was
+rejected because it would run at Vsg = vdda - vcm, about 0.25 V, where its current spreads 500-fold over the
+corners. The tail bounds the positive feedback to 1.25 uA a unit, so the node cannot latch after a clamp.
+
+## 2. Ports
+
+The ports are listed below in netlist order.
+
+| Port | Direction | Function |
+|---|---|---|
+| outp, outn | inout | The node, both sides |
+| cmg | output | Load gate line of every unit on the node (diode M7) |
+| nb | input | Tail bias line, as for bpf_gm |
+| vcm | input | Node common-mode reference, about vdda - 0.25 V. Drives gates only |
+| vdda, vssa | supply | 1.08 to 1.32 V, ground |
+
+## 3. Devices
+
+Every device is listed below for one unit (units = 1).
+
+| Device | Type | W / L | Reason |
+|---|---|---|---|
+| M14, M15 | nmos | 0.3u / 1u | gm near 9 uS a unit, about two thirds of the load and cascode conductance |
+| M16 | nmos | 0.5u / 0.5u | A quarter of the nb reference, bounds the latch current |
+| M7 | pmos | 5.3u / 0.75u | One load / 6.8, carries the 5 uA that balances the loads at vcm |
+| M8, M9, M11, M12 | nmos | 1u / 1u | Long, for linear range over the node swing |
+| M10, M13 | nmos | 2u / 0.5u | One nb reference, 5 uA each |
+| C1, C2 | cap_cmim | 1.6u x 1.6u | Feed-forward onto cmg, sets the loop phase |
+| C6 | cap_cpara | 3 fF | Estimated wire load of the sense drains |
+
+## 4. Results
+
+Every figure below is from the schematic with no mismatch samples. The cmfb bench places the six node
+fixtures of spice/bpf_nodes.spice (every cell, bank, clamp and wire load on the node, the buffer on V3) on
+one bpf_bias, at each corner's trim code of the ac bench. Each fixture holds a 0 V source between its
+bpf_cmfb and the load gate line. The loop of one node is broken at a time, with the other five closed, and
+the return ratio is taken from one voltage-injection and one current-injection run. The net node
+conductance is taken per side at 1 kHz with a differential test current. On V1 and V3 it includes the
+termination unit (about 0.5 mS).
+
+The loop margins, with the unity-gain frequency in parentheses, are given below (cmfb bench).
+
+| Node | tt margin (deg) | ss_cold margin (deg) | ff_hot margin (deg) |
+|---|---|---|---|
+| V1 | 66.2 (47 MHz) | 65.9 (48 MHz) | 69.1 (44 MHz) |
+| U1 | 50.5 (63 MHz) | 49.3 (65 MHz) | 54.0 (59 MHz) |
+| V2 | 67.8 (32 MHz) | 66.9 (33 MHz) | 68.0 (30 MHz) |
+| U2 | 49.6 (53 MHz) | 48.3 (54 MHz) | 52.8 (49 MHz) |
+| V3 | 69.8 (68 MHz) | not finished | 72.8 (61 MHz) |
+| U3 | 50.0 (37 MHz) | not finished | 53.2 (35 MHz) |
+| pm_deg (worst) | 49.6 | not finished | 52.8 |
+
+The net node conductance per side is given below (cmfb bench).
+
+| Node | tt (uS) | ss_cold (uS) | ff_hot (uS) |
+|---|---|---|---|
+| V1 | 524.5 | 473.2 | 594.4 |
+| U1 | 62.0 | 30.6 | 123.7 |
+| V2 | 23.8 | 11.8 | 47.6 |
+| U2 | 71.5 | 35.4 | 142.7 |
+| V3 | 538.8 | 480.3 | 622.9 |
+| U3 | 28.6 | 14.1 | 57.1 |
+
+The common-mode error of the worst node is 9.9 mV at tt, 7.3 mV at ss_cold and 12.1 mV at ff_hot
+(cmfb bench).
+
+The share of one unit's output capacitance that the loop carries is 12.1 fF per side at tt, 12.2 fF at
+ss_cold and 12.1 fF at ff_hot (gm bench, cout_cmfb_ff, a bpf_cmfb of one unit alone).
+
+## 5. Limits of the bench
+
+The ss_cold operating point of the six fixtures fails gmin and source stepping and is found by the
+transient operating point, once before every ac analysis, although the sweep is cut to 10 points a decade
+from 1 MHz to 1 GHz. The ss_cold run of this revision had reached four of the six nodes after 29 minutes,
+so the margins of V3 and U3 and the worst figure at ss_cold are missing from the table above.
+
+The negative-conductance tail is mirrored from nb and does not yet follow the output conductance it cancels,
+so the net node conductance moves with the corner, from 11.8 uS (V2, ss_cold) to 142.7 uS (U2, ff_hot).
+Mismatch samples were run on the unit bench only (bpf_gm.md, section 6).
