@@ -68,7 +68,7 @@ The loop margins, with the unity-gain frequency in parentheses, are given below 
 | U1 | 50.5 (63 MHz) | 49.3 (65 MHz) | 54.0 (59 MHz) |
 | V2 | 67.8 (32 MHz) | 66.9 (33 MHz) | 68.0 (30 MHz) |
 | U2 | 49.6 (53 MHz) | 48.3 (54 MHz) | 52.8 (49 MHz) |
-| V3 | 69.8 (68 MHz) | not finished | 72.8 (61 MHz) |
+| V3 | 69.8 (68 MHz) | 68.3 (72 MHz) | 72.8 (61 MHz) |
 | U3 | 50.0 (37 MHz) | not finished | 53.2 (35 MHz) |
 | pm_deg (worst) | 49.6 | not finished | 52.8 |
 
@@ -93,8 +93,9 @@ ss_cold and 12.1 fF at ff_hot (gm bench, cout_cmfb_ff, a bpf_cmfb of one unit al
 
 The ss_cold operating point of the six fixtures fails gmin and source stepping and is found by the
 transient operating point, once before every ac analysis, although the sweep is cut to 10 points a decade
-from 1 MHz to 1 GHz. The ss_cold run of this revision had reached four of the six nodes after 29 minutes,
-so the margins of V3 and U3 and the worst figure at ss_cold are missing from the table above.
+from 1 MHz to 1 GHz. The ss_cold run of this revision was stopped by its 30-minute limit after five of the
+six nodes, so the margin of U3 and the worst figure at ss_cold are missing from the table above. In the
+first form of the cell the same run took 27 minutes.
 
 The negative-conductance tail is mirrored from nb and does not yet follow the output conductance it cancels,
 so the net node conductance moves with the corner, from 11.8 uS (V2, ss_cold) to 142.7 uS (U2, ff_hot).

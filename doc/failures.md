@@ -20,7 +20,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | G11 | Loop margin 27 degrees on V2 at tt (bench cmfb) | All six loops were broken at once, each node on a bias block of its own; the loop also runs through nb, so a bias block that serves one node is not the loop of the core | One bias block for the six nodes, one loop broken at a time |
 | G12 | A lead device of 1 um x 0.13 um gave 4.4 degrees of lead at ss_cold against 2.1 at ff_hot (bench lead) | A short triode device keeps nearly the same resistance over corners, while the node's fixed share and the MIM corner already raise the lead at ss_cold | L = 1 um, W = 4.4 um: 629 ohm at ss_cold to 803 ohm at ff_hot, net lag 0.01 to 0.08 degrees |
 | G13 | Unit gain 35.6 dB at ff_hot, 40.3 dB at tt, against 40 dB (bench gm) | The negative-conductance tail is mirrored from nb and cancels 7.7 to 8.7 uS while the load and cascode conductance moves from 10.8 to 17.0 uS per side | Open: a tail that follows the conductance it cancels (replica load at the node's Vsd) is not built |
-| G14 | Bench cmfb at ss_cold ran 27 to more than 40 minutes | The operating point of the six node fixtures fails gmin and source stepping at ss_cold and falls back to the transient operating point, once before every ac analysis | Open |
+| G14 | Bench cmfb at ss_cold ran 27 minutes, and in the present form was stopped at 30 minutes after five of six nodes | The operating point of the six node fixtures fails gmin and source stepping at ss_cold and falls back to the transient operating point, once before every ac analysis | Open |
 
 ## 2. Bias
 
