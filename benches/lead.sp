@@ -33,7 +33,7 @@ vt1    t1    0     {vdd*bit1}
 vt2    t2    0     {vdd*bit2}
 vt3    t3    0     {vdd*bit3}
 
-xbias  en_b  en_c  nb    vcm   vbg   vdda  0     bpf_bias
+xbias  en_b  en_c  nb    vcm   vbg   vcmi  vdda  0     bpf_bias
 
 * ------------------------------------------------------------------------------
 * Node with the lead: one unit, its loop, three bank units a side

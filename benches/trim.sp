@@ -93,6 +93,28 @@ iv3n   0     v3n  dc 0 ac 1 180
 iu3p   0     u3p  dc 0 ac 1
 iu3n   0     u3n  dc 0 ac 1 180
 
+* ------------------------------------------------------------------------------
+* Starting guess for the operating point
+* ------------------------------------------------------------------------------
+
+* Six high-impedance nodes, each set only by its own common-mode loop: from zero
+* volts Newton fails and source stepping takes a minute an analysis. Outputs near
+* vcm and loop gates one PMOS gate-source voltage below the supply let the
+* operating point converge directly; ngspice drops the guesses once converged.
+.nodeset v(nb)=0.35
++ v(v1p)={vdd-0.25} v(v1n)={vdd-0.25} v(xv1.cm)={vdd-0.48} v(xv1.cmo)={vdd-0.48}
++ v(xv1.dp)={vdd-0.25} v(xv1.dn)={vdd-0.25} v(xv1.dcm)={vdd-0.48}
++ v(u1p)={vdd-0.25} v(u1n)={vdd-0.25} v(xu1.cm)={vdd-0.48} v(xu1.cmo)={vdd-0.48}
++ v(xu1.dp)={vdd-0.25} v(xu1.dn)={vdd-0.25} v(xu1.dcm)={vdd-0.48}
++ v(v2p)={vdd-0.25} v(v2n)={vdd-0.25} v(xv2.cm)={vdd-0.48} v(xv2.cmo)={vdd-0.48}
++ v(xv2.dp)={vdd-0.25} v(xv2.dn)={vdd-0.25} v(xv2.dcm)={vdd-0.48}
++ v(u2p)={vdd-0.25} v(u2n)={vdd-0.25} v(xu2.cm)={vdd-0.48} v(xu2.cmo)={vdd-0.48}
++ v(xu2.dp)={vdd-0.25} v(xu2.dn)={vdd-0.25} v(xu2.dcm)={vdd-0.48}
++ v(v3p)={vdd-0.25} v(v3n)={vdd-0.25} v(xv3.cm)={vdd-0.48} v(xv3.cmo)={vdd-0.48}
++ v(xv3.dp)={vdd-0.25} v(xv3.dn)={vdd-0.25} v(xv3.dcm)={vdd-0.48}
++ v(u3p)={vdd-0.25} v(u3n)={vdd-0.25} v(xu3.cm)={vdd-0.48} v(xu3.cmo)={vdd-0.48}
++ v(xu3.dp)={vdd-0.25} v(xu3.dn)={vdd-0.25} v(xu3.dcm)={vdd-0.48}
+
 .control
 set num_threads=1
 save vga#branch vfa#branch vfb#branch vrb#branch vdda v1p v1n u1p u1n v2p v2n u2p u2n v3p v3n u3p u3n

@@ -22,11 +22,11 @@ W_TRIM  = 2 * math.pi * 265e6
 
 # parameter: (bench, figure, factor, how it is read). G is differential, every
 # other figure per side. The unit's G, output conductance and lag come from
-# gmtrack, where bpf_bias sets the unit's current as in the filter. Its
-# gout_265_us is read across both outputs, which is half the per-side figure.
+# gmtrack, where bpf_bias sets the unit's current as in the filter. gmtrack
+# reads the conductance across both outputs and prints it doubled, per side.
 CELL_FIGURES = {
     "g_unit_s":     ("gmtrack", "gm_us",          1e-6,  "differential, under bpf_bias"),
-    "g_out_side_s": ("gmtrack", "gout_265_us",    2e-6,  "read across both outputs at 265 MHz, doubled"),
+    "g_out_side_s": ("gmtrack", "gout_side_265_us", 1e-6, "per side at 265 MHz"),
     "lag_deg":      ("gmtrack", "gm_phase_deg",   1.0,   "phase of G at 265 MHz, under bpf_bias"),
     "c_in_f":       ("gm",      "cin_unit_ff",    1e-15, "per side"),
     "c_out_f":      ("gm",      "cout_unit_ff",   1e-15, "per side"),
