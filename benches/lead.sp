@@ -43,12 +43,12 @@ xbias  en_b  en_c  nb    vcm   vbg   vcmi  vdda  0     bpf_bias
 * that each bottom plate can return through its own bpf_lead.
 xla    ip    in    lp    ln    lcm   nb    vdda  0     bpf_gm
 xlacm  lp    ln    lcm   nb    vcm   vdda  0     bpf_cmfb units=1
-xlbp1  lp    t0 t1 t2 t3 0 0 bpf_cap
-xlbp2  lp    t0 t1 t2 t3 0 0 bpf_cap
-xlbp3  lp    t0 t1 t2 t3 0 0 bpf_cap
-xlbn1  ln    t0 t1 t2 t3 0 0 bpf_cap
-xlbn2  ln    t0 t1 t2 t3 0 0 bpf_cap
-xlbn3  ln    t0 t1 t2 t3 0 0 bpf_cap
+xlbp1  lp    t0 t1 t2 t3 0 0 0 bpf_cap
+xlbp2  lp    t0 t1 t2 t3 0 0 0 bpf_cap
+xlbp3  lp    t0 t1 t2 t3 0 0 0 bpf_cap
+xlbn1  ln    t0 t1 t2 t3 0 0 0 bpf_cap
+xlbn2  ln    t0 t1 t2 t3 0 0 0 bpf_cap
+xlbn3  ln    t0 t1 t2 t3 0 0 0 bpf_cap
 xlfp1  lp    lbp1  cap_cmim w={cplate} l={cplate} m=1
 xlfp2  lp    lbp2  cap_cmim w={cplate} l={cplate} m=1
 xlfp3  lp    lbp3  cap_cmim w={cplate} l={cplate} m=1
@@ -70,12 +70,12 @@ xlwn   ln    0     cparasitic c=13f
 
 xna    ip    in    np    nn    ncm   nb    vdda  0     bpf_gm
 xnacm  np    nn    ncm   nb    vcm   vdda  0     bpf_cmfb units=1
-xnbp1  np    t0 t1 t2 t3 0 np bpf_cap
-xnbp2  np    t0 t1 t2 t3 0 np bpf_cap
-xnbp3  np    t0 t1 t2 t3 0 np bpf_cap
-xnbn1  nn    t0 t1 t2 t3 0 nn bpf_cap
-xnbn2  nn    t0 t1 t2 t3 0 nn bpf_cap
-xnbn3  nn    t0 t1 t2 t3 0 nn bpf_cap
+xnbp1  np    t0 t1 t2 t3 0 np 0 bpf_cap
+xnbp2  np    t0 t1 t2 t3 0 np 0 bpf_cap
+xnbp3  np    t0 t1 t2 t3 0 np 0 bpf_cap
+xnbn1  nn    t0 t1 t2 t3 0 nn 0 bpf_cap
+xnbn2  nn    t0 t1 t2 t3 0 nn 0 bpf_cap
+xnbn3  nn    t0 t1 t2 t3 0 nn 0 bpf_cap
 xnwp   np    0     cparasitic c=13f
 xnwn   nn    0     cparasitic c=13f
 
