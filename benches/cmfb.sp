@@ -90,6 +90,16 @@ igu3n  0     u3n   dc 0 ac 0 180
 + v(u3p)={vdd-0.25} v(u3n)={vdd-0.25} v(xu3.cm)={vdd-0.48} v(xu3.cmo)={vdd-0.48}
 + v(xu3.dp)={vdd-0.25} v(xu3.dn)={vdd-0.25} v(xu3.dcm)={vdd-0.48}
 
+* The bias block's own loops need a guess too: the values are its ss_cold
+* operating point, close enough at the other corners.
+.nodeset v(vcm)={vdd-0.25} v(vcmi)={vdd-0.25} v(vbg)={vdd-0.11}
++ v(xbias.cmt)={vdd-0.008} v(xbias.v2)={vdd-0.253}
++ v(xbias.da)=0.479 v(xbias.db)=0.448 v(xbias.n1)=0.395 v(xbias.nbf)=0.727
++ v(xbias.nbr)=0.424 v(xbias.pg)=0.545 v(xbias.rs)=0.051 v(xbias.sa)=0.250
++ v(xbias.so)=0.172 v(xbias.st)=0.026 v(xbias.ta)=0.216 v(xbias.va)=0.392
++ v(xbias.vw)=0.357 v(xbias.xa)=0.575 v(xbias.xb)=0.581 v(xbias.xd)=0.596
++ v(xbias.xq)=0.494
+
 .control
 set num_threads=1
 save v1p v1n u1p u1n v2p v2n u2p u2n v3p v3n u3p u3n

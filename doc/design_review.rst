@@ -122,8 +122,8 @@ covering part does not exist yet and stands in ``signoff/pending``.
      - Added to the budget.
      - CI log times
 
-2. Second review cases
-----------------------
+2. Cases raised on reading the plan
+-----------------------------------
 
 Two further cases were raised against the plan by reading it. Their state is
 given below.
@@ -135,18 +135,159 @@ given below.
    * - No.
      - Case
      - State
-   * - S1
+   * - P1
      - The trim span was checked on the bank alone, while the untrimmed cell
        parasitics on each V and U node shrink the node's span below 25%.
-     - Held. Bench ``trim`` now measures every V and U node with all its
-       cells, bank units, clamp, wire load and buffer attached
+     - Open. Bench ``trim`` measures every V and U node with all its cells,
+       bank units, clamp, wire load and buffer attached
        (``spice/bpf_nodes.spice``), and its figures are the worst of the
-       six nodes. The banks leave the fixed plate of some units off so that
-       the trimmed share of each node comes near 25.6% in the model, but the
-       measured nodes still miss: V1 spans 21.1% at tt and 20.0% at ff_hot.
-       Both trim rows stand in ``signoff/pending``.
-   * - S2
+       six nodes. V1 spans 21.1% at tt and 20.0% at ff_hot. Both trim rows
+       stand in ``signoff/pending``; section 4 (S1) gives the window a node
+       must sit in.
+   * - P2
      - The sequencer has no defined state when the supplies rise with pd low.
-     - Held, open. The datasheet requires pd high until both supplies are
-       valid. A power-on reset and a bench case with pd low from the start
-       are listed in ``signoff/pending``.
+     - Open. The datasheet requires pd high until both supplies are valid. A
+       power-on reset and a bench case with pd low from the start are listed
+       in ``signoff/pending``.
+
+3. Repairs from reading the first circuit
+-----------------------------------------
+
+The first circuit's netlists and benches were read against its measured
+figures. Each repair below names the run that covers it now. All figures are
+from the schematic, taken with ``signoff sim signoff/bpf265.toml BENCH
+--corner CORNER`` on this revision unless a section of ``doc/failures.md``
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 36 28
+
+   * - No.
+     - Case
+     - Repair and state
+     - Covered by
+   * - D1
+     - Benches gm and gmtrack read the output conductance across both
+       outputs and printed the gain as if it were per side, 6 dB high.
+     - Both benches print the conductance per side (``gout_side_us``) and
+       the gain from it. The unit reaches 40.3, 44.1 and 35.6 dB per side
+       (tt, ss_cold, ff_hot), so R4's 40 dB is missed at ff_hot. A tail that
+       tracks the load conductance is not built; listed in
+       ``signoff/pending``.
+     - bench ``gm`` at three corners
+   * - D2
+     - An open bit of bpf_capf leaves switch diffusion and a bottom plate on
+       one side, which the synthesis did not model.
+     - The trim bench prints the ground load of each side of a floating unit
+       (0.002 fF on the plate side, 30.1 fF at code 0 and 106 fF at code 15
+       on the switch side, tt). The unit table carries them into the
+       synthesis.
+     - bench ``trim``, ``make unit-table``
+   * - D3
+     - Nodes with no DC path: open bank plates and the buffer outputs in
+       power-down.
+     - An open plate returns to vssa through its own off switch (channel and
+       drain junction), far above 1/(wC) of the bit, so it loads nothing:
+       lowest bit Q 92.9 at tt. The trim bench's operating point now
+       converges without gmin or source stepping at all three corners, with
+       all 936 plates open at code 0; the fall-back came from the six loop
+       nodes starting at 0 V (``doc/failures.md`` T5). The buffer outputs
+       are pulled to vssa in power-down by M14 and M24.
+     - bench ``trim`` at three corners; bench ``wake`` (``pd_current_ua``)
+   * - D4
+     - Per-unit overhead is most of the 5x parasitic shortfall, a quarter of
+       it the common-mode loop that every unit repeated.
+     - One bpf_cmfb a node, sized for its units (N1). The 5x rule is still
+       missed on five of six nodes and stays in ``signoff/pending``.
+     - bench ``gm`` (unit capacitances), bench ``cmfb``
+   * - D5
+     - The input gates returned to vcm, so vcm also carried the input network
+       at wake-up.
+     - bpf_bias gives the input its own filtered tap, vcm_in. The bias bench
+       loads vcm as the filter does. Bias start-up 91.7, 142 and 50 ns.
+     - bench ``bias`` (row ``bias_startup``)
+   * - D6
+     - Bench cmfb judged two nodes that are not in the filter.
+     - The loop margin is taken on each of the six real nodes with bpf_bias
+       in place, the worst printed: 49.6, 48.1 and 52.8 degrees.
+     - bench ``cmfb`` (row ``cmfb_stability``)
+   * - D7
+     - The ac grid of 2.3% could read a sharp peak up to 3 dB low.
+     - Peak, band maximum, edges and the 265 MHz gain on a 2 MHz linear grid.
+       The ss_cold centre then reads -9.1% (``doc/failures.md`` T8).
+     - bench ``ac``
+   * - D8
+     - A failed untrimmed measure voided the trimmed figures of the same run.
+     - The untrimmed figures are listed in the bench's ``may_fail``.
+     - bench ``ac``
+   * - D9
+     - The servo of bpf_bias had no stability figure.
+     - Its loop phase margin is printed and judged by the project's row
+       ``servo_stability``: 46.4, 53.3 and 45.8 degrees.
+     - bench ``bias``
+   * - D10
+     - Bench ac and bench wake disagreed on the 265 MHz gain by 0.6 to
+       1.2 dB.
+     - The 20 mV wake tone compressed the units and gear integration took a
+       further 0.25 dB (``doc/failures.md`` T7). At 4 mV with the trapezoidal
+       rule the two agree within 0.03 dB at tt (+0.44 against +0.46 dB) and
+       ss_cold (+2.57 against +2.60 dB).
+     - benches ``wake`` and ``ac``
+
+4. Second round
+---------------
+
+The revised plan was checked against the first circuit's figures. The table
+gives each case, what was built for it and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 36 28
+
+   * - No.
+     - Case
+     - State
+     - Covered by
+   * - S1
+     - Span and step both scale with a node's switched fraction, which
+       follows the MIM corner by the node's untrimmed share p. Both trim rows
+       hold only with p of about 0.15 or less and even steps.
+     - Open. V1 spans 21.1% at tt and steps 3.56%. The node figures p, R and
+       f are not printed by bench ``trim`` yet.
+     - bench ``trim`` (rows ``trim_span``, ``trim_step``, pending)
+   * - S2
+     - The 5x parasitic budget cannot be met on V1 and V3 once bpf_cmfb is
+       counted.
+     - The synthesis scores the three corners from the unit table and prints
+       p for each node (``doc/synthesis.md``). The rule stays missed.
+     - ``make unit-table``, ``synth/bpf_synth.py``
+   * - S3
+     - Cancelling most of the load conductance leaves so little that
+       mismatch can turn a node negative.
+     - Net conductance per side is judged on every node at three corners
+       (row ``node_conductance``: lowest 23.8, 11.8 and 47.6 uS, on V2) and on
+       one unit over 40 mismatch samples at ss_cold (row
+       ``unit_conductance``: lowest 0.54 uS). A second set of 40 samples
+       (seeds 10001 to 10040) gave one unit at -0.13 uS, so N7 is not
+       closed; the tracking tail is not built.
+     - benches ``cmfb`` and ``gmtrack``
+   * - S4
+     - A lead scaled as 1/G gives the same lead at every corner.
+     - bpf_lead is a triode NMOS under the fixed plates. On its bench the net
+       lag is 0.08, 0.06 and 0.01 degrees. It is not placed in the filter,
+       because a lead alone cannot close the gain spread (``doc/failures.md``
+       F8).
+     - bench ``lead``
+   * - S5
+     - A gated PMOS holding an open bit keeps half of the MSB and adds loss.
+     - No holding device is used. An open bit returns through its own off
+       switch (D3); residual share and lowest bit Q are printed.
+     - bench ``trim``
+   * - N9
+     - One replica pair sets every G, so one mismatch draw moves the whole
+       band.
+     - Open. Sigma/mean of G x R is 12.6% over 40 samples at ss_cold against
+       2% (row ``bias_mismatch``). A replica array reached 2.5% but its servo
+       had no phase margin, so it was not kept (``doc/bpf_bias.md``).
+     - bench ``gmtrack``, 40 samples at ss_cold

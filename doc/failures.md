@@ -20,7 +20,8 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | G11 | Loop margin 27 degrees on V2 at tt (bench cmfb) | All six loops were broken at once, each node on a bias block of its own; the loop also runs through nb, so a bias block that serves one node is not the loop of the core | One bias block for the six nodes, one loop broken at a time |
 | G12 | A lead device of 1 um x 0.13 um gave 4.4 degrees of lead at ss_cold against 2.1 at ff_hot (bench lead) | A short triode device keeps nearly the same resistance over corners, while the node's fixed share and the MIM corner already raise the lead at ss_cold | L = 1 um, W = 4.4 um: 629 ohm at ss_cold to 803 ohm at ff_hot, net lag 0.01 to 0.08 degrees |
 | G13 | Unit gain 35.6 dB at ff_hot, 40.3 dB at tt, against 40 dB (bench gm) | The negative-conductance tail is mirrored from nb and cancels 7.7 to 8.7 uS while the load and cascode conductance moves from 10.8 to 17.0 uS per side | Open: a tail that follows the conductance it cancels (replica load at the node's Vsd) is not built |
-| G14 | Bench cmfb at ss_cold ran 27 minutes, and in the present form was stopped at 30 minutes after five of six nodes | The operating point of the six node fixtures fails gmin and source stepping at ss_cold and falls back to the transient operating point, once before every ac analysis | Open |
+| G14 | Bench cmfb at ss_cold ran 27 minutes, and in the present form was stopped at 30 minutes after five of six nodes | The operating point of the six node fixtures and bpf_bias fails gmin and source stepping at ss_cold and falls back to the transient operating point, once before every ac analysis | A starting guess (.nodeset) for the loop nodes and the bias block's inner nodes: every analysis converges directly, 36 s at each corner |
+| G15 | One unit of 40 mismatch samples at ss_cold (seeds 10001 to 10040) has a net output conductance of -0.13 uS per side, and its open-loop gain has no finite value (bench gmtrack) | At ss_cold the cross pair cancels all but about 1 uS a side, and its mismatch is of that order | Open: seeds 1 to 40, which CI runs, give 0.54 uS at least (row unit_conductance); a tail that tracks the load conductance (G13) is not built |
 
 ## 2. Bias
 
@@ -75,7 +76,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | T2 | PMOS drain and source swapped in a typed schematic | The kit's PMOS symbol has its source on top | Labels placed from the symbol's own pin list |
 | T3 | A whole-macro transient took 20 minutes | About 2,000 PSP devices, a quarter of them bank switches | Shorter timeline; the run stays in CI with a longer limit |
 | T4 | A measure that finds no crossing voids the run | signoff refuses a run whose measure found nothing | Settling is taken as the last crossing of the band |
-| T5 | Bench trim at ss_cold ran past its 30-minute limit in CI | Every code's operating point fails dynamic gmin stepping and falls back to true gmin stepping; a 10 GOhm shunt on every node did not help | Limit raised to 60 minutes; the cause is open |
+| T5 | Bench trim at ss_cold ran past its 30-minute limit in CI, and took 17 minutes at tt | Every code's operating point failed Newton from 0 V on the six loop nodes and fell back to gmin and then source stepping; the open bank plates were not the cause, as a 10 GOhm shunt on every node did not help | A starting guess (.nodeset) with the outputs at vcm and the loop gates one PMOS Vgs below vdda: every code converges directly, 28 s a corner, with all 936 plates open at code 0 |
 | T6 | Transients at ss_cold ran 2 to 2.5 times longer than at tt (bench wake 26 min, tt 12 min) | With the SPARSE 1.3 solver the matrix factor took 89 s of a 215 s core transient at ss_cold against 10 s at tt, at the same iteration count | KLU for every analysis but .noise (`[spice] options`): the same core transient took 123 s at ss_cold, figures unchanged to five digits |
 | T7 | The wake tone gain sat 0.6 dB (tt), 1.2 dB (ss_cold) and 0.3 dB (ff_hot) below the 265 MHz gain of bench ac | A 20 mV differential tone already compresses the units' pairs: the same core transient gave +0.45 dB at 2 mV and -0.17 dB at 20 mV, against +0.46 dB in ac, at 10 ps and at 50 ps steps alike | Wake tone at 4 mV differential, integrated with the trapezoidal rule, because gear at 100 ps took a further 0.25 dB off: +0.44 dB at tt |
 | T8 | A centre met at ss_cold (+1.35%) came from a log grid of 2.3% that read the ss_cold peak 1 to 2 dB low, which put both -3 dB edges too far out | bench ac took peak and edges on its log sweep | Band on a 2 MHz linear grid: ss_cold reads a 5.2 dB peak, edges 216 and 269 MHz, centre -9.1%, FBW 22%; the centre row is listed open at ss_cold |
