@@ -166,10 +166,11 @@ class Shapes:
 
 def reach_polygon(shapes, radius_um, points=LU_B_CIRCLE_POINTS):
     # The polygon's sides touch the circle from outside, so every point within
-    # the radius is inside it and none beyond it by more than a few nm.
+    # the radius is inside it and none beyond it by more than 4 nm. A side faces
+    # each axis, where the reach is exact to 1 nm.
     radius = math.ceil(shapes.dbu(radius_um) / math.cos(math.pi / points)) + 1
-    corners = [db.Point(round(radius * math.cos(2 * math.pi * k / points)),
-                        round(radius * math.sin(2 * math.pi * k / points))) for k in range(points)]
+    angles = [2 * math.pi * (k + 0.5) / points for k in range(points)]
+    corners = [db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle))) for angle in angles]
     return db.Polygon(corners)
 
 

@@ -133,7 +133,7 @@ def test_far_part_of_a_long_area(layout, rules):
     figures, places = measured(rules(layout(nplus(0, 0, 60, 1) + tie(-3, 0))))
     assert figures["lu_b_violations"] == 1
     _, _, _, _, left, bottom, right, top = places[0]
-    assert left == pytest.approx(18.0, abs=0.01) and right == pytest.approx(60.0)
+    assert left == pytest.approx(18.0, abs=0.002) and right == pytest.approx(60.0)
     assert (bottom, top) == (0.0, 1.0)
 
 
@@ -143,7 +143,7 @@ def test_ties_on_both_sides(layout, rules):
     wider = nplus(0, 0, 42, 1) + tie(-3, 0) + tie(43, 0)
     figures, places = measured(rules(layout(wider)))
     assert figures["lu_b_violations"] == 1
-    assert places[0][4] == pytest.approx(18.0, abs=0.01) and places[0][6] == pytest.approx(23.0, abs=0.01)
+    assert places[0][4] == pytest.approx(18.0, abs=0.002) and places[0][6] == pytest.approx(23.0, abs=0.002)
 
 
 def test_every_area_counts(layout, rules):
