@@ -30,7 +30,7 @@ A line is wide where an opening by half the width threshold leaves it standing, 
 
 Distances are Euclidean, so a corner that comes nearer than the spacing beyond the end of a run is counted too. The check is made without shielding, because with shielding a wide line does not see a second wide line across the gap. A TopMetal2 line inside IND is not taken as wide, as in the kit's TM2.bR.
 
-The kit's M1.e asks for a parallel run above 1.0 um. It is held here at any run, which is stricter, and which the kit's own standard cells do not meet in every place.
+The kit's M1.e asks for a parallel run above 1.0 um. It is held here at any run, which is stricter. The kit's sg13g2_dfrbp_1 cell, for example, gives five M1.e violations by this script and none with the kit's run condition (scripts/rules.py on sg13g2_stdcell.gds).
 
 ## 4. Failures
 
