@@ -338,7 +338,7 @@ def test_unit_budget_costs_score(figs, design):
 
 
 def test_a_design_replaces_another_only_when_better_everywhere(figs, design):
-    candidate = synth.read_design(ROOT / "synth" / "design_half.json")
-    assert synth.better_everywhere(candidate, design, figs)["all"]
-    assert not synth.better_everywhere(design, candidate, figs)["all"]
+    whole = synth.read_design(ROOT / "synth" / "design_whole.json")
+    assert synth.better_everywhere(design, whole, figs)["all"]
+    assert not synth.better_everywhere(whole, design, figs)["all"]
     assert not synth.better_everywhere(design, design, figs)["all"]

@@ -66,7 +66,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | F6 | Model gain spread under 1 dB against 4.4 dB on the transistors (bench ac, model) | F4's two causes | Cell figures per corner from the block benches in a generated table, output conductance per side; the model now spreads by 4.63 dB against 4.43 dB, within 0.16 dB at each corner |
 | F7 | Model bandwidth at ss_cold 27.3% against 43.9% on the transistors (bench ac, model) | The model's band dips by 3.5 dB near 300 MHz at ss_cold, just past the -3 dB level under its peak, so its upper edge falls at 287 MHz; 0.26 degrees less lag or 1.1 uS more output conductance a side gives 45.8 to 46.2% | Open: the figure is ill-conditioned there; the ss_cold dip is not traced further |
 | F8 | A lead on the fixed plates cannot close the corner spread of the committed design (model) | Bringing tt and ss_cold to the ff_hot gain needs 2.4 to 3.3 times the ff_hot lead at ss_cold, against about 1.31 from a triode NMOS, and narrows the band at tt and ss_cold to 40.5 to 42.9% | Open: place the design again with the lead's measured resistance |
-| F9 | No whole-unit design scores better than the committed one at every corner (model) | gm_x12 of one unit forces gm_a1 to eleven units, and u1 carries their output conductance | Half units: a 63.5-unit candidate wins at all three corners but still misses gain at ss_cold (+1.75 dB) and ff_hot (-1.83 dB) and bandwidth at ff_hot (44.7%); kept beside the design until gen_core builds half cells |
+| F9 | No whole-unit design scores better than the committed one at every corner (model) | gm_x12 of one unit forces gm_a1 to eleven units, and u1 carries their output conductance | Half units: a 63.5-unit design wins at all three corners in the model; built with bpf_gmh half cells, it is the design now (section 7, A4) |
 
 ## 6. Benches and tools
 
@@ -88,9 +88,10 @@ bench ac (or the same deck run by hand with the corner's model sections), each w
 
 | No. | Change | tt | ss_cold | ff_hot | Result |
 |---|---|---|---|---|---|
-| A1 | Committed design (gain +dB, centre %, FBW %) | +0.46, +0.11, 45.2 | +2.59, +1.35, 43.9 | -1.84, -0.90, 44.0 | Gain and FBW miss at both extremes |
+| A1 | Whole-unit design, now synth/design_whole.json (gain +dB, centre %, FBW %) | +0.46, +0.11, 45.2 | +2.59, +1.35, 43.9 | -1.84, -0.90, 44.0 | Gain and FBW miss at both extremes |
 | A2 | rppd of about 460 ohm in series with each used bank unit, design not placed again | -2.11, -1.42, 40.6 | not run | -4.35, -1.88, 40.2 | Damping rises everywhere; the tt to ff_hot gap stays 2.2 dB, because the trim code cancels the resistor's R x C spread while the lag does not follow it |
 | A3 | Always-on NMOS (W 1 um, L 0.13 um) in series with each used fixed plate, design not placed again | -1.47, -0.69, 42.0 | -0.67, -1.83, 36.4 | -3.24, -1.22, 41.8 | The ss_cold to ff_hot spread falls from 4.4 to 2.6 dB, as the switch resistance moves the same way as the lag; FBW misses until the design is placed again with the switch modelled |
+| A4 | Half-unit design of the three-corner synthesis (63.5 units, gm_x12 of one half cell), placed again | +0.09, -1.80, 47.4 | +1.72, -0.04, 50.0 | -1.83, -3.41, 44.3 | Kept. The ss_cold peaking is gone, so bandwidth and centre are met there; gain misses by 0.22 dB at ss_cold and 0.33 dB at ff_hot, and bandwidth by 0.7 points at ff_hot. Model and bench agree within 0.1 dB |
 
 A3 needs the synthesis to model the switch as a bank admittance jwC/(1 + jwRC) with R per corner, to score
 all three corners, and a new port on bpf_cap for the fixed plate's switch side.

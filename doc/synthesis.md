@@ -138,7 +138,7 @@ Only u3 keeps p at 0.15 or less at every corner. V1, V2 and V3 carry the input a
 
 ## 6. Model against the transistors
 
-The committed design was run on the ac bench (schematic) at codes 6, 2 and 11. The model with the corner figures is set beside it below (same model run, bench codes, gain with the calibration offset, which is fitted at tt).
+The whole-unit design that was committed before the half-unit one (now `synth/design_whole.json`) was run on the ac bench (schematic) at codes 6, 2 and 11. The model with the corner figures is set beside it below (same model run, bench codes, gain with the calibration offset, which is fitted at tt).
 
 | Figure | tt model | tt bench | ss_cold model | ss_cold bench | ff_hot model | ff_hot bench |
 |---|---|---|---|---|---|---|
@@ -153,7 +153,7 @@ Taken one at a time on the same model, holding the lag at its tt value at the tw
 
 ## 7. Lag lead
 
-A lead in series with the fixed plates of every node (a triode NMOS with its gate on vdda, whose resistance tracks the cascode pole) is modelled as jwC / (1 + jw R C) on each node's fixed plates, with R per unit of fixed plate (one bpf_cap's 62 to 75 fF). Its resistance per corner is not measured yet, so it is a parameter of the study (`--lead`). On the committed design at the model's codes (6, 1 and 11) the lead lowers the gain at every corner by 0.2 to 0.4 dB per 100 ohm (model).
+A lead in series with the fixed plates of every node (a triode NMOS with its gate on vdda, whose resistance tracks the cascode pole) is modelled as jwC / (1 + jw R C) on each node's fixed plates, with R per unit of fixed plate (one bpf_cap's 62 to 75 fF). Its resistance per corner is not measured yet, so it is a parameter of the study (`--lead`). On the whole-unit design at the model's codes (6, 1 and 11) the lead lowers the gain at every corner by 0.2 to 0.4 dB per 100 ohm (model).
 
 | R per unit of fixed plate (ohm) | tt gain / FBW | ss_cold gain / FBW | ff_hot gain / FBW |
 |---|---|---|---|
@@ -166,11 +166,11 @@ Bringing tt and ss_cold to the gain of ff_hot takes 846 ohm at tt and 1131 ohm a
 
 ## 8. Searched designs
 
-Two searches were run with the table of section 2 and the score of section 3 (model). Neither result is in `synth/design.json`.
+Two searches were run with the table of section 2 and the score of section 3 (model). The half-unit result is the design in `synth/design.json`.
 
-With whole units (`python3 synth/bpf_synth.py --jobs 2`) the best design has 65 units and predicts +0.00, +3.77 and -1.68 dB at tt, ss_cold and ff_hot (codes 5, 0 and 9), with bandwidths of 48.2, 38.2 and 45.7%. Its ss_cold centre lies 6.8% low at code 0, the end of the trim range. It scores worse than the committed design at tt and ff_hot, so it was not kept.
+With whole units (`python3 synth/bpf_synth.py --jobs 2`) the best design has 65 units and predicts +0.00, +3.77 and -1.68 dB at tt, ss_cold and ff_hot (codes 5, 0 and 9), with bandwidths of 48.2, 38.2 and 45.7%. Its ss_cold centre lies 6.8% low at code 0, the end of the trim range. It scores worse than the design of section 6 at tt and ff_hot, so it was not kept.
 
-With half units (`python3 synth/bpf_synth.py --half --jobs 3 --candidate synth/design_half.json`) the best design scores better than the committed one at all three corners (27 against 66 at tt, 66 against 1019 at ss_cold, 97 against 121 at ff_hot). It is kept as `synth/design_half.json` and not written to `synth/design.json`, because spice/gen_core.py cannot yet build a half cell and rejects a count of 0.5. Its cells are listed below.
+With half units (`python3 synth/bpf_synth.py --half --jobs 3 --candidate synth/design.json`) the best design scores better than the whole-unit one at all three corners (27 against 66 at tt, 66 against 1019 at ss_cold, 97 against 121 at ff_hot). spice/gen_core.py builds each half unit as one bpf_gmh, so it is now the design in `synth/design.json`. Its cells are listed below.
 
 | Cell | gm_in | gm_t1 | gm_t3 | gm_a1 | gm_b1 | gm_a2 | gm_b2 | gm_a3 | gm_b3 | gm_x12 | gm_x21 | gm_x23 | gm_x32 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -192,6 +192,18 @@ The 63.5 units lie above the budget of 60 and draw about 5.1 mA. The banks per s
 | p of u1, u2, u3 | 0.163, 0.192, 0.149 | 0.150, 0.178, 0.138 | 0.179, 0.210, 0.164 |
 
 The gain spread falls from 4.7 dB to 3.6 dB in the model, but the candidate still misses the gain limit at ss_cold and ff_hot and the bandwidth limit at ff_hot. Its p stays near 0.15 on the U nodes only. The ss_cold figures carry the model's ss_cold error of section 6, so the candidate must be run on the ac bench before it is placed. A lead that brings tt and ss_cold to the ff_hot gain takes 747 and 1081 ohm per unit of fixed plate with none at ff_hot, at bandwidths of 44.6, 45.2 and 44.7% (model, `--lead`).
+
+The design was then built and run on the ac bench (schematic, `signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`) at the same codes. The table below sets the bench beside the prediction.
+
+| Figure | tt model | tt bench | ss_cold model | ss_cold bench | ff_hot model | ff_hot bench |
+|---|---|---|---|---|---|---|
+| Gain at 265 MHz (dB) | +0.00 | +0.09 | +1.75 | +1.72 | -1.83 | -1.83 |
+| Fractional bandwidth (%) | 47.6 | 47.4 | 49.9 | 50.0 | 44.7 | 44.3 |
+| Centre error (%) | -0.69 | -1.80 | +2.10 | -0.04 | +0.09 | -3.41 |
+| Rejection at 50 MHz (dB) | 39.1 | 39.5 | 40.9 | 40.8 | 37.5 | 38.2 |
+| Rejection at 570 MHz (dB) | 44.0 | 44.3 | 42.1 | 43.1 | 45.0 | 45.3 |
+
+The gain agrees within 0.1 dB at every corner. Against the whole-unit design the ss_cold band no longer peaks, so its bandwidth rises from 22.3% to 50.0% and its centre error from -8.7% to -0.04%. The gain still misses by 0.22 dB at ss_cold and 0.33 dB at ff_hot, and the bandwidth by 0.7 points at ff_hot.
 
 ## 9. Design rules
 
