@@ -236,7 +236,7 @@ C {lab_pin.sym} 820 1040 0 0 {name=l138 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 860 1070 0 1 {name=l139 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 860 1040 0 1 {name=l140 sig_type=std_logic lab=vssa}
 T {20 uA tail from the core} 800 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 1040 0 0 {name=C6 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1040 0 0 {name=C6 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1010 0 1 {name=l141 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1100 1070 0 1 {name=l142 sig_type=std_logic lab=xq}
 T {dominant pole on xq} 1060 1090 0 0 0.15 0.15 {}

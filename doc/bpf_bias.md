@@ -22,7 +22,7 @@ The servo amplifier M39 to M43 compares the drains xb and xa of the mirror and d
 the PMOS feeds M44 (into the local diode M45 on nbr) and M17 (into the nb diode M19, ten times larger). The
 amplifier holds xb at xa, which gives the two mirror devices the same Vsd and the two replica devices the
 same drain voltage. Without it the drain of M33 followed the supply, and drain-induced barrier lowering in
-the 0.15 um device moved G·R by about 2% per 0.24 V of supply. C6 (cap_cmim, 25 um x 25 um) on xq sets the
+the 0.15 um device moved G·R by about 2% per 0.24 V of supply. C6 (cap_cmim, 26 um x 26 um) on xq sets the
 dominant pole. The amplifier tail M43 is fed from n1 of the constant-gm core.
 
 The input gates of gm_in return through 4.17 kOhm to their own tap vcm_in, so the 4.2 pF of the input
@@ -139,16 +139,16 @@ A third copy, always on, gives the loop gain of the servo amplifier. A test curr
 the loop is opened in a second AC run by a plate that grounds nbr for AC, so the loop gain is Z(open)/Z(closed)
 - 1 at xq. Start-up is taken to within 5% of the final nb, from the enable edge or from the start of the ramp,
 and must not exceed 150 ns. The servo phase margin must be 45 degrees or more. The table below gives the
-schematic figures of `signoff sim signoff/bpf265.toml bias --corner C` with C6 of 25 um x 25 um.
+schematic figures of `signoff sim signoff/bpf265.toml bias --corner C` with C6 of 26 um x 26 um.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup_ns | 91.7 | 142.0 | 50.0 |
-| startup_en_ns | 82.9 | 134.8 | 44.5 |
-| startup_ramp_ns | 91.7 | 142.0 | 50.0 |
+| startup_ns | 93.5 | 145.7 | 51.1 |
+| startup_en_ns | 85.6 | 140.2 | 45.6 |
+| startup_ramp_ns | 93.5 | 145.7 | 51.1 |
 | nb_settle_ns | 15.5 | 20.2 | 11.8 |
-| servo_pm_deg | 46.4 | 53.3 | 45.8 |
-| servo_ugf_mhz | 49.6 | 36.0 | 58.3 |
+| servo_pm_deg | 47.8 | 54.6 | 47.1 |
+| servo_ugf_mhz | 47.7 | 34.5 | 56.1 |
 | servo_dc_gain_db | 34.9 | 37.1 | 31.9 |
 | i_bias_ua | 382 | 334 | 452 |
 | nb_v | 0.351 | 0.422 | 0.278 |
@@ -160,8 +160,10 @@ schematic figures of `signoff sim signoff/bpf265.toml bias --corner C` with C6 o
 
 With the earlier C6 of 10 um x 10 um the same loop-gain run gave a phase margin of 26.0, 31.6 and 26.0
 degrees at tt, ss_cold and ff_hot, with unity gain near 90 MHz, and start-up took 40 to 102 ns. With
-30 um x 30 um the margin was 52 to 60 degrees, but start-up at ss_cold took 163.5 ns. The 25 um plate meets
-both rows, with the margin at ff_hot only 0.8 degrees above its limit.
+30 um x 30 um the margin was 52 to 60 degrees, but start-up at ss_cold took 163.5 ns. A 25 um plate met
+both rows at the three corners, but left 44.4 degrees at the crossing of fast transistors with slow passives
+(ff_hot_wcs, `make crossings`). The 26 um plate gives 45.8 degrees there and 145.7 ns of start-up at ss_cold;
+both rows hold with little margin (0.8 degrees and 4.3 ns). A 27 um plate took start-up at ss_cold to 149.6 ns.
 
 The bias testbench was also run once at the crossings with `--at vdd=1.32` at ss_cold and `--at vdd=1.08`
 at ff_hot, on the schematic. At ss and 1.32 V startup_ns was 80.0, vcm_v 1.044 and i_tail_ua 4.60. At ff and

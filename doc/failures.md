@@ -35,6 +35,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | B6 | Servo loop phase margin 26.0 to 31.6 degrees, unity gain near 90 MHz (bench bias, loop gain at xq) | C6 of 10 um x 10 um on xq was too small for the loop gain | C6 of 25 um x 25 um: 45.8 to 53.3 degrees, start-up 50 to 142 ns |
 | B7 | G x R spreads by 12.9% sigma/mean over 40 samples at ss_cold (bench gmtrack, mean of four units) | One replica pair sets G from a drop of some 20 mV against a few mV of offset, and the nbr to nb mirror adds 2.2 mV sigma on nb | Open: an array replica (8 and 128 unit copies, tail on nb) gave 1.81%, but its servo loop was unstable (doc/bpf_bias.md section 7) |
 | B8 | Operating point of the array replica with the servo output stuck in 2 of 40 samples (bench gmtrack) | The servo's source node follows xb when xb is high, so xq cannot fall far enough to open M17 | gmtrack fails a run whose servo error exceeds 30 mV; M17 doubled in the array |
+| B9 | Servo phase margin 44.4 degrees at fast transistors with slow passives, 1.32 V, 85 C (bench bias, make crossings) | The 25 um plate left only 0.8 degrees at ff_hot (B6); the crossing takes the rest. Not traced further | C6 from 25 um to 26 um: 45.8 degrees there, 47.1 to 54.6 at the three corners, start-up 145.7 ns at ss_cold |
 
 ## 3. Buffer and clamps
 
