@@ -21,6 +21,10 @@
 
 vsup   vdda  0     {vdd}
 vcmref vcm   0     {vdd-0.25}
+
+* Capacitor corner of the run, read back for the corner share below
+vcarea carea 0     {cap_carea*1e15}
+vcpara cpara 0     {cap_cpara}
 iref   vdda  nb    {iref}
 xmref  nb    nb    0     0     sg13_lv_nmos w=2u l=0.5u ng=1
 
@@ -117,7 +121,7 @@ iu3n   0     u3n  dc 0 ac 1 180
 
 .control
 set num_threads=1
-save vga#branch vfa#branch vfb#branch vrb#branch vdda v1p v1n u1p u1n v2p v2n u2p u2n v3p v3n u3p u3n
+save vga#branch vfa#branch vfb#branch vrb#branch vdda carea cpara v1p v1n u1p u1n v2p v2n u2p u2n v3p v3n u3p u3n
 
 * ==============================================================================
 * All 16 codes at 265 MHz
@@ -126,8 +130,12 @@ save vga#branch vfa#branch vfb#branch vrb#branch vdda v1p v1n u1p u1n v2p v2n u2
 * Vectors live in the const plot, because every ac run opens a plot of its own.
 op
 let supply = v(vdda)
+let area = v(carea)
+let para = v(cpara)
 setplot const
 let vlevel = op1.supply
+let area_now = op1.area
+let para_now = op1.para
 let w = 2 * pi * 265e6
 let cg = vector(16)
 let cf = vector(16)
@@ -354,9 +362,130 @@ if step_node > step_max_pct
   let step_max_pct = step_node
 end
 
+* ==============================================================================
+* Share of each node that follows the capacitor corner
+* ==============================================================================
+
+* cap_carea and cap_cpara are raised by 10 % and codes 0 and 15 are run again.
+* What does not grow is the node's untrimmed share p (cell, loop, clamp and switch
+* capacitance and the plates' edge term), which holds still while cap_cmim moves
+* over corners. reset drops the trim lines back to code 0.
+
+let cm_v1 = vector(2)
+let cm_u1 = vector(2)
+let cm_v2 = vector(2)
+let cm_u2 = vector(2)
+let cm_v3 = vector(2)
+let cm_u3 = vector(2)
+let area_up = area_now * 1.1e-15
+let para_up = para_now * 1.1
+alterparam cap_carea = $&area_up
+alterparam cap_cpara = $&para_up
+reset
+let shared = 0
+while shared < 2
+  if shared = 1
+    alter @vt0[dc] = vlevel
+    alter @vt1[dc] = vlevel
+    alter @vt2[dc] = vlevel
+    alter @vt3[dc] = vlevel
+    alter @vb0[dc] = 0
+    alter @vb1[dc] = 0
+    alter @vb2[dc] = 0
+    alter @vb3[dc] = 0
+  end
+  ac lin 1 265e6 265e6
+  let const.runs = runs + length(frequency)
+  let const.cm_v1[shared] = imag(2 / (v(v1p) - v(v1n))) / w
+  let const.cm_u1[shared] = imag(2 / (v(u1p) - v(u1n))) / w
+  let const.cm_v2[shared] = imag(2 / (v(v2p) - v(v2n))) / w
+  let const.cm_u2[shared] = imag(2 / (v(u2p) - v(u2n))) / w
+  let const.cm_v3[shared] = imag(2 / (v(v3p) - v(v3n))) / w
+  let const.cm_u3[shared] = imag(2 / (v(u3p) - v(u3n))) / w
+  let const.shared = shared + 1
+end
+setplot const
+
+* p, R = span over largest step, f = (C15 - C0) over the mid-range capacitance
+let p_max = 0
+let r_min = 1e9
+let f_min = 1e9
+let p_v1 = 1 - (cm_v1[0] + cm_v1[1] - cn_v1[0] - cn_v1[15]) / (0.1 * (cn_v1[0] + cn_v1[15]))
+let r_v1 = span_v1 / step_v1
+let f_v1 = (cn_v1[15] - cn_v1[0]) / mid_v1
+if p_v1 > p_max
+  let p_max = p_v1
+end
+if r_v1 < r_min
+  let r_min = r_v1
+end
+if f_v1 < f_min
+  let f_min = f_v1
+end
+let p_u1 = 1 - (cm_u1[0] + cm_u1[1] - cn_u1[0] - cn_u1[15]) / (0.1 * (cn_u1[0] + cn_u1[15]))
+let r_u1 = span_u1 / step_u1
+let f_u1 = (cn_u1[15] - cn_u1[0]) / mid_u1
+if p_u1 > p_max
+  let p_max = p_u1
+end
+if r_u1 < r_min
+  let r_min = r_u1
+end
+if f_u1 < f_min
+  let f_min = f_u1
+end
+let p_v2 = 1 - (cm_v2[0] + cm_v2[1] - cn_v2[0] - cn_v2[15]) / (0.1 * (cn_v2[0] + cn_v2[15]))
+let r_v2 = span_v2 / step_v2
+let f_v2 = (cn_v2[15] - cn_v2[0]) / mid_v2
+if p_v2 > p_max
+  let p_max = p_v2
+end
+if r_v2 < r_min
+  let r_min = r_v2
+end
+if f_v2 < f_min
+  let f_min = f_v2
+end
+let p_u2 = 1 - (cm_u2[0] + cm_u2[1] - cn_u2[0] - cn_u2[15]) / (0.1 * (cn_u2[0] + cn_u2[15]))
+let r_u2 = span_u2 / step_u2
+let f_u2 = (cn_u2[15] - cn_u2[0]) / mid_u2
+if p_u2 > p_max
+  let p_max = p_u2
+end
+if r_u2 < r_min
+  let r_min = r_u2
+end
+if f_u2 < f_min
+  let f_min = f_u2
+end
+let p_v3 = 1 - (cm_v3[0] + cm_v3[1] - cn_v3[0] - cn_v3[15]) / (0.1 * (cn_v3[0] + cn_v3[15]))
+let r_v3 = span_v3 / step_v3
+let f_v3 = (cn_v3[15] - cn_v3[0]) / mid_v3
+if p_v3 > p_max
+  let p_max = p_v3
+end
+if r_v3 < r_min
+  let r_min = r_v3
+end
+if f_v3 < f_min
+  let f_min = f_v3
+end
+let p_u3 = 1 - (cm_u3[0] + cm_u3[1] - cn_u3[0] - cn_u3[15]) / (0.1 * (cn_u3[0] + cn_u3[15]))
+let r_u3 = span_u3 / step_u3
+let f_u3 = (cn_u3[15] - cn_u3[0]) / mid_u3
+if p_u3 > p_max
+  let p_max = p_u3
+end
+if r_u3 < r_min
+  let r_min = r_u3
+end
+if f_u3 < f_min
+  let f_min = f_u3
+end
+
 * A missing run or a non-positive figure leaves the figures unprinted
 let sane = 0
-if runs = 16
+if runs = 18
   let sane = 1
 end
 if cg[0] <= 0
@@ -384,6 +513,12 @@ if cn_u3[0] <= 0
   let sane = 0
 end
 if q_min <= 0
+  let sane = 0
+end
+if p_max >= 1
+  let sane = 0
+end
+if area_now <= 0
   let sane = 0
 end
 
@@ -418,12 +553,40 @@ if sane = 1
   echo "step_v3_pct = $&step_v3"
   echo "span_u3_pct = $&span_u3"
   echo "step_u3_pct = $&step_u3"
+  echo "p_v1 = $&p_v1"
+  echo "r_v1 = $&r_v1"
+  echo "f_v1 = $&f_v1"
+  echo "p_u1 = $&p_u1"
+  echo "r_u1 = $&r_u1"
+  echo "f_u1 = $&f_u1"
+  echo "p_v2 = $&p_v2"
+  echo "r_v2 = $&r_v2"
+  echo "f_v2 = $&f_v2"
+  echo "p_u2 = $&p_u2"
+  echo "r_u2 = $&r_u2"
+  echo "f_u2 = $&f_u2"
+  echo "p_v3 = $&p_v3"
+  echo "r_v3 = $&r_v3"
+  echo "f_v3 = $&f_v3"
+  echo "p_u3 = $&p_u3"
+  echo "r_u3 = $&r_u3"
+  echo "f_u3 = $&f_u3"
+  echo "p_max = $&p_max"
+  echo "r_min = $&r_min"
+  echo "f_min = $&f_min"
   echo "capf_a_ground_ff = $&capf_a_ground_ff"
   echo "capf_b0_ground_ff = $&capf_b0_ground_ff"
   echo "capf_b15_ground_ff = $&capf_b15_ground_ff"
   let cg_ff = cg / 4 * 1e15
   let cf_ff = cf / 4 * 1e15
   print cg_ff cf_ff
+  let cn_v1_ff = cn_v1 * 1e15
+  let cn_u1_ff = cn_u1 * 1e15
+  let cn_v2_ff = cn_v2 * 1e15
+  let cn_u2_ff = cn_u2 * 1e15
+  let cn_v3_ff = cn_v3 * 1e15
+  let cn_u3_ff = cn_u3 * 1e15
+  print cn_v1_ff cn_u1_ff cn_v2_ff cn_u2_ff cn_v3_ff cn_u3_ff
 else
   echo "trim bench error: a sweep is missing or a capacitance or Q came out non-positive"
 end
