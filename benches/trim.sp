@@ -6,6 +6,7 @@
 
 .include ../build/netlist/bpf_cap.spice
 .include ../build/netlist/bpf_capf.spice
+.include ../build/netlist/bpf_capm.spice
 .include ../build/netlist/bpf_gm.spice
 .include ../build/netlist/bpf_cmfb.spice
 .include ../build/netlist/bpf_clamp.spice
@@ -70,6 +71,16 @@ xr3    ra    rb    t0b t1b t2b t3b vdda  bpf_capf
 xr4    ra    rb    t0b t1b t2b t3b vdda  bpf_capf
 
 * ------------------------------------------------------------------------------
+* Four MOS trim units of middle size
+* ------------------------------------------------------------------------------
+
+vma    ma    0     {vdd-0.25} ac 1
+xcm1   ma    t0 t1 t2 t3 0 bpf_capm cside=2 wcap=2
+xcm2   ma    t0 t1 t2 t3 0 bpf_capm cside=2 wcap=2
+xcm3   ma    t0 t1 t2 t3 0 bpf_capm cside=2 wcap=2
+xcm4   ma    t0 t1 t2 t3 0 bpf_capm cside=2 wcap=2
+
+* ------------------------------------------------------------------------------
 * Every V and U node with its cells, banks, clamp and wire load
 * ------------------------------------------------------------------------------
 
@@ -121,7 +132,7 @@ iu3n   0     u3n  dc 0 ac 1 180
 
 .control
 set num_threads=1
-save vga#branch vfa#branch vfb#branch vrb#branch vdda carea cpara v1p v1n u1p u1n v2p v2n u2p u2n v3p v3n u3p u3n
+save vga#branch vfa#branch vfb#branch vrb#branch vma#branch vdda carea cpara v1p v1n u1p u1n v2p v2n u2p u2n v3p v3n u3p u3n
 
 * ==============================================================================
 * All 16 codes at 265 MHz
@@ -149,6 +160,8 @@ let cn_v3 = vector(16)
 let cn_u3 = vector(16)
 let gg = vector(16)
 let gf = vector(16)
+let cmos = vector(16)
+let gmos = vector(16)
 let runs = 0
 let rest = 0
 let bit = 0
@@ -186,6 +199,8 @@ while code < 16
   let const.gg[code] = real(-vga#branch)
   let const.cf[code] = imag(vfb#branch) / w
   let const.gf[code] = real(vfb#branch)
+  let const.cmos[code] = imag(-vma#branch) / w
+  let const.gmos[code] = real(-vma#branch)
   let const.cfa[code] = imag(-vfa#branch) / w - const.cf[code]
   let const.cfb[code] = imag(-vrb#branch) / w - const.cf[code]
   let const.cn_v1[code] = imag(2 / (v(v1p) - v(v1n))) / w
@@ -330,6 +345,7 @@ end
 * Q of each bit from the admittance it adds to code 0
 let q_cap = 1e9
 let q_capf = 1e9
+let q_capm = 1e9
 let k = 1
 while k < 16
   let q = (cg[k] - cg[0]) * w / (gg[k] - gg[0])
@@ -340,12 +356,32 @@ while k < 16
   if q < q_capf
     let q_capf = q
   end
+  let q = (cmos[k] - cmos[0]) * w / (gmos[k] - gmos[0])
+  if q < q_capm
+    let q_capm = q
+  end
   let k = 2 * k
 end
 let q_min = q_cap
 if q_capf < q_min
   let q_min = q_capf
 end
+if q_capm < q_min
+  let q_min = q_capm
+end
+
+* The MOS unit has no fixed part, so only its evenness counts: R of a perfect bank is 7.5
+let mid_capm = (cmos[0] + cmos[15]) / 2
+let step_capm = 0
+let k = 0
+while k < 15
+  let s = abs(cmos[k + 1] - cmos[k]) / mid_capm * 100
+  if s > step_capm
+    let step_capm = s
+  end
+  let k = k + 1
+end
+let r_capm = (cmos[15] - cmos[0]) / (cmos[15] + cmos[0]) * 100 / step_capm
 
 let span_pct = span_cap
 if span_capf < span_pct
@@ -494,6 +530,9 @@ end
 if cf[0] <= 0
   let sane = 0
 end
+if cmos[0] <= 0
+  let sane = 0
+end
 if cn_v1[0] <= 0
   let sane = 0
 end
@@ -533,14 +572,20 @@ if sane = 1
   echo "step_max_pct = $&step_max_pct"
   echo "q_cap = $&q_cap"
   echo "q_capf = $&q_capf"
+  echo "q_capm = $&q_capm"
+  echo "r_capm = $&r_capm"
   echo "q_min = $&q_min"
   let cap_mid_ff = mg / 4 * 1e15
   let capf_mid_ff = mf / 4 * 1e15
+  let capm_mid_ff = mid_capm / 4 * 1e15
+  let capm_step_ff = (cmos[15] - cmos[0]) / 60 * 1e15
   let capf_a_ground_ff = cfa[15] / 4 * 1e15
   let capf_b0_ground_ff = cfb[0] / 4 * 1e15
   let capf_b15_ground_ff = cfb[15] / 4 * 1e15
   echo "cap_mid_ff = $&cap_mid_ff"
   echo "capf_mid_ff = $&capf_mid_ff"
+  echo "capm_mid_ff = $&capm_mid_ff"
+  echo "capm_step_ff = $&capm_step_ff"
   echo "span_v1_pct = $&span_v1"
   echo "step_v1_pct = $&step_v1"
   echo "span_u1_pct = $&span_u1"

@@ -29,6 +29,11 @@ TRIM_BAR = "t0b t1b t2b t3b"
 WIRE_TRUNK_FF = 10.0
 WIRE_STUB_FF = 1.5
 
+# Smallest cap_cmim side of the kit, and the range over which bpf_capm was characterised
+PLATE_MIN_UM = 1.14
+CSIDE_UM = (1.14, 3.5)
+WCAP_UM = (0.15, 8.0)
+
 
 def sides(node):
     if node == "in":
@@ -116,25 +121,69 @@ def cmfb_lines(node, cells, pins=None, line=None, name=None):
 def grounded_lines(bank, pins=None):
     """Units past units - fixed_off leave their fixed plate on vssa, which sets the node's trimmed share.
 
+    A node may also carry one bpf_capm a side, whose bits hold MOS capacitance in the
+    node's own share, and one fixed cap_cmim plate a side that sets its total.
     pins puts the two sides on other nets, as the node fixtures do; names stay the node's.
     """
     units, fixed_off = int(bank["units"]), int(bank.get("fixed_off", 0))
     if not 0 <= fixed_off <= units:
         raise ValueError(f"node {bank['node']}: fixed_off {fixed_off} outside 0..{units}")
-    lines = [f"* {bank['node']}: {units} units a side, {fixed_off} without their fixed part"]
+    mos, plate = mos_unit(bank), plate_side(bank)
+    text = f"* {bank['node']}: {units} units a side, {fixed_off} without their fixed part"
+    if mos:
+        text += f", MOS unit cside={mos['cside_um']:g} wcap={mos['wcap_um']:g}"
+    if plate:
+        text += f", plate {plate:g} um"
+    lines = [text]
     for side, pin in zip(sides(bank["node"]), pins or sides(bank["node"])):
         for unit in range(units):
             fixed = "vssa" if unit >= units - fixed_off else pin
             lines.append(f"xc{side}_{unit} {pin} {TRIM} vssa {fixed} vssa bpf_cap")
+        if mos:
+            lines.append(f"xcmos_{side} {pin} {TRIM} vssa bpf_capm cside={mos['cside_um']:g} wcap={mos['wcap_um']:g}")
+        if plate:
+            lines.append(f"xcplate_{side} {pin} vssa cap_cmim w={plate:g}e-6 l={plate:g}e-6 m=1")
     return lines
+
+
+
+def mos_unit(bank):
+    mos = bank.get("mos")
+    if mos is None:
+        return None
+    for key, (low, high) in (("cside_um", CSIDE_UM), ("wcap_um", WCAP_UM)):
+        value = mos.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+            raise ValueError(f"node {bank['node']}: MOS unit {key} {value!r} outside {low}..{high}")
+    return mos
+
+
+def plate_side(bank):
+    side = bank.get("plate_um", 0)
+    if isinstance(side, bool) or not isinstance(side, (int, float)) or (side and side < PLATE_MIN_UM) or side < 0:
+        raise ValueError(f"node {bank['node']}: plate of {side!r} um below the kit's {PLATE_MIN_UM} um")
+    return side
+
+
+def flipped_units(bank):
+    """Units past units - flipped turn their bit plates to b and their switches to a."""
+    units, flipped = int(bank["units"]), bank.get("flipped", 0)
+    if isinstance(flipped, bool) or not isinstance(flipped, int) or not 0 <= flipped <= units:
+        raise ValueError(f"floating bank {bank['a']}-{bank['b']}: flipped {flipped!r} outside 0..{units}")
+    return range(units - flipped, units)
 
 
 def floating_lines(bank):
     name = f"{bank['a']}{bank['b']}"
-    lines = [f"* {bank['a']} to {bank['b']}: {bank['units']} units a side"]
+    flipped = flipped_units(bank)
+    text = f"* {bank['a']} to {bank['b']}: {bank['units']} units a side"
+    if flipped:
+        text += f", {len(flipped)} with the switches on {bank['a']}"
+    lines = [text]
     for side_a, side_b in zip(sides(bank["a"]), sides(bank["b"])):
         for unit in range(int(bank["units"])):
-            lines.append(f"xc{name}{side_a[-1]}_{unit} {side_a} {side_b} {TRIM_BAR} vdda bpf_capf")
+            plates, switches = (side_b, side_a) if unit in flipped else (side_a, side_b)
+            lines.append(f"xc{name}{side_a[-1]}_{unit} {plates} {switches} {TRIM_BAR} vdda bpf_capf")
     return lines
 
 
@@ -280,9 +329,11 @@ def node_fixture_text(design):
                 lines += [line for line in grounded_lines(bank, ("p", "n")) if not line.startswith("*")]
         for bank in design["floating"]:
             if node in (bank["a"], bank["b"]):
+                flipped = flipped_units(bank)
                 for side in ("p", "n"):
                     for unit in range(int(bank["units"])):
-                        a, b = (side, "vcm") if node == bank["a"] else ("vcm", side)
+                        on_plates = (node == bank["a"]) != (unit in flipped)
+                        a, b = (side, "vcm") if on_plates else ("vcm", side)
                         lines.append(f"xcf{bank['a']}{bank['b']}{side}_{unit} {a} {b} {TRIM_BAR} vdda bpf_capf")
         readers = []
         for cell in cells:

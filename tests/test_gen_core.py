@@ -177,3 +177,38 @@ def test_fixture_has_its_cmfb_behind_the_injection_source():
     assert "vinject cm cmo 0 ac {inject_v}" in body
     assert "xdummycmfb dp dn dcm nb vcm vdda vssa bpf_cmfb units=2" in body
     assert body.count("bpf_gmh") == 1
+
+
+# ------------------------------------------------------------------------------
+# MOS trim units, fixed plates and flipped coupling units
+# ------------------------------------------------------------------------------
+
+def test_mos_unit_and_plate_on_each_side():
+    bank = {"node": "v1", "units": 1, "fixed_off": 1, "mos": {"cside_um": 1.68, "wcap_um": 1.89}, "plate_um": 5.16}
+    lines = [line.split() for line in gen_core.grounded_lines(bank) if not line.startswith("*")]
+    assert [line[0] for line in lines] == ["xcv1p_0", "xcmos_v1p", "xcplate_v1p", "xcv1n_0", "xcmos_v1n", "xcplate_v1n"]
+    assert lines[1][1:] == ["v1p", "t0", "t1", "t2", "t3", "vssa", "bpf_capm", "cside=1.68", "wcap=1.89"]
+    assert lines[2][1:5] == ["v1p", "vssa", "cap_cmim", "w=5.16e-6"]
+
+
+def test_plate_below_the_kit_minimum_fails():
+    with pytest.raises(ValueError):
+        gen_core.grounded_lines({"node": "u1", "units": 2, "fixed_off": 0, "plate_um": 0.5})
+
+
+@pytest.mark.parametrize("mos", [{"cside_um": 0.5, "wcap_um": 1.0}, {"cside_um": 2.0}, {"cside_um": 2.0, "wcap_um": "1"}])
+def test_mos_unit_outside_its_range_fails(mos):
+    with pytest.raises(ValueError):
+        gen_core.grounded_lines({"node": "u1", "units": 2, "fixed_off": 0, "mos": mos})
+
+
+def test_flipped_units_swap_their_plates():
+    lines = [line.split() for line in gen_core.floating_lines({"a": "v1", "b": "v2", "units": 3, "flipped": 1})
+             if not line.startswith("*")]
+    assert [line[1:3] for line in lines] == [["v1p", "v2p"], ["v1p", "v2p"], ["v2p", "v1p"],
+                                             ["v1n", "v2n"], ["v1n", "v2n"], ["v2n", "v1n"]]
+
+
+def test_flipped_beyond_units_fails():
+    with pytest.raises(ValueError):
+        gen_core.floating_lines({"a": "v1", "b": "v2", "units": 2, "flipped": 3})

@@ -1,4 +1,4 @@
-# bpf_cap and bpf_capf trim capacitor units
+# bpf_cap, bpf_capf and bpf_capm trim capacitor units
 
 ## 1. Design
 
@@ -31,7 +31,7 @@ The ports of bpf_capf are listed below in netlist order.
 
 ## 3. Characteristics
 
-A bpf_cap unit gives C(code) = 68.6 fF + 3.71 fF x (15 x 0.095 + 0.905 x code) per side. An open NMOS switch leaves 9.5 % of its bit's capacitance on the node. The LSB plate is made 0.7 % larger than the unit plate to balance its own switch residual, which is larger than that of the wider bits. A bpf_capf unit gives C_ab(code) = 73.6 fF + 3.34 fF x code. An open PMOS switch leaves no measurable coupling (0.02 % of its bit), but the switches load the b side with 30 fF at code 0 rising by 5.06 fF per code, which synth/gm_unit.toml passes on to the synthesis. The a side is left unloaded.
+A bpf_cap unit gives C(code) = 68.6 fF + 3.71 fF x (15 x 0.095 + 0.905 x code) per side. An open NMOS switch leaves 9.5 % of its bit's capacitance on the node. The LSB plate is made 0.7 % larger than the unit plate to balance its own switch residual, which is larger than that of the wider bits. A bpf_capf unit gives C_ab(code) = 73.6 fF + 3.34 fF x code. An open PMOS switch leaves no measurable coupling (0.02 % of its bit), but the switches load the b side with 30 fF at code 0 rising by 5.06 fF per code, which synth/gm_unit.toml passes on to the synthesis. Seen from the a side, an open bit keeps about 40 % of its plate through the switch junction to the n-well, so the a side gains only 1.98 fF a code and its largest step (7 to 8) lies 29 % above its mean step.
 
 The trim bench measures Im(Y)/w at 265 MHz at all 16 codes, on four units of each form and on node u2 of the synthesis with its real bpf_gm cells (15 driving, 6 reading), 24 bpf_cap units a side of which 12 have the fixed plate off, and estimated wire and clamp loads. Its figures at the three corners are given below (benches/trim.sp, schematic).
 
@@ -56,3 +56,53 @@ Both unit forms hold a span of 25 % or more in steps of 3.5 % or less at every c
 ## 4. Wiring in the level above
 
 Every unit of a node is instantiated separately, never with m=. Tie `fbot` of every unit to vssa. Tie `fixed` to the node side for the first `units - fixed_off` units of each node in design.json and to vssa for the rest. Connect `b` of each floating bank to the node named `b` in design.json (v2 for both C12 and C23), because the synthesis counts the switch load there.
+
+## 5. MOS trim unit bpf_capm
+
+bpf_capm is a grounded trim unit without a fixed part. Each of its 15 fingers is a cap_cmim plate (side `cside`) beside an NMOS gate capacitor (width `wcap`, L = 0.5 um, gate on the node, channel on the finger's bottom), and bit k holds 2^k fingers on one NMOS switch of 2^(k+1) fingers sized at 0.06 um per fF of finger capacitance. With the switch closed the MOS capacitor is inverted at Vgs = vcm. Both parameters are set per node, so that the bits carry MOS capacitance in the node's own share. A node's switched fraction then moves over corners with the node itself and no longer with cap_cmim alone, which is what holds its span and step inside the trim window.
+
+Its ports are listed below in netlist order.
+
+| Port | Direction | Function |
+|---|---|---|
+| a | inout | Node side |
+| t0, t1, t2, t3 | input | Trim bits, vdda switches the bit in |
+| vssa | supply | Ground, NMOS bulk and switch sources |
+
+An open switch leaves about 20 % of a MOS finger on the node (the channel's depletion and junction capacitance), against 9.5 % of a plate. This residual is untrimmed capacitance that moves against the MIM corner, so a node can take MOS bits only where it has fixed plate capacitance to give up. The trim bench measures four units of cside = 2 um and wcap = 2 um (benches/trim.sp, schematic).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bpf_capm mid-range (fF a unit) | 164.6 | 163.8 | 165.2 |
+| bpf_capm step (fF a code) | 15.71 | 15.90 | 15.46 |
+| Span over largest step R (7.5 for equal steps) | 7.44 | 7.42 | 7.44 |
+| Lowest bit Q | 82.7 | 68.8 | 81.4 |
+
+## 6. Node trim window
+
+Span and step of a node both scale with its switched fraction f = (C15 - C0) / C_mid. Both rows hold at every corner only if f_ss / f_ff is at most 3.5 R / 25, where R is the node's span over its largest step. With bits of cap_cmim alone, f follows the MIM corner by the node's untrimmed share p, the share that does not scale with cap_cmim (cells, loop, clamp, switch loads). The trim bench prints p, R and f of every node; p is measured by raising cap_carea and cap_cpara by 10 % and reading codes 0 and 15 again. Its figures for the committed design are given below (benches/trim.sp, schematic).
+
+| Node | p tt / ss_cold / ff_hot | R tt / ss_cold / ff_hot | f tt / ss_cold / ff_hot | Span (%) | Largest step (%) |
+|---|---|---|---|---|---|
+| V1 | 0.344 / 0.322 / 0.371 | 6.96 / 6.96 / 6.95 | 0.423 / 0.439 / 0.402 | 21.13 / 21.94 / 20.12 | 3.036 / 3.151 / 2.893 |
+| U1 | 0.283 / 0.261 / 0.310 | 7.40 / 7.41 / 7.39 | 0.505 / 0.521 / 0.485 | 25.24 / 26.03 / 24.27 | 3.411 / 3.512 / 3.286 |
+| V2 | 0.464 / 0.437 / 0.493 | 7.13 / 7.12 / 7.13 | 0.508 / 0.501 / 0.512 | 25.40 / 25.07 / 25.59 | 3.563 / 3.519 / 3.588 |
+| U2 | 0.217 / 0.199 / 0.240 | 7.40 / 7.41 / 7.39 | 0.519 / 0.531 / 0.504 | 25.95 / 26.55 / 25.19 | 3.507 / 3.582 / 3.411 |
+| V3 | 0.556 / 0.528 / 0.589 | 7.26 / 7.27 / 7.25 | 0.496 / 0.528 / 0.459 | 24.80 / 26.39 / 22.96 | 3.416 / 3.630 / 3.167 |
+| U3 | 0.160 / 0.147 / 0.177 | 7.40 / 7.41 / 7.39 | 0.504 / 0.512 / 0.494 | 25.22 / 25.62 / 24.72 | 3.409 / 3.457 / 3.347 |
+
+Every node but V2 has f_ss / f_ff above 1.036, the most that R = 7.40 allows, and V1 spans only 21 % because a third of its bank units are the a side of C12 (section 3). V2 takes the b side of both floating banks, whose switch junctions switch with the bits, so its f holds over corners (0.98) but its LSB is 5 % heavy.
+
+A candidate bank set, synth/design_trim.json, brings V1, V2, U1, U2 and U3 inside the window at every corner. Each of these nodes gets one bpf_capm a side, a fixed cap_cmim plate a side and new bpf_cap counts, and two of the four C12 units are turned round so that their switch side lies on V1. The node totals at code 6 are those of the synthesis. The sizes were found by superposing the measured 16-code curves of each unit form on the measured node curves at the three corners, and the trim bench confirms them within 0.01 %.
+
+| Node | bpf_cap units (fixed plates) | bpf_capm cside, wcap (um) | Plate (um) | Span tt / ss_cold / ff_hot (%) | Largest step tt / ss_cold / ff_hot (%) |
+|---|---|---|---|---|---|
+| V1 | 2 (0) | 1.68, 1.89 | 5.16 | 25.29 / 25.25 / 25.15 | 3.442 / 3.439 / 3.426 |
+| U1 | 12 (11) | 2.36, 4.01 | 4.22 | 25.49 / 25.71 / 25.15 | 3.412 / 3.447 / 3.367 |
+| V2 | 2 (0) | 2.78, 1.02 | 11.53 | 25.28 / 25.20 / 25.20 | 3.451 / 3.439 / 3.442 |
+| U2 | 25 (23) | 2.99, 3.89 | 5.80 | 25.53 / 25.79 / 25.16 | 3.418 / 3.448 / 3.371 |
+| V3 | 8 (0), unchanged | none | none | 24.80 / 26.39 / 22.96 | 3.416 / 3.630 / 3.167 |
+| U3 | 24 (21) | 1.27, 1.77 | 5.46 | 25.46 / 25.68 / 25.16 | 3.419 / 3.440 / 3.384 |
+
+V3 cannot be brought inside. Its cells are three quarters of its capacitance and it has no fixed plate left, so the residual of MOS bits finds no room (doc/failures.md, C7 and C8). The candidate is not taken into design.json, because at the fixed corner codes its nodes weigh 0.8 to 3 % more at ff_hot code 11 and the band there moves down (C6).
+

@@ -52,6 +52,15 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | C2 | First floating bank spanned 41% | A large open-switch residual was assumed, but the series switch leaves almost none | Fixed plate resized |
 | C3 | Floating bank loads its switch side with 30 to 106 fF a unit | PMOS width needed for a bit Q of 50 at ss_cold | The load is measured and carried onto v2 in the synthesis |
 | C4 | Node span 20.0% at ff_hot, step 3.71% at ss_cold (bench trim, every node) | A third to a half of each node is untrimmed cell capacitance, which does not follow cap_cmim's corner | Open: see `signoff/pending` |
+| C5 | V1 spans 21.1% with its largest step 7.8% above its mean (bench trim, tt) | A third of V1's bank units are the bit-plate side of C12, where an open PMOS switch keeps about 40% of its bit through the switch junction, so that side gives 1.98 fF a code instead of 3.34 and steps unevenly. The synthesis counts it as a clean bank, so V1 is also 2.5% heavier at code 6 than the synthesis set it | Open: two C12 units turned round in the candidate of C6 |
+
+The attempts below bring the nodes inside the trim window (span 25% or more and step 3.5% or less at every corner). Trim figures are the narrowest span and largest step of the nodes named, from bench trim on the schematic. Response figures are gain at 265 MHz, centre error and fractional bandwidth from bench ac at the corner's fixed code, against +0.55 dB, +0.40%, 45.3% (tt), +2.73 dB, -8.65%, 22.3% (ss_cold) and -1.80 dB, -0.62%, 44.1% (ff_hot) for the committed design.
+
+| No. | Change | tt | ss_cold | ff_hot | Result |
+|---|---|---|---|---|---|
+| C6 | V1, V2, U1, U2, U3 each get one bpf_capm a side (MOS bits in the node's own share), a sized fixed plate and new bpf_cap counts, and two of the four C12 units are turned round; node totals at code 6 held at the synthesis values (synth/design_trim.json) | trim: five nodes 25.28 to 25.54%, 3.41 to 3.45%; V3 24.80%, 3.42%. ac: +0.66 dB, +0.54%, 46.1% | trim: five nodes 25.20 to 25.79%, 3.44 to 3.45%; V3 26.39%, 3.63%. ac: +2.96 dB, +2.93%, 46.5% | trim: five nodes 25.15 to 25.20%, 3.37 to 3.44%; V3 22.96%, 3.17%. ac: -2.30 dB, -2.00%, 43.7% at code 11; -1.87 dB, +1.11%, 43.9% at code 10 | Five nodes meet both rows at every corner; V3 is unchanged and misses. Bits that no longer follow the MIM corner leave the nodes 0.8 to 3% heavier at ff_hot code 11, so the band falls there; at ss_cold the band recovers. Kept beside design.json, since ff_hot gets worse at its fixed code |
+| C7 | V3 alone: seven bpf_cap units and one bpf_capm (cside 1.14 um, wcap 0.4 um), on the bench trim deck of C6 | 24.98%, 3.43% | 26.41%, 3.62% | 23.28%, 3.20% | No gain. V3's cells are three quarters of its capacitance and it has no fixed plate, so an open MOS bit's 20% residual has no room: bits in V3's own share would need about 110 fF of residual where 42 fF is free |
+| C8 | V3 alone: C23 turned round (switch side and its junctions on V3), six bpf_cap units and a 1.21 um plate, on the bench trim deck of C6 | 24.57%, 3.34% | 25.74%, 3.50% | 23.16%, 3.15% | Step met at ss_cold; span still misses at tt and ff_hot, because the switch junctions also add 30 fF a unit of untrimmed capacitance at code 0 |
 
 ## 5. Synthesis and the filter
 
