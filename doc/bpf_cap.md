@@ -93,16 +93,15 @@ Span and step of a node both scale with its switched fraction f = (C15 - C0) / C
 
 Every node but V2 has f_ss / f_ff above 1.036, the most that R = 7.40 allows, and V1 spans only 21 % because a third of its bank units are the a side of C12 (section 3). V2 takes the b side of both floating banks, whose switch junctions switch with the bits, so its f holds over corners (0.98) but its LSB is 5 % heavy.
 
-A candidate bank set, synth/design_trim.json, brings V1, V2, U1, U2 and U3 inside the window at every corner. Each of these nodes gets one bpf_capm a side, a fixed cap_cmim plate a side and new bpf_cap counts, and two of the four C12 units are turned round so that their switch side lies on V1. The node totals at code 6 are those of the synthesis. The sizes were found by superposing the measured 16-code curves of each unit form on the measured node curves at the three corners, and the trim bench confirms them within 0.01 %.
+A candidate bank set, synth/design_trim.json, holds every node's largest step at 3.45 % or less and brings V1, V2, U1, U2 and U3 inside the window at every corner. Each node gets one bpf_capm a side, a fixed cap_cmim plate a side and new bpf_cap counts. Two of the four C12 units and the one C23 unit are turned round, so that their switch side, whose PMOS junctions switch with the bits, lies on V1 and V3. The node totals at code 6 are those of the synthesis, except V3, which keeps its present total. The sizes were found by superposing the measured 16-code curves of each unit form on the measured node curves at the three corners. The trim bench confirms them as given below (benches/trim.sp, schematic).
 
 | Node | bpf_cap units (fixed plates) | bpf_capm cside, wcap (um) | Plate (um) | Span tt / ss_cold / ff_hot (%) | Largest step tt / ss_cold / ff_hot (%) |
 |---|---|---|---|---|---|
 | V1 | 2 (0) | 1.68, 1.89 | 5.16 | 25.29 / 25.25 / 25.15 | 3.442 / 3.439 / 3.426 |
 | U1 | 12 (11) | 2.36, 4.01 | 4.22 | 25.49 / 25.71 / 25.15 | 3.412 / 3.447 / 3.367 |
-| V2 | 2 (0) | 2.78, 1.02 | 11.53 | 25.28 / 25.20 / 25.20 | 3.451 / 3.439 / 3.442 |
+| V2 | 3 (2) | 1.86, 2.89 | 5.10 | 25.36 / 25.16 / 25.46 | 3.431 / 3.406 / 3.446 |
 | U2 | 25 (23) | 2.99, 3.89 | 5.80 | 25.53 / 25.79 / 25.16 | 3.418 / 3.448 / 3.371 |
-| V3 | 8 (0), unchanged | none | none | 24.80 / 26.39 / 22.96 | 3.416 / 3.630 / 3.167 |
+| V3 | 1 (0) | 3.30, 0.15 | 2.06 | 24.25 / 25.48 / 22.87 | 3.281 / 3.446 / 3.096 |
 | U3 | 24 (21) | 1.27, 1.77 | 5.46 | 25.46 / 25.68 / 25.16 | 3.419 / 3.440 / 3.384 |
 
-V3 cannot be brought inside. Its cells are three quarters of its capacitance and it has no fixed plate left, so the residual of MOS bits finds no room (doc/failures.md, C7 and C8). The candidate is not taken into design.json, because at the fixed corner codes its nodes weigh 0.8 to 3 % more at ff_hot code 11 and the band there moves down (C6).
-
+V3 cannot be brought inside the span window. Its cells are three quarters of its capacitance at code 0 and it has no fixed plate left, so the residual of MOS bits finds no room and its switched fraction still falls by about 10 % from ss_cold to ff_hot (doc/failures.md, C7 to C9). The candidate is not taken into design.json, because at the fixed corner codes its nodes weigh 0.8 to 3 % more at ff_hot code 11 and the band there moves down (C6, C9).
