@@ -61,7 +61,7 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | C6 | V1, V2, U1, U2, U3 each get one bpf_capm a side (MOS bits in the node's own share), a sized fixed plate and new bpf_cap counts, and two of the four C12 units are turned round; node totals at code 6 held at the synthesis values | trim: five nodes 25.28 to 25.54%, 3.41 to 3.45%; V3 24.80%, 3.42%. ac: +0.66 dB, +0.54%, 46.1% | trim: five nodes 25.20 to 25.79%, 3.44 to 3.45%; V3 26.39%, 3.63%. ac: +2.96 dB, +2.93%, 46.5% | trim: five nodes 25.15 to 25.20%, 3.37 to 3.44%; V3 22.96%, 3.17%. ac: -2.30 dB, -2.00%, 43.7% at code 11; -1.87 dB, +1.11%, 43.9% at code 10 | Five nodes meet both rows at every corner; V3 is unchanged and misses. Bits that no longer follow the MIM corner leave the nodes 0.8 to 3% heavier at ff_hot code 11, so the band falls there; at ss_cold the band recovers. Not taken into design.json, since ff_hot gets worse at its fixed code |
 | C7 | V3 alone: seven bpf_cap units and one bpf_capm (cside 1.14 um, wcap 0.4 um), on the bench trim deck of C6 | 24.98%, 3.43% | 26.41%, 3.62% | 23.28%, 3.20% | No gain. V3's cells are three quarters of its capacitance and it has no fixed plate, so an open MOS bit's 20% residual has no room: bits in V3's own share would need about 110 fF of residual where 42 fF is free |
 | C8 | V3 alone: C23 turned round (switch side and its junctions on V3), six bpf_cap units and a 1.21 um plate, on the bench trim deck of C6 | 24.57%, 3.34% | 25.74%, 3.50% | 23.16%, 3.15% | Step met at ss_cold; span still misses at tt and ff_hot, because the switch junctions also add 30 fF a unit of untrimmed capacitance at code 0 |
-| C9 | C6 with C8's turned C23 unit, V3 rebuilt with one bpf_cap unit, one bpf_capm (cside 3.30 um, wcap 0.15 um) and a 2.06 um plate, V2 derived again (synth/design_trim.json) | trim: narrowest span 24.25% (V3), largest step 3.442%. ac: +0.66 dB, +0.55%, 46.1% | trim: 25.16%, 3.448%. ac: +3.01 dB, +3.09%, 46.4% | trim: 22.87% (V3), 3.446%. ac: -2.38 dB, -2.15%, 43.8% at code 11; -1.95 dB, +0.94%, 44.0% at code 10 | Step met by every node at every corner; span met by five nodes, V3 misses at tt and ff_hot. At ss_cold the band recovers (centre and bandwidth inside their limits), at ff_hot code 11 it falls as in C6. Kept beside design.json for a choice of the ff_hot code |
+| C9 | C6 with C8's turned C23 unit, V3 rebuilt with one bpf_cap unit, one bpf_capm (cside 3.30 um, wcap 0.15 um) and a 2.06 um plate, V2 derived again (synth/design_trim.json) | trim: narrowest span 24.25% (V3), largest step 3.442%. ac: +0.66 dB, +0.55%, 46.1% | trim: 25.16%, 3.448%. ac: +3.01 dB, +3.09%, 46.4% at code 2; +1.68 dB, -2.39%, 44.3% at code 3 | trim: 22.87% (V3), 3.446%. ac: -2.38 dB, -2.15%, 43.8% at code 11; -1.95 dB, +0.94%, 44.0% at code 10 | Step met by every node at every corner; span met by five nodes, V3 misses at tt and ff_hot. At ss_cold the band recovers (centre and bandwidth inside their limits), at ff_hot code 11 it falls as in C6. Kept beside design.json for a choice of the ff_hot code |
 
 ## 5. Synthesis and the filter
 
