@@ -29,7 +29,7 @@ TRIM_BAR = "t0b t1b t2b t3b"
 WIRE_TRUNK_FF = 10.0
 WIRE_STUB_FF = 1.5
 
-# Smallest cap_cmim side of the kit, and the range over which bpf_capm was characterised
+# Smallest cap_cmim side of the kit, and the range of sizes that bpf_capm takes
 PLATE_MIN_UM = 1.14
 CSIDE_UM = (1.14, 3.5)
 WCAP_UM = (0.15, 8.0)
