@@ -15,7 +15,7 @@
 
 
 * Trim code of each corner, as in the ac bench
-.param code = {corner_id == 1 ? 2 : corner_id == 2 ? 11 : 6}
+.param code = {corner_id == 1 ? 2 : corner_id == 2 ? 10 : 6}
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}

@@ -60,7 +60,7 @@ benches fix for each corner.
 |---|---|---|
 | tt | tt, 1.2 V, 27 C | 6 |
 | ss_cold | ss, 1.08 V, -20 C, passives wcs | 2 |
-| ff_hot | ff, 1.32 V, 85 C, passives bcs | 11 |
+| ff_hot | ff, 1.32 V, 85 C, passives bcs | 10 |
 
 ## 5. Electrical characteristics
 

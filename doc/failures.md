@@ -102,7 +102,7 @@ bench ac (or the same deck run by hand with the corner's model sections), each w
 | A1 | Whole-unit design, now synth/design_whole.json (gain +dB, centre %, FBW %) | +0.46, +0.11, 45.2 | +2.59, +1.35, 43.9 | -1.84, -0.90, 44.0 | Gain and FBW miss at both extremes |
 | A2 | rppd of about 460 ohm in series with each used bank unit, design not placed again | -2.11, -1.42, 40.6 | not run | -4.35, -1.88, 40.2 | Damping rises everywhere; the tt to ff_hot gap stays 2.2 dB, because the trim code cancels the resistor's R x C spread while the lag does not follow it |
 | A3 | Always-on NMOS (W 1 um, L 0.13 um) in series with each used fixed plate, design not placed again | -1.47, -0.69, 42.0 | -0.67, -1.83, 36.4 | -3.24, -1.22, 41.8 | The ss_cold to ff_hot spread falls from 4.4 to 2.6 dB, as the switch resistance moves the same way as the lag; FBW misses until the design is placed again with the switch modelled |
-| A4 | Half-unit design of the three-corner synthesis (63.5 units, gm_x12 of one half cell), placed again | +0.09, -1.80, 47.4 | +1.72, -0.04, 50.0 | -1.83, -3.41, 44.3 | Kept. The ss_cold peaking is gone, so bandwidth and centre are met there; gain misses by 0.22 dB at ss_cold and 0.33 dB at ff_hot, and bandwidth by 0.7 points at ff_hot. Model and bench agree within 0.1 dB |
+| A4 | Half-unit design of the three-corner synthesis (63.5 units, gm_x12 of one half cell), placed again, ff_hot at the synthesis's code 10 | +0.09, -1.80, 47.4 | +1.72, -0.04, 50.0 | -1.58, -0.40, 44.6 (code 11: -1.83, -3.41, 44.3) | Kept. The ss_cold peaking is gone, so bandwidth and centre are met there; gain misses by 0.22 dB at ss_cold and 0.08 dB at ff_hot, and bandwidth by 0.43 points at ff_hot. The spread of 3.3 dB is wider than the 3 dB window, so no gain setting meets both ends |
 
 A3 needs the synthesis to model the switch as a bank admittance jwC/(1 + jwRC) with R per corner, to score
 all three corners, and a new port on bpf_cap for the fixed plate's switch side.

@@ -193,17 +193,17 @@ The 63.5 units lie above the budget of 60 and draw about 5.1 mA. The banks per s
 
 The gain spread falls from 4.7 dB to 3.6 dB in the model, but the candidate still misses the gain limit at ss_cold and ff_hot and the bandwidth limit at ff_hot. Its p stays near 0.15 on the U nodes only. The ss_cold figures carry the model's ss_cold error of section 6, so the candidate must be run on the ac bench before it is placed. A lead that brings tt and ss_cold to the ff_hot gain takes 747 and 1081 ohm per unit of fixed plate with none at ff_hot, at bandwidths of 44.6, 45.2 and 44.7% (model, `--lead`).
 
-The design was then built and run on the ac bench (schematic, `signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`) at the same codes. The table below sets the bench beside the prediction.
+The design was then built and run on the ac bench (schematic, `signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`) at the same codes, 6, 2 and 10, which the benches now fix for the three corners. The table below sets the bench beside the prediction.
 
 | Figure | tt model | tt bench | ss_cold model | ss_cold bench | ff_hot model | ff_hot bench |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | +0.00 | +0.09 | +1.75 | +1.72 | -1.83 | -1.83 |
-| Fractional bandwidth (%) | 47.6 | 47.4 | 49.9 | 50.0 | 44.7 | 44.3 |
-| Centre error (%) | -0.69 | -1.80 | +2.10 | -0.04 | +0.09 | -3.41 |
-| Rejection at 50 MHz (dB) | 39.1 | 39.5 | 40.9 | 40.8 | 37.5 | 38.2 |
-| Rejection at 570 MHz (dB) | 44.0 | 44.3 | 42.1 | 43.1 | 45.0 | 45.3 |
+| Gain at 265 MHz (dB) | +0.00 | +0.09 | +1.75 | +1.72 | -1.83 | -1.58 |
+| Fractional bandwidth (%) | 47.6 | 47.4 | 49.9 | 50.0 | 44.7 | 44.6 |
+| Centre error (%) | -0.69 | -1.80 | +2.10 | -0.04 | +0.09 | -0.40 |
+| Rejection at 50 MHz (dB) | 39.1 | 39.5 | 40.9 | 40.8 | 37.5 | 38.7 |
+| Rejection at 570 MHz (dB) | 44.0 | 44.3 | 42.1 | 43.1 | 45.0 | 44.8 |
 
-The gain agrees within 0.1 dB at every corner. Against the whole-unit design the ss_cold band no longer peaks, so its bandwidth rises from 22.3% to 50.0% and its centre error from -8.7% to -0.04%. The gain still misses by 0.22 dB at ss_cold and 0.33 dB at ff_hot, and the bandwidth by 0.7 points at ff_hot.
+The gain agrees within 0.1 dB at tt and ss_cold and within 0.25 dB at ff_hot. Against the whole-unit design the ss_cold band no longer peaks, so its bandwidth rises from 22.3% to 50.0% and its centre error from -8.7% to -0.04%. The gain still misses by 0.22 dB at ss_cold and 0.08 dB at ff_hot, and the bandwidth by 0.43 points at ff_hot. At ff_hot the old code 11 gave -1.83 dB, -3.41% and 44.3%. At ss_cold, codes 1 and 3 move the centre to +4.29% and -4.14%, outside its limit, with gains of +2.15 and +1.27 dB.
 
 ## 9. Design rules
 
