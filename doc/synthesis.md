@@ -76,7 +76,7 @@ For every design the script prints, per corner at its code, the gain at 265 MHz,
 
 ## 4. Element values
 
-The committed design in `synth/design.json` is unchanged. It was placed with tt figures only, and its cells and banks are given below.
+The whole-unit design, kept as `synth/design_whole.json`, was placed with tt figures only. Its cells and banks are given below; the half-unit design that replaced it in `synth/design.json` is given in section 8.
 
 | Cell | From | To | Units | Sign |
 |---|---|---|---|---|
@@ -109,9 +109,9 @@ The capacitor banks per side are listed below.
 
 The input network per side is a 2.0 pF cap_cmim coupling capacitor (36.51 um x 36.51 um), a 122.6 fF gate shunt (9.04 um x 9.04 um) and a 4168 ohm rppd gate bias resistor to vcm (0.5 um x 8.015 um).
 
-## 5. Predicted response of the committed design
+## 5. Predicted response of the whole-unit design
 
-The response at each corner's trim code is given below (model with the table of section 2, `python3 synth/bpf_synth.py --design synth/design.json`). The model picks code 1 at ss_cold, where the ac bench runs code 2, and the table shows the bench's codes. The expected gain includes the calibration offset.
+The response at each corner's trim code is given below (model with the table of section 2, `python3 synth/bpf_synth.py --design synth/design_whole.json --out build/design_whole.json`). The model picks code 1 at ss_cold, where the ac bench runs code 2, and the table shows the bench's codes. The expected gain includes the calibration offset.
 
 | Figure | tt, code 6 | ss_cold, code 2 | ff_hot, code 11 |
 |---|---|---|---|
