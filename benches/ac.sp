@@ -88,9 +88,12 @@ let gain_db = db(v(outp) - v(outn))
 meas ac gain_265_db find gain_db at=265e6
 meas ac peak max gain_db from=150e6 to=450e6
 meas ac band_max max gain_db from=206.9e6 to=339.4e6
+* A mismatch sample or a far trim code can lose a band edge. The edges are in
+* the bench's may_fail, so such a run keeps its gain and peaking (mc_pass)
+* while its centre and bandwidth print no value.
 let edge_level = peak - 3
 meas ac f_low when gain_db=edge_level rise=1 from=100e6 to=265e6
-meas ac f_high when gain_db=edge_level fall=1 from=265e6 to=560e6
+meas ac f_high when gain_db=edge_level fall=1 from=$&f_low to=560e6
 
 let fc = sqrt(f_low*f_high)
 let fc_error_pct = (fc/265e6 - 1)*100
