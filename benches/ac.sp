@@ -87,13 +87,15 @@ ac lin 231 100e6 560e6
 let gain_db = db(v(outp) - v(outn))
 meas ac gain_265_db find gain_db at=265e6
 meas ac peak max gain_db from=150e6 to=450e6
+meas ac f_peak max_at gain_db from=150e6 to=450e6
 meas ac band_max max gain_db from=206.9e6 to=339.4e6
-* A mismatch sample or a far trim code can lose a band edge. The edges are in
-* the bench's may_fail, so such a run keeps its gain and peaking (mc_pass)
-* while its centre and bandwidth print no value.
+* A mismatch sample or a far trim code can lose a band edge. The edges are
+* sought on either side of the peak and listed in the bench's may_fail, so such
+* a run keeps its gain and peaking (mc_pass) while its centre and bandwidth
+* print no value.
 let edge_level = peak - 3
-meas ac f_low when gain_db=edge_level rise=1 from=100e6 to=265e6
-meas ac f_high when gain_db=edge_level fall=1 from=$&f_low to=560e6
+meas ac f_low when gain_db=edge_level rise=1 from=100e6 to=$&f_peak
+meas ac f_high when gain_db=edge_level fall=1 from=$&f_peak to=560e6
 
 let fc = sqrt(f_low*f_high)
 let fc_error_pct = (fc/265e6 - 1)*100
@@ -122,9 +124,10 @@ reset
 ac lin 251 100e6 600e6
 let gain_db = db(v(outp) - v(outn))
 meas ac peak_untrimmed max gain_db from=120e6 to=500e6
+meas ac f_peak_untrimmed max_at gain_db from=120e6 to=500e6
 let edge_untrimmed = peak_untrimmed - 3
-meas ac f_low_untrimmed when gain_db=edge_untrimmed rise=1 from=100e6 to=500e6
-meas ac f_high_untrimmed when gain_db=edge_untrimmed fall=1 from=$&f_low_untrimmed to=600e6
+meas ac f_low_untrimmed when gain_db=edge_untrimmed rise=1 from=100e6 to=$&f_peak_untrimmed
+meas ac f_high_untrimmed when gain_db=edge_untrimmed fall=1 from=$&f_peak_untrimmed to=600e6
 let fc_untrimmed_error_pct = (sqrt(f_low_untrimmed*f_high_untrimmed)/265e6 - 1)*100
 echo "fc_untrimmed_error_pct = $&fc_untrimmed_error_pct"
 .endc
