@@ -26,3 +26,23 @@ earlier 25 um plate, so the plate was widened to 26 um (doc/failures.md B9). The
 gain and bandwidth as it does at ff_hot, and the trim rows miss at every crossing as at the three corners;
 both are listed in signoff/pending. The unit's per-side gain, the bias and gmtrack figures and the buffer
 and clamp figures are in the file.
+
+## 2. Trim sweep
+
+The run of revision ee2910d gives the following at the code each corner runs at and its neighbours
+(bench ac, gain at 265 MHz, centre error, fractional bandwidth).
+
+| Corner | Code | Gain (dB) | Centre (%) | FBW (%) |
+|---|---|---|---|---|
+| tt | 5 | +0.45 | +1.79 | 47.6 |
+| tt | 6 | +0.09 | -1.80 | 47.4 |
+| ss_cold | 1 | +2.15 | +4.29 | 49.8 |
+| ss_cold | 2 | +1.72 | -0.04 | 50.0 |
+| ss_cold | 3 | +1.27 | -4.14 | 50.1 |
+| ff_hot | 9 | -1.34 | +2.72 | 44.8 |
+| ff_hot | 10 | -1.58 | -0.40 | 44.6 |
+
+One code moves the centre by 3.6 to 4.4%, so only one code a corner lies inside the centre window of
++-4% at ss_cold, and at most two elsewhere. The benches run each corner at the code that puts the centre
+nearest 265 MHz, as a user trims. At ff_hot code 9 would also meet the gain row, but not the bandwidth row.
+Far from its own code the band peaks (7.4 dB at tt code 15, 19 dB at ss_cold code 15) and loses gain.
