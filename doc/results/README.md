@@ -42,7 +42,7 @@ The run of revision ee2910d gives the following at the code each corner runs at 
 | ff_hot | 9 | -1.34 | +2.72 | 44.8 |
 | ff_hot | 10 | -1.58 | -0.40 | 44.6 |
 
-One code moves the centre by 3.6 to 4.4%, so only one code a corner lies inside the centre window of
-+-4% at ss_cold, and at most two elsewhere. The benches run each corner at the code that puts the centre
+One code moves the centre by 3 to 6%, more at the low codes. At ss_cold only code 2 lies inside the
+centre window of +-4%; at tt codes 5 and 6 do, and at ff_hot codes 9 to 11. The benches run each corner at the code that puts the centre
 nearest 265 MHz, as a user trims. At ff_hot code 9 would also meet the gain row, but not the bandwidth row.
 Far from its own code the band peaks (7.4 dB at tt code 15, 19 dB at ss_cold code 15) and loses gain.
