@@ -194,7 +194,7 @@ proc bpf::mos {type wf l nf x y args} {
         bpf::R m2 [expr {[lindex $ax 0] - 0.105}] [expr {$y - 0.105}] [expr {[lindex $ax end] + 0.105}] [expr {$y + 0.105}]
     }
     # B stripes down to the B bar
-    set by [expr {$y - $half - 0.38}]
+    set by [expr {$y - $half - ($half < 0.16 ? 0.5 : 0.38)}]
     if {[dict get $o yb] ne ""} { set by [dict get $o yb] }
     set bx {}
     for {set k 1} {$k < [llength $xs]} {incr k 2} { lappend bx [lindex $xs $k] }
