@@ -184,8 +184,21 @@ proc bpf::bank {name kind devs} {
     if {$kind eq "capf"} { bpf::R {*}[dict get $sites fixed_a] }
 
     bpf::pin a m4 0.5 $ya
-    for {set i 0} {$i < 4} {incr i} { bpf::pin [expr {$kind eq "cap" ? "t$i" : "t${i}b"}] m4 0.5 [lindex $trims $i] }
-    bpf::pin [expr {$kind eq "cap" ? "vssa" : "vdda"}] m1 0.5 [expr {$yr + 0.17}]
-    if {$kind eq "capf"} { bpf::pin b m5 $xl 2.5 }
-    return $sites
+    set buses [list a $ya]
+    for {set i 0} {$i < 4} {incr i} {
+        set n [expr {$kind eq "cap" ? "t$i" : "t${i}b"}]
+        bpf::pin $n m4 0.5 [lindex $trims $i]
+        lappend buses $n [lindex $trims $i]
+    }
+    set rail [expr {$kind eq "cap" ? "vssa" : "vdda"}]
+    bpf::pin $rail m1 0.5 [expr {$yr + 0.17}]
+    if {$kind eq "capf"} {
+        # b on its own Metal4 line under the trim lines, from the lane
+        set yb [expr {[lindex $trims 0] - 0.5}]
+        bpf::H m4 $yb 0 $W 0.24
+        bpf::via 4 $xl $yb h
+        bpf::pin b m4 0.5 $yb
+        lappend buses b $yb
+    }
+    return [dict merge $sites [dict create buses $buses rails [list $rail $yr]]]
 }

@@ -149,7 +149,9 @@ proc bpf::colcell {name rows buses {mims {}}} {
     }
     bpf::pin vssa m1 0.3 [expr {$yr + 0.17}]
     bpf::pin vdda m1 0.3 [expr {$yv + 0.17}]
-    return [dict create W [bpf::q $W] H [bpf::q $H]]
+    set bl {}
+    foreach n $buses { lappend bl $n $ybus($n) }
+    return [dict create W [bpf::q $W] H [bpf::q $H] buses $bl rails [list vssa $yr vdda $yv]]
 }
 
 # bpf_cmfb of a given unit count: sizes from its netlist

@@ -174,5 +174,7 @@ proc bpf::gm {name devs} {
 
     bpf::pin vssa m1 0.4 [expr {$yr + 0.17}]
     bpf::pin vdda m1 0.4 [expr {$yv + 0.17}]
-    return [dict create W $W H $H]
+    set buses {}
+    foreach n $ports { lappend buses $n $ybus($n) }
+    return [dict create W $W H $H buses $buses rails [list vssa $yr vdda $yv]]
 }
