@@ -27,7 +27,7 @@ GENERATED  := $(BUILD)/spice/bpf_pair.spice $(BUILD)/spice/bpf265_core.spice $(B
 
 all: build response
 
-build: netlists rtl spice
+build: netlists rtl spice layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -63,6 +63,42 @@ spice: $(GENERATED)
 $(GENERATED) &: spice/gen_core.py synth/design.json
 	@mkdir -p $(BUILD)/spice
 	$(PYTHON) spice/gen_core.py --out $(BUILD)/spice
+
+# ------------------------------------------------------------------------------
+# Layout of bpf_pair: Magic and the kit's device generators (layout/*.tcl)
+# ------------------------------------------------------------------------------
+# The drawing takes its instances and nets from the generated pair netlist and its
+# device sizes from the leaf netlists. The LVS schematic is the pair as drawn (no
+# estimated wire loads) with the leaves' subcircuits, their cparasitic loads left
+# out too: the extraction stands for all wiring.
+
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR   := $(BUILD)/layout
+PAIR_GDS     := $(LAYOUT_DIR)/bpf_pair.gds
+PAIR_LVS     := $(LAYOUT_DIR)/bpf_pair.lvs.spice
+PAIR_DRAWN   := $(BUILD)/spice/bpf_pair_drawn.spice
+PAIR_LEAVES  := bpf_gm bpf_cmfb bpf_cap bpf_capf bpf_clamp
+
+.PHONY: layout
+layout: $(PAIR_GDS) $(PAIR_LVS)
+
+$(PAIR_GDS): layout/bpf_pair.tcl layout/lib.tcl layout/cap.tcl layout/gm.tcl layout/col.tcl $(BUILD)/spice/bpf_pair.spice $(NETLISTS)
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $@
+	@BPF_PAIR=$(BUILD)/spice/bpf_pair.spice BPF_NETDIR=$(NETDIR) BPF_OUT=$(LAYOUT_DIR) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/bpf_pair.tcl >$(LAYOUT_DIR)/magic.log 2>&1 </dev/null || true
+	@grep -q '^BPF_PAIR written' $(LAYOUT_DIR)/magic.log && test -s $@ || { echo "magic wrote no $@ (see $(LAYOUT_DIR)/magic.log)"; rm -f $@; exit 1; }
+	@grep '^BPF_PAIR ' $(LAYOUT_DIR)/magic.log | head -1
+	@echo "layout   $@"
+
+$(PAIR_DRAWN): spice/gen_core.py synth/design.json
+	@mkdir -p $(dir $@)
+	$(PYTHON) spice/gen_core.py --drawn --out $(dir $@)
+
+$(PAIR_LVS): $(PAIR_DRAWN) $(addprefix $(NETDIR)/,$(addsuffix .spice,$(PAIR_LEAVES)))
+	@mkdir -p $(dir $@)
+	@{ cat $(PAIR_DRAWN); for leaf in $(PAIR_LEAVES); do grep -viE 'cparasitic|^\.end$$' $(NETDIR)/$$leaf.spice; done; } >$@
+	@echo "lvs      $@"
 
 # ------------------------------------------------------------------------------
 # Main job: typical response and its plot

@@ -150,12 +150,22 @@ proc trunk_key {n} {
 set signal {}
 foreach n $nets { if {$n ni $supplies} { lappend signal [list [trunk_key $n] $n] } }
 set signal [lsort -index 0 -dictionary $signal]
-set pitch 1.2
-set x 5.8
+# Each moving net (a node side or a loop line) gets a quiet trunk beside it, so
+# that no two moving trunks are neighbours: p and n couple to AC ground instead.
+set moving {}; set quiet {}
+foreach s $signal { if {[lindex $s 0 0] < 2} { lappend moving $s } else { lappend quiet $s } }
+set signal {}
+foreach s $moving {
+    lappend signal $s
+    if {[llength $quiet]} { lappend signal [lindex $quiet 0]; set quiet [lrange $quiet 1 end] }
+}
+set signal [concat $signal $quiet]
+set pitch 1.6
+set x 6.0
 foreach s $signal { set tx([lindex $s 1]) $x; set x [expr {$x + $pitch}] }
-set S [expr {$x + 4.4}]
-set tx(vssa,L) 1.0; set tx(vdda,L) 3.6
-set tx(vdda,R) [expr {$S - 3.6}]; set tx(vssa,R) [expr {$S - 1.0}]
+set S [expr {$x - $pitch + 6.0}]
+set tx(vssa,L) 1.0; set tx(vdda,L) 3.8
+set tx(vdda,R) [expr {$S - 3.8}]; set tx(vssa,R) [expr {$S - 1.0}]
 set gap 2.0
 
 # Two segments share a row unless a port line of the left (running right to its

@@ -175,7 +175,7 @@ proc bpf::cmfb {name devs units} {
         lassign [bpf::device $devs $cn] dn nodes model p
         lappend mims [list {*}$nodes [bpf::q [bpf::val [dict get $p w] $units]] [bpf::q [bpf::val [dict get $p l] $units]]]
     }
-    return [bpf::colcell $name $rows {nb vcm cmg outn outp} $mims]
+    return [bpf::colcell $name $rows {outp nb vcm outn cmg} $mims]
 }
 
 proc bpf::clamp {name devs} {
@@ -188,5 +188,5 @@ proc bpf::clamp {name devs} {
         if {[string match -nocase "*nmos" $model]} { lappend n $row } else { lappend p $row }
     }
     set rows [concat [lrange $n 0 3] ptap [lrange $n 4 end] $p]
-    return [bpf::colcell $name $rows {en hold cmg n p}]
+    return [bpf::colcell $name $rows {p en hold n cmg}]
 }

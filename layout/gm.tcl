@@ -113,14 +113,16 @@ proc bpf::gm {name devs} {
     }
 
     # --- port lines
-    set ports {nb cmg outp outn inn inp}
+    # the two sides of each port pair have a quiet line between them or a wide gap
+    set ports {outn cmg outp inn nb inp}
     set yb0 [expr {$yv + 0.9}]
-    foreach n $ports {
-        set ybus($n) [expr {$yb0 + 0.6 * [lsearch $ports $n]}]
+    set offs {0 0.6 1.2 2.1 2.7 3.3}
+    foreach n $ports off $offs {
+        set ybus($n) [expr {$yb0 + $off}]
         bpf::H m4 $ybus($n) 0 $W 0.3
         bpf::pin $n m4 0.4 $ybus($n)
     }
-    set H [bpf::q [expr {$ybus(inp) + 0.45}]]
+    set H [bpf::q [expr {$yb0 + [lindex $offs end] + 0.45}]]
 
     # --- risers (Metal3)
     # tail: the tail's A bar up to the pair's B bar
