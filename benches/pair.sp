@@ -13,7 +13,11 @@ bpf_pair pair: V1 to V2 transfer of the pair alone and its lower transmission ze
 *   zero_depth_db  |V2/V1| there
 *   v2_v1_265_db   |V2/V1| at 265 MHz
 
+* bpf_bias is no cell of this configuration, and xschem comments out the
+* .subckt line of its top cell, so the deck gives that line around its netlist.
+.subckt bpf_bias en_bias en_cells nb vcm vbg vcm_in vdda vssa
 .include ../build/netlist/bpf_bias.spice
+.ends bpf_bias
 .include ../spice/bpf_pair.spice
 
 * ------------------------------------------------------------------------------
