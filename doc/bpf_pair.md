@@ -68,7 +68,7 @@ their substrate ties next to their NMOS rows and their n-well ties over their PM
 | pex | 18959 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | pending: bench `rules` is not in this tree |
-| spec zero_low | missed: 124 to 127 MHz against 140 to 180 MHz |
+| spec zero_low | missed: 124 to 127 MHz against 140 to 180 MHz (signoff/pending) |
 
 The LVS schematic, `build/layout/bpf_pair.lvs.spice`, is the pair as drawn
 (`spice/gen_core.py --drawn`, without the estimated wire loads) with the leaves'
@@ -120,5 +120,10 @@ In the filter (`signoff sim signoff/bpf265.toml ac --corner tt`, code 6):
 
 With the drawn pair the response peaks at 178 MHz (+3.0 dB) and the upper -3 dB edge
 is not reached, so bench ac finds no centre or bandwidth: resonators 1 and 2 sit far
-below 265 MHz. The unit counts and trim of synth/design.json were sized for 32 to 40 fF
+below 265 MHz. At trim code 0, the least capacitance the banks give, the response peaks
+at 224 MHz (+7.1 dB) with -4.0 dB at 265 MHz, so the trim cannot bring the band back.
+With the drawn pair, `signoff run signoff/bpf265.toml` measures no ac figure at any
+corner, gives a settled tone gain of -10.5 dB at tt (bench wake), and its ss_cold wake
+run does not finish in 50 minutes; the whole run took 95 minutes on 8 cores (rows in
+signoff/pending). The unit counts and trim of synth/design.json were sized for 32 to 40 fF
 of wiring a node; the drawn pair needs the synthesis to take its extracted loads.
