@@ -14,7 +14,7 @@
 # Floorplan: a spine of vertical Metal5 trunks, one for each net, runs up the
 # middle. Instances that share all their nets abut in rows on either side, their
 # port lines (Metal4) and rails (Metal1) running into the spine, where each meets
-# its net's trunk by a via. Rows: the u banks above, the loops and clamps, the
+# its net's trunk by a via. Rows from the bottom: the u banks, the loops and clamps, the
 # transconductors, the v banks and the C12 units below. Two rows share a height
 # where no port line of the left meets another net's line of the right.
 
@@ -95,7 +95,7 @@ foreach i $insts {
 # Most units a row of each kind
 array set most {bpf_cap 10 bpf_capf 8 bpf_gm 11}
 proc netof {shared port} { return [dict get $shared $port] }
-# Rank in the floorplan, from the top: u banks, loops and clamps, transconductors, v banks, C12
+# Rank in the floorplan, from the bottom: u banks, loops and clamps, transconductors, v banks, C12
 proc rank {gk} {
     lassign $gk key shared
     switch -glob $key {
