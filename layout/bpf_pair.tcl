@@ -15,7 +15,7 @@
 # middle. Instances that share all their nets abut in rows on either side, their
 # port lines (Metal4) and rails (Metal1) running into the spine, where each meets
 # its net's trunk by a via. Rows from the bottom: the u banks, the loops and clamps, the
-# transconductors, the v banks and the C12 units below. Two rows share a height
+# transconductors, the v banks and the C12 units at the top. Two rows share a height
 # where no port line of the left meets another net's line of the right.
 
 set here [file dirname [file normalize [info script]]]
