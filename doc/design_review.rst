@@ -232,7 +232,8 @@ is named.
      - The 20 mV wake tone compressed the units and gear integration took a
        further 0.25 dB (``doc/failures.md`` T7). At 4 mV with the trapezoidal
        rule the two agree within 0.03 dB at tt (+0.44 against +0.46 dB) and
-       ss_cold (+2.57 against +2.60 dB).
+       ss_cold (+2.57 against +2.60 dB) on the whole-unit design, and at tt
+       on the half-unit design (+0.12 against +0.09 dB).
      - benches ``wake`` and ``ac``
 
 4. Second round
@@ -253,9 +254,14 @@ gives each case, what was built for it and the run that covers it.
      - Span and step both scale with a node's switched fraction, which
        follows the MIM corner by the node's untrimmed share p. Both trim rows
        hold only with p of about 0.15 or less and even steps.
-     - Open. V1 spans 21.1% at tt and steps 3.56%. The node figures p, R and
-       f are not printed by bench ``trim`` yet.
-     - bench ``trim`` (rows ``trim_span``, ``trim_step``, pending)
+     - Open. Bench ``trim`` prints p, R and f for each node and judges the
+       worst of each (rows ``trim_share``, stretch, ``trim_ratio`` and
+       ``trim_fraction``). On the half-unit design V1 spans 19.9% at tt with
+       R of 6.76, and p reaches 0.53 on V3. A MOS-capacitance trim unit,
+       bpf_capm, brought five nodes inside the window on the whole-unit
+       design but not V3 (``doc/failures.md`` C6 to C9).
+     - bench ``trim`` (rows ``trim_span``, ``trim_step``, ``trim_ratio``,
+       ``trim_fraction``, pending)
    * - S2
      - The 5x parasitic budget cannot be met on V1 and V3 once bpf_cmfb is
        counted.
