@@ -155,9 +155,9 @@ given below.
 
 The first circuit's netlists and benches were read against its measured
 figures. Each repair below names the run that covers it now. All figures are
-from the schematic, taken with ``signoff sim signoff/bpf265.toml BENCH
---corner CORNER`` on this revision unless a section of ``doc/failures.md``
-is named.
+from the schematic, from the last clean CI run or ``signoff sim
+signoff/bpf265.toml BENCH --corner CORNER`` on the half-unit design, unless
+the whole-unit design or a section of ``doc/failures.md`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -205,12 +205,12 @@ is named.
      - The input gates returned to vcm, so vcm also carried the input network
        at wake-up.
      - bpf_bias gives the input its own filtered tap, vcm_in. The bias bench
-       loads vcm as the filter does. Bias start-up 91.7, 142 and 50 ns.
+       loads vcm as the filter does. Bias start-up 93.5, 145.7 and 51.1 ns.
      - bench ``bias`` (row ``bias_startup``)
    * - D6
      - Bench cmfb judged two nodes that are not in the filter.
      - The loop margin is taken on each of the six real nodes with bpf_bias
-       in place, the worst printed: 49.6, 48.1 and 52.8 degrees.
+       in place, the worst printed: 48.6, 47.0 and 51.8 degrees.
      - bench ``cmfb`` (row ``cmfb_stability``)
    * - D7
      - The ac grid of 2.3% could read a sharp peak up to 3 dB low.
@@ -224,7 +224,8 @@ is named.
    * - D9
      - The servo of bpf_bias had no stability figure.
      - Its loop phase margin is printed and judged by the project's row
-       ``servo_stability``: 46.4, 53.3 and 45.8 degrees.
+       ``servo_stability``: 47.8, 54.6 and 47.1 degrees with the 26 um plate
+       (46.4, 53.3 and 45.8 with the earlier 25 um one).
      - bench ``bias``
    * - D10
      - Bench ac and bench wake disagreed on the 265 MHz gain by 0.6 to
@@ -233,7 +234,8 @@ is named.
        further 0.25 dB (``doc/failures.md`` T7). At 4 mV with the trapezoidal
        rule the two agree within 0.03 dB at tt (+0.44 against +0.46 dB) and
        ss_cold (+2.57 against +2.60 dB) on the whole-unit design, and at tt
-       on the half-unit design (+0.12 against +0.09 dB).
+       on the half-unit design (+0.12 against +0.09 dB at tt, +1.75 against
+       +1.72 dB at ss_cold, -1.55 against -1.58 dB at ff_hot).
      - benches ``wake`` and ``ac``
 
 4. Second round
@@ -272,7 +274,7 @@ gives each case, what was built for it and the run that covers it.
      - Cancelling most of the load conductance leaves so little that
        mismatch can turn a node negative.
      - Net conductance per side is judged on every node at three corners
-       (row ``node_conductance``: lowest 23.8, 11.8 and 47.6 uS, on V2) and on
+       (row ``node_conductance``: lowest 28.6, 14.1 and 57.0 uS) and on
        one unit over 40 mismatch samples at ss_cold (row
        ``unit_conductance``: lowest 0.54 uS). A second set of 40 samples
        (seeds 10001 to 10040) gave one unit at -0.13 uS, so N7 is not
