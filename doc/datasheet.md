@@ -69,33 +69,32 @@ code, with the 100 ohm differential source and 0.3 pF on each output. The corner
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz | differential output over source EMF | 0.46 | 2.59 | -1.84 | dB | ac |
-| Centre frequency error | after trim | 0.11 | 1.35 | -0.90 | % | ac |
-| Centre frequency error | code 7 | -3.4 | -16.1 | 12.1 | % | ac |
-| Fractional bandwidth | -3 dB edges against peak gain | 45.2 | 43.9 | 44.0 | % | ac |
-| Rejection | 50 MHz, against 265 MHz | 43.6 | 45.6 | 41.7 | dB | ac |
-| Rejection | 570 MHz, against 265 MHz | 45.9 | 46.4 | 44.9 | dB | ac |
-| In-band peaking | 206.9 to 339.4 MHz | 0.91 | 2.65 | 0.22 | dB | ac |
-| Settled tone gain | 265 MHz, 20 mV peak differential | -0.17 | 1.44 | -2.17 | dB | wake |
-| Wake-up time | pd release to ready and tone within 1 dB | 189 | 189 | 184 | ns | wake |
-| Supply power | active, all supplies | 7.54 | 5.36 | 10.35 | mW | wake |
-| Powered-down vdda current | larger of before release and 200 ns after re-entry | 0.083 | 0.009 | 2.72 | uA | wake |
-| Input-referred noise | 265 MHz, .noise | 19.0 | | | nV/rtHz | noise |
-| In-band IM3 | two tones of 100 mV peak differential | -14.0 | | | dBc | im3 |
-| Trim span, narrowest node | (C15 - C0)/(C15 + C0) | 21.1 | 22.2 | 20.0 | % | trim |
-| Trim step, largest of any node | of the mid-range capacitance | 3.56 | 4.04 | 3.58 | % | trim |
+| Gain at 265 MHz | differential output over source EMF | 0.09 | 1.72 | -1.58 | dB | ac |
+| Centre frequency error | after trim | -1.80 | -0.04 | -0.40 | % | ac |
+| Centre frequency error | code 7 | -5.2 | -17.4 | 9.5 | % | ac |
+| Fractional bandwidth | -3 dB edges against peak gain | 47.4 | 50.0 | 44.6 | % | ac |
+| Rejection | 50 MHz, against 265 MHz | 39.5 | 40.8 | 38.7 | dB | ac |
+| Rejection | 570 MHz, against 265 MHz | 44.3 | 43.1 | 44.8 | dB | ac |
+| Settled tone gain | 265 MHz, 4 mV peak differential | 0.12 | 1.75 | -1.55 | dB | wake |
+| Wake-up time | pd release to ready and tone within 1 dB | 184 | 208 | 184 | ns | wake |
+| Supply power | active, all supplies | 8.46 | | | mW | wake |
+| Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.09 | uA | wake |
+| Input-referred noise | 265 MHz, .noise | 21.6 | | | nV/rtHz | noise |
+| In-band IM3 | two tones of 100 mV peak differential | -10.8 | | | dBc | im3 |
+| Trim span, narrowest node | (C15 - C0)/(C15 + C0) | 19.9 | 20.7 | 18.8 | % | trim |
+| Trim step, largest of any node | of the mid-range capacitance | 3.68 | 3.63 | 3.70 | % | trim |
 
-The limits of the specification are met at tt for every row above but the trim rows and the stretch IM3 row.
-At ss_cold and ff_hot the gain, the bandwidth and the settled tone gain are outside their limits, because the
-response is sensitive to the 2.5 to 3.3 degree lag of the unit transconductor and to its output conductance,
-both of which move over corners. The linearity is poor: at 100 mV peak differential the internal U1 node swings
-three times the input, and the settled tone gain falls by about 4 dB, so the wake bench drives a 20 mV tone.
-Power at ff_hot exceeds 10 mW; the specification bounds power at tt only.
+The figures are those of the last clean CI run on the half-unit design. The limits of the specification are
+met at tt for every row above but the trim rows and the stretch IM3 row. At ss_cold the gain and the settled
+tone gain, and at ff_hot the gain, the settled tone gain and the bandwidth are outside their limits, because
+the response is sensitive to the lag of the unit transconductor and to its output conductance, both of which
+move over corners. The linearity is poor: a 20 mV tone already compresses the gain by 0.6 dB at tt, so the
+wake bench drives a 4 mV tone.
 
 ## 6. Verification
 
 Every figure in this datasheet is from the schematic in ngspice, with the kit's junction areas and
-estimated wire loads; no layout has been drawn or extracted. The whole macro runs with the sequencer as
+estimated wire loads. The pair bpf_pair is drawn (doc/bpf_pair.md) but not yet simulated in these runs. The whole macro runs with the sequencer as
 compiled SystemVerilog in d_cosim (bench wake) at tt, ss_cold and ff_hot. The filter core alone is judged
 in bench ac, with 40 fixed-seed mismatch samples at ss_cold. Each leaf cell has its own bench (gm, gmtrack,
 cmfb, bias, buf, clamp, trim), described in its note in this folder.
