@@ -54,8 +54,9 @@ reason in `signoff/pending`.
 | Span over largest step, worst node, own | 7.143 or more | 6.76 | 6.75 | 6.75 | trim | missed |
 | Switched fraction, worst node, own | 0.50 or more | 0.398 | 0.414 | 0.377 | trim | missed |
 
-The last clean CI run took 816 s on 8 cores and about 75 CPU-minutes (4,496 s of user time), within the
-30 minutes and 90 CPU-minutes aimed at. Its longest single runs are the three whole-macro transients of
+The last two clean CI runs, on the same design, took 816 s and 982 s on 8 cores, with 4,496 s and 5,457 s
+of user time (75 and 91 CPU-minutes): within the 30 minutes aimed at, and at the 90 CPU-minutes aimed at
+only in the first. The 40 mismatch samples of bench ac take most of it. Its longest single runs are the three whole-macro transients of
 bench wake; the tt one took 512 s when run alone (`signoff sim`), and in CI all three ended within
 11 minutes of the sign-off's start while sharing the cores.
 
