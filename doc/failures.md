@@ -91,6 +91,9 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | T6 | Transients at ss_cold ran 2 to 2.5 times longer than at tt (bench wake 26 min, tt 12 min) | With the SPARSE 1.3 solver the matrix factor took 89 s of a 215 s core transient at ss_cold against 10 s at tt, at the same iteration count | KLU for every analysis but .noise (`[spice] options`): the same core transient took 123 s at ss_cold, figures unchanged to five digits |
 | T7 | The wake tone gain sat 0.6 dB (tt), 1.2 dB (ss_cold) and 0.3 dB (ff_hot) below the 265 MHz gain of bench ac | A 20 mV differential tone already compresses the units' pairs: the same core transient gave +0.45 dB at 2 mV and -0.17 dB at 20 mV, against +0.46 dB in ac, at 10 ps and at 50 ps steps alike | Wake tone at 4 mV differential, integrated with the trapezoidal rule, because gear at 100 ps took a further 0.25 dB off: +0.44 dB at tt |
 | T8 | A centre met at ss_cold (+1.35%) came from a log grid of 2.3% that read the ss_cold peak 1 to 2 dB low, which put both -3 dB edges too far out | bench ac took peak and edges on its log sweep | Band on a 2 MHz linear grid: ss_cold reads a 5.2 dB peak, edges 216 and 269 MHz, centre -9.1%, FBW 22%; the centre row is listed open at ss_cold |
+| T9 | The trim sweep gave no figure at codes 13 to 15 (tt) and 0 to 3 (ff_hot), and 14 of 40 mismatch samples gave no value (bench ac) | The upper edge was sought from 265 MHz and the lower one below it, so a band lying wholly on one side lost an edge; the failed measure voided the whole run, gain and peaking too | Edges sought either side of the peak (max_at), edges and the figures built on them in the bench's may_fail: every code and sample now has a value, the nominal figures unchanged |
+| T10 | The planted fault crossed_m23 stopped applying after the core was regenerated, and CI failed on it | The patch carries netlist lines of the generated core, whose line numbers and counts move with every design | Patch rebuilt from the regenerated core; it must be rebuilt whenever synth/design.json changes |
+| T11 | The committed core stayed the old design after synth/design.json was replaced by a renamed file | git mv keeps the file's old time, so make saw the generated netlists as newer and did not rebuild them; the tests compared the stale build with the stale copy | Caught before landing by the bench figures; the design file was touched and the core regenerated. A clean clone rebuilds from scratch, so CI would have failed the rebuilt check |
 
 ## 7. Attempts on the corner response
 
