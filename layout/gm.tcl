@@ -73,8 +73,9 @@ proc bpf::gm {name devs} {
     bpf::via 1 [lindex $s 0] $y2 h
     bpf::via 1 [lindex $s 4] $y2 h
     bpf::R m2 [expr {[dict get [lindex $casc 0] x2] - 0.1}] [expr {$y2 - 0.105}] [expr {[lindex $s 4] + 0.145}] [expr {$y2 + 0.105}]
-    # d2: stripe 2 to the right cascode's first A stripe, on Metal2 lower down
-    set yd2 [expr {$y2 - 0.8}]
+    # d2: stripe 2 to the right cascode's first A stripe, on Metal2 above d1. A half
+    # cell's diffusion is too short for the line under d1, where the tail's via pads sit.
+    set yd2 [expr {$y2 + 0.45}]
     bpf::via 1 [lindex $s 2] $yd2 h
     set cR [lindex $casc 1]
     bpf::via 1 [dict get $cR x1] $yd2 h
@@ -106,12 +107,16 @@ proc bpf::gm {name devs} {
     bpf::R m1 [lindex [dict get [lindex $loads 0] gx] 0] [expr {$yg3 - 0.08}] [lindex [dict get [lindex $loads 1] gx] end] [expr {$yg3 + 0.08}]
     # vdda: the loads' A bars (sources) up to the rail at their outer A stripes;
     # with an odd finger count the last stripe is a drain
-    foreach d $loads {
+    # A stripe next to a cascode gate's stack to the rail shares that stack's via.
+    foreach d $loads side {-1 1} {
         set xs [dict get $d xs]
         set last [expr {[llength $xs] % 2 ? [llength $xs] - 1 : [llength $xs] - 2}]
+        set xg [expr {$cx + $side * ($xC - $chalf - 0.05)}]
         foreach x [list [lindex $xs 0] [lindex $xs $last]] {
             bpf::V m2 $x $y3 $yv 0.21
-            bpf::via 1 $x $yv v
+            if {abs($x - $xg) < 0.5} {
+                bpf::R m2 [expr {min($x, $xg) - 0.105}] [expr {$yv - 0.105}] [expr {max($x, $xg) + 0.105}] [expr {$yv + 0.105}]
+            } else { bpf::via 1 $x $yv v }
         }
     }
 
@@ -142,6 +147,8 @@ proc bpf::gm {name devs} {
     }
     # nb: from the tail's gate bar
     set xnb [expr {$cx + $xC + $chalf + 0.6}]
+    set ygt [dict get $tail yg]
+    bpf::R m1 [lindex [dict get $tail gx] end] [expr {$ygt - 0.08}] [expr {$xnb + 0.145}] [expr {$ygt + 0.08}]
     bpf::stack 1 3 $xnb [dict get $tail yg] v h
     bpf::V m3 $xnb [dict get $tail yg] $ybus(nb) 0.2
     bpf::via 3 $xnb $ybus(nb) v
@@ -159,6 +166,10 @@ proc bpf::gm {name devs} {
         bpf::R m1 [expr {min($x, $bx) - 0.145}] [expr {[dict get $c by] - 0.13}] [expr {max($x, $bx) + 0.145}] [expr {[dict get $c by] + 0.13}]
         bpf::stack 1 3 $x [dict get $c by] v
         bpf::stack 1 3 $x [dict get $d by] v
+        # an odd finger count leaves the left load's drain bar short of the riser
+        set lx [dict get $d xs]
+        set lb [lindex $lx [expr {[llength $lx] % 2 ? [llength $lx] - 2 : [llength $lx] - 1}]]
+        bpf::R m1 [expr {min($x, [lindex $lx 1]) - 0.145}] [expr {[dict get $d by] - 0.13}] [expr {max($x, $lb) + 0.145}] [expr {[dict get $d by] + 0.13}]
         bpf::V m3 $x [dict get $c by] $ybus($n) 0.2
         bpf::via 3 $x $ybus($n) v
     }

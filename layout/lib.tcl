@@ -187,11 +187,14 @@ proc bpf::mos {type wf l nf x y args} {
     if {![dict get $o noa]} {
         set ax {}
         for {set k 0} {$k < [llength $xs]} {incr k 2} { lappend ax [lindex $xs $k] }
+        # A narrow device's vias sit 30 nm low: at 0.28 um the generator's gate contacts
+        # come within 0.18 um of a centred via pad.
+        set ya [expr {$half < 0.16 ? $y - 0.03 : $y}]
         foreach xa $ax {
-            bpf::via 1 $xa $y h
-            if {$half < 0.16} { bpf::R m1 [expr {$xa - 0.13}] [expr {$y - 0.3}] [expr {$xa + 0.13}] [expr {$y + 0.105}] }
+            bpf::via 1 $xa $ya h
+            if {$half < 0.16} { bpf::R m1 [expr {$xa - 0.13}] [expr {$y - 0.3}] [expr {$xa + 0.13}] [expr {$ya + 0.105}] }
         }
-        bpf::R m2 [expr {[lindex $ax 0] - 0.105}] [expr {$y - 0.105}] [expr {[lindex $ax end] + 0.105}] [expr {$y + 0.105}]
+        bpf::R m2 [expr {[lindex $ax 0] - 0.105}] [expr {$ya - 0.105}] [expr {[lindex $ax end] + 0.105}] [expr {$ya + 0.105}]
     }
     # B stripes down to the B bar
     set by [expr {$y - $half - ($half < 0.16 ? 0.5 : 0.38)}]
