@@ -14,9 +14,10 @@
 # Floorplan: a spine of vertical Metal5 trunks, one for each net, runs up the
 # middle. Instances that share all their nets abut in rows on either side, their
 # port lines (Metal4) and rails (Metal1) running into the spine, where each meets
-# its net's trunk by a via. Rows from the bottom: the u banks, the loops and clamps, the
-# transconductors, the v banks and the C12 units at the top. Two rows share a height
-# where no port line of the left meets another net's line of the right.
+# its net's trunk by a via. Rows from the bottom: the u banks, the u loops and clamps,
+# the transconductors, the v clamps and loops, the v banks and the C12 units at the
+# top. Two rows share a height where no port line of the left meets another net's
+# line of the right.
 
 set here [file dirname [file normalize [info script]]]
 foreach f {lib.tcl cap.tcl gm.tcl col.tcl} { source [file join $here $f] }
@@ -96,17 +97,19 @@ foreach i $insts {
 # Most units a row of each kind
 array set most {bpf_cap 10 bpf_capf 8 bpf_gm 11 bpf_gmh 11}
 proc netof {shared port} { return [dict get $shared $port] }
-# Rank in the floorplan, from the bottom: u banks, loops and clamps, transconductors, v banks, C12
+# Rank in the floorplan, from the bottom: u banks, u loops and clamps, transconductors,
+# v clamps and loops, v banks, C12. Each node's cells then lie on one side of the
+# transconductors, so that its trunk ends there.
 proc rank {gk} {
     lassign $gk key shared
     switch -glob $key {
-        bpf_cap   { set a [netof $shared a]; return [expr {[string index $a 0] eq "u" ? 0 : 4}] }
-        bpf_cmfb* { return 1 }
-        bpf_clamp { return 2 }
+        bpf_cap   { set u [expr {[string index [netof $shared a] 0] eq "u"}]; return [expr {$u ? 0 : 6}] }
+        bpf_cmfb* { set u [expr {[string index [netof $shared outp] 0] eq "u"}]; return [expr {$u ? 1 : 5}] }
+        bpf_clamp { set u [expr {[string index [netof $shared p] 0] eq "u"}]; return [expr {$u ? 2 : 4}] }
         bpf_gm*   { return 3 }
-        bpf_capf  { return 5 }
+        bpf_capf  { return 7 }
     }
-    return 6
+    return 8
 }
 set segs {}
 foreach gk $groups {
@@ -119,7 +122,7 @@ foreach gk $groups {
         set size [expr {$n / $k + ($s < $n % $k ? 1 : 0)}]
         set a ""
         if {[dict exists $shared a]} { set a [dict get $shared a] }
-        # order: rank, the node's resonator (u2 above u1), segment, p before n
+        # order: rank, the node's resonator (u1 banks nearer the transconductors), segment, p before n
         set r [rank $gk]
         set res 0
         regexp {(\d+)[pn]$} $a -> res

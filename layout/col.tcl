@@ -101,8 +101,8 @@ proc bpf::colcell {name rows buses {mims {}}} {
     # --- port lines
     set yb0 [expr {$yv + 1.2}]
     foreach n $buses {
-        set ybus($n) [expr {$yb0 + 0.6 * [lsearch $buses $n]}]
-        bpf::H m4 $ybus($n) 0 $W 0.3
+        set ybus($n) [expr {$yb0 + 0.9 * [lsearch $buses $n]}]
+        bpf::H m4 $ybus($n) 0 $W 0.24
         bpf::pin $n m4 0.3 $ybus($n)
         if {[info exists col($n)]} {
             bpf::via 3 $col($n) $ybus($n) v
@@ -177,7 +177,8 @@ proc bpf::cmfb {name devs units} {
         lassign [bpf::device $devs $cn] dn nodes model p
         lappend mims [list {*}$nodes [bpf::q [bpf::val [dict get $p w] $units]] [bpf::q [bpf::val [dict get $p l] $units]]]
     }
-    return [bpf::colcell $name $rows {outp nb vcm outn cmg} $mims]
+    # each side between its loop line and a quiet line
+    return [bpf::colcell $name $rows {nb outp cmg outn vcm} $mims]
 }
 
 proc bpf::clamp {name devs} {
@@ -190,5 +191,5 @@ proc bpf::clamp {name devs} {
         if {[string match -nocase "*nmos" $model]} { lappend n $row } else { lappend p $row }
     }
     set rows [concat [lrange $n 0 3] ptap [lrange $n 4 end] $p]
-    return [bpf::colcell $name $rows {p en hold n cmg}]
+    return [bpf::colcell $name $rows {en p cmg n hold}]
 }

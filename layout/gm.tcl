@@ -124,10 +124,11 @@ proc bpf::gm {name devs} {
     # the two sides of each port pair have a quiet line between them or a wide gap
     set ports {outn cmg outp inn nb inp}
     set yb0 [expr {$yv + 0.9}]
-    set offs {0 0.6 1.2 2.1 2.7 3.3}
+    # 0.66 um gaps: at 0.3 um a line took 2 to 4 fF a unit from its neighbour
+    set offs {0 0.9 1.8 3.0 3.9 4.8}
     foreach n $ports off $offs {
         set ybus($n) [expr {$yb0 + $off}]
-        bpf::H m4 $ybus($n) 0 $W 0.3
+        bpf::H m4 $ybus($n) 0 $W 0.24
         bpf::pin $n m4 0.4 $ybus($n)
     }
     set H [bpf::q [expr {$yb0 + [lindex $offs end] + 0.45}]]
