@@ -154,19 +154,37 @@ proc trunk_key {n} {
 set signal {}
 foreach n $nets { if {$n ni $supplies} { lappend signal [list [trunk_key $n] $n] } }
 set signal [lsort -index 0 -dictionary $signal]
-# Each moving net (a node side or a loop line) gets a quiet trunk beside it, so
-# that no two moving trunks are neighbours: p and n couple to AC ground instead.
+# Ranks each net reaches, for the length of its trunk
+foreach s $segs {
+    set r [lindex $s 0 0]
+    set on [dict values [lindex $s 2]]
+    foreach m [lindex $s 3] { lappend on {*}[dict values [lindex $m 1]] }
+    foreach n [lsort -unique $on] {
+        if {![info exists lo($n)]} { set lo($n) $r; set hi($n) $r }
+        set lo($n) [expr {min($lo($n), $r)}]; set hi($n) [expr {max($hi($n), $r)}]
+    }
+}
+# Shields: the quiet trunks, longest first. Each node's p and n trunks have the
+# longest free one between them, and the next node stands a wider gap away; the
+# loop lines alternate with the shorter ones.
 set moving {}; set quiet {}
-foreach s $signal { if {[lindex $s 0 0] < 2} { lappend moving $s } else { lappend quiet $s } }
-set signal {}
-foreach s $moving {
+foreach s $signal { if {[lindex $s 0 0] < 2} { lappend moving $s } else { lappend quiet [list [expr {$lo([lindex $s 1]) - $hi([lindex $s 1])}] [lindex $s 1] $s] } }
+set quiet [lmap q [lsort -index 0 -integer [lsort -index 1 $quiet]] { lindex $q 2 }]
+set signal {}; set wide {}
+for {set k 0} {$k < [llength $moving]} {incr k} {
+    set s [lindex $moving $k]
     lappend signal $s
-    if {[llength $quiet]} { lappend signal [lindex $quiet 0]; set quiet [lrange $quiet 1 end] }
+    set node [expr {[lindex $s 0 0] == 0}]
+    if {[llength $quiet] && (!$node || [lindex $s 0 3] == 0)} { lappend signal [lindex $quiet 0]; set quiet [lrange $quiet 1 end] }
+    if {$node && [lindex $s 0 3] == 1} { lappend wide [lindex $s 1] }
 }
 set signal [concat $signal $quiet]
 set pitch 1.6
 set x 6.0
-foreach s $signal { set tx([lindex $s 1]) $x; set x [expr {$x + $pitch}] }
+foreach s $signal {
+    set tx([lindex $s 1]) $x
+    set x [expr {$x + ([lindex $s 1] in $wide ? 2 * $pitch : $pitch)}]
+}
 set S [expr {$x - $pitch + 6.0}]
 set tx(vssa,L) 1.0; set tx(vdda,L) 3.8
 set tx(vdda,R) [expr {$S - 3.8}]; set tx(vssa,R) [expr {$S - 1.0}]
@@ -302,7 +320,7 @@ foreach net $supplies {
 foreach s $signal {
     set net [lindex $s 1]
     set ys_all [lsort -real [dict get $reach $net]]
-    bpf::V m5 $tx($net) [expr {[lindex $ys_all 0] - 0.5}] [expr {[lindex $ys_all end] + 0.5}] 0.6
+    bpf::V m5 $tx($net) [expr {[lindex $ys_all 0] - 0.5}] [expr {[lindex $ys_all end] + 0.5}] 0.4
     if {$net in $pair_ports} { bpf::pin $net m5 $tx($net) [expr {[lindex $ys_all end] + 0.2}] }
 }
 
