@@ -193,8 +193,9 @@ proc bpf::bank {name kind devs} {
     set rail [expr {$kind eq "cap" ? "vssa" : "vdda"}]
     bpf::pin $rail m1 0.5 [expr {$yr + 0.17}]
     if {$kind eq "capf"} {
-        # b on its own Metal4 line under the trim lines, from the lane
-        set yb [expr {[lindex $trims 0] - 0.5}]
+        # b on its own Metal4 line under the trim lines, from the lane, 0.66 um clear
+        # of t0b: at 0.26 um that line took 4 fF of each unit's b side
+        set yb [expr {[lindex $trims 0] - 0.9}]
         bpf::H m4 $yb 0 $W 0.24
         bpf::via 4 $xl $yb h
         bpf::pin b m4 0.5 $yb
