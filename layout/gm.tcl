@@ -147,7 +147,8 @@ proc bpf::gm {name devs} {
         bpf::stack 1 3 $x [dict get $d by] v
     }
     # nb: from the tail's gate bar
-    set xnb [expr {$cx + $xC + $chalf + 0.6}]
+    # 0.8 um clear of the outp riser, which it runs beside for the cell's height
+    set xnb [expr {$cx + $xC + $chalf + 1.05}]
     set ygt [dict get $tail yg]
     bpf::R m1 [lindex [dict get $tail gx] end] [expr {$ygt - 0.08}] [expr {$xnb + 0.145}] [expr {$ygt + 0.08}]
     bpf::stack 1 3 $xnb [dict get $tail yg] v h
