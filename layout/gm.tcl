@@ -124,8 +124,9 @@ proc bpf::gm {name devs} {
     # the two sides of each port pair have a quiet line between them or a wide gap
     set ports {outn cmg outp inn nb inp}
     set yb0 [expr {$yv + 0.9}]
-    # 0.66 um gaps: at 0.3 um a line took 2 to 4 fF a unit from its neighbour
-    set offs {0 0.9 1.8 3.0 3.9 4.8}
+    # 0.66 um gaps, 1.56 um between the outputs and the inputs: at 0.3 um a line
+    # took 2 to 4 fF a unit from its neighbour
+    set offs {0 0.9 1.8 3.6 4.5 5.4}
     foreach n $ports off $offs {
         set ybus($n) [expr {$yb0 + $off}]
         bpf::H m4 $ybus($n) 0 $W 0.24

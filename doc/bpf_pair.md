@@ -8,7 +8,7 @@ drawn in Magic with the IHP SG13G2 kit's own device generators. `make layout` bu
 ![bpf_pair layout](plots/bpf_pair_layout.png)
 
 Rendered from `build/layout/bpf_pair.gds` by KLayout (active, poly, Metal1 to Metal5,
-MIM and TopMetal1 shown). The drawing is 477.2 um x 729.5 um (348,150 um²).
+MIM and TopMetal1 shown). The drawing is 477.2 um x 733.1 um (349,870 um²).
 
 ## Floorplan
 
@@ -61,10 +61,10 @@ Each transistor comes from `sg13g2::sg13_lv_nmos` or `sg13_lv_pmos` (through
 
 | Cell | Size (um) | Drawing |
 |---|---|---|
-| bpf_gm | 16.4 x 22.5 | tail XM0 over the vssa ties; input pair XM1/XM2 as one four-finger row ABBA about the shared tail, a dummy with its own diffusion at each end (gate, source and drain on vssa); cascodes XM3/XM4 either side; loads XM5/XM6 in one n-well under the vdda ties; six Metal4 port lines 0.24 um wide at 0.9 um pitch, outn, cmg, outp, then inn, nb, inp |
-| bpf_gmh | 16.0 x 20.9 | bpf_gm at half width: a 6-finger tail, 1.75 um pair fingers and 3-finger loads, drawn by the same procedure |
+| bpf_gm | 16.4 x 23.1 | tail XM0 over the vssa ties; input pair XM1/XM2 as one four-finger row ABBA about the shared tail, a dummy with its own diffusion at each end (gate, source and drain on vssa); cascodes XM3/XM4 either side; loads XM5/XM6 in one n-well under the vdda ties; six Metal4 port lines 0.24 um wide at 0.9 um pitch, outn, cmg, outp, then 1.8 um higher inn, nb, inp; the nb riser 0.8 um clear of the outp riser |
+| bpf_gmh | 16.0 x 21.6 | bpf_gm at half width: a 6-finger tail, 1.75 um pair fingers and 3-finger loads, drawn by the same procedure |
 | bpf_cap | 20.9 x 26.5 | the 1, 2, 4, 8 unit MIMs in a 4 x 4 common-centroid array (C4 on the checkerboard, C3 and C2 about the centre, C1 and a dummy on the last pair), a dummy column each side, all under one TopMetal1 top plate; each group's bottom plates on its own Metal4 line, a Metal2 collector above its switch; the fixed MIM above the array |
-| bpf_capf | 21.6 x 28.6 | the same array, PMOS switches to b in an n-well, the fixed MIM between a and b |
+| bpf_capf | 21.6 x 28.7 | the same array, PMOS switches to b in an n-well, the fixed MIM between a and b; the b line 0.66 um clear of t0b |
 | bpf_cmfb | 21.3 to 30.5 x 47.3 to 49.0 | one device a row and one Metal3 column a net, one cell for each unit count (7.5, 9, 11.5, 15); port lines nb, outp, cmg, outn, vcm at 0.9 um pitch, so that each side lies between its loop line and a quiet line; the two MIMs over the port lines on one bottom plate (cmg) |
 | bpf_clamp | 11.7 x 47.1 | one device a row, one column a net, as bpf_cmfb; port lines en, p, cmg, n, hold |
 
@@ -85,16 +85,16 @@ build/signoff_pair` on the present design (synth/design.json, half units).
 |---|---|
 | drc | 0 markers, the kit's KLayout deck (main and extra rules) |
 | lvs | match: every device, size and port (netgen, after Magic's extraction) |
-| pex | 20741 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
+| pex | 20652 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
-| spec zero_low | missed: 118 MHz at tt and ss_cold, 121 MHz at ff_hot, against 140 to 180 MHz (signoff/pending) |
+| spec zero_low | missed: 119 MHz at tt and ss_cold, 121 MHz at ff_hot, against 140 to 180 MHz (signoff/pending) |
 
 The LVS schematic, `build/layout/bpf_pair.lvs.spice`, is the pair as drawn
 (`spice/gen_core.py --drawn`, without the estimated wire loads) with the leaves'
 subcircuits, their cparasitic loads left out too. The layout takes 7 s to build,
-`signoff extract layout/bpf_pair.toml bpf_pair` 35 s, and the whole run 4 minutes 16 s
-on two jobs (drc 53 s, lvs 39 s, pex 40 s, bench pair and rules 212 s, the fault 42 s).
+`signoff extract layout/bpf_pair.toml bpf_pair` 35 s, and the whole run 4 minutes 8 s
+on two jobs (drc 62 s, lvs 40 s, pex 40 s, benches pair and rules 207 s, the fault 40 s).
 
 ## Extracted figures
 
@@ -104,9 +104,9 @@ same run, on the extracted pair.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Lower transmission zero (MHz) | 118 | 118 | 121 |
-| Zero depth (dB) | -45.6 | -43.9 | -49.1 |
-| \|V2/V1\| at 265 MHz (dB) | -2.92 | -2.82 | -2.63 |
+| Lower transmission zero (MHz) | 119 | 119 | 121 |
+| Zero depth (dB) | -45.4 | -43.9 | -48.9 |
+| \|V2/V1\| at 265 MHz (dB) | -2.60 | -2.47 | -2.31 |
 
 Wiring capacitance on each node side is listed below (fF, from `signoff extract
 layout/bpf_pair.toml bpf_pair`). Loop lines are the cm_ nets, inner nets the bank units'
@@ -114,29 +114,30 @@ bottom plates and the cells' own inner nodes.
 
 | Side | Total | To quiet nets | To its other side | To other nodes | To loop lines | To inner nets |
 |---|---|---|---|---|---|---|
-| v1p | 518 | 194 | 11 | 21 | 24 | 268 |
-| v1n | 526 | 185 | 11 | 38 | 24 | 268 |
-| v2p | 518 | 267 | 12 | 24 | 60 | 155 |
-| v2n | 555 | 282 | 12 | 51 | 55 | 155 |
-| u1p | 809 | 305 | 8 | 12 | 43 | 441 |
-| u1n | 805 | 295 | 8 | 15 | 46 | 441 |
-| u2p | 828 | 331 | 14 | 12 | 31 | 439 |
-| u2n | 820 | 312 | 14 | 20 | 34 | 440 |
+| v1p | 519 | 194 | 12 | 21 | 24 | 268 |
+| v1n | 517 | 180 | 12 | 32 | 24 | 268 |
+| v2p | 497 | 245 | 12 | 24 | 60 | 155 |
+| v2n | 505 | 241 | 12 | 41 | 56 | 156 |
+| u1p | 798 | 297 | 8 | 9 | 44 | 441 |
+| u1n | 800 | 294 | 8 | 11 | 45 | 441 |
+| u2p | 821 | 326 | 15 | 9 | 32 | 439 |
+| u2n | 815 | 312 | 15 | 14 | 34 | 440 |
 
-gen_core's estimate was 32.5 to 40 fF a side. Only 43 to 75 fF a side lies outside the
+gen_core's estimate was 32.5 to 40 fF a side. Only 42 to 68 fF a side lies outside the
 leaf cells (trunks, port lines and straps): the same nets extracted in each leaf alone
-and summed over the instances give 451 to 765 fF a side. A bank unit couples about
+and summed over the instances give 431 to 759 fF a side. A bank unit couples about
 15 fF to its own bottom plates (TopMetal1 edges over the 0.6 um Metal5 margins that
 MIM.c asks round each 1.52 um plate) and about 5 fF to ground, and the 28 units of a u
 node give 622 fF a side. A C12 unit adds about 22 fF on each of its sides, 174 to 182 fF
-a node, and a transconductor output 7 to 9 fF a unit. The coupling from v1 to v2 (19 fF
+a node, and a transconductor output 7.4 to 8.0 fF a unit. The coupling from v1 to v2 (19 fF
 a side) is mostly the C12 units' own plates, in parallel with C12.
 
 The half-unit pair was first drawn with the floorplan and cells of the whole-unit one,
 and gave 546 to 887 fF a side (p to n 10 to 25 fF, to the loop lines 26 to 86 fF). The
-v loops and clamps above the transconductors, the 0.9 um port-line pitch, shielded p
-and n trunks and 0.4 um signal trunks took 28 to 69 fF off each side, p to n coupling
-to 8 to 14 fF and loop-line coupling to 24 to 60 fF. The trunk pitch alone moves little:
+v loops and clamps above the transconductors, the wider port-line pitch in the cells,
+shielded p and n trunks, 0.4 um signal trunks and the moved C12 b line and nb riser took
+27 to 113 fF off each side, p to n coupling to 8 to 15 fF and loop-line coupling to 24 to
+60 fF. The trunk pitch alone moves little:
 at 3.2 um in place of 1.6 um the totals changed by -3 to +25 fF, because the port lines
 grow with the spine.
 

@@ -119,5 +119,5 @@ The rows below were met on the drawn pair bpf_pair (layout/), with the check tha
 | L1 | LVS failed on the half-unit pair: 795 NMOS against 796, 104 PMOS against 100, v1n short of a gate and cm_v1, cm_u2 on extra PMOS gates (`signoff extract`) | bpf_gmh was drawn by the bpf_gm procedure, whose risers were placed for the whole cell's 13-finger tail, 3.5 um pair fingers and 6-finger loads. With 6 tail fingers the nb riser fell past the tail's gate bar, the d2 line under d1 ran into the tail's and a dummy's via pads (tail and d2 on vssa), and with 3 load fingers the left load's drain bar ended short of the outn riser | Tail gate bar drawn out to the nb riser, d2 line placed above d1, each load's drain bar drawn to its riser; the leaf cells then match their netlists apart from the shorted dummies |
 | L2 | 12 Metal1 area (M1.d), 4 Metal1 spacing (M1.b) and 4 Via1 spacing (V1.b) markers in bpf_gmh (check drc) | The lone via pads of L1, and a 3-finger load puts a source stripe 0.05 um from the cascode gate's via stack to vdda | L1's fixes, and that stripe joins the stack's Metal2 pad instead of taking its own via |
 | L3 | 8 Metal1 spacing (M1.b) markers in bpf_cmfb at 7.5 units (check drc) | The cross pair's fingers are 0.28 um wide (7.5 x 0.3 um over 8 fingers), and at that width the kit generator's gate contacts come 0.175 um from a centred Via1 pad | The drain vias of every device under 0.32 um are drawn 30 nm low |
-| L4 | Wiring 546 to 887 fF a side on the half-unit pair against the 32 to 40 fF the synthesis took (`signoff extract`) | Only 51 to 96 fF a side lies outside the leaf cells (trunks, port lines, straps); the rest is the cells' own: a bank unit couples about 15 fF to its own bottom plates and 5 fF to ground, a C12 unit about 22 fF on each side, a transconductor output 11 fF a unit | Partly: v loops and clamps above the transconductors, 0.9 um port-line pitch in bpf_gm and the column cells, shielded and narrower trunks give 518 to 828 fF a side; the synthesis must take the extracted loads |
-| L5 | The lower zero of the drawn pair is 118 to 121 MHz against 140 to 180 MHz (bench pair, three corners) | L4: the unit counts and trim were sized for 32 to 40 fF of wiring a node | Open until the synthesis places the design with the extracted loads |
+| L4 | Wiring 546 to 887 fF a side on the half-unit pair against the 32 to 40 fF the synthesis took (`signoff extract`) | Only 51 to 96 fF a side lies outside the leaf cells (trunks, port lines, straps); the rest is the cells' own: a bank unit couples about 15 fF to its own bottom plates and 5 fF to ground, a C12 unit about 22 fF on each side, a transconductor output 11 fF a unit | Partly: v loops and clamps above the transconductors, 0.9 um port-line pitch in bpf_gm and the column cells, shielded and narrower trunks, the C12 b line and the nb riser moved give 497 to 821 fF a side; the synthesis must take the extracted loads |
+| L5 | The lower zero of the drawn pair is 119 to 121 MHz against 140 to 180 MHz (bench pair, three corners) | L4: the unit counts and trim were sized for 32 to 40 fF of wiring a node | Open until the synthesis places the design with the extracted loads |
