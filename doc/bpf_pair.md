@@ -128,18 +128,17 @@ leaf cells (trunks, port lines and straps): the same nets extracted in each leaf
 and summed over the instances give 431 to 759 fF a side. A bank unit couples about
 15 fF to its own bottom plates (TopMetal1 edges over the 0.6 um Metal5 margins that
 MIM.c asks round each 1.52 um plate) and about 5 fF to ground, and the 28 units of a u
-node give 622 fF a side. A C12 unit adds about 22 fF on each of its sides, 174 to 182 fF
-a node, and a transconductor output 7.4 to 8.0 fF a unit. The coupling from v1 to v2 (19 fF
-a side) is mostly the C12 units' own plates, in parallel with C12.
+node give 622 fF a side. The 8 C12 units give 174 fF a side on v1 and 162 fF on v2, and
+a transconductor output takes 7.4 to 8.0 fF a unit. The coupling from v1 to v2 (19 fF a
+side) is mostly the C12 units' own plates, in parallel with C12.
 
 The half-unit pair was first drawn with the floorplan and cells of the whole-unit one,
 and gave 546 to 887 fF a side (p to n 10 to 25 fF, to the loop lines 26 to 86 fF). The
 v loops and clamps above the transconductors, the wider port-line pitch in the cells,
 shielded p and n trunks, 0.4 um signal trunks and the moved C12 b line and nb riser took
 27 to 113 fF off each side, p to n coupling to 8 to 15 fF and loop-line coupling to 24 to
-60 fF. The trunk pitch alone moves little:
-at 3.2 um in place of 1.6 um the totals changed by -3 to +25 fF, because the port lines
-grow with the spine.
+60 fF. The trunk pitch alone moves little: at 3.2 um in place of 1.6 um the totals
+changed by -3 to +25 fF, because the port lines grow with the spine.
 
 The zero stays far below its window, as with the whole-unit pair (124 to 127 MHz):
 the unit counts and trim were sized for 32 to 40 fF of wiring a node, so the drawn pair
