@@ -14,9 +14,10 @@
 # Floorplan: a spine of vertical Metal5 trunks, one for each net, runs up the
 # middle. Instances that share all their nets abut in rows on either side, their
 # port lines (Metal4) and rails (Metal1) running into the spine, where each meets
-# its net's trunk by a via. Rows from the bottom: the u banks, the loops and clamps, the
-# transconductors, the v banks and the C12 units at the top. Two rows share a height
-# where no port line of the left meets another net's line of the right.
+# its net's trunk by a via. Rows from the bottom: the u banks, the u loops and clamps,
+# the transconductors, the v clamps and loops, the v banks and the C12 units at the
+# top. Two rows share a height where no port line of the left meets another net's
+# line of the right.
 
 set here [file dirname [file normalize [info script]]]
 foreach f {lib.tcl cap.tcl gm.tcl col.tcl} { source [file join $here $f] }
@@ -96,17 +97,19 @@ foreach i $insts {
 # Most units a row of each kind
 array set most {bpf_cap 10 bpf_capf 8 bpf_gm 11 bpf_gmh 11}
 proc netof {shared port} { return [dict get $shared $port] }
-# Rank in the floorplan, from the bottom: u banks, loops and clamps, transconductors, v banks, C12
+# Rank in the floorplan, from the bottom: u banks, u loops and clamps, transconductors,
+# v clamps and loops, v banks, C12. Each node's cells then lie on one side of the
+# transconductors, so that its trunk ends there.
 proc rank {gk} {
     lassign $gk key shared
     switch -glob $key {
-        bpf_cap   { set a [netof $shared a]; return [expr {[string index $a 0] eq "u" ? 0 : 4}] }
-        bpf_cmfb* { return 1 }
-        bpf_clamp { return 2 }
+        bpf_cap   { set u [expr {[string index [netof $shared a] 0] eq "u"}]; return [expr {$u ? 0 : 6}] }
+        bpf_cmfb* { set u [expr {[string index [netof $shared outp] 0] eq "u"}]; return [expr {$u ? 1 : 5}] }
+        bpf_clamp { set u [expr {[string index [netof $shared p] 0] eq "u"}]; return [expr {$u ? 2 : 4}] }
         bpf_gm*   { return 3 }
-        bpf_capf  { return 5 }
+        bpf_capf  { return 7 }
     }
-    return 6
+    return 8
 }
 set segs {}
 foreach gk $groups {
@@ -119,7 +122,7 @@ foreach gk $groups {
         set size [expr {$n / $k + ($s < $n % $k ? 1 : 0)}]
         set a ""
         if {[dict exists $shared a]} { set a [dict get $shared a] }
-        # order: rank, the node's resonator (u2 above u1), segment, p before n
+        # order: rank, the node's resonator (u1 banks nearer the transconductors), segment, p before n
         set r [rank $gk]
         set res 0
         regexp {(\d+)[pn]$} $a -> res
@@ -151,19 +154,37 @@ proc trunk_key {n} {
 set signal {}
 foreach n $nets { if {$n ni $supplies} { lappend signal [list [trunk_key $n] $n] } }
 set signal [lsort -index 0 -dictionary $signal]
-# Each moving net (a node side or a loop line) gets a quiet trunk beside it, so
-# that no two moving trunks are neighbours: p and n couple to AC ground instead.
+# Ranks each net reaches, for the length of its trunk
+foreach s $segs {
+    set r [lindex $s 0 0]
+    set on [dict values [lindex $s 2]]
+    foreach m [lindex $s 3] { lappend on {*}[dict values [lindex $m 1]] }
+    foreach n [lsort -unique $on] {
+        if {![info exists lo($n)]} { set lo($n) $r; set hi($n) $r }
+        set lo($n) [expr {min($lo($n), $r)}]; set hi($n) [expr {max($hi($n), $r)}]
+    }
+}
+# Shields: the quiet trunks, longest first. Each node's p and n trunks have the
+# longest free one between them, and the next node stands a wider gap away; the
+# loop lines alternate with the shorter ones.
 set moving {}; set quiet {}
-foreach s $signal { if {[lindex $s 0 0] < 2} { lappend moving $s } else { lappend quiet $s } }
-set signal {}
-foreach s $moving {
+foreach s $signal { if {[lindex $s 0 0] < 2} { lappend moving $s } else { lappend quiet [list [expr {$lo([lindex $s 1]) - $hi([lindex $s 1])}] [lindex $s 1] $s] } }
+set quiet [lmap q [lsort -index 0 -integer [lsort -index 1 $quiet]] { lindex $q 2 }]
+set signal {}; set wide {}
+for {set k 0} {$k < [llength $moving]} {incr k} {
+    set s [lindex $moving $k]
     lappend signal $s
-    if {[llength $quiet]} { lappend signal [lindex $quiet 0]; set quiet [lrange $quiet 1 end] }
+    set node [expr {[lindex $s 0 0] == 0}]
+    if {[llength $quiet] && (!$node || [lindex $s 0 3] == 0)} { lappend signal [lindex $quiet 0]; set quiet [lrange $quiet 1 end] }
+    if {$node && [lindex $s 0 3] == 1} { lappend wide [lindex $s 1] }
 }
 set signal [concat $signal $quiet]
 set pitch 1.6
 set x 6.0
-foreach s $signal { set tx([lindex $s 1]) $x; set x [expr {$x + $pitch}] }
+foreach s $signal {
+    set tx([lindex $s 1]) $x
+    set x [expr {$x + ([lindex $s 1] in $wide ? 2 * $pitch : $pitch)}]
+}
 set S [expr {$x - $pitch + 6.0}]
 set tx(vssa,L) 1.0; set tx(vdda,L) 3.8
 set tx(vdda,R) [expr {$S - 3.8}]; set tx(vssa,R) [expr {$S - 1.0}]
@@ -299,7 +320,7 @@ foreach net $supplies {
 foreach s $signal {
     set net [lindex $s 1]
     set ys_all [lsort -real [dict get $reach $net]]
-    bpf::V m5 $tx($net) [expr {[lindex $ys_all 0] - 0.5}] [expr {[lindex $ys_all end] + 0.5}] 0.6
+    bpf::V m5 $tx($net) [expr {[lindex $ys_all 0] - 0.5}] [expr {[lindex $ys_all end] + 0.5}] 0.4
     if {$net in $pair_ports} { bpf::pin $net m5 $tx($net) [expr {[lindex $ys_all end] + 0.2}] }
 }
 
