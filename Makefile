@@ -27,7 +27,7 @@ GENERATED  := $(BUILD)/spice/bpf_pair.spice $(BUILD)/spice/bpf265_core.spice $(B
 
 all: build response
 
-build: netlists rtl spice layout
+build: netlists rtl spice layout pex
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -79,8 +79,11 @@ PAIR_LVS     := $(LAYOUT_DIR)/bpf_pair.lvs.spice
 PAIR_DRAWN   := $(BUILD)/spice/bpf_pair_drawn.spice
 PAIR_LEAVES  := bpf_gm bpf_gmh bpf_cmfb bpf_cap bpf_capf bpf_clamp
 
-.PHONY: layout
+PAIR_PEX     := $(LAYOUT_DIR)/bpf_pair.pex.spice
+
+.PHONY: layout pex
 layout: $(PAIR_GDS) $(PAIR_LVS)
+pex: $(PAIR_PEX)
 
 $(PAIR_GDS): layout/bpf_pair.tcl layout/lib.tcl layout/cap.tcl layout/gm.tcl layout/col.tcl $(BUILD)/spice/bpf_pair.spice $(NETLISTS)
 	@mkdir -p $(LAYOUT_DIR)
@@ -99,6 +102,12 @@ $(PAIR_LVS): $(PAIR_DRAWN) $(addprefix $(NETDIR)/,$(addsuffix .spice,$(PAIR_LEAV
 	@mkdir -p $(dir $@)
 	@{ cat $(PAIR_DRAWN); for leaf in $(PAIR_LEAVES); do grep -viE 'cparasitic|^\.end$$' $(NETDIR)/$$leaf.spice; done; } >$@
 	@echo "lvs      $@"
+
+# signoff extract writes Magic's flat netlist only where the layout matches.
+$(PAIR_PEX): $(PAIR_GDS) $(PAIR_LVS) scripts/pex_merge.py
+	@rm -f $@ $(BUILD)/extracted/bpf_pair.spice
+	$(SIGNOFF) extract signoff/bpf_pair.toml bpf_pair -D pex=
+	$(PYTHON) scripts/pex_merge.py $(BUILD)/extracted/bpf_pair.spice --out $@
 
 # ------------------------------------------------------------------------------
 # Main job: typical response and its plot
