@@ -101,6 +101,41 @@ $(PAIR_LVS): $(PAIR_DRAWN) $(addprefix $(NETDIR)/,$(addsuffix .spice,$(PAIR_LEAV
 	@echo "lvs      $@"
 
 # ------------------------------------------------------------------------------
+# Extracted loads of the drawn pair, back into the synthesis
+# ------------------------------------------------------------------------------
+# Each round extracts the drawn pair and reads its loads. Where they moved by
+# PAIR_WITHIN percent or more against those the design took, the design is placed
+# again on the new loads and rebuilt, and the layout follows it. The loads file
+# is replaced only in a round that places the design, so that it stays the one
+# synth/design.json names.
+
+PAIR_LOADS     := synth/pair_loads.toml
+PAIR_EXTRACTED := $(BUILD)/extracted/bpf_pair.spice
+PAIR_ROUNDS    := 4
+PAIR_WITHIN    := 5
+PAIR_SYNTH     := --half --jobs 2
+
+.PHONY: pair-loads
+pair-loads: build
+	@for round in $$(seq 1 $(PAIR_ROUNDS)); do \
+	  echo "== pair-loads round $$round"; \
+	  $(SIGNOFF) extract layout/bpf_pair.toml bpf_pair || exit 1; \
+	  $(PYTHON) scripts/pair_loads.py $(PAIR_EXTRACTED) --out $(BUILD)/pair_loads.toml \
+	    --previous $(PAIR_LOADS) --within $(PAIR_WITHIN); \
+	  status=$$?; \
+	  if [ $$status -eq 0 ]; then echo "pair-loads: the design holds its loads (round $$round)"; exit 0; fi; \
+	  [ $$status -eq 3 ] || exit 1; \
+	  cp $(BUILD)/pair_loads.toml $(PAIR_LOADS); \
+	  $(PYTHON) synth/bpf_synth.py $(PAIR_SYNTH) --replace --pair-loads $(PAIR_LOADS) \
+	    >$(BUILD)/pair_loads_round$$round.log 2>&1 || { echo "synthesis failed, see $(BUILD)/pair_loads_round$$round.log"; exit 1; }; \
+	  grep -E 'kept|^wrote|units moved' $(BUILD)/pair_loads_round$$round.log; \
+	  touch synth/design.json; \
+	  $(MAKE) --no-print-directory build || exit 1; \
+	  cp $(GENERATED) spice/; \
+	done; \
+	echo "pair-loads: the loads still move after $(PAIR_ROUNDS) rounds"; exit 1
+
+# ------------------------------------------------------------------------------
 # Main job: typical response and its plot
 # ------------------------------------------------------------------------------
 

@@ -43,15 +43,20 @@ UNIT_BUDGET      = 60        # transconductor units, about 4.8 mA of the 10 mW
 HERE = pathlib.Path(__file__).resolve().parent
 TABLE = HERE / "unit_figures.toml"
 ESTIMATES = HERE / "estimates.toml"
+PAIR_LOADS = HERE / "pair_loads.toml"
 
 
 # ==============================================================================
 # Figures
 # ==============================================================================
 
-def load(table=TABLE, estimates=ESTIMATES):
-    """Cell figures of every corner, with the estimates and the calibration."""
-    return network.read_figures(table, estimates)
+def load(table=TABLE, estimates=ESTIMATES, pair_loads="present"):
+    """Cell figures of every corner, with the estimates, the calibration and the
+    drawn pair's extracted loads: synth/pair_loads.toml where it is present, a
+    given file, or none for None."""
+    if pair_loads == "present":
+        pair_loads = PAIR_LOADS if PAIR_LOADS.exists() else None
+    return network.read_figures(table, estimates, pair_loads)
 
 
 def build(design, figs, corner="tt", code=CODE_MID, lead_tau=0.0):
@@ -176,7 +181,8 @@ def fit_prototype():
 # ==============================================================================
 
 def unit_step(cap):
-    return cap["c_lsb_f"] * (1 - cap["residual_share"])
+    """Mean step of one bank unit."""
+    return (bank_capacitance(cap, 15, False) - bank_capacitance(cap, 0, False)) / 15
 
 
 def in_steps(value, quantum):
@@ -233,8 +239,11 @@ CAP_NAMES = ("v1", "v2", "v3", "u1", "u2", "u3", "c12", "c23")
 
 def floating_estimate(node_caps, figs):
     """Floating banks in fractional units, for the side loads while fitting."""
-    per_unit = bank_capacitance(figs["tt"]["floating"], CODE_TT)
-    return [{"a": a, "b": b, "units": node_caps[key] / per_unit} for a, b, key in FLOATING]
+    result = []
+    for a, b, key in FLOATING:
+        per_unit = bank_capacitance(network.floating_bank(figs["tt"], {"a": a, "b": b}), CODE_TT)
+        result.append({"a": a, "b": b, "units": node_caps[key] / per_unit})
+    return result
 
 
 def fit_caps(cells, node_caps, figs, iterations=40):
@@ -261,13 +270,20 @@ def fit_caps(cells, node_caps, figs, iterations=40):
 WINDOW = (3.34, 3.47)
 
 
-def node_options(total, parasitic, floating_units, b_units, figs):
+def node_options(name, total, parasitic, floating, figs):
     """Every (units, fixed_off) that keeps a node's step inside the window."""
-    cap_g = figs["tt"]["ground"]
-    cap_f = figs["tt"]["floating"]
-    b_step = b_units * cap_f["b_ground_step_f"]
-    float_mid = floating_units * (bank_capacitance(cap_f, 0) + bank_capacitance(cap_f, 15)) / 2 + 7.5 * b_step
-    float_step = floating_units * unit_step(cap_f) + b_step
+    cap_g = network.node_bank(figs["tt"], name)
+    b_step = float_mid = float_step = 0.0
+    for item in floating:
+        if name not in (item["a"], item["b"]):
+            continue
+        cap_f = network.floating_bank(figs["tt"], item)
+        if name == item["b"]:
+            b_step += item["units"] * cap_f["b_ground_step_f"]
+        float_mid += item["units"] * (bank_capacitance(cap_f, 0) + bank_capacitance(cap_f, 15)) / 2
+        float_step += item["units"] * unit_step(cap_f)
+    float_mid += 7.5 * b_step
+    float_step += b_step
     switched_mid = (bank_capacitance(cap_g, 0, False) + bank_capacitance(cap_g, 15, False)) / 2
     options = []
     top = int(2 * total / (cap_g["c_fixed_f"] + switched_mid)) + 12
@@ -285,17 +301,15 @@ def node_options(total, parasitic, floating_units, b_units, figs):
 
 def quantise(cells, node_caps, figs):
     """Design dictionary with every capacitance in bank units, nearest values."""
-    per_unit = bank_capacitance(figs["tt"]["floating"], CODE_TT)
     floating = []
     for a, b, key in FLOATING:
+        per_unit = bank_capacitance(network.floating_bank(figs["tt"], {"a": a, "b": b}), CODE_TT)
         floating.append({"a": a, "b": b, "units": max(1, int(round(node_caps[key] / per_unit)))})
     probe = Network(FILTER_NODES, cells, {}, [], "v3", **network.load_figures(figs["tt"], cells, floating))
     parasitic = probe.parasitic()
     ground = []
     for name in FILTER_NODES:
-        attached = sum(item["units"] for item in floating if name in (item["a"], item["b"]))
-        b_units = sum(item["units"] for item in floating if name == item["b"])
-        options = node_options(node_caps[name], parasitic[name], attached, b_units, figs)
+        options = node_options(name, node_caps[name], parasitic[name], floating, figs)
         if not options:
             raise ValueError(f"no bank realises node {name}")
         at_code, count, omitted = min(options, key=lambda option: abs(option[0] / node_caps[name] - 1))
@@ -453,9 +467,21 @@ def legal(design, figs, quantum=1.0):
     for name in FILTER_NODES:
         values, _ = network.node_trim(design, figs["tt"], name)
         _, step = span_and_step(values)
+        if "bit_on_f" in network.node_bank(figs["tt"], name):
+            step = mean_step(values)
         if not WINDOW[0] <= step <= WINDOW[1]:
             return False
     return True
+
+
+def mean_step(values):
+    """Mean step over mid range, in percent.
+
+    A drawn node is held to its mean step, because the wiring onto the bits'
+    bottom plates is not binary weighted and no unit count moves the ratio of
+    its largest step to its mean.
+    """
+    return (values[15] - values[0]) / 15 / ((values[0] + values[15]) / 2) * 100
 
 
 def candidates(proto, figs, quantum=1.0):
@@ -887,12 +913,49 @@ def compare_bench(design, figs, bench, log=print):
     return rows
 
 
+def wire_source(figs):
+    """Where the wire loads of the design came from, for design.json."""
+    pair = figs.get("pair")
+    estimate = "synth/estimates.toml, 10 fF a node side and 1.5 fF a unit pin"
+    if pair is None:
+        return {"all_nodes": estimate}
+    source = pair["source"]
+    return {"v1_u1_v2_u2": {"file": relative(source["file"]), "extracted": source.get("extracted"),
+                            "sha256": source.get("sha256"), "run": source.get("run")},
+            "v3_u3": estimate}
+
+
+def relative(path):
+    path = pathlib.Path(path).resolve()
+    try:
+        return str(path.relative_to(HERE.parent))
+    except ValueError:
+        return str(path)
+
+
+def pair_counts(design, figs, log=print):
+    """Bank units of the drawn nodes against those of the extraction the loads came from."""
+    pair = figs.get("pair")
+    if pair is None:
+        return True
+    moved = []
+    for item in design["ground"]:
+        node = pair["nodes"].get(item["node"])
+        if node is not None and node["bank_units"] != item["units"]:
+            moved.append(f"{item['node']} {node['bank_units']} -> {item['units']}")
+    if moved:
+        log("bank units moved from the extracted pair (" + ", ".join(moved) + "): build, extract and run again")
+    return not moved
+
+
 def write_design(design, figs, summary, path):
     output = {
         "generated_by": "synth/bpf_synth.py",
         "note": "Generated file. Edit synth/estimates.toml, make unit-table or the script and run it again.",
+        "wire_loads": wire_source(figs),
         "unit_figures": {"source": "synth/unit_figures.toml",
-                         **{corner: figs[corner] for corner in CORNERS}},
+                         **{corner: {key: value for key, value in figs[corner].items() if key != "pair"}
+                            for corner in CORNERS}},
         "transconductors": [{key: cell[key] for key in ("name", "from", "to", "units", "sign")}
                             for cell in design["cells"]],
         "grounded": design["ground"],
@@ -953,6 +1016,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Synthesise the bpf265 element values.")
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--estimates", default=str(ESTIMATES))
+    parser.add_argument("--pair-loads", default=str(PAIR_LOADS),
+                        help="extracted loads of the drawn pair, taken when the file exists")
+    parser.add_argument("--estimated-wires", action="store_true",
+                        help="leave the extracted loads out and take the wire estimate on every node")
     parser.add_argument("--out", default=str(HERE / "design.json"))
     parser.add_argument("--design", help="report on an existing design.json instead of searching")
     parser.add_argument("--half", action="store_true", help="quantise the cells in half units")
@@ -964,9 +1031,13 @@ def main(argv=None):
     parser.add_argument("--lead", help="lead resistances per unit of fixed plate to study, ohm, comma separated")
     args = parser.parse_args(argv)
 
-    figs = load(args.table, args.estimates)
+    pair_loads = None
+    if not args.estimated_wires and pathlib.Path(args.pair_loads).exists():
+        pair_loads = args.pair_loads
+    figs = load(args.table, args.estimates, pair_loads)
     quantum = 0.5 if args.half else 1.0
-    print(f"cell figures: {args.table}, estimates: {args.estimates}")
+    print(f"cell figures: {args.table}, estimates: {args.estimates}, "
+          f"wire loads of v1, u1, v2, u2: {pair_loads or 'estimate'}")
     out = pathlib.Path(args.out)
     if args.design:
         design = read_design(args.design)
@@ -974,6 +1045,7 @@ def main(argv=None):
         _, best = synthesise(figs, quantum, jobs=args.jobs)
         design = set_gain(best[2], figs, quantum)
     summary = report(design, figs)
+    pair_counts(design, figs)
     bench = read_bench(args.estimates)
     if bench and same_cells(design, bench):
         compare_bench(design, figs, bench)

@@ -20,6 +20,8 @@ CODE_MID     = 7
 FILTER_NODES = ("v1", "v2", "v3", "u1", "u2", "u3")
 CORNERS      = ("tt", "ss_cold", "ff_hot")
 FLOATING     = (("v1", "v2", "c12"), ("v3", "v2", "c23"))
+PAIR_NODES   = ("v1", "u1", "v2", "u2")
+BITS         = 4
 
 # ==============================================================================
 # Figures per corner
@@ -33,7 +35,7 @@ CELL_KEYS = ("g_unit_s", "g_out_side_s", "lag_deg", "c_in_f", "c_out_f",
 GROUND_KEYS   = ("c_fixed_f", "c_lsb_f", "residual_share", "r_switch_lsb_ohm")
 FLOATING_KEYS = ("c_fixed_f", "c_lsb_f", "residual_share", "r_switch_lsb_ohm",
                  "a_ground_f", "b_ground_f", "b_ground_step_f")
-ESTIMATE_KEYS = ("c_couple_f", "wire_node_f", "wire_pin_f")
+ESTIMATE_KEYS = ("c_couple_f", "wire_node_f", "wire_pin_f", "bit_bottom_f")
 SIGNED_KEYS   = ("lag_deg", "residual_share", "gain_offset_db")
 OPTIONAL_KEYS = ("lead_r_ohm",)
 
@@ -55,11 +57,13 @@ def _load(path):
         return path, tomllib.load(handle)
 
 
-def read_figures(table_path, estimates_path):
+def read_figures(table_path, estimates_path, pair_path=None):
     """Per-corner cell figures from the generated table, with the wire and input estimates.
 
     Returns {corner: {key: value, "ground": {...}, "floating": {...}}} and the
-    calibration and source notes under "calibration" and "source".
+    calibration and source notes under "calibration" and "source". With
+    pair_path every corner also carries the drawn pair's extracted loads under
+    "pair", which replace the wire estimate on v1, u1, v2 and u2.
     """
     table_path, table = _load(table_path)
     estimates_path, estimates = _load(estimates_path)
@@ -91,7 +95,143 @@ def read_figures(table_path, estimates_path):
                 raise ValueError(f"{table_path}: [corner.{corner}.{form}] residual_share out of range")
         figures_.update(common)
         result[corner] = figures_
+    if pair_path is not None:
+        pair = read_pair_loads(pair_path)
+        result["pair"] = pair
+        for corner in CORNERS:
+            result[corner]["pair"] = pair
     return result
+
+
+# ==============================================================================
+# Extracted loads of the drawn pair
+# ==============================================================================
+
+SIDE_KEYS = ("total_f", "quiet_f", "cell_inner_f", "other_side_f", "float_switch_f", "other_bank_f")
+BIT_KEYS  = ("bank_bit_f", "bank_bottom_f", "float_bit_f", "float_bottom_f")
+
+
+def _side_row(sides, side, path):
+    row = sides.get(side)
+    if row is None:
+        raise KeyError(f"{path}: no [side.{side}] table")
+    result = {}
+    for key in SIDE_KEYS:
+        value = row.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{path}: [side.{side}] {key} is missing or not a capacitance")
+        result[key] = float(value)
+    for key in ("bank_units", "float_units"):
+        value = row.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise ValueError(f"{path}: [side.{side}] {key} is missing or not a count")
+        result[key] = value
+    for key in BIT_KEYS:
+        value = row.get(key)
+        if (not isinstance(value, list) or len(value) != BITS
+                or any(isinstance(item, bool) or not isinstance(item, (int, float)) or item < 0 for item in value)):
+            raise ValueError(f"{path}: [side.{side}] {key} is not four capacitances")
+        result[key] = [float(item) for item in value]
+    nodes = row.get("node_f")
+    if not isinstance(nodes, dict):
+        raise KeyError(f"{path}: no [side.{side}.node_f] table")
+    result["node_f"] = {}
+    for other, value in nodes.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+            raise ValueError(f"{path}: [side.{side}.node_f] {other} is not a capacitance")
+        result["node_f"][other] = float(value)
+    parts = (sum(result[key] for key in SIDE_KEYS[1:]) + sum(result["node_f"].values())
+             + result["bank_units"] * sum(result["bank_bit_f"]) + result["float_units"] * sum(result["float_bit_f"]))
+    if abs(parts - result["total_f"]) > 1e-3 * result["total_f"] + 1e-18:
+        raise ValueError(f"{path}: [side.{side}] parts add up to {parts:.4g} F, not to total_f")
+    return result
+
+
+def read_pair_loads(path):
+    """Per-side loads of each drawn node, the p and n sides averaged.
+
+    The p-to-n capacitance counts twice for the differential mode. Between two
+    nodes, a capacitor joining like sides is a floating capacitor, and one
+    joining opposite sides puts twice its value on each node to ground and its
+    value as a negative floating capacitor. Returns {"source", "nodes": {node:
+    {...}}, "coupling": [(a, b, F)]}.
+    """
+    path, data = _load(path)
+    source = data.get("source")
+    if not isinstance(source, dict) or "generator" not in source:
+        raise KeyError(f"{path}: no [source] table naming its generator")
+    sides = data.get("side")
+    if not isinstance(sides, dict):
+        raise KeyError(f"{path}: no [side] tables")
+    rows = {node + half: _side_row(sides, node + half, path) for node in PAIR_NODES for half in "pn"}
+
+    def between(a, b):
+        try:
+            return rows[a]["node_f"][b]
+        except KeyError:
+            raise KeyError(f"{path}: [side.{a}.node_f] has no {b}") from None
+
+    nodes = {}
+    for node in PAIR_NODES:
+        p, n = rows[node + "p"], rows[node + "n"]
+        if p["bank_units"] != n["bank_units"] or p["float_units"] != n["float_units"]:
+            raise ValueError(f"{path}: {node} has unlike bank counts on its two sides")
+        mean = lambda key: (p[key] + n[key]) / 2
+        fixed = mean("quiet_f") + mean("cell_inner_f") + mean("float_switch_f") + mean("other_bank_f")
+        fixed += 2 * mean("other_side_f")
+        for other in PAIR_NODES:
+            if other != node:
+                fixed += between(node + "p", other + "n") + between(node + "n", other + "p")
+        nodes[node] = {"fixed_f": fixed, "bank_units": p["bank_units"], "float_units": p["float_units"],
+                       **{key: [(a + b) / 2 for a, b in zip(p[key], n[key])] for key in BIT_KEYS}}
+    coupling = []
+    for k, node in enumerate(PAIR_NODES):
+        for other in PAIR_NODES[k + 1:]:
+            same = (between(node + "p", other + "p") + between(node + "n", other + "n")) / 2
+            cross = (between(node + "p", other + "n") + between(node + "n", other + "p")) / 2
+            coupling.append((node, other, same - cross))
+    return {"source": {"file": str(path), **source}, "nodes": nodes, "coupling": coupling}
+
+
+def with_wiring(cap, wire, bottom, estimate):
+    """Bank unit figures with the wiring onto each bit's bottom plate.
+
+    Wiring from the top plate to a bit's bottom plate adds to that bit, and
+    wiring from the bottom plate to quiet nets adds to the open bit's residual,
+    in place of the leaf's own estimate there (estimate per LSB).
+    """
+    share = cap["residual_share"]
+    on, off = [], []
+    for k in range(BITS):
+        c_bit = cap["c_lsb_f"] * 2 ** k
+        c_bottom = share / (1 - share) * c_bit - estimate * 2 ** k + bottom[k]
+        if c_bottom <= 0:
+            raise ValueError(f"bit {k}: bottom plate capacitance {c_bottom:.3g} F is not positive")
+        total = c_bit + wire[k]
+        on.append(total)
+        off.append(total * c_bottom / (total + c_bottom))
+    return dict(cap, bit_on_f=on, bit_off_f=off)
+
+
+def node_bank(corner, name, form="ground"):
+    """Bank unit figures on one node, with the drawn pair's wiring where it is drawn."""
+    cap = corner[form]
+    pair = corner.get("pair")
+    if not pair or name not in pair["nodes"]:
+        return cap
+    node = pair["nodes"][name]
+    if form == "ground":
+        return with_wiring(cap, node["bank_bit_f"], node["bank_bottom_f"], corner["bit_bottom_f"])
+    return with_wiring(cap, node["float_bit_f"], node["float_bottom_f"], corner["bit_bottom_f"])
+
+
+def floating_bank(corner, item):
+    """Figures of a floating bank unit, from whichever of its sides holds the drawn plates."""
+    pair = corner.get("pair")
+    for name in (item["a"], item["b"]):
+        if pair and name in pair["nodes"] and pair["nodes"][name]["float_units"]:
+            return node_bank(corner, name, "floating")
+    return corner["floating"]
 
 
 # ==============================================================================
@@ -102,12 +242,17 @@ def bank_capacitance(cap, code, with_fixed=True):
     """Per-side capacitance of one bank unit at a trim code."""
     if not 0 <= code <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} outside 0..15")
-    switched = cap["c_lsb_f"] * (15 * cap["residual_share"] + (1 - cap["residual_share"]) * code)
+    if "bit_on_f" in cap:
+        switched = sum(cap["bit_on_f"][k] if int(code) >> k & 1 else cap["bit_off_f"][k] for k in range(BITS))
+    else:
+        switched = cap["c_lsb_f"] * (15 * cap["residual_share"] + (1 - cap["residual_share"]) * code)
     return switched + (cap["c_fixed_f"] if with_fixed else 0.0)
 
 
 def bank_switched(cap, code):
     """MIM of the bits switched in, the part that sees the switch resistance."""
+    if "bit_on_f" in cap:
+        return sum(cap["bit_on_f"][k] - cap["bit_off_f"][k] for k in range(BITS) if int(code) >> k & 1)
     return cap["c_lsb_f"] * (1 - cap["residual_share"]) * code
 
 
@@ -143,7 +288,7 @@ class Network:
 
     def __init__(self, nodes, cells, ground=None, floating=None, output="v3",
                  g_unit=1.0, g_out=0.0, c_in=0.0, c_out=0.0, extra=None, output_gain=1.0,
-                 wire_pin=0.0, input_gain=1.0, loss=None, delay=0.0, half=None, lossy=None):
+                 wire_pin=0.0, input_gain=1.0, loss=None, delay=0.0, half=None, lossy=None, coupling=None):
         self.nodes = list(nodes)
         self.index = {name: k for k, name in enumerate(self.nodes)}
         self.cells = [dict(cell) for cell in cells]
@@ -159,6 +304,7 @@ class Network:
         self.loss = dict(loss or {})
         self.delay = delay
         self.lossy = [tuple(item) for item in (lossy or [])]
+        self.coupling = [tuple(item) for item in (coupling or [])]
         for cell in self.cells:
             if cell["sign"] not in (1, -1):
                 raise ValueError(f"cell {cell['name']} sign must be +1 or -1")
@@ -180,14 +326,20 @@ class Network:
         unit = {"g": self.g_unit, "g_out": self.g_out, "c_in": self.c_in, "c_out": self.c_out}[key]
         return whole * unit + halves * self.half.get(key, unit / 2)
 
+    def pin_wire(self, name):
+        return self.wire_pin.get(name, 0.0) if isinstance(self.wire_pin, dict) else self.wire_pin
+
     def parasitic(self):
-        """Untrimmed capacitance per node: cell pins plus fixed extras."""
+        """Untrimmed capacitance per node: cell pins, fixed extras and wire couplings."""
         values = {name: self.extra.get(name, 0.0) for name in self.nodes}
         for cell in self.cells:
             pins = sum(self.split(cell["units"]))
             if cell["from"] in values:
-                values[cell["from"]] += self.cell_figure(cell["units"], "c_in") + self.wire_pin * pins
-            values[cell["to"]] += self.cell_figure(cell["units"], "c_out") + self.wire_pin * pins
+                values[cell["from"]] += self.cell_figure(cell["units"], "c_in") + self.pin_wire(cell["from"]) * pins
+            values[cell["to"]] += self.cell_figure(cell["units"], "c_out") + self.pin_wire(cell["to"]) * pins
+        for a, b, value in self.coupling:
+            values[a] += value
+            values[b] += value
         return values
 
     def stamp(self, a, b):
@@ -216,6 +368,10 @@ class Network:
             cond[self.index[name], self.index[name]] += value
         for a, b, value in self.floating:
             cap += value * self.stamp(a, b)
+        for a, b, value in self.coupling:
+            i, j = self.index[a], self.index[b]
+            cap[i, j] -= value
+            cap[j, i] -= value
         for a, b, value, _ in self.lossy:
             cap += value * self.stamp(a, b)
         for cell in self.cells:
@@ -306,6 +462,12 @@ def load_figures(corner, cells, floating, input_shunt=0.0):
     """
     cap_f = corner["floating"]
     extra = {name: corner["c_clamp_f"] + corner["wire_node_f"] for name in FILTER_NODES}
+    wire_pin = {name: corner["wire_pin_f"] for name in FILTER_NODES}
+    pair = corner.get("pair")
+    if pair:
+        for name, node in pair["nodes"].items():
+            extra[name] = corner["c_clamp_f"] + node["fixed_f"]
+            wire_pin[name] = 0.0
     extra["v3"] += corner["c_buf_f"]
     for item in floating:
         extra[item["b"]] += item["units"] * cap_f["b_ground_f"]
@@ -313,7 +475,7 @@ def load_figures(corner, cells, floating, input_shunt=0.0):
     probe = Network(FILTER_NODES, [], half=half_figures(corner), c_in=corner["c_in_f"])
     gate = sum(probe.cell_figure(cell["units"], "c_in") for cell in cells if cell["from"] == "in")
     return {"c_in": corner["c_in_f"], "c_out": corner["c_out_f"], "extra": extra,
-            "wire_pin": corner["wire_pin_f"],
+            "wire_pin": wire_pin, "coupling": pair["coupling"] if pair else [],
             "input_gain": corner["c_couple_f"] / (corner["c_couple_f"] + gate + input_shunt),
             "loss": {"v3": corner["g_buf_s"]}, "delay": lag_delay(corner["lag_deg"]),
             "half": half_figures(corner)}
@@ -324,12 +486,12 @@ def build_network(design, corner, code=CODE_MID, lead_tau=0.0, switch_loss=True)
 
     lead_tau puts every node's fixed plates behind a lead of that time constant.
     """
-    cap_g, cap_f = corner["ground"], corner["floating"]
     ground = {}
     lossy = []
-    tau_g = switch_tau(cap_g) if switch_loss else 0.0
-    tau_f = switch_tau(cap_f) if switch_loss else 0.0
+    tau_g = switch_tau(corner["ground"]) if switch_loss else 0.0
+    tau_f = switch_tau(corner["floating"]) if switch_loss else 0.0
     for item in design["ground"]:
+        cap_g = node_bank(corner, item["node"])
         full = item["units"] - item["fixed_off"]
         residual = item["units"] * (bank_capacitance(cap_g, code, with_fixed=False) - bank_switched(cap_g, code))
         ground[item["node"]] = residual
@@ -337,6 +499,7 @@ def build_network(design, corner, code=CODE_MID, lead_tau=0.0, switch_loss=True)
         lossy.append((item["node"], None, full * cap_g["c_fixed_f"], lead_tau))
     floating = []
     for item in design["floating"]:
+        cap_f = floating_bank(corner, item)
         fixed_and_residual = bank_capacitance(cap_f, code) - bank_switched(cap_f, code)
         floating.append((item["a"], item["b"], item["units"] * fixed_and_residual))
         lossy.append((item["a"], item["b"], item["units"] * bank_switched(cap_f, code), tau_f))
@@ -356,7 +519,7 @@ def node_trim(design, corner, name):
     untrimmed part is every capacitance that is not cap_cmim: cell pins, clamp,
     wire, buffer and switch loads.
     """
-    cap_g, cap_f = corner["ground"], corner["floating"]
+    cap_g = node_bank(corner, name)
     parasitic = build_network(design, corner).parasitic()[name]
     item = next(entry for entry in design["ground"] if entry["node"] == name)
     values = []
@@ -364,6 +527,7 @@ def node_trim(design, corner, name):
         value = (item["units"] * bank_capacitance(cap_g, code, with_fixed=False)
                  + (item["units"] - item["fixed_off"]) * cap_g["c_fixed_f"] + parasitic)
         for entry in design["floating"]:
+            cap_f = floating_bank(corner, entry)
             if name in (entry["a"], entry["b"]):
                 value += entry["units"] * bank_capacitance(cap_f, code)
             if name == entry["b"]:

@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# pair_loads.py : wire loads of the drawn pair from its extraction
+# ==============================================================================
+
+import argparse
+import hashlib
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+NODES      = ("v1", "u1", "v2", "u2")
+SIDES      = tuple(node + side for node in NODES for side in "pn")
+SUPPLIES   = ("vssa", "vdda", "nb", "vcm", "en", "hold")
+TRIM       = ("t0", "t1", "t2", "t3")
+TRIM_BAR   = ("t0b", "t1b", "t2b", "t3b")
+QUIET      = SUPPLIES + TRIM + TRIM_BAR
+BITS       = 4
+SUBCKT     = "bpf_pair"
+RUN        = "signoff extract layout/bpf_pair.toml bpf_pair"
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+
+
+class ExtractionError(ValueError):
+    pass
+
+
+# ==============================================================================
+# Netlist
+# ==============================================================================
+
+def value_of(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", text.lower())
+    if not match:
+        raise ExtractionError(f"{where}: value {text!r} is not a number")
+    value = float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+    if not math.isfinite(value) or value < 0:
+        raise ExtractionError(f"{where}: value {text!r} is not a capacitance")
+    return value
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ExtractionError("continuation line before any statement")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((raw, line))
+    return [line for _, line in lines]
+
+
+def read_netlist(path):
+    """Ports, devices (name, nets, model) and wiring capacitors (a, b, F) of the pair."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"{path}: no extracted netlist (run `{RUN}`)")
+    ports, devices, caps = None, [], []
+    ended = False
+    for number, line in enumerate(logical_lines(path.read_text(errors="replace")), 1):
+        words = line.split()
+        head = words[0].lower()
+        where = f"{path}: statement {number}"
+        if head == ".subckt":
+            if ports is not None:
+                raise ExtractionError(f"{where}: second .subckt")
+            if len(words) < 2 or words[1].lower() != SUBCKT:
+                raise ExtractionError(f"{where}: subcircuit is not {SUBCKT}")
+            ports = [word.lower() for word in words[2:]]
+        elif head == ".ends":
+            ended = True
+        elif head.startswith("."):
+            continue
+        elif ports is None or ended:
+            raise ExtractionError(f"{where}: statement outside .subckt {SUBCKT}")
+        elif head[0] == "c":
+            if len(words) < 4:
+                raise ExtractionError(f"{where}: capacitor without two nets and a value")
+            a, b = words[1].lower(), words[2].lower()
+            value = value_of(words[3].split("=")[-1], where)
+            if a != b:
+                caps.append((a, b, value))
+        elif head[0] in "xm":
+            nets = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                nets.append(word.lower())
+            if len(nets) < 3:
+                raise ExtractionError(f"{where}: device {words[0]} without nets and a model")
+            devices.append((words[0], nets[:-1], nets[-1]))
+    if ports is None:
+        raise ExtractionError(f"{path}: no .subckt {SUBCKT}")
+    if not ended:
+        raise ExtractionError(f"{path}: .subckt {SUBCKT} has no .ends, the file is cut off")
+    if not caps:
+        raise ExtractionError(f"{path}: no wiring capacitance, not an extraction with parasitics")
+    return ports, devices, caps
+
+
+# ==============================================================================
+# Bank inner nets
+# ==============================================================================
+
+def bank_nets(devices):
+    """Bit bottom plates of every bank unit.
+
+    A bpf_cap bit is a cap_cmim from a node side to a net that an NMOS gated by
+    t<k> pulls to vssa; a bpf_capf bit is a cap_cmim from its plate side to a
+    net that a PMOS gated by t<k>b joins to its switch side. Returns
+    {net: (kind, bit, plate side, switch side or None)}.
+    """
+    plates, switches = {}, {}
+    for name, nets, model in devices:
+        if model == "cap_cmim" and len(nets) == 2:
+            top, bottom = nets
+            if top in SIDES and bottom not in SIDES:
+                plates.setdefault(bottom, set()).add(top)
+        elif "nmos" in model or "pmos" in model:
+            if len(nets) != 4:
+                raise ExtractionError(f"device {name}: a MOS needs four nets")
+            drain, gate, source, _ = nets
+            for inner, outer in ((drain, source), (source, drain)):
+                switches.setdefault(inner, []).append((gate, outer, "pmos" in model))
+    result = {}
+    for net, tops in plates.items():
+        if net in QUIET or net.startswith("cm_"):
+            continue
+        if len(tops) != 1:
+            raise ExtractionError(f"bank net {net} lies under plates of {sorted(tops)}")
+        top = next(iter(tops))
+        for gate, outer, pmos in switches.get(net, []):
+            if not pmos and gate in TRIM and outer == "vssa":
+                result[net] = ("ground", TRIM.index(gate), top, None)
+            elif pmos and gate in TRIM_BAR and outer in SIDES:
+                result[net] = ("floating", TRIM_BAR.index(gate), top, outer)
+    return result
+
+
+# ==============================================================================
+# Loads per side
+# ==============================================================================
+
+def partner(side):
+    return side[:-1] + ("n" if side.endswith("p") else "p")
+
+
+def side_loads(ports, devices, caps):
+    missing = [side for side in SIDES if not any(side in (a, b) for a, b, _ in caps)]
+    if missing:
+        raise ExtractionError(f"no wiring capacitance on {', '.join(missing)}")
+    banks = bank_nets(devices)
+
+    units = {side: [0] * BITS for side in SIDES}
+    float_units = {side: [0] * BITS for side in SIDES}
+    for kind, bit, top, _ in banks.values():
+        (units if kind == "ground" else float_units)[top][bit] += 1
+    for table, label in ((units, "grounded"), (float_units, "floating")):
+        for side, counts in table.items():
+            if len(set(counts)) != 1:
+                raise ExtractionError(f"{side}: {label} bank bits counted {counts}, not one of each a unit")
+
+    loads = {}
+    for side in SIDES:
+        row = {"total_f": 0.0, "quiet_f": 0.0, "cell_inner_f": 0.0, "other_side_f": 0.0,
+               "node_f": {other: 0.0 for other in SIDES if other not in (side, partner(side))},
+               "bank_units": units[side][0], "bank_bit_f": [0.0] * BITS,
+               "bank_bottom_f": [0.0] * BITS,
+               "float_units": float_units[side][0], "float_bit_f": [0.0] * BITS,
+               "float_bottom_f": [0.0] * BITS,
+               "float_switch_f": 0.0, "other_bank_f": 0.0}
+        loads[side] = row
+
+    for a, b, value in caps:
+        for here, there in ((a, b), (b, a)):
+            if here in banks and there in QUIET:
+                kind, bit, top, _ = banks[here]
+                key = "bank_bottom_f" if kind == "ground" else "float_bottom_f"
+                loads[top][key][bit] += value
+            if here not in SIDES:
+                continue
+            row = loads[here]
+            row["total_f"] += value
+            if there == partner(here):
+                row["other_side_f"] += value
+            elif there in SIDES:
+                row["node_f"][there] += value
+            elif there in QUIET or there.startswith("cm_"):
+                row["quiet_f"] += value
+            elif there in banks:
+                kind, bit, top, switch = banks[there]
+                if kind == "ground" and top == here:
+                    row["bank_bit_f"][bit] += value
+                elif kind == "floating" and top == here:
+                    row["float_bit_f"][bit] += value
+                elif kind == "floating" and switch == here:
+                    row["float_switch_f"] += value
+                else:
+                    row["other_bank_f"] += value
+            else:
+                row["cell_inner_f"] += value
+
+    for row in loads.values():
+        for key, count in (("bank_bit_f", row["bank_units"]), ("bank_bottom_f", row["bank_units"]),
+                           ("float_bit_f", row["float_units"]), ("float_bottom_f", row["float_units"])):
+            row[key] = [value / count if count else 0.0 for value in row[key]]
+    return loads
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+def toml_value(value):
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.4e}"
+    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def write_toml(loads, source, digest, out):
+    lines = ["# " + "=" * 78,
+             "# pair_loads.toml : extracted wire loads of the drawn pair bpf_pair",
+             "# " + "=" * 78,
+             "# Generated by scripts/pair_loads.py. Do not edit by hand.",
+             "# Capacitances in F per side. bank_bit_f and bank_bottom_f are per bpf_cap",
+             "# unit on the side, bit 0 to 3, float_bit_f and float_bottom_f per bpf_capf",
+             "# unit whose plates are on the side. A bottom figure is that bit's bottom",
+             "# plate to quiet nets.",
+             "",
+             "[source]",
+             f"generator = {toml_value('scripts/pair_loads.py')}",
+             f"run       = {toml_value(RUN)}",
+             f"extracted = {toml_value(source)}",
+             f"sha256    = {toml_value(digest)}",
+             ""]
+    for side in SIDES:
+        row = loads[side]
+        lines.append(f"[side.{side}]")
+        for key in ("total_f", "quiet_f", "cell_inner_f", "other_side_f", "bank_units", "bank_bit_f",
+                    "bank_bottom_f", "float_units", "float_bit_f", "float_bottom_f", "float_switch_f",
+                    "other_bank_f"):
+            lines.append(f"{key:14s} = {toml_value(row[key])}")
+        lines.append("")
+        lines.append(f"[side.{side}.node_f]")
+        for other, value in row["node_f"].items():
+            lines.append(f"{other:14s} = {toml_value(value)}")
+        lines.append("")
+    out = pathlib.Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+
+
+def summary(loads):
+    rows = ["side   total  quiet  cells  p-n  nodes  banks (units, per unit)  C12 bits"]
+    for side in SIDES:
+        row = loads[side]
+        rows.append(f"{side:4s} {row['total_f'] * 1e15:7.1f} {row['quiet_f'] * 1e15:6.1f} "
+                    f"{row['cell_inner_f'] * 1e15:6.1f} {row['other_side_f'] * 1e15:4.1f} "
+                    f"{sum(row['node_f'].values()) * 1e15:6.1f}  {row['bank_units']:3d} x "
+                    f"{sum(row['bank_bit_f']) * 1e15:5.2f} fF   {row['float_units']:2d} x "
+                    f"{sum(row['float_bit_f']) * 1e15:5.2f} fF")
+    return "\n".join(rows)
+
+
+# ==============================================================================
+# Move against the loads of the last round
+# ==============================================================================
+
+def moved_pct(loads, previous_path):
+    """Largest relative move of a side's total load or of its wiring per bank unit."""
+    with open(previous_path, "rb") as handle:
+        previous = tomllib.load(handle).get("side", {})
+    worst = 0.0
+    for side in SIDES:
+        old = previous.get(side)
+        if old is None:
+            raise ExtractionError(f"{previous_path}: no [side.{side}] table")
+        for new_value, old_value in ((loads[side]["total_f"], old["total_f"]),
+                                     (sum(loads[side]["bank_bit_f"]), sum(old["bank_bit_f"]))):
+            if old_value > 0:
+                worst = max(worst, abs(new_value - old_value) / old_value * 100)
+            elif new_value > 0:
+                worst = math.inf
+    return worst
+
+
+MOVED = 3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Wire loads of the drawn pair from its extraction.")
+    parser.add_argument("extracted", nargs="?", default="build/extracted/bpf_pair.spice")
+    parser.add_argument("--out", default="synth/pair_loads.toml")
+    parser.add_argument("--previous", help="loads of the last round; exit 3 when a load moved by more than --within")
+    parser.add_argument("--within", type=float, default=5.0, help="percent")
+    args = parser.parse_args(argv)
+    try:
+        ports, devices, caps = read_netlist(args.extracted)
+        loads = side_loads(ports, devices, caps)
+        move = None
+        if args.previous and pathlib.Path(args.previous).is_file():
+            move = moved_pct(loads, args.previous)
+    except (ExtractionError, KeyError, TypeError, ValueError) as error:
+        print(f"pair_loads: {error}", file=sys.stderr)
+        return 1
+    digest = hashlib.sha256(pathlib.Path(args.extracted).read_bytes()).hexdigest()[:16]
+    write_toml(loads, args.extracted, digest, args.out)
+    print(summary(loads))
+    print(f"wrote {args.out}")
+    if args.previous:
+        if move is None:
+            print("no loads of a last round")
+            return MOVED
+        print(f"largest move against the last round {move:.1f} %")
+        return 0 if move < args.within else MOVED
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,180 @@
+# ==============================================================================
+# test_pair_loads.py : checks of the drawn pair's extracted loads
+# ==============================================================================
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "synth"))
+
+import network        # noqa: E402
+import pair_loads     # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "pair_small.spice"
+FF = 1e-15
+
+
+def loads_of(path):
+    return pair_loads.side_loads(*pair_loads.read_netlist(path))
+
+
+def written(tmp_path, text=None):
+    source = CASE
+    if text is not None:
+        source = tmp_path / "case.spice"
+        source.write_text(text)
+    out = tmp_path / "pair_loads.toml"
+    assert pair_loads.main([str(source), "--out", str(out)]) == 0
+    return network.read_pair_loads(out)
+
+
+# ==============================================================================
+# Known loads
+# ==============================================================================
+
+def test_side_loads_of_the_case():
+    loads = loads_of(CASE)
+    v1p = loads["v1p"]
+    assert v1p["total_f"] == pytest.approx(166 * FF)
+    assert v1p["quiet_f"] == pytest.approx(125 * FF)
+    assert v1p["cell_inner_f"] == pytest.approx(3 * FF)
+    assert v1p["other_side_f"] == pytest.approx(8 * FF)
+    assert v1p["node_f"]["u1n"] == pytest.approx(10 * FF) and v1p["node_f"]["u1p"] == 0
+    assert v1p["bank_units"] == 1 and v1p["float_units"] == 1
+    assert v1p["bank_bit_f"] == pytest.approx([1 * FF, 2 * FF, 3 * FF, 4 * FF])
+    assert v1p["bank_bottom_f"] == pytest.approx([0.5 * FF, 0, 0, 0])
+    assert v1p["float_bit_f"] == pytest.approx([0, 0, 0, 6 * FF])
+    assert loads["v2p"]["float_switch_f"] == pytest.approx(1 * FF)
+
+
+def test_bank_wiring_is_per_unit():
+    """Two units on each U1 side: 4 fF onto both bit-0 plates is 2 fF a unit."""
+    loads = loads_of(CASE)
+    assert loads["u1p"]["bank_units"] == 2
+    assert loads["u1p"]["bank_bit_f"] == pytest.approx([2 * FF, 0, 0, 6 * FF])
+    assert loads["u1n"]["bank_bit_f"] == pytest.approx([2 * FF, 0, 0, 6 * FF])
+
+
+def test_differential_loads_per_node(tmp_path):
+    """v1: 125 quiet, 1.5 cells, 2 x 8 p-n, 2 x 10 to opposite U1 sides."""
+    pair = written(tmp_path)
+    nodes = pair["nodes"]
+    assert nodes["v1"]["fixed_f"] == pytest.approx(162.5 * FF)
+    assert nodes["u1"]["fixed_f"] == pytest.approx(326 * FF)
+    assert nodes["v2"]["fixed_f"] == pytest.approx(212.5 * FF)
+    assert nodes["u2"]["fixed_f"] == pytest.approx(402 * FF)
+    coupling = {(a, b): value for a, b, value in pair["coupling"]}
+    assert coupling[("v1", "u1")] == pytest.approx(-10 * FF)
+    assert coupling[("v1", "v2")] == pytest.approx(4 * FF)
+    assert coupling[("v2", "u2")] == pytest.approx(-1 * FF)
+    assert pair["source"]["generator"] == "scripts/pair_loads.py"
+
+
+def test_swapped_sides_change_the_coupling(tmp_path):
+    """The same 10 fF onto like sides of U1 is a floating +10 fF and no ground part."""
+    text = CASE.read_text().replace(" v1p u1n ", " v1p u1p ").replace(" v1n u1p ", " v1n u1n ")
+    pair = written(tmp_path, text)
+    coupling = {(a, b): value for a, b, value in pair["coupling"]}
+    assert coupling[("v1", "u1")] == pytest.approx(10 * FF)
+    assert pair["nodes"]["v1"]["fixed_f"] == pytest.approx(142.5 * FF)
+    assert pair["nodes"]["u1"]["fixed_f"] == pytest.approx(306 * FF)
+
+
+def test_fixed_load_enters_the_network(tmp_path):
+    pair = written(tmp_path)
+    corner = {"c_clamp_f": 2 * FF, "wire_node_f": 10 * FF, "wire_pin_f": 1.5 * FF, "c_buf_f": 30 * FF,
+              "c_in_f": 12 * FF, "c_out_f": 40 * FF, "c_couple_f": 2e-12, "g_buf_s": 1e-4, "lag_deg": 0.0,
+              "g_half_s": 0.25e-3, "g_out_half_side_s": 0.0, "c_in_half_f": 6 * FF, "c_out_half_f": 20 * FF,
+              "floating": {"b_ground_f": 0.0, "a_ground_f": 0.0}, "pair": pair}
+    cells = [{"name": "gm_a1", "from": "v1", "to": "u1", "units": 2, "sign": 1}]
+    loads = network.load_figures(corner, cells, [])
+    assert loads["extra"]["v1"] == pytest.approx(164.5 * FF)
+    assert loads["extra"]["v3"] == pytest.approx(42 * FF)
+    net = network.Network(network.FILTER_NODES, cells, {}, [], "v3", **loads)
+    parasitic = net.parasitic()
+    assert parasitic["v1"] == pytest.approx((164.5 + 24 - 10 + 4) * FF)
+    assert parasitic["v3"] == pytest.approx(42 * FF)
+    cap, _, _ = net.matrices()
+    assert cap[net.index["v1"], net.index["u1"]] == pytest.approx(10 * FF)
+
+
+def test_wiring_onto_the_bits():
+    cap = {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF}
+    plain = network.with_wiring(cap, [0] * 4, [0] * 4, 0.0)
+    for code in (0, 5, 15):
+        assert network.bank_capacitance(plain, code) == pytest.approx(network.bank_capacitance(cap, code))
+        assert network.bank_switched(plain, code) == pytest.approx(network.bank_switched(cap, code))
+    wired = network.with_wiring(cap, [2 * FF, 0, 0, 0], [0] * 4, 0.0)
+    assert network.bank_capacitance(wired, 1) - network.bank_capacitance(cap, 1) == pytest.approx(2 * FF)
+    assert network.bank_capacitance(wired, 2) - network.bank_capacitance(cap, 2) == pytest.approx(0.2 * FF)
+
+
+# ==============================================================================
+# Bad input
+# ==============================================================================
+
+def test_missing_file_fails(tmp_path):
+    assert pair_loads.main([str(tmp_path / "none.spice"), "--out", str(tmp_path / "out.toml")]) == 1
+    assert not (tmp_path / "out.toml").exists()
+
+
+@pytest.mark.parametrize("old, new", [
+    (".ends bpf_pair", ""),
+    ("Cw0 v1p vssa 1e-13", "Cw0 v1p vssa 1e-13x"),
+    (".subckt bpf_pair", ".subckt bpf_other"),
+    ("X6 v1p net_a3 cap_cmim", "X6 v1p net_zz cap_cmim"),
+    ("Cw13 v1n vssa 1e-13", "Cw13 v1n vssa"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new):
+    text = CASE.read_text()
+    assert old in text
+    source = tmp_path / "case.spice"
+    source.write_text(text.replace(old, new))
+    with pytest.raises(pair_loads.ExtractionError):
+        loads_of(source)
+    assert pair_loads.main([str(source), "--out", str(tmp_path / "out.toml")]) == 1
+
+
+def test_side_without_wiring_fails(tmp_path):
+    text = "\n".join(line for line in CASE.read_text().splitlines() if not (line.startswith("Cw") and " u2n " in line))
+    source = tmp_path / "case.spice"
+    source.write_text(text + "\n")
+    with pytest.raises(pair_loads.ExtractionError, match="u2n"):
+        loads_of(source)
+
+
+def test_garbled_loads_file_fails(tmp_path):
+    out = tmp_path / "pair_loads.toml"
+    assert pair_loads.main([str(CASE), "--out", str(out)]) == 0
+    text = out.read_text()
+    for old, new in (("total_f        = 1.6600e-13", "total_f        = 2.6600e-13"),
+                     ("[side.u2n]", "[side.u2x]"),
+                     ('generator = "scripts/pair_loads.py"', ""),
+                     ("bank_units     = 2", "bank_units     = 3")):
+        assert old in text
+        bad = tmp_path / "bad.toml"
+        bad.write_text(text.replace(old, new, 1))
+        with pytest.raises((KeyError, ValueError)):
+            network.read_pair_loads(bad)
+
+
+# ==============================================================================
+# Rounds of the loop
+# ==============================================================================
+
+def test_move_against_the_last_round(tmp_path):
+    out = tmp_path / "pair_loads.toml"
+    assert pair_loads.main([str(CASE), "--out", str(out), "--previous", str(out)]) == pair_loads.MOVED
+    assert pair_loads.main([str(CASE), "--out", str(out), "--previous", str(out)]) == 0
+
+    # 100 fF more on v1p to ground is 60 % of its 166 fF
+    source = tmp_path / "case.spice"
+    source.write_text(CASE.read_text().replace("Cw0 v1p vssa 1e-13", "Cw0 v1p vssa 2e-13"))
+    assert pair_loads.moved_pct(loads_of(source), out) == pytest.approx(100 / 166 * 100)
+    other = tmp_path / "other.toml"
+    assert pair_loads.main([str(source), "--out", str(other), "--previous", str(out)]) == pair_loads.MOVED
+    assert pair_loads.main([str(source), "--out", str(other), "--previous", str(out), "--within", "70"]) == 0
