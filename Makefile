@@ -107,13 +107,15 @@ $(PAIR_LVS): $(PAIR_DRAWN) $(addprefix $(NETDIR)/,$(addsuffix .spice,$(PAIR_LEAV
 # PAIR_WITHIN percent or more against those the design took, the design is placed
 # again on the new loads and rebuilt, and the layout follows it. The loads file
 # is replaced only in a round that places the design, so that it stays the one
-# synth/design.json names.
+# synth/design.json names; a design kept over the new search is reported again
+# on the new loads. The benches fix each corner's trim code, so the design is
+# placed for those codes.
 
 PAIR_LOADS     := synth/pair_loads.toml
 PAIR_EXTRACTED := $(BUILD)/extracted/bpf_pair.spice
 PAIR_ROUNDS    := 4
 PAIR_WITHIN    := 5
-PAIR_SYNTH     := --half --jobs 2
+PAIR_SYNTH     := --half --bench-codes 6,2,10 --refine
 
 .PHONY: pair-loads
 pair-loads: build
@@ -129,6 +131,10 @@ pair-loads: build
 	  $(PYTHON) synth/bpf_synth.py $(PAIR_SYNTH) --replace --pair-loads $(PAIR_LOADS) \
 	    >$(BUILD)/pair_loads_round$$round.log 2>&1 || { echo "synthesis failed, see $(BUILD)/pair_loads_round$$round.log"; exit 1; }; \
 	  grep -E 'kept|^wrote|units moved' $(BUILD)/pair_loads_round$$round.log; \
+	  if grep -q 'is kept' $(BUILD)/pair_loads_round$$round.log; then \
+	    $(PYTHON) synth/bpf_synth.py $(PAIR_SYNTH) --design synth/design.json --pair-loads $(PAIR_LOADS) \
+	      >>$(BUILD)/pair_loads_round$$round.log 2>&1 || exit 1; \
+	  fi; \
 	  touch synth/design.json; \
 	  $(MAKE) --no-print-directory build || exit 1; \
 	  cp $(GENERATED) spice/; \

@@ -328,12 +328,20 @@ def corner_figures(design, figs, corner, code, lead_tau=0.0):
         return None
 
 
+# Trim code that each corner's benches fix, when the design is placed for them
+BENCH_CODES = {}
+
+
 def best_code(design, figs, corner, lead_tau=0.0):
-    """Code whose centre lies nearest 265 MHz, by a walk from the mid code.
+    """Code whose centre lies nearest 265 MHz, by a walk from the mid code, or
+    the corner's bench code where one is fixed.
 
     The centre falls as the code rises, about 1.7 % a code, so the walk starts
     at the code that the mid code's error points to.
     """
+    if corner in BENCH_CODES:
+        code = BENCH_CODES[corner]
+        return code, corner_figures(design, figs, corner, code, lead_tau)
     seen = {}
 
     def error(code):
@@ -1028,12 +1036,21 @@ def main(argv=None):
     parser.add_argument("--replace", action="store_true",
                         help="let a searched design that wins at every corner replace the one in --out")
     parser.add_argument("--jobs", type=int, default=1, help="worker processes for the search")
+    parser.add_argument("--refine", action="store_true",
+                        help="start from the design in --out and move its counts by the coordinate search")
+    parser.add_argument("--bench-codes", help="trim codes that the benches fix at tt, ss_cold and ff_hot, "
+                        "comma separated; the design is placed and judged at them")
     parser.add_argument("--lead", help="lead resistances per unit of fixed plate to study, ohm, comma separated")
     args = parser.parse_args(argv)
 
     pair_loads = None
     if not args.estimated_wires and pathlib.Path(args.pair_loads).exists():
         pair_loads = args.pair_loads
+    if args.bench_codes:
+        codes = [int(value) for value in args.bench_codes.split(",")]
+        if len(codes) != len(CORNERS) or not all(0 <= code <= 15 for code in codes):
+            parser.error("--bench-codes takes three codes of 0 to 15")
+        BENCH_CODES.update(zip(CORNERS, codes))
     figs = load(args.table, args.estimates, pair_loads)
     quantum = 0.5 if args.half else 1.0
     print(f"cell figures: {args.table}, estimates: {args.estimates}, "
@@ -1041,6 +1058,10 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     if args.design:
         design = read_design(args.design)
+    elif args.refine:
+        design, value, _ = descend(read_design(out), figs, quantum, log=print)
+        print(f"refined {out}, score {value:.2f}, {total_units(design):g} units")
+        design = set_gain(design, figs, quantum)
     else:
         _, best = synthesise(figs, quantum, jobs=args.jobs)
         design = set_gain(best[2], figs, quantum)

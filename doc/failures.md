@@ -78,6 +78,10 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | F7 | Model bandwidth at ss_cold 27.3% against 43.9% on the transistors (bench ac, model) | The model's band dips by 3.5 dB near 300 MHz at ss_cold, just past the -3 dB level under its peak, so its upper edge falls at 287 MHz; 0.26 degrees less lag or 1.1 uS more output conductance a side gives 45.8 to 46.2% | Open: the figure is ill-conditioned there; the ss_cold dip is not traced further |
 | F8 | A lead on the fixed plates cannot close the corner spread of the committed design (model) | Bringing tt and ss_cold to the ff_hot gain needs 2.4 to 3.3 times the ff_hot lead at ss_cold, against about 1.31 from a triode NMOS, and narrows the band at tt and ss_cold to 40.5 to 42.9% | Open: place the design again with the lead's measured resistance |
 | F9 | No whole-unit design scores better than the committed one at every corner (model) | gm_x12 of one unit forces gm_a1 to eleven units, and u1 carries their output conductance | Half units: a 63.5-unit design wins at all three corners in the model; built with bpf_gmh half cells, it is the design now (section 7, A4) |
+| F10 | The filter with the drawn whole-unit pair: -10.2 dB at 265 MHz, no centre or bandwidth found (bench ac, tt, extracted pair) | The synthesis sized the drawn nodes for 32 to 40 fF of wiring a side, and the extraction gives 350 to 1030 fF, so resonators 1 and 2 sit near 186 and 176 MHz (model on the extracted loads) | The synthesis takes the four drawn nodes' loads from the extraction (scripts/pair_loads.py, synth/pair_loads.toml) and the design is placed again until the loads hold (make pair-loads) |
+| F11 | Largest step of a drawn bank unit 1.66 times its mean step, residual share 0.198 against 0.094 (model on the extracted loads, tt) | The wiring onto the bits' bottom plates is not binary-weighted (2.33, 1.70, 3.10 and 8.13 fF onto bits of 3.7 to 29.7 fF a unit), and the bottom plates carry 2.3 to 5.2 fF to quiet nets against 0.1 to 0.8 fF estimated | Open: the drawn bpf_cap must weight its bit wiring with the bits; the synthesis holds the drawn nodes to their mean step, and the drawn nodes' largest step of 5.6 to 6.4% is printed as it is |
+| F12 | A half-unit design placed on the extracted loads centres at codes 3, 1 and 7 and lies 9% low at tt at the benches' codes 6, 2 and 10 (model) | The search took each corner's best code, while the benches fix theirs | The design is placed and judged at the benches' codes (--bench-codes 6,2,10) |
+| F13 | With the drawn pair the centre lies at -14.0% (tt) and -12.8% (ss_cold) at the benches' codes, and the band peaks by 3.0 to 3.2 dB, where the schematic pair with the same loads as cap_cpara gives +3.2% and -7.0% (bench ac, extracted and schematic pair) | Not traced: the model and the schematic pair agree within 0.1 point at tt, so the extracted netlist carries loads that the reader does not take or counts too low | Open |
 
 ## 6. Benches and tools
 

@@ -54,7 +54,7 @@ The figures of the table are given below (unit_figures.toml, schematic runs of `
 | Buffer input per side (fF, uS) | 35.88, 79.2 | 34.81, 68.3 | 37.25, 90.1 |
 | Clamp load per side (fF) | 2.33 | 2.38 | 2.28 |
 
-The wire loads (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`.
+The wire loads of V3 and U3 (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`. V1, U1, V2 and U2 are drawn in bpf_pair and take their wire loads from its extraction (section 11).
 
 ## 3. Method
 
@@ -235,4 +235,42 @@ The model step is the mean step. The bank's largest step is about 1 % above its 
 
 `tests/test_unit_table.py` runs the table generator on the run logs of `tests/cases/unit_runs/`, whose figures are known. It checks that a conductance read across both outputs comes out doubled per side, the bank split against a hand-worked plate set, and the half-cell default. A missing figure or run, a garbled figure or bank row, a figure printed twice with two values, a bank sweep out of order or short, a conductance in the wrong unit and a run at the wrong corner must fail.
 
+`tests/test_pair_loads.py` runs the extraction reader on `tests/cases/pair_small.spice`, whose wiring is known. It checks every part of a side's load, that the wiring onto the bank bits is taken per unit (two units halve it), that the p-to-n capacitance and the wiring to a node's opposite sides count twice, and that the same capacitor on like sides instead gives a floating capacitor of the opposite sign. It checks that a bit's wiring adds to that bit alone and that a bank without wiring equals the plain one. A missing file, a cut-off netlist, a garbled value, a bank bit without its plate, a side without wiring, a garbled loads file and a loads file whose parts do not add up must fail, and the round-to-round move is checked against a hand-worked 60%.
+
 The patch `tests/faults/flip_coupling_sign.patch` reverses the sign of the 1-2 coupling's cross cells in `synth/network.py`. Applied to a copy, it makes the mixed-coupling case and the magnetic-coupling cases (through the sign of K) fail. Magnetic coupling alone gives the same two modes for either sign, so the mode frequencies alone would not catch it.
+
+## 11. Wire loads of the drawn pair
+
+Resonators 1 and 2 are drawn in bpf_pair, and their four nodes take their wire loads from its extraction in place of the estimate. `signoff extract layout/bpf_pair.toml bpf_pair` writes `build/extracted/bpf_pair.spice`, which exists only when LVS matches, and `scripts/pair_loads.py` reads it into the generated `synth/pair_loads.toml`. Resonator 3 is not drawn, so V3 and U3 keep the estimate of section 2. The file names its generator, the extraction command and a hash of the netlist, and `synth/design.json` names the file and hash that the design took (`wire_loads`).
+
+For each node side the file holds the wiring capacitance listed below.
+
+| Entry | Wiring to | How the synthesis counts it |
+|---|---|---|
+| quiet_f | supplies, bias, enables, trim lines and the loop lines cm_* | fixed load to ground |
+| cell_inner_f | inner nets of the cells (tails, cascode nodes, loop and clamp nets) | fixed load to ground |
+| other_side_f | the node's own other side | twice, as a fixed load to ground |
+| node_f | each side of every other drawn node | between nodes, see below |
+| bank_bit_f | bottom plate of each bit of the bpf_cap units on the side, per unit | added to that bit |
+| bank_bottom_f | from each bit's bottom plate to quiet nets, per unit | added to the open bit's residual |
+| float_bit_f, float_bottom_f | the same for the bpf_capf units whose plates are on the side | added to the C12 bits |
+| float_switch_f, other_bank_f | bit plates of C12 on its switch side, and of other nodes' banks | fixed load to ground |
+
+The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. V1 to V2 carries +20.7 fF (beside C12), V2 to U2 +2.9 fF and V1 to U1 +0.7 fF, the last from 20.5 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, these move the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on the same loads, bench codes), so they stay couplings.
+
+The wiring onto a bit's bottom plate is in parallel with that bit's MIM, so it switches with the bit. It is not binary-weighted: a bpf_cap unit carries 2.33, 1.70, 3.10 and 8.13 fF onto bits 0 to 3, against bit capacitances of 3.71, 7.42, 14.8 and 29.7 fF at tt, and 2.84, 2.31, 3.31 and 5.18 fF from the bottom plates to quiet nets, against the leaf's own estimate of 0.1 fF per LSB. The drawn unit's residual share is then 0.198 and its largest step, from code 7 to 8, 1.66 times its mean step (tt, model from the table of section 2 and these loads). No unit count moves that ratio, so the synthesis holds a drawn node to its mean step in the window of section 3, and the largest step of a drawn node is printed as it is.
+
+The schematic pair (`spice/bpf_pair.spice`) and the node fixtures of bench trim and cmfb (`spice/bpf_nodes.spice`) take the same loads as cap_cpara: each side's fixed load to vssa with the bank wiring lumped at the design's tt code, and the capacitors between sides as they were extracted. The fixtures put the wiring to the other nodes to ground. Bench trim therefore does not see the drawn bank's uneven steps, which only the extracted pair shows.
+
+The design follows its layout, so the loads are iterated until they hold. `make pair-loads` extracts the pair, reads its loads and compares them with those the design took. Where a side's total load or its wiring per bank unit moved by 5% or more, it places the design again on the new loads (`synth/bpf_synth.py --half --bench-codes 6,2,10 --refine --replace`), rebuilds the netlists and the layout, copies the generated SPICE to `spice/` and starts the next round. `--bench-codes` places the design for the trim codes that the benches fix at each corner, and `--refine` moves the unit counts of the design in place by the coordinate search; without it the search of section 3 runs whole (about 6 minutes on 3 workers).
+
+The present design was reached in the placements below. Each row gives the largest total wiring capacitance per side of the pair as extracted after the placement (fF).
+
+| Placement | Loads taken | Codes | V1 | U1 | V2 | U2 | Move of the loads |
+|---|---|---|---|---|---|---|---|
+| whole-unit design (synth/design_whole.json) | estimate | own | 428 | 687 | 380 | 1032 | |
+| half units, full search | whole-unit extraction | own (3, 1, 7) | 505 | 455 | 433 | 755 | 35.7% |
+| half units, full search | extraction of the row above | 6, 2, 10 | 712 | 357 | 563 | 463 | 41.0% |
+| the same, refined | extraction of the row above | 6, 2, 10 | 717 | 358 | 563 | 468 | 1.0% |
+
+The second row's design needs codes 3, 1 and 7, which are not the benches' codes; at 6, 2 and 10 its centre lies 9% low at tt (model), so the design was placed again for the bench codes. The last round moved the loads by 1.0%, so the design holds its loads.
