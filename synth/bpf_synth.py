@@ -887,7 +887,7 @@ def report(design, figs, log=print):
             f"  {'ok' if row['predistortable'] else 'NOT PREDISTORTABLE'}{extra}")
 
     log("")
-    log("trim span and step per node, parasitic included (mean step)")
+    log("trim span and largest step per node, parasitic included")
     for name, row in spans.items():
         line = f"  {name:14s} tt {row['span_pct']:6.2f} / {row['step_pct']:4.2f} %"
         if "span_ss_cold_pct" in row:

@@ -274,3 +274,16 @@ The present design was reached in the placements below. Each row gives the large
 | the same, refined | extraction of the row above | 6, 2, 10 | 717 | 358 | 563 | 468 | 1.0% |
 
 The second row's design needs codes 3, 1 and 7, which are not the benches' codes; at 6, 2 and 10 its centre lies 9% low at tt (model), so the design was placed again for the bench codes. The last round moved the loads by 1.0%, so the design holds its loads.
+
+The present design was run on bench ac at each corner's bench code, with the drawn pair from its extraction (a copy of `signoff/bpf265.toml` with bpf_pair listed by its layout, `build/layout/bpf_pair.gds`, and LVS schematic, `build/layout/bpf_pair.lvs.spice`; `signoff sim build/trial.toml ac --corner CORNER --samples 0`) and with the schematic pair carrying the extracted loads as cap_cpara (`signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`). The model column is the synthesis on the same loads at the same codes, with the gain calibration.
+
+| Figure | tt model | tt schematic | tt drawn | ss_cold model | ss_cold schematic | ss_cold drawn | ff_hot model | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|---|---|---|---|---|
+| Gain at 265 MHz (dB) | +0.00 | +0.02 | -1.26 | +1.81 | +1.37 | +0.20 | -1.95 | -1.46 | -2.38 |
+| Centre error (%) | +3.14 | +3.23 | -14.01 | +31.0 | -6.97 | -12.82 | -0.67 | +5.79 | -9.96 |
+| Fractional bandwidth (%) | 48.4 | 45.3 | 30.5 | 8.9 | 23.8 | 26.0 | 46.5 | 42.4 | 38.5 |
+| Rejection at 50 MHz (dB) | 44.5 | 44.8 | 42.8 | 46.8 | 45.7 | 44.2 | 42.2 | 44.1 | 42.2 |
+| Rejection at 570 MHz (dB) | 39.3 | 39.9 | 38.8 | 38.6 | 40.2 | 38.8 | 37.9 | 37.8 | 37.3 |
+| In-band peaking (dB) | | 0.66 | 2.98 | | 1.85 | 3.18 | | 0.01 | 1.95 |
+
+The schematic pair meets every row at tt and agrees with the model there within 0.1 point of centre. At ss_cold the band peaks on the schematic, and the model's band dips below its -3 dB level there (doc/failures.md, F7), so both give a narrow band. With the drawn pair the band lies 10 to 14% low at every corner and peaks by 2 to 3 dB, which the loads of this section do not explain (doc/failures.md, F13). Against the whole-unit design sized for the estimated loads (-10.2 dB at tt and no centre found with its drawn pair, doc/bpf_pair.md), the gain at 265 MHz is back within its limit at tt and ss_cold. Bench pair on the drawn pair (`signoff sim layout/bpf_pair.toml pair --corner tt --samples 0`) puts the lower zero at 136 MHz, under the 140 to 180 MHz of its own row, with |V2/V1| of +10.1 dB at 265 MHz.
