@@ -166,7 +166,7 @@ Bringing tt and ss_cold to the gain of ff_hot takes 846 ohm at tt and 1131 ohm a
 
 ## 8. Searched designs
 
-Two searches were run with the table of section 2 and the score of section 3 (model). The half-unit result is the design in `synth/design.json`.
+Two searches were run with the table of section 2 and the score of section 3 (model). The half-unit result was the design in `synth/design.json` until the drawn pair's extracted loads were taken (section 11).
 
 With whole units (`python3 synth/bpf_synth.py --jobs 2`) the best design has 65 units and predicts +0.00, +3.77 and -1.68 dB at tt, ss_cold and ff_hot (codes 5, 0 and 9), with bandwidths of 48.2, 38.2 and 45.7%. Its ss_cold centre lies 6.8% low at code 0, the end of the trim range. It scores worse than the design of section 6 at tt and ff_hot, so it was not kept.
 
@@ -274,6 +274,14 @@ The present design was reached in the placements below. Each row gives the large
 | the same, refined | extraction of the row above | 6, 2, 10 | 717 | 358 | 563 | 468 | 1.0% |
 
 The second row's design needs codes 3, 1 and 7, which are not the benches' codes; at 6, 2 and 10 its centre lies 9% low at tt (model), so the design was placed again for the bench codes. The last round moved the loads by 1.0%, so the design holds its loads.
+
+The present design has the cells listed below (units of 0.498 mS at tt), 51.5 units in all. The input shunt of section 3 takes off what the half-unit step of gm_in leaves.
+
+| Cell | gm_in | gm_t1 | gm_t3 | gm_a1 | gm_b1 | gm_a2 | gm_b2 | gm_a3 | gm_b3 | gm_x12 | gm_x21 | gm_x23 | gm_x32 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Units | 5.5 | 2 | 2 | 2.5 | 8 | 5 | 7.5 | 2 | 13 | 0.5 | 0.5 | 1 | 2 |
+
+Its banks per side are v1 14 units (13 with the fixed plate off), v2 5 (0), v3 13 (11), u1 8 (7), u2 12 (12) and u3 15 (5), with 9 bpf_capf units from v1 to v2 and 1 from v3 to v2.
 
 The present design was run on bench ac at each corner's bench code, with the drawn pair from its extraction (a copy of `signoff/bpf265.toml` with bpf_pair listed by its layout, `build/layout/bpf_pair.gds`, and LVS schematic, `build/layout/bpf_pair.lvs.spice`; `signoff sim build/trial.toml ac --corner CORNER --samples 0`) and with the schematic pair carrying the extracted loads as cap_cpara (`signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`). The model column is the synthesis on the same loads at the same codes, with the gain calibration.
 
