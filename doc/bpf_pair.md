@@ -78,7 +78,7 @@ their substrate ties next to their NMOS rows and their n-well ties over their PM
 
 ## Checks
 
-The results below are from `signoff run layout/bpf_pair.toml -j 2 --out
+The results below are from `signoff run signoff/bpf_pair.toml -j 2 --out
 build/signoff_pair` on the present design (synth/design.json, half units).
 
 | Check | Result |
@@ -93,7 +93,7 @@ build/signoff_pair` on the present design (synth/design.json, half units).
 The LVS schematic, `build/layout/bpf_pair.lvs.spice`, is the pair as drawn
 (`spice/gen_core.py --drawn`, without the estimated wire loads) with the leaves'
 subcircuits, their cparasitic loads left out too. The layout takes 7 s to build,
-`signoff extract layout/bpf_pair.toml bpf_pair` 35 s, and the whole run 4 minutes 8 s
+`signoff extract signoff/bpf_pair.toml bpf_pair -D pex=` 35 s, and the whole run 4 minutes 8 s
 on two jobs (drc 62 s, lvs 40 s, pex 40 s, benches pair and rules 207 s, the fault 40 s).
 
 ## Extracted figures
@@ -109,7 +109,7 @@ same run, on the extracted pair.
 | \|V2/V1\| at 265 MHz (dB) | -2.60 | -2.47 | -2.31 |
 
 Wiring capacitance on each node side is listed below (fF, from `signoff extract
-layout/bpf_pair.toml bpf_pair`). Loop lines are the cm_ nets, inner nets the bank units'
+signoff/bpf_pair.toml bpf_pair -D pex=`). Loop lines are the cm_ nets, inner nets the bank units'
 bottom plates and the cells' own inner nodes.
 
 | Side | Total | To quiet nets | To its other side | To other nodes | To loop lines | To inner nets |

@@ -54,7 +54,7 @@ The figures of the table are given below (unit_figures.toml, schematic runs of `
 | Buffer input per side (fF, uS) | 35.88, 79.2 | 34.81, 68.3 | 37.25, 90.1 |
 | Clamp load per side (fF) | 2.33 | 2.38 | 2.28 |
 
-The wire loads (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`.
+The wire loads of V3 and U3 (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`. V1, U1, V2 and U2 are drawn in bpf_pair and take their wire loads from its extraction (section 11).
 
 ## 3. Method
 
@@ -166,7 +166,7 @@ Bringing tt and ss_cold to the gain of ff_hot takes 846 ohm at tt and 1131 ohm a
 
 ## 8. Searched designs
 
-Two searches were run with the table of section 2 and the score of section 3 (model). The half-unit result is the design in `synth/design.json`.
+Two searches were run with the table of section 2 and the score of section 3 (model). The half-unit result was the design in `synth/design.json` until the drawn pair's extracted loads were taken (section 11).
 
 With whole units (`python3 synth/bpf_synth.py --jobs 2`) the best design has 65 units and predicts +0.00, +3.77 and -1.68 dB at tt, ss_cold and ff_hot (codes 5, 0 and 9), with bandwidths of 48.2, 38.2 and 45.7%. Its ss_cold centre lies 6.8% low at code 0, the end of the trim range. It scores worse than the design of section 6 at tt and ff_hot, so it was not kept.
 
@@ -235,4 +235,65 @@ The model step is the mean step. The bank's largest step is about 1 % above its 
 
 `tests/test_unit_table.py` runs the table generator on the run logs of `tests/cases/unit_runs/`, whose figures are known. It checks that a conductance read across both outputs comes out doubled per side, the bank split against a hand-worked plate set, and the half-cell default. A missing figure or run, a garbled figure or bank row, a figure printed twice with two values, a bank sweep out of order or short, a conductance in the wrong unit and a run at the wrong corner must fail.
 
+`tests/test_pair_loads.py` runs the extraction reader on `tests/cases/pair_small.spice`, whose wiring is known. It checks every part of a side's load, that the wiring onto the bank bits is taken per unit (two units halve it), that the p-to-n capacitance and the wiring to a node's opposite sides count twice, and that the same capacitor on like sides instead gives a floating capacitor of the opposite sign. It checks that a bit's wiring adds to that bit alone and that a bank without wiring equals the plain one. A missing file, a cut-off netlist, a garbled value, a bank bit without its plate, a side without wiring, a garbled loads file and a loads file whose parts do not add up must fail, and the round-to-round move is checked against a hand-worked 60%.
+
 The patch `tests/faults/flip_coupling_sign.patch` reverses the sign of the 1-2 coupling's cross cells in `synth/network.py`. Applied to a copy, it makes the mixed-coupling case and the magnetic-coupling cases (through the sign of K) fail. Magnetic coupling alone gives the same two modes for either sign, so the mode frequencies alone would not catch it.
+
+## 11. Wire loads of the drawn pair
+
+Resonators 1 and 2 are drawn in bpf_pair, and their four nodes take their wire loads from its extraction in place of the estimate. `make pex` (`signoff extract signoff/bpf_pair.toml bpf_pair -D pex=`) writes `build/extracted/bpf_pair.spice`, which exists only when LVS matches, and `scripts/pair_loads.py` reads it into the generated `synth/pair_loads.toml`. Resonator 3 is not drawn, so V3 and U3 keep the estimate of section 2. The file names its generator, the extraction command and a hash of the netlist, and `synth/design.json` names the file and hash that the design took (`wire_loads`).
+
+For each node side the file holds the wiring capacitance listed below.
+
+| Entry | Wiring to | How the synthesis counts it |
+|---|---|---|
+| quiet_f | supplies, bias, enables, trim lines and the loop lines cm_* | fixed load to ground |
+| cell_inner_f | inner nets of the cells (tails, cascode nodes, loop and clamp nets) | fixed load to ground |
+| other_side_f | the node's own other side | twice, as a fixed load to ground |
+| node_f | each side of every other drawn node | between nodes, see below |
+| bank_bit_f | bottom plate of each bit of the bpf_cap units on the side, per unit | added to that bit |
+| bank_bottom_f | from each bit's bottom plate to quiet nets, per unit | added to the open bit's residual |
+| float_bit_f, float_bottom_f | the same for the bpf_capf units whose plates are on the side | added to the C12 bits |
+| float_switch_f, other_bank_f | bit plates of C12 on its switch side, and of other nodes' banks | fixed load to ground |
+
+The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. V1 to V2 carries +20.7 fF (beside C12), V2 to U2 +2.9 fF and V1 to U1 +0.7 fF, the last from 20.5 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, these move the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on the same loads, bench codes), so they stay couplings.
+
+The wiring onto a bit's bottom plate is in parallel with that bit's MIM, so it switches with the bit. It is not binary-weighted: a bpf_cap unit carries 2.33, 1.70, 3.10 and 8.13 fF onto bits 0 to 3, against bit capacitances of 3.71, 7.42, 14.8 and 29.7 fF at tt, and 2.84, 2.31, 3.31 and 5.18 fF from the bottom plates to quiet nets, against the leaf's own estimate of 0.1 fF per LSB. The drawn unit's residual share is then 0.198 and its largest step, from code 7 to 8, 1.66 times its mean step (tt, model from the table of section 2 and these loads). No unit count moves that ratio, so the synthesis holds a drawn node to its mean step in the window of section 3, and the largest step of a drawn node is printed as it is.
+
+The schematic pair (`spice/bpf_pair.spice`) and the node fixtures of bench trim and cmfb (`spice/bpf_nodes.spice`) take the same loads as cap_cpara: each side's fixed load to vssa with the bank wiring lumped at the design's tt code, and the capacitors between sides as they were extracted. The fixtures put the wiring to the other nodes to ground. Bench trim therefore does not see the drawn bank's uneven steps, which only the extracted pair shows.
+
+The design follows its layout, so the loads are iterated until they hold. `make pair-loads` extracts the pair, reads its loads and compares them with those the design took. Where a side's total load or its wiring per bank unit moved by 5% or more, it places the design again on the new loads (`synth/bpf_synth.py --half --bench-codes 6,2,10 --refine --replace`), rebuilds the netlists and the layout, copies the generated SPICE to `spice/` and starts the next round. `--bench-codes` places the design for the trim codes that the benches fix at each corner, and `--refine` moves the unit counts of the design in place by the coordinate search; without it the search of section 3 runs whole (about 6 minutes on 3 workers).
+
+The design placed on these loads is kept as `synth/design_drawn.json` and is not the one placed in `synth/design.json`, for the reason given at the end of this section. It was reached in the placements below. Each row gives the largest total wiring capacitance per side of the pair as extracted after the placement (fF).
+
+| Placement | Loads taken | Codes | V1 | U1 | V2 | U2 | Move of the loads |
+|---|---|---|---|---|---|---|---|
+| whole-unit design (synth/design_whole.json) | estimate | own | 428 | 687 | 380 | 1032 | |
+| half units, full search | whole-unit extraction | own (3, 1, 7) | 505 | 455 | 433 | 755 | 35.7% |
+| half units, full search | extraction of the row above | 6, 2, 10 | 712 | 357 | 563 | 463 | 41.0% |
+| the same, refined | extraction of the row above | 6, 2, 10 | 717 | 358 | 563 | 468 | 1.0% |
+
+The second row's design needs codes 3, 1 and 7, which are not the benches' codes; at 6, 2 and 10 its centre lies 9% low at tt (model), so the design was placed again for the bench codes. The last round moved the loads by 1.0%, so the design holds its loads.
+
+That design has the cells listed below (units of 0.498 mS at tt), 51.5 units in all. The input shunt of section 3 takes off what the half-unit step of gm_in leaves.
+
+| Cell | gm_in | gm_t1 | gm_t3 | gm_a1 | gm_b1 | gm_a2 | gm_b2 | gm_a3 | gm_b3 | gm_x12 | gm_x21 | gm_x23 | gm_x32 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Units | 5.5 | 2 | 2 | 2.5 | 8 | 5 | 7.5 | 2 | 13 | 0.5 | 0.5 | 1 | 2 |
+
+Its banks per side are v1 14 units (13 with the fixed plate off), v2 5 (0), v3 13 (11), u1 8 (7), u2 12 (12) and u3 15 (5), with 9 bpf_capf units from v1 to v2 and 1 from v3 to v2.
+
+That design was run on bench ac at each corner's bench code, with the drawn pair from its extraction (a copy of `signoff/bpf265.toml` with bpf_pair listed by its layout, `build/layout/bpf_pair.gds`, and LVS schematic, `build/layout/bpf_pair.lvs.spice`; `signoff sim build/trial.toml ac --corner CORNER --samples 0`) and with the schematic pair carrying the extracted loads as cap_cpara (`signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`). The model column is the synthesis on the same loads at the same codes, with the gain calibration.
+
+| Figure | tt model | tt schematic | tt drawn | ss_cold model | ss_cold schematic | ss_cold drawn | ff_hot model | ff_hot schematic | ff_hot drawn |
+|---|---|---|---|---|---|---|---|---|---|
+| Gain at 265 MHz (dB) | +0.00 | +0.02 | -1.26 | +1.81 | +1.37 | +0.20 | -1.95 | -1.46 | -2.38 |
+| Centre error (%) | +3.14 | +3.23 | -14.01 | +31.0 | -6.97 | -12.82 | -0.67 | +5.79 | -9.96 |
+| Fractional bandwidth (%) | 48.4 | 45.3 | 30.5 | 8.9 | 23.8 | 26.0 | 46.5 | 42.4 | 38.5 |
+| Rejection at 50 MHz (dB) | 44.5 | 44.8 | 42.8 | 46.8 | 45.7 | 44.2 | 42.2 | 44.1 | 42.2 |
+| Rejection at 570 MHz (dB) | 39.3 | 39.9 | 38.8 | 38.6 | 40.2 | 38.8 | 37.9 | 37.8 | 37.3 |
+| In-band peaking (dB) | | 0.66 | 2.98 | | 1.85 | 3.18 | | 0.01 | 1.95 |
+
+The schematic pair meets every row at tt and agrees with the model there within 0.1 point of centre. At ss_cold the band peaks on the schematic, and the model's band dips below its -3 dB level there (doc/failures.md, F7), so both give a narrow band. With the drawn pair the band lies 10 to 14% low at every corner and peaks by 2 to 3 dB, which the loads of this section do not explain (doc/failures.md, F13). Against the whole-unit design sized for the estimated loads (-10.2 dB at tt and no centre found with its drawn pair, doc/bpf_pair.md), the gain at 265 MHz is back within its limit at tt and ss_cold. Bench pair on the drawn pair (`signoff sim signoff/bpf_pair.toml pair --corner tt --samples 0`) puts the lower zero at 136 MHz, under the 140 to 180 MHz of its own row, with |V2/V1| of +10.1 dB at 265 MHz.
+
+The design of `synth/design.json` was placed on the estimated loads (section 8) and meets the centre at all three corners on the schematic, which the design on the extracted loads does not. The drawn pair therefore stays out of the filter's runs until F13 is found, and `make pair-loads`, which replaces `synth/design.json`, is run only with that aim. The loads file `synth/pair_loads.toml` belongs to `synth/design_drawn.json`; the synthesis reads it by default, so a search on the estimate must be asked for with `--estimated-wires`.
