@@ -81,7 +81,7 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | F10 | The filter with the drawn whole-unit pair: -10.2 dB at 265 MHz, no centre or bandwidth found (bench ac, tt, extracted pair) | The synthesis sized the drawn nodes for 32 to 40 fF of wiring a side, and the extraction gives 350 to 1030 fF, so resonators 1 and 2 sit near 186 and 176 MHz (model on the extracted loads) | The synthesis takes the four drawn nodes' loads from the extraction (scripts/pair_loads.py, synth/pair_loads.toml) and the design is placed again until the loads hold (make pair-loads) |
 | F11 | Largest step of a drawn bank unit 1.66 times its mean step, residual share 0.198 against 0.094 (model on the extracted loads, tt) | The wiring onto the bits' bottom plates is not binary-weighted (2.33, 1.70, 3.10 and 8.13 fF onto bits of 3.7 to 29.7 fF a unit), and the bottom plates carry 2.3 to 5.2 fF to quiet nets against 0.1 to 0.8 fF estimated | Open: the drawn bpf_cap must weight its bit wiring with the bits; the synthesis holds the drawn nodes to their mean step, and the drawn nodes' largest step of 5.6 to 6.4% is printed as it is |
 | F12 | A half-unit design placed on the extracted loads centres at codes 3, 1 and 7 and lies 9% low at tt at the benches' codes 6, 2 and 10 (model) | The search took each corner's best code, while the benches fix theirs | The design is placed and judged at the benches' codes (--bench-codes 6,2,10) |
-| F13 | With the drawn pair the centre lies at -14.0% (tt) and -12.8% (ss_cold) at the benches' codes, and the band peaks by 3.0 to 3.2 dB, where the schematic pair with the same loads as cap_cpara gives +3.2% and -7.0% (bench ac, extracted and schematic pair) | Not traced: the model and the schematic pair agree within 0.1 point at tt, so the extracted netlist carries loads that the reader does not take or counts too low | Open |
+| F13 | With the drawn pair the centre lies at -14.0% (tt) and -12.8% (ss_cold) at the benches' codes, and the band peaks by 3.0 to 3.2 dB, where the schematic pair with the same loads as cap_cpara gives +3.2% and -7.0% (bench ac, extracted and schematic pair) | The bit plates of one bank unit couple to each other: the extraction holds 5.5 pF between unnamed nets, the bottom plates of bits in the same bpf_cap or bpf_capf unit (19.7 fF between the bit 2 and bit 3 plates of a C12 unit, against 13 and 26 fF of MIM), which pair_loads.py does not read. The same ac deck run by hand with ngspice (tt, design_drawn.json, its extraction merged) gives -14.0% with every capacitor and +4.8% centre, 48.1% bandwidth and 0.78 dB peaking with only those plate-to-plate capacitors removed | Open: the loads file must hold each unit's plate-to-plate coupling and the synthesis must take the bank's code-dependent capacitance from it, or the bank units must be drawn with a grounded line between bit plates |
 
 ## 6. Benches and tools
 

@@ -294,6 +294,6 @@ That design was run on bench ac at each corner's bench code, with the drawn pair
 | Rejection at 570 MHz (dB) | 39.3 | 39.9 | 38.8 | 38.6 | 40.2 | 38.8 | 37.9 | 37.8 | 37.3 |
 | In-band peaking (dB) | | 0.66 | 2.98 | | 1.85 | 3.18 | | 0.01 | 1.95 |
 
-The schematic pair meets every row at tt and agrees with the model there within 0.1 point of centre. At ss_cold the band peaks on the schematic, and the model's band dips below its -3 dB level there (doc/failures.md, F7), so both give a narrow band. With the drawn pair the band lies 10 to 14% low at every corner and peaks by 2 to 3 dB, which the loads of this section do not explain (doc/failures.md, F13). Against the whole-unit design sized for the estimated loads (-10.2 dB at tt and no centre found with its drawn pair, doc/bpf_pair.md), the gain at 265 MHz is back within its limit at tt and ss_cold. Bench pair on the drawn pair (`signoff sim signoff/bpf_pair.toml pair --corner tt --samples 0`) puts the lower zero at 136 MHz, under the 140 to 180 MHz of its own row, with |V2/V1| of +10.1 dB at 265 MHz.
+The schematic pair meets every row at tt and agrees with the model there within 0.1 point of centre. At ss_cold the band peaks on the schematic, and the model's band dips below its -3 dB level there (doc/failures.md, F7), so both give a narrow band. With the drawn pair the band lies 10 to 14% low at every corner and peaks by 2 to 3 dB, because the bottom plates of the bits in each bank unit couple to each other by up to 20 fF, which the loads of this section do not hold (doc/failures.md, F13). Against the whole-unit design sized for the estimated loads (-10.2 dB at tt and no centre found with its drawn pair, doc/bpf_pair.md), the gain at 265 MHz is back within its limit at tt and ss_cold. Bench pair on the drawn pair (`signoff sim signoff/bpf_pair.toml pair --corner tt --samples 0`) puts the lower zero at 136 MHz, under the 140 to 180 MHz of its own row, with |V2/V1| of +10.1 dB at 265 MHz.
 
 The design of `synth/design.json` was placed on the estimated loads (section 8) and meets the centre at all three corners on the schematic, which the design on the extracted loads does not. The drawn pair therefore stays out of the filter's runs until F13 is found, and `make pair-loads`, which replaces `synth/design.json`, is run only with that aim. The loads file `synth/pair_loads.toml` belongs to `synth/design_drawn.json`; the synthesis reads it by default, so a search on the estimate must be asked for with `--estimated-wires`.
