@@ -54,6 +54,18 @@ reason in `signoff/pending`.
 | Span over largest step, worst node, own | 7.143 or more | 6.76 | 6.75 | 6.75 | trim | missed |
 | Switched fraction, worst node, own | 0.50 or more | 0.398 | 0.414 | 0.377 | trim | missed |
 
+The drawn pair is checked on its own by `signoff run signoff/bpf_pair.toml`, from its layout and
+its extraction (figures of that run on this revision).
+
+| Row or check | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| DRC markers, kit deck | 0 | 0 | | | drc | met |
+| LVS against the drawn schematic | match | match | | | lvs | met |
+| LU.b violations, own script | 0 | 0 | | | rules | met |
+| Wide-line spacing violations, own script | 0 | 0 | | | rules | met |
+| Lower transmission zero of the pair (MHz), own | 140 to 180 | 119 | 119 | 121 | pair | missed |
+| Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
+
 The last two clean CI runs, on the same design, took 816 s and 982 s on 8 cores, with 4,496 s and 5,457 s
 of user time (75 and 91 CPU-minutes): within the 30 minutes aimed at, and at the 90 CPU-minutes aimed at
 only in the first. The 40 mismatch samples of bench ac take most of it. Its longest single runs are the three whole-macro transients of
