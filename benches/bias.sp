@@ -59,7 +59,7 @@ xin_a  vcmi_a vssa  input_network
 * Loop probe: a test current into xq, and a plate that grounds the replica's
 * tail line nbr for AC, to open the loop in the second run
 iprobe vssa   xac.xq   dc 0 ac 1
-cbreak xac.nbr vssa  1e-18
+cbreak xac.ta  vssa  1e-18
 
 * Reference device on nb, as drawn in the tails
 vtail  tail_d  0  0.6
@@ -67,7 +67,7 @@ xtail  tail_d  nb_s  vssa  vssa  sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 .control
 set num_threads=1
-save v(nb_r) v(nb_s) v(vcm_s) v(vbg_s) v(vcmi_s) i(vseq) i(vtail) v(vdd_seq) v(xac.xq) v(xac.xa) v(xac.xb) v(xac.nbr)
+save v(nb_r) v(nb_s) v(vcm_s) v(vbg_s) v(vcmi_s) i(vseq) i(vtail) v(vdd_seq) v(xac.xq) v(xac.xa) v(xac.xb) v(xac.ta)
 tran 50p 1600n
 
 * ------------------------------------------------------------------------------
