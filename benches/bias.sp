@@ -56,10 +56,13 @@ xin_r  vcmi_r vssa  input_network
 xin_s  vcmi_s vssa  input_network
 xin_a  vcmi_a vssa  input_network
 
-* Loop probe: a test current into xq, and a plate that grounds the replica's
-* tail line nbr for AC, to open the loop in the second run
+* Loop probe: a test current into xq, and plates that ground the replica's
+* source node ta and the amplifier's tail node so for AC in the second run.
+* The amplifier tail sits on nbi, so so must be held too, or the local path
+* from xq through nbi and the tail stays closed in the open-loop run.
 iprobe vssa   xac.xq   dc 0 ac 1
 cbreak xac.ta  vssa  1e-18
+cbrks  xac.so  vssa  1e-18
 
 * Reference device on nb, as drawn in the tails
 vtail  tail_d  0  0.6
@@ -128,14 +131,15 @@ echo "pd_current_ua = $&pd_current"
 * ------------------------------------------------------------------------------
 * Servo loop gain: T = Z(open) / Z(closed) - 1 at xq
 * ------------------------------------------------------------------------------
-* xq is driven by the servo's output current, so opening the loop at nbr leaves
-* the passive admittance of xq as it is.
+* xq is driven by the servo's output current, so opening the loop at ta and so
+* leaves the passive admittance of xq as it is.
 op
 let servo_error = abs(v(xac.xb) - v(xac.xa))*1e3
 set servo_error_value = "$&servo_error"
 ac dec 50 1k 10g
 let z_closed = v(xac.xq)
 alter cbreak capacitance = 1
+alter cbrks capacitance = 1
 ac dec 50 1k 10g
 let loop = v(xac.xq)/ac1.z_closed - 1
 let loop_mag = mag(loop)

@@ -175,36 +175,36 @@ C {lab_pin.sym} 3200 550 0 1 {name=l1031 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3200 520 0 1 {name=l1032 sig_type=std_logic lab=vssa}
 T {minimum inverter} 3140 570 0 0 0.15 0.15 {}
 T {---- gm replica ----} -400 670 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 780 0 0 {name=MA[15:0] l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 780 0 0 {name=MA[19:0] l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 750 0 1 {name=l1033 sig_type=std_logic lab=da}
 C {lab_pin.sym} -220 780 0 0 {name=l1034 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -180 810 0 1 {name=l1035 sig_type=std_logic lab=ta}
 C {lab_pin.sym} -180 780 0 1 {name=l1036 sig_type=std_logic lab=vssa}
-T {16 pair copies at 0.4 of the unit density} -240 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 780 0 0 {name=MCA l=0.15u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 pair copies at 0.4 of the unit density} -240 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 780 0 0 {name=MCA l=0.15u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 750 0 1 {name=l1037 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 40 780 0 0 {name=l1038 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 80 810 0 1 {name=l1039 sig_type=std_logic lab=da}
 C {lab_pin.sym} 80 780 0 1 {name=l1040 sig_type=std_logic lab=vssa}
-T {16 cascode copies, gate on vdda} 20 830 0 0 0.15 0.15 {}
+T {20 cascode copies, gate on vdda} 20 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=MB[15:0] l=0.13u w=56u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 750 0 1 {name=l1041 sig_type=std_logic lab=db}
 C {lab_pin.sym} 300 780 0 0 {name=l1042 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 340 810 0 1 {name=l1043 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 340 780 0 1 {name=l1044 sig_type=std_logic lab=vssa}
-T {128 copies in groups of 8, density 1/32 of A} 280 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 780 0 0 {name=MCB l=0.15u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {128 copies in groups of 8, density 1/25.6 of A} 280 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 780 0 0 {name=MCB l=0.15u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 750 0 1 {name=l1045 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 560 780 0 0 {name=l1046 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 600 810 0 1 {name=l1047 sig_type=std_logic lab=db}
 C {lab_pin.sym} 600 780 0 1 {name=l1048 sig_type=std_logic lab=vssa}
 T {cascode at the density of MCA} 540 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=MT[3:0] l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=MT[4:0] l=0.5u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 750 0 1 {name=l1049 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 820 780 0 0 {name=l1050 sig_type=std_logic lab=nbi}
 C {lab_pin.sym} 860 810 0 1 {name=l1051 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 860 780 0 1 {name=l1052 sig_type=std_logic lab=vssa}
-T {4 unit tail copies on nbi} 800 830 0 0 0.15 0.15 {}
+T {5 unit tail copies on nbi} 800 830 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 780 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1100 750 0 1 {name=l1053 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1100 810 0 1 {name=l1054 sig_type=std_logic lab=vssa}
@@ -217,43 +217,43 @@ C {sg13g2_pr/cap_cpara.sym} 1620 780 0 0 {name=C5 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 1620 750 0 1 {name=l1057 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1620 810 0 1 {name=l1058 sig_type=std_logic lab=vssa}
 T {wire load} 1580 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -200 1000 0 0 {name=R5A[3:0] w=1e-6 l=7.56e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 1000 0 0 {name=R5A[3:0] w=1e-6 l=5.65e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 970 0 1 {name=l1059 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -200 1030 0 1 {name=l1060 sig_type=std_logic lab=r5a}
 T {R5, 4 x 4 segments, sets G} -240 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 60 1000 0 0 {name=R5B[3:0] w=1e-6 l=7.56e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 1000 0 0 {name=R5B[3:0] w=1e-6 l=5.65e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 970 0 1 {name=l1061 sig_type=std_logic lab=r5a}
 C {lab_pin.sym} 60 1030 0 1 {name=l1062 sig_type=std_logic lab=r5b}
 T {R5} 20 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 1000 0 0 {name=R5C[3:0] w=1e-6 l=7.56e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 1000 0 0 {name=R5C[3:0] w=1e-6 l=5.65e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 970 0 1 {name=l1063 sig_type=std_logic lab=r5b}
 C {lab_pin.sym} 320 1030 0 1 {name=l1064 sig_type=std_logic lab=r5c}
 T {R5} 280 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 580 1000 0 0 {name=R5D[3:0] w=1e-6 l=7.56e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 1000 0 0 {name=R5D[3:0] w=1e-6 l=5.65e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 970 0 1 {name=l1065 sig_type=std_logic lab=r5c}
 C {lab_pin.sym} 580 1030 0 1 {name=l1066 sig_type=std_logic lab=ta}
 T {R5} 540 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 1000 0 0 {name=RLA0[3:0] w=1e-6 l=9.34e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 1000 0 0 {name=RLA0[3:0] w=1e-6 l=6.98e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 970 0 1 {name=l1067 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 840 1030 0 1 {name=l1068 sig_type=std_logic lab=rla1}
 T {load of A, 2 x 4 segments} 800 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 1000 0 0 {name=RLA1[3:0] w=1e-6 l=9.34e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 1000 0 0 {name=RLA1[3:0] w=1e-6 l=6.98e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 970 0 1 {name=l1069 sig_type=std_logic lab=rla1}
 C {lab_pin.sym} 1100 1030 0 1 {name=l1070 sig_type=std_logic lab=xa}
 T {load of A} 1060 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -200 1200 0 0 {name=RLB0[1:0] w=1e-6 l=9.34e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 1200 0 0 {name=RLB0[1:0] w=1e-6 l=6.98e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 1170 0 1 {name=l1071 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -200 1230 0 1 {name=l1072 sig_type=std_logic lab=rlb1}
 T {4 x RLA, so I(A) = 4 I(B)} -240 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 60 1200 0 0 {name=RLB1[1:0] w=1e-6 l=9.34e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 1200 0 0 {name=RLB1[1:0] w=1e-6 l=6.98e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 1170 0 1 {name=l1073 sig_type=std_logic lab=rlb1}
 C {lab_pin.sym} 60 1230 0 1 {name=l1074 sig_type=std_logic lab=rlb2}
 T {load of B} 20 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 1200 0 0 {name=RLB2[1:0] w=1e-6 l=9.34e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 1200 0 0 {name=RLB2[1:0] w=1e-6 l=6.98e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 1170 0 1 {name=l1075 sig_type=std_logic lab=rlb2}
 C {lab_pin.sym} 320 1230 0 1 {name=l1076 sig_type=std_logic lab=rlb3}
 T {load of B} 280 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 580 1200 0 0 {name=RLB3[1:0] w=1e-6 l=9.34e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 1200 0 0 {name=RLB3[1:0] w=1e-6 l=6.98e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 1170 0 1 {name=l1077 sig_type=std_logic lab=rlb3}
 C {lab_pin.sym} 580 1230 0 1 {name=l1078 sig_type=std_logic lab=xb}
 T {load of B} 540 1250 0 0 0.15 0.15 {}

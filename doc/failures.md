@@ -37,8 +37,10 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | B8 | Operating point of the array replica with the servo output stuck in 2 of 40 samples (bench gmtrack) | The servo's source node follows xb when xb is high, so xq cannot fall far enough to open M17 | gmtrack fails a run whose servo error exceeds 30 mV; M17 doubled in the array |
 | B9 | Servo phase margin 44.4 degrees at fast transistors with slow passives, 1.32 V, 85 C (bench bias, make crossings) | The 25 um plate left only 0.8 degrees at ff_hot (B6); the crossing takes the rest. Not traced further | C6 from 25 um to 26 um: 45.8 degrees there, 47.1 to 54.6 at the three corners, start-up 145.7 ns at ss_cold |
 | B10 | Servo error 5 to 11 mV and G x R at ff_hot 2.7 to 4.3% below the single pair's tracking with the first array of resistor loads (bench gmtrack, nominal at three corners) | The servo pair sat near triode under xq, and xq stood away from xd because M17 and the amplifier tail followed different references | Servo pair 8 um x 2 um, M17 at the length and density of M41, amplifier tail M43 on nbi, side A at 0.4 of the unit density: servo error -0.4 to 1.6 mV, G x R within 0.52% of the single pair at tt, ss_cold and ff_hot |
-| B11 | G x R of one unit spreads by 2.20% sigma/mean over 40 samples at ss_cold, 1.65% for the mean of four (bench gmtrack, array of 16 and 128 copies on a one-pole servo) | nb spreads by 1.26 mV: the 16 copies of side A, the four tail copies and the servo offset against a drop of 94 mV, besides the unit's own 1.6% | Kept as the best that meets servo_stability (48 to 65 degrees) and start-up (60 ns or less); row bias_mismatch still missed (doc/bpf_bias.md section 6) |
-| B12 | With the servo pair at 16 um x 4 um the spread fell to 2.12%, but the servo margin fell to 30 degrees at tt and 45.2 at ss_cold, and at tt the bench printed no margin (bench bias) | The larger gates load xa and xb, and the local path xq, M17, nbi, M43 back to xq leaves no clean open-loop impedance at 1 kHz | Not taken; the 8 um x 2 um pair stays |
+| B11 | G x R of one unit spreads by 2.20% sigma/mean over 40 samples at ss_cold, 1.65% for the mean of four (bench gmtrack, array of 16 and 128 copies on a one-pole servo) | nb spreads by 1.26 mV: the 16 copies of side A, the four tail copies and the servo offset against a drop of 94 mV, besides the unit's own 1.6% | Side A to 20 copies and five tail copies (B14) |
+| B12 | With the servo pair at 16 um x 4 um the spread fell to 2.12%, but the servo margin fell to 30 degrees at tt and 45.2 at ss_cold (bench bias, loop opened at ta) | The larger gates load xa and xb | Not taken; the 8 um x 2 um pair stays |
+| B13 | Bench bias printed no servo margin at tt and ff_hot with 20 copies on side A: the loop gain at 1 kHz could not be taken | The amplifier tail on nbi leaves a local path from xq through M17, nbi and M43 back to xq, which stayed closed when only ta was grounded, so Z(open) at low frequency was not the passive impedance of xq | The open-loop run grounds the amplifier tail node so as well: whole-loop gain 20 to 29 dB, margin 52.9 to 69.9 degrees |
+| B14 | G x R of one unit spreads by 2.11% sigma/mean over 40 samples at ss_cold, 1.60% for the mean of four (bench gmtrack, 20 and 128 copies, five tail copies) | nb spreads by 1.06 mV against a drop of 89 mV, besides the unit's own 1.5% | Kept as the best that meets servo_stability and start-up (63.2 ns or less); row bias_mismatch still missed (doc/bpf_bias.md section 6) |
 
 ## 3. Buffer and clamps
 
