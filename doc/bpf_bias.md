@@ -31,7 +31,7 @@ The nodes xa and xb see only the load resistors, so their poles lie far above th
 
 The servo's systematic offset enters G x R directly. M17 is therefore built at the length and current
 density of M41, and the amplifier tail M43 (1/5 of M19) sits on nbi, so M17 and M41 carry currents in a
-fixed ratio and xq rests at xd at every corner. The printed servo error (xb - xa) is -0.4 to 1.6 mV, where
+fixed ratio and xq rests at xd at every corner. The printed servo error (xb - xa) is -0.4 to 1.8 mV, where
 a tail from the core left 5 to 11 mV.
 
 nb is connected to nbi through the pass switch M18, which carries gate current only, so the units see nbi
