@@ -94,11 +94,10 @@ igu3n  0     u3n   dc 0 ac 0 180
 * operating point, close enough at the other corners.
 .nodeset v(vcm)={vdd-0.25} v(vcmi)={vdd-0.25} v(vbg)={vdd-0.11}
 + v(xbias.cmt)={vdd-0.008} v(xbias.v2)={vdd-0.253}
-+ v(xbias.da)=0.479 v(xbias.db)=0.448 v(xbias.n1)=0.395 v(xbias.nbf)=0.727
-+ v(xbias.nbr)=0.424 v(xbias.pg)=0.545 v(xbias.rs)=0.051 v(xbias.sa)=0.250
-+ v(xbias.so)=0.172 v(xbias.st)=0.026 v(xbias.ta)=0.216 v(xbias.va)=0.392
-+ v(xbias.vw)=0.357 v(xbias.xa)=0.575 v(xbias.xb)=0.581 v(xbias.xd)=0.596
-+ v(xbias.xq)=0.494
++ v(xbias.da)=0.522 v(xbias.db)=0.522 v(xbias.n1)=0.395 v(xbias.nbi)=0.422
++ v(xbias.pg)=0.545 v(xbias.rs)=0.051 v(xbias.sb)=0.360 v(xbias.so)=0.377
++ v(xbias.st)=0.026 v(xbias.ta)=0.271 v(xbias.va)=0.392 v(xbias.vw)=0.357
++ v(xbias.xa)=0.863 v(xbias.xb)=0.862 v(xbias.xd)=0.515 v(xbias.xq)=0.513
 
 .control
 set num_threads=1
