@@ -119,8 +119,13 @@ echo "mc_pass = $&mc_pass"
 * Printed only. At code 7 the band of a far corner lies well off 265 MHz, and an
 * edge may fall outside the sweep, so the bench lists these measures in may_fail:
 * a miss here never voids the trimmed figures above.
-alterparam trim_code = 7
-reset
+* The trim lines are set to code 7 in place, because a reset would parse the
+* whole core again for each mismatch sample.
+let supply = @vdda[dc]
+alter vtrim0 dc = $&supply
+alter vtrim1 dc = $&supply
+alter vtrim2 dc = $&supply
+alter vtrim3 dc = 0
 ac lin 251 100e6 600e6
 let gain_db = db(v(outp) - v(outn))
 meas ac peak_untrimmed max gain_db from=120e6 to=500e6
