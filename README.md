@@ -20,36 +20,36 @@ clocked wake-up sequencer that raises READY.
 ## Results
 
 The table below gives every locked row of the specification and the rows of the project's own with the
-figures of the last clean CI run (`.ci/run` on a clean clone, `signoff run signoff/bpf265.toml`), all from
+figures of `signoff run signoff/bpf265.toml` on this revision, all from
 the schematic with the estimated wire loads, at each corner's fixed trim code (6, 2 and 10). The drawn
 bpf_pair is not yet in the filter's runs (see `signoff/pending`). A row marked "missed" is listed with its
 reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.09 | 1.72 | -1.58 | ac | missed at ss_cold, ff_hot |
-| Centre error after trim (%) | -4 to 4 | -1.80 | -0.04 | -0.40 | ac | met |
+| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.12 | 1.69 | -1.61 | ac | missed at ss_cold, ff_hot |
+| Centre error after trim (%) | -4 to 4 | -1.38 | -0.33 | -0.91 | ac | met |
 | Fractional bandwidth (%) | 45 to 60 | 47.4 | 50.0 | 44.6 | ac | missed at ff_hot |
-| Rejection at 50 MHz (dB) | 25 or more | 39.5 | 40.8 | 38.7 | ac | met |
-| Rejection at 570 MHz (dB) | 25 or more | 44.3 | 43.1 | 44.8 | ac | met |
-| Centre error at code 7 (%) | printed | -5.2 | -17.4 | 9.5 | ac | printed |
-| Mismatch yield, 40 samples | 0.975 or more | | 0.65 | | ac | missed |
+| Rejection at 50 MHz (dB) | 25 or more | 39.6 | 40.8 | 38.6 | ac | met |
+| Rejection at 570 MHz (dB) | 25 or more | 44.4 | 43.1 | 44.9 | ac | met |
+| Centre error at code 7 (%) | printed | -4.8 | -17.6 | 9.0 | ac | printed |
+| Mismatch yield, 40 samples | 0.975 or more | | 0.875 | | ac | missed |
 | Trim span of the narrowest node (%) | 25 or more | 19.9 | 20.7 | 18.8 | trim | missed |
 | Largest trim step of any node (%) | 3.5 or less | 3.68 | 3.63 | 3.70 | trim | missed |
-| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.12 | 1.75 | -1.55 | wake | met at tt (function_tt), missed at ss_cold, ff_hot |
-| Wake-up, PD release to READY and tone settled (ns) | 300 or less | 184 | 208 | 184 | wake | met |
-| Active power (mW) | 10 or less | 8.46 | | | wake | met |
-| Powered-down current (uA) | 10 or less | | | 3.09 | wake | met |
-| CMFB phase margin, worst of six nodes (deg) | 45 or more | 48.6 | 47.0 | 51.8 | cmfb | met |
-| Bias start-up (ns) | 150 or less | 93.5 | 145.7 | 51.1 | bias | met |
+| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.16 | 1.74 | -1.57 | wake | met at tt (function_tt), missed at ss_cold, ff_hot |
+| Wake-up, PD release to READY and tone settled (ns) | 300 or less | 184 | 184 | 184 | wake | met |
+| Active power (mW) | 10 or less | 8.86 | | | wake | met |
+| Powered-down current (uA) | 10 or less | | | 3.71 | wake | met |
+| CMFB phase margin, worst of six nodes (deg) | 45 or more | 48.8 | 47.0 | 52.0 | cmfb | met |
+| Bias start-up (ns) | 150 or less | 43.9 | 63.2 | 40.3 | bias | met |
 | Model centre against transistors (%) | -2 to 2 | | | | model | not built |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknown, no violation, slack 0 or more | | | | seq_* | not built |
-| In-band IM3 (dBc), stretch | -35 or less | -10.8 | | | im3 | missed (stretch) |
-| Input-referred noise (nV/rtHz), stretch | 25 or less | 21.6 | | | noise | met (stretch) |
-| Spread of G x R, 40 samples (sigma/mean), own | 0.02 or less | | 0.126 | | gmtrack | missed |
-| Servo phase margin of bpf_bias (deg), own | 45 or more | 47.8 | 54.6 | 47.1 | bias | met |
-| Net node conductance per side, lowest node (uS), own | 0 or more | 28.6 | 14.1 | 57.0 | cmfb | met |
-| Net unit conductance per side, 40 samples (uS), own | 0 or more | | 0.54 | | gmtrack | met |
+| In-band IM3 (dBc), stretch | -35 or less | -10.5 | | | im3 | missed (stretch) |
+| Input-referred noise (nV/rtHz), stretch | 25 or less | 21.5 | | | noise | met (stretch) |
+| Spread of G x R, 40 samples (sigma/mean), own | 0.02 or less | | 0.0221 | | gmtrack | missed |
+| Servo phase margin of bpf_bias (deg), own | 45 or more | 54.0 | 69.9 | 52.9 | bias | met |
+| Net node conductance per side, lowest node (uS), own | 0 or more | 28.9 | 14.1 | 56.5 | cmfb | met |
+| Net unit conductance per side, 40 samples (uS), own | 0 or more | | 0.98 | | gmtrack | met |
 | Untrimmed share p, worst node, own stretch | 0.15 or less | 0.53 | 0.50 | 0.56 | trim | missed (stretch) |
 | Span over largest step, worst node, own | 7.143 or more | 6.76 | 6.75 | 6.75 | trim | missed |
 | Switched fraction, worst node, own | 0.50 or more | 0.398 | 0.414 | 0.377 | trim | missed |

@@ -69,22 +69,22 @@ code, with the 100 ohm differential source and 0.3 pF on each output. The corner
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz | differential output over source EMF | 0.09 | 1.72 | -1.58 | dB | ac |
-| Centre frequency error | after trim | -1.80 | -0.04 | -0.40 | % | ac |
-| Centre frequency error | code 7 | -5.2 | -17.4 | 9.5 | % | ac |
+| Gain at 265 MHz | differential output over source EMF | 0.12 | 1.69 | -1.61 | dB | ac |
+| Centre frequency error | after trim | -1.38 | -0.33 | -0.91 | % | ac |
+| Centre frequency error | code 7 | -4.8 | -17.6 | 9.0 | % | ac |
 | Fractional bandwidth | -3 dB edges against peak gain | 47.4 | 50.0 | 44.6 | % | ac |
-| Rejection | 50 MHz, against 265 MHz | 39.5 | 40.8 | 38.7 | dB | ac |
-| Rejection | 570 MHz, against 265 MHz | 44.3 | 43.1 | 44.8 | dB | ac |
-| Settled tone gain | 265 MHz, 4 mV peak differential | 0.12 | 1.75 | -1.55 | dB | wake |
-| Wake-up time | pd release to ready and tone within 1 dB | 184 | 208 | 184 | ns | wake |
-| Supply power | active, all supplies | 8.46 | | | mW | wake |
-| Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.09 | uA | wake |
-| Input-referred noise | 265 MHz, .noise | 21.6 | | | nV/rtHz | noise |
-| In-band IM3 | two tones of 100 mV peak differential | -10.8 | | | dBc | im3 |
+| Rejection | 50 MHz, against 265 MHz | 39.6 | 40.8 | 38.6 | dB | ac |
+| Rejection | 570 MHz, against 265 MHz | 44.4 | 43.1 | 44.9 | dB | ac |
+| Settled tone gain | 265 MHz, 4 mV peak differential | 0.16 | 1.74 | -1.57 | dB | wake |
+| Wake-up time | pd release to ready and tone within 1 dB | 184 | 184 | 184 | ns | wake |
+| Supply power | active, all supplies | 8.86 | | | mW | wake |
+| Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.71 | uA | wake |
+| Input-referred noise | 265 MHz, .noise | 21.5 | | | nV/rtHz | noise |
+| In-band IM3 | two tones of 100 mV peak differential | -10.5 | | | dBc | im3 |
 | Trim span, narrowest node | (C15 - C0)/(C15 + C0) | 19.9 | 20.7 | 18.8 | % | trim |
 | Trim step, largest of any node | of the mid-range capacitance | 3.68 | 3.63 | 3.70 | % | trim |
 
-The figures are those of the last clean CI run on the half-unit design. The limits of the specification are
+The figures are those of the half-unit design with the array replica of bpf_bias (B14 in failures.md). The limits of the specification are
 met at tt for every row above but the trim rows and the stretch IM3 row. At ss_cold the gain and the settled
 tone gain, and at ff_hot the gain, the settled tone gain and the bandwidth are outside their limits, because
 the response is sensitive to the lag of the unit transconductor and to its output conductance, both of which
@@ -94,7 +94,7 @@ wake bench drives a 4 mV tone.
 ## 6. Verification
 
 Every figure in this datasheet is from the schematic in ngspice, with the kit's junction areas and
-estimated wire loads. The pair bpf_pair is drawn (doc/bpf_pair.md) but not yet simulated in these runs. The whole macro runs with the sequencer as
+estimated wire loads. The pair bpf_pair is drawn and passes DRC and LVS (bpf_pair.md), but its extraction is not yet in these runs (signoff/pending, drawn-pair-in-filter). The whole macro runs with the sequencer as
 compiled SystemVerilog in d_cosim (bench wake) at tt, ss_cold and ff_hot. The filter core alone is judged
 in bench ac, with 40 fixed-seed mismatch samples at ss_cold. Each leaf cell has its own bench (gm, gmtrack,
 cmfb, bias, buf, clamp, trim), described in its note in this folder.
