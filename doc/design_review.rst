@@ -205,7 +205,8 @@ the whole-unit design or a section of ``doc/failures.md`` is named.
      - The input gates returned to vcm, so vcm also carried the input network
        at wake-up.
      - bpf_bias gives the input its own filtered tap, vcm_in. The bias bench
-       loads vcm as the filter does. Bias start-up 93.5, 145.7 and 51.1 ns.
+       loads vcm as the filter does. Bias start-up 93.5, 145.7 and 51.1 ns
+       with the single replica pair, 43.9, 63.2 and 40.3 ns with the array.
      - bench ``bias`` (row ``bias_startup``)
    * - D6
      - Bench cmfb judged two nodes that are not in the filter.
@@ -225,7 +226,8 @@ the whole-unit design or a section of ``doc/failures.md`` is named.
      - The servo of bpf_bias had no stability figure.
      - Its loop phase margin is printed and judged by the project's row
        ``servo_stability``: 47.8, 54.6 and 47.1 degrees with the 26 um plate
-       (46.4, 53.3 and 45.8 with the earlier 25 um one).
+       (46.4, 53.3 and 45.8 with the earlier 25 um one), and 54.0, 69.9 and
+       52.9 degrees with the one-pole servo of the array replica.
      - bench ``bias``
    * - D10
      - Bench ac and bench wake disagreed on the 265 MHz gain by 0.6 to
@@ -295,7 +297,10 @@ gives each case, what was built for it and the run that covers it.
    * - N9
      - One replica pair sets every G, so one mismatch draw moves the whole
        band.
-     - Open. Sigma/mean of G x R is 12.6% over 40 samples at ss_cold against
-       2% (row ``bias_mismatch``). A replica array reached 2.5% but its servo
-       had no phase margin, so it was not kept (``doc/bpf_bias.md``).
+     - A replica array of 20 and 128 unit copies with five tail copies on
+       the regulated line and a one-pole servo replaces the single pair
+       (``doc/failures.md`` B10 to B14). Sigma/mean of G x R is 2.21% over the
+       sign-off's 40 samples at ss_cold (1.91% on seeds 10001 to 10040)
+       against 2%, so row ``bias_mismatch`` stays open after three attempts;
+       the servo margin is 54.0, 69.9 and 52.9 degrees.
      - bench ``gmtrack``, 40 samples at ss_cold
