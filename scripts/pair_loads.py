@@ -174,12 +174,17 @@ def side_loads(ports, devices, caps):
                "node_f": {other: 0.0 for other in SIDES if other not in (side, partner(side))},
                "bank_units": units[side][0], "bank_bit_f": [0.0] * BITS,
                "bank_bottom_f": [0.0] * BITS,
+               "bank_plate_f": plate_matrix(),
                "float_units": float_units[side][0], "float_bit_f": [0.0] * BITS,
-               "float_bottom_f": [0.0] * BITS,
+               "float_bottom_f": [0.0] * BITS, "float_plate_f": plate_matrix(),
+               "float_switch_bit_f": [0.0] * BITS,
                "float_switch_f": 0.0, "other_bank_f": 0.0}
         loads[side] = row
 
     for a, b, value in caps:
+        if a in banks and b in banks:
+            plate_to_plate(loads, banks[a], banks[b], value)
+            continue
         for here, there in ((a, b), (b, a)):
             if here in banks and there in QUIET:
                 kind, bit, top, _ = banks[here]
@@ -203,6 +208,7 @@ def side_loads(ports, devices, caps):
                     row["float_bit_f"][bit] += value
                 elif kind == "floating" and switch == here:
                     row["float_switch_f"] += value
+                    loads[top]["float_switch_bit_f"][bit] += value
                 else:
                     row["other_bank_f"] += value
             else:
@@ -210,9 +216,38 @@ def side_loads(ports, devices, caps):
 
     for row in loads.values():
         for key, count in (("bank_bit_f", row["bank_units"]), ("bank_bottom_f", row["bank_units"]),
-                           ("float_bit_f", row["float_units"]), ("float_bottom_f", row["float_units"])):
+                           ("float_bit_f", row["float_units"]), ("float_bottom_f", row["float_units"]),
+                           ("float_switch_bit_f", row["float_units"])):
             row[key] = [value / count if count else 0.0 for value in row[key]]
+        for key, count in (("bank_plate_f", row["bank_units"]), ("float_plate_f", row["float_units"])):
+            row[key] = [[value / count if count else 0.0 for value in line] for line in row[key]]
     return loads
+
+
+def plate_matrix():
+    return [[0.0] * BITS for _ in range(BITS)]
+
+
+def plate_to_plate(loads, first, second, value):
+    """Coupling between two bit plates, per bank of a side.
+
+    Plates of two bits of one bank go into its plate matrix, both ways. Every
+    unit of a bank sits at the same code, so the plates of one bit move together
+    and the coupling between them, and between units, is kept per bank and
+    divided by its units. Coupling between plates of two banks is rare and is
+    put to quiet on both plates, as if the other plate were tied.
+    """
+    kind, bit, top, _ = first
+    other_kind, other_bit, other_top, _ = second
+    if kind == other_kind and top == other_top:
+        if bit != other_bit:
+            key = "bank_plate_f" if kind == "ground" else "float_plate_f"
+            loads[top][key][bit][other_bit] += value
+            loads[top][key][other_bit][bit] += value
+        return
+    for kind_, bit_, top_ in ((kind, bit, top), (other_kind, other_bit, other_top)):
+        key = "bank_bottom_f" if kind_ == "ground" else "float_bottom_f"
+        loads[top_][key][bit_] += value
 
 
 # ==============================================================================
@@ -237,7 +272,9 @@ def write_toml(loads, source, digest, out):
              "# Capacitances in F per side. bank_bit_f and bank_bottom_f are per bpf_cap",
              "# unit on the side, bit 0 to 3, float_bit_f and float_bottom_f per bpf_capf",
              "# unit whose plates are on the side. A bottom figure is that bit's bottom",
-             "# plate to quiet nets.",
+             "# plate to quiet nets. bank_plate_f and float_plate_f hold the coupling",
+             "# between the bit plates of one unit, row and column by bit, and",
+             "# float_switch_bit_f that of each C12 bit plate to the unit's switch side.",
              "",
              "[source]",
              f"generator = {toml_value('scripts/pair_loads.py')}",
@@ -249,28 +286,33 @@ def write_toml(loads, source, digest, out):
         row = loads[side]
         lines.append(f"[side.{side}]")
         for key in ("total_f", "quiet_f", "cell_inner_f", "other_side_f", "bank_units", "bank_bit_f",
-                    "bank_bottom_f", "float_units", "float_bit_f", "float_bottom_f", "float_switch_f",
-                    "other_bank_f"):
-            lines.append(f"{key:14s} = {toml_value(row[key])}")
+                    "bank_bottom_f", "bank_plate_f", "float_units", "float_bit_f", "float_bottom_f",
+                    "float_plate_f", "float_switch_bit_f", "float_switch_f", "other_bank_f"):
+            lines.append(f"{key:18s} = {toml_value(row[key])}")
         lines.append("")
         lines.append(f"[side.{side}.node_f]")
         for other, value in row["node_f"].items():
-            lines.append(f"{other:14s} = {toml_value(value)}")
+            lines.append(f"{other:18s} = {toml_value(value)}")
         lines.append("")
     out = pathlib.Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
 
 
+def plate_sum(matrix):
+    return sum(matrix[j][k] for j in range(BITS) for k in range(j + 1, BITS))
+
+
 def summary(loads):
-    rows = ["side   total  quiet  cells  p-n  nodes  banks (units, per unit)  C12 bits"]
+    rows = ["side   total  quiet  cells  p-n  nodes  banks (units, per unit)  C12 bits    plates"]
     for side in SIDES:
         row = loads[side]
         rows.append(f"{side:4s} {row['total_f'] * 1e15:7.1f} {row['quiet_f'] * 1e15:6.1f} "
                     f"{row['cell_inner_f'] * 1e15:6.1f} {row['other_side_f'] * 1e15:4.1f} "
                     f"{sum(row['node_f'].values()) * 1e15:6.1f}  {row['bank_units']:3d} x "
                     f"{sum(row['bank_bit_f']) * 1e15:5.2f} fF   {row['float_units']:2d} x "
-                    f"{sum(row['float_bit_f']) * 1e15:5.2f} fF")
+                    f"{sum(row['float_bit_f']) * 1e15:5.2f} fF  "
+                    f"{plate_sum(row['bank_plate_f']) * 1e15:5.2f} {plate_sum(row['float_plate_f']) * 1e15:5.2f} fF")
     return "\n".join(rows)
 
 

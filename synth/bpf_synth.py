@@ -475,7 +475,7 @@ def legal(design, figs, quantum=1.0):
     for name in FILTER_NODES:
         values, _ = network.node_trim(design, figs["tt"], name)
         _, step = span_and_step(values)
-        if "bit_on_f" in network.node_bank(figs["tt"], name):
+        if "code_f" in network.node_bank(figs["tt"], name):
             step = mean_step(values)
         if not WINDOW[0] <= step <= WINDOW[1]:
             return False

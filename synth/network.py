@@ -107,8 +107,28 @@ def read_figures(table_path, estimates_path, pair_path=None):
 # Extracted loads of the drawn pair
 # ==============================================================================
 
-SIDE_KEYS = ("total_f", "quiet_f", "cell_inner_f", "other_side_f", "float_switch_f", "other_bank_f")
-BIT_KEYS  = ("bank_bit_f", "bank_bottom_f", "float_bit_f", "float_bottom_f")
+SIDE_KEYS  = ("total_f", "quiet_f", "cell_inner_f", "other_side_f", "float_switch_f", "other_bank_f")
+BIT_KEYS   = ("bank_bit_f", "bank_bottom_f", "float_bit_f", "float_bottom_f", "float_switch_bit_f")
+PLATE_KEYS = ("bank_plate_f", "float_plate_f")
+
+
+def _capacitance(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value >= 0
+
+
+def _plate_matrix(value, where):
+    """Symmetric coupling between the four bit plates of a unit, zero diagonal."""
+    if (not isinstance(value, list) or len(value) != BITS
+            or any(not isinstance(line, list) or len(line) != BITS or not all(map(_capacitance, line))
+                   for line in value)):
+        raise ValueError(f"{where} is not four rows of four capacitances")
+    for j in range(BITS):
+        if value[j][j] != 0:
+            raise ValueError(f"{where} couples bit {j} to itself")
+        for k in range(j):
+            if abs(value[j][k] - value[k][j]) > 1e-6 * max(value[j][k], value[k][j]):
+                raise ValueError(f"{where} is not symmetric between bits {k} and {j}")
+    return [[float(item) for item in line] for line in value]
 
 
 def _side_row(sides, side, path):
@@ -128,10 +148,11 @@ def _side_row(sides, side, path):
         result[key] = value
     for key in BIT_KEYS:
         value = row.get(key)
-        if (not isinstance(value, list) or len(value) != BITS
-                or any(isinstance(item, bool) or not isinstance(item, (int, float)) or item < 0 for item in value)):
+        if not isinstance(value, list) or len(value) != BITS or not all(map(_capacitance, value)):
             raise ValueError(f"{path}: [side.{side}] {key} is not four capacitances")
         result[key] = [float(item) for item in value]
+    for key in PLATE_KEYS:
+        result[key] = _plate_matrix(row.get(key), f"{path}: [side.{side}] {key}")
     nodes = row.get("node_f")
     if not isinstance(nodes, dict):
         raise KeyError(f"{path}: no [side.{side}.node_f] table")
@@ -177,13 +198,22 @@ def read_pair_loads(path):
         if p["bank_units"] != n["bank_units"] or p["float_units"] != n["float_units"]:
             raise ValueError(f"{path}: {node} has unlike bank counts on its two sides")
         mean = lambda key: (p[key] + n[key]) / 2
-        fixed = mean("quiet_f") + mean("cell_inner_f") + mean("float_switch_f") + mean("other_bank_f")
+        fixed = mean("quiet_f") + mean("cell_inner_f") + mean("other_bank_f")
         fixed += 2 * mean("other_side_f")
         for other in PAIR_NODES:
             if other != node:
                 fixed += between(node + "p", other + "n") + between(node + "n", other + "p")
         nodes[node] = {"fixed_f": fixed, "bank_units": p["bank_units"], "float_units": p["float_units"],
-                       **{key: [(a + b) / 2 for a, b in zip(p[key], n[key])] for key in BIT_KEYS}}
+                       **{key: [(a + b) / 2 for a, b in zip(p[key], n[key])] for key in BIT_KEYS},
+                       **{key: [[(a + b) / 2 for a, b in zip(row_p, row_n)] for row_p, row_n in zip(p[key], n[key])]
+                          for key in PLATE_KEYS}}
+
+    # The wiring from the switch side onto the C12 bit plates enters the C12
+    # unit, so it must be the switch sides' float_switch_f exactly.
+    switch_side = sum((rows[node + "p"]["float_switch_f"] + rows[node + "n"]["float_switch_f"]) / 2 for node in PAIR_NODES)
+    plate_side = sum(nodes[node]["float_units"] * sum(nodes[node]["float_switch_bit_f"]) for node in PAIR_NODES)
+    if abs(switch_side - plate_side) > 1e-3 * max(switch_side, plate_side) + 1e-18:
+        raise ValueError(f"{path}: float_switch_f adds up to {switch_side:.4g} F, the C12 plates to {plate_side:.4g} F")
     coupling = []
     for k, node in enumerate(PAIR_NODES):
         for other in PAIR_NODES[k + 1:]:
@@ -193,24 +223,45 @@ def read_pair_loads(path):
     return {"source": {"file": str(path), **source}, "nodes": nodes, "coupling": coupling}
 
 
-def with_wiring(cap, wire, bottom, estimate):
-    """Bank unit figures with the wiring onto each bit's bottom plate.
+def with_wiring(cap, wire, bottom, estimate, plate=None, switch=None):
+    """Bank unit figures with the drawn wiring onto its bit plates.
 
     Wiring from the top plate to a bit's bottom plate adds to that bit, and
     wiring from the bottom plate to quiet nets adds to the open bit's residual,
-    in place of the leaf's own estimate there (estimate per LSB).
+    in place of the leaf's own estimate there (estimate per LSB). plate is the
+    coupling between the bit plates and switch that of each plate to the
+    unit's switch side. The unit's capacitance at every code is taken from
+    the plate network (unit_capacitance).
     """
     share = cap["residual_share"]
-    on, off = [], []
+    top, ground = [], []
     for k in range(BITS):
         c_bit = cap["c_lsb_f"] * 2 ** k
         c_bottom = share / (1 - share) * c_bit - estimate * 2 ** k + bottom[k]
         if c_bottom <= 0:
             raise ValueError(f"bit {k}: bottom plate capacitance {c_bottom:.3g} F is not positive")
-        total = c_bit + wire[k]
-        on.append(total)
-        off.append(total * c_bottom / (total + c_bottom))
-    return dict(cap, bit_on_f=on, bit_off_f=off)
+        top.append(c_bit + wire[k])
+        ground.append(c_bottom + (switch[k] if switch else 0.0))
+    plate = plate or [[0.0] * BITS for _ in range(BITS)]
+    codes = [unit_capacitance(top, ground, plate, code) for code in CODES]
+    return dict(cap, plate_top_f=top, plate_ground_f=ground, plate_f=plate, code_f=codes)
+
+
+def unit_capacitance(top, ground, plate, code):
+    """Capacitance of one bank unit's bits at a code, from its plate network.
+
+    Each bit plate k has top[k] to the unit's top plate, ground[k] to the side
+    that its switch ties it to, and plate[j][k] to the other bit plates. The
+    plates of bits that are on sit on that side, the plates of bits that are off
+    float, and the top plate is driven by 1 V.
+    """
+    off = [k for k in range(BITS) if not int(code) >> k & 1]
+    voltage = np.zeros(BITS)
+    if off:
+        matrix = np.array([[(top[j] + ground[j] + sum(plate[j])) if j == k else -plate[j][k] for k in off]
+                           for j in off])
+        voltage[off] = np.linalg.solve(matrix, np.array([top[j] for j in off]))
+    return float(sum(top[k] * (1 - voltage[k]) for k in range(BITS)))
 
 
 def node_bank(corner, name, form="ground"):
@@ -221,8 +272,10 @@ def node_bank(corner, name, form="ground"):
         return cap
     node = pair["nodes"][name]
     if form == "ground":
-        return with_wiring(cap, node["bank_bit_f"], node["bank_bottom_f"], corner["bit_bottom_f"])
-    return with_wiring(cap, node["float_bit_f"], node["float_bottom_f"], corner["bit_bottom_f"])
+        return with_wiring(cap, node["bank_bit_f"], node["bank_bottom_f"], corner["bit_bottom_f"],
+                           node["bank_plate_f"])
+    return with_wiring(cap, node["float_bit_f"], node["float_bottom_f"], corner["bit_bottom_f"],
+                       node["float_plate_f"], node["float_switch_bit_f"])
 
 
 def floating_bank(corner, item):
@@ -242,8 +295,8 @@ def bank_capacitance(cap, code, with_fixed=True):
     """Per-side capacitance of one bank unit at a trim code."""
     if not 0 <= code <= 15 or int(code) != code:
         raise ValueError(f"trim code {code} outside 0..15")
-    if "bit_on_f" in cap:
-        switched = sum(cap["bit_on_f"][k] if int(code) >> k & 1 else cap["bit_off_f"][k] for k in range(BITS))
+    if "code_f" in cap:
+        switched = cap["code_f"][int(code)]
     else:
         switched = cap["c_lsb_f"] * (15 * cap["residual_share"] + (1 - cap["residual_share"]) * code)
     return switched + (cap["c_fixed_f"] if with_fixed else 0.0)
@@ -251,8 +304,8 @@ def bank_capacitance(cap, code, with_fixed=True):
 
 def bank_switched(cap, code):
     """MIM of the bits switched in, the part that sees the switch resistance."""
-    if "bit_on_f" in cap:
-        return sum(cap["bit_on_f"][k] - cap["bit_off_f"][k] for k in range(BITS) if int(code) >> k & 1)
+    if "code_f" in cap:
+        return cap["code_f"][int(code)] - cap["code_f"][0]
     return cap["c_lsb_f"] * (1 - cap["residual_share"]) * code
 
 

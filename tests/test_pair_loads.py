@@ -18,6 +18,11 @@ CASE = ROOT / "tests" / "cases" / "pair_small.spice"
 FF = 1e-15
 
 
+def near(value):
+    # pytest.approx alone passes anything within 1e-12, a picofarad
+    return pytest.approx(value, rel=1e-9, abs=1e-24)
+
+
 def loads_of(path):
     return pair_loads.side_loads(*pair_loads.read_netlist(path))
 
@@ -39,39 +44,73 @@ def written(tmp_path, text=None):
 def test_side_loads_of_the_case():
     loads = loads_of(CASE)
     v1p = loads["v1p"]
-    assert v1p["total_f"] == pytest.approx(166 * FF)
-    assert v1p["quiet_f"] == pytest.approx(125 * FF)
-    assert v1p["cell_inner_f"] == pytest.approx(3 * FF)
-    assert v1p["other_side_f"] == pytest.approx(8 * FF)
-    assert v1p["node_f"]["u1n"] == pytest.approx(10 * FF) and v1p["node_f"]["u1p"] == 0
+    assert v1p["total_f"] == near(166 * FF)
+    assert v1p["quiet_f"] == near(125 * FF)
+    assert v1p["cell_inner_f"] == near(3 * FF)
+    assert v1p["other_side_f"] == near(8 * FF)
+    assert v1p["node_f"]["u1n"] == near(10 * FF) and v1p["node_f"]["u1p"] == 0
     assert v1p["bank_units"] == 1 and v1p["float_units"] == 1
-    assert v1p["bank_bit_f"] == pytest.approx([1 * FF, 2 * FF, 3 * FF, 4 * FF])
-    assert v1p["bank_bottom_f"] == pytest.approx([0.5 * FF, 0, 0, 0])
-    assert v1p["float_bit_f"] == pytest.approx([0, 0, 0, 6 * FF])
-    assert loads["v2p"]["float_switch_f"] == pytest.approx(1 * FF)
+    assert v1p["bank_bit_f"] == near([1 * FF, 2 * FF, 3 * FF, 4 * FF])
+    assert v1p["bank_bottom_f"] == near([0.5 * FF, 1 * FF, 0, 0])
+    assert v1p["float_bottom_f"] == near([0, 1 * FF, 0, 0])
+    assert v1p["float_bit_f"] == near([0, 0, 0, 6 * FF])
+    assert loads["v2p"]["float_switch_f"] == near(1 * FF)
+    assert v1p["float_switch_bit_f"] == near([0, 1 * FF, 0, 0])
+    assert loads["v1n"]["float_switch_bit_f"] == near([0] * 4)
+
+
+def test_plate_coupling_of_the_case():
+    """Plate pairs named in either order land in both places of the bank's matrix."""
+    loads = loads_of(CASE)
+    for side in ("v1p", "v1n"):
+        plate = loads[side]["bank_plate_f"]
+        assert plate[2][3] == near(2 * FF) and plate[3][2] == near(2 * FF)
+        assert loads[side]["float_plate_f"][2][3] == near(4 * FF)
+        assert loads[side]["float_plate_f"][3][2] == near(4 * FF)
+    assert loads["v1p"]["bank_plate_f"][0][1] == near(0.5 * FF)
+    assert loads["v1n"]["bank_plate_f"][0][1] == 0
+    assert loads["v1p"]["bank_plate_f"][1][2] == 0
+
+
+def test_plate_coupling_is_per_unit():
+    """6 fF between the bit 0 and 1 plates of one of two U1 units is 3 fF a unit.
+
+    The 3 fF between the bit 0 plates of the two units joins plates of one
+    code and drops out.
+    """
+    loads = loads_of(CASE)
+    for side in ("u1p", "u1n"):
+        plate = loads[side]["bank_plate_f"]
+        assert plate[0][1] == near(3 * FF) and plate[1][0] == near(3 * FF)
+        assert all(plate[j][j] == 0 for j in range(4))
+        assert sum(map(sum, plate)) == near(6 * FF)
 
 
 def test_bank_wiring_is_per_unit():
     """Two units on each U1 side: 4 fF onto both bit-0 plates is 2 fF a unit."""
     loads = loads_of(CASE)
     assert loads["u1p"]["bank_units"] == 2
-    assert loads["u1p"]["bank_bit_f"] == pytest.approx([2 * FF, 0, 0, 6 * FF])
-    assert loads["u1n"]["bank_bit_f"] == pytest.approx([2 * FF, 0, 0, 6 * FF])
+    assert loads["u1p"]["bank_bit_f"] == near([2 * FF, 0, 0, 6 * FF])
+    assert loads["u1n"]["bank_bit_f"] == near([2 * FF, 0, 0, 6 * FF])
 
 
 def test_differential_loads_per_node(tmp_path):
     """v1: 125 quiet, 1.5 cells, 2 x 8 p-n, 2 x 10 to opposite U1 sides."""
     pair = written(tmp_path)
     nodes = pair["nodes"]
-    assert nodes["v1"]["fixed_f"] == pytest.approx(162.5 * FF)
-    assert nodes["u1"]["fixed_f"] == pytest.approx(326 * FF)
-    assert nodes["v2"]["fixed_f"] == pytest.approx(212.5 * FF)
-    assert nodes["u2"]["fixed_f"] == pytest.approx(402 * FF)
+    assert nodes["v1"]["fixed_f"] == near(162.5 * FF)
+    assert nodes["u1"]["fixed_f"] == near(326 * FF)
+    assert nodes["v2"]["fixed_f"] == near(212 * FF)
+    assert nodes["u2"]["fixed_f"] == near(402 * FF)
     coupling = {(a, b): value for a, b, value in pair["coupling"]}
-    assert coupling[("v1", "u1")] == pytest.approx(-10 * FF)
-    assert coupling[("v1", "v2")] == pytest.approx(4 * FF)
-    assert coupling[("v2", "u2")] == pytest.approx(-1 * FF)
+    assert coupling[("v1", "u1")] == near(-10 * FF)
+    assert coupling[("v1", "v2")] == near(4 * FF)
+    assert coupling[("v2", "u2")] == near(-1 * FF)
     assert pair["source"]["generator"] == "scripts/pair_loads.py"
+    assert nodes["v1"]["bank_plate_f"][0][1] == near(0.25 * FF)
+    assert nodes["v1"]["bank_plate_f"][2][3] == near(2 * FF)
+    assert nodes["u1"]["bank_plate_f"][1][0] == near(3 * FF)
+    assert nodes["v1"]["float_switch_bit_f"] == near([0, 0.5 * FF, 0, 0])
 
 
 def test_swapped_sides_change_the_coupling(tmp_path):
@@ -79,9 +118,9 @@ def test_swapped_sides_change_the_coupling(tmp_path):
     text = CASE.read_text().replace(" v1p u1n ", " v1p u1p ").replace(" v1n u1p ", " v1n u1n ")
     pair = written(tmp_path, text)
     coupling = {(a, b): value for a, b, value in pair["coupling"]}
-    assert coupling[("v1", "u1")] == pytest.approx(10 * FF)
-    assert pair["nodes"]["v1"]["fixed_f"] == pytest.approx(142.5 * FF)
-    assert pair["nodes"]["u1"]["fixed_f"] == pytest.approx(306 * FF)
+    assert coupling[("v1", "u1")] == near(10 * FF)
+    assert pair["nodes"]["v1"]["fixed_f"] == near(142.5 * FF)
+    assert pair["nodes"]["u1"]["fixed_f"] == near(306 * FF)
 
 
 def test_fixed_load_enters_the_network(tmp_path):
@@ -92,25 +131,82 @@ def test_fixed_load_enters_the_network(tmp_path):
               "floating": {"b_ground_f": 0.0, "a_ground_f": 0.0}, "pair": pair}
     cells = [{"name": "gm_a1", "from": "v1", "to": "u1", "units": 2, "sign": 1}]
     loads = network.load_figures(corner, cells, [])
-    assert loads["extra"]["v1"] == pytest.approx(164.5 * FF)
-    assert loads["extra"]["v3"] == pytest.approx(42 * FF)
+    assert loads["extra"]["v1"] == near(164.5 * FF)
+    assert loads["extra"]["v3"] == near(42 * FF)
     net = network.Network(network.FILTER_NODES, cells, {}, [], "v3", **loads)
     parasitic = net.parasitic()
-    assert parasitic["v1"] == pytest.approx((164.5 + 24 - 10 + 4) * FF)
-    assert parasitic["v3"] == pytest.approx(42 * FF)
+    assert parasitic["v1"] == near((164.5 + 24 - 10 + 4) * FF)
+    assert parasitic["v3"] == near(42 * FF)
     cap, _, _ = net.matrices()
-    assert cap[net.index["v1"], net.index["u1"]] == pytest.approx(10 * FF)
+    assert cap[net.index["v1"], net.index["u1"]] == near(10 * FF)
 
 
 def test_wiring_onto_the_bits():
     cap = {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF}
     plain = network.with_wiring(cap, [0] * 4, [0] * 4, 0.0)
     for code in (0, 5, 15):
-        assert network.bank_capacitance(plain, code) == pytest.approx(network.bank_capacitance(cap, code))
-        assert network.bank_switched(plain, code) == pytest.approx(network.bank_switched(cap, code))
+        assert network.bank_capacitance(plain, code) == near(network.bank_capacitance(cap, code))
+        assert network.bank_switched(plain, code) == near(network.bank_switched(cap, code))
     wired = network.with_wiring(cap, [2 * FF, 0, 0, 0], [0] * 4, 0.0)
-    assert network.bank_capacitance(wired, 1) - network.bank_capacitance(cap, 1) == pytest.approx(2 * FF)
-    assert network.bank_capacitance(wired, 2) - network.bank_capacitance(cap, 2) == pytest.approx(0.2 * FF)
+    assert network.bank_capacitance(wired, 1) - network.bank_capacitance(cap, 1) == near(2 * FF)
+    # bit 0 open: 6 fF in series with its 4/9 fF bottom plate, against 0.4 fF
+    assert network.bank_capacitance(wired, 2) - network.bank_capacitance(cap, 2) == near((24 / 58 - 0.4) * FF)
+
+
+def test_plate_network_without_coupling_is_the_plain_bank():
+    """Open bits with no plate coupling are each their MIM in series with the bottom plate."""
+    cap = {"c_lsb_f": 3.7 * FF, "residual_share": 0.094, "c_fixed_f": 68.6 * FF}
+    wire, bottom = [2.3 * FF, 1.7 * FF, 3.1 * FF, 8.1 * FF], [2.8 * FF, 2.3 * FF, 3.3 * FF, 5.2 * FF]
+    bank = network.with_wiring(cap, wire, bottom, 0.1 * FF, [[0.0] * 4 for _ in range(4)], [0.0] * 4)
+    for code in range(16):
+        expected = 0.0
+        for k in range(4):
+            c_top = cap["c_lsb_f"] * 2 ** k + wire[k]
+            c_bottom = 0.094 / 0.906 * cap["c_lsb_f"] * 2 ** k - 0.1 * FF * 2 ** k + bottom[k]
+            expected += c_top if code >> k & 1 else c_top * c_bottom / (c_top + c_bottom)
+        assert network.bank_capacitance(bank, code, False) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert network.bank_switched(bank, 0) == 0
+
+
+def test_plate_network_against_a_hand_solution():
+    """Plates of 1, 2, 4 and 8 fF to the top, 1 fF each to ground, 1 fF from plate 0 to plate 1.
+
+    Code 0: plates 0 and 1 float together, 3 V0 - V1 = 1 and 4 V1 - V0 = 2, so
+    V0 = 6/11 and V1 = 7/11 and they give 5/11 + 8/11 fF; plates 2 and 3 give
+    4/5 and 8/9 fF. Code 2: plate 1 is tied, so plate 0 sees 2 fF to ground and
+    gives 2/3 fF.
+    """
+    top, ground = [1 * FF, 2 * FF, 4 * FF, 8 * FF], [1 * FF] * 4
+    plate = [[0.0] * 4 for _ in range(4)]
+    plate[0][1] = plate[1][0] = 1 * FF
+    assert network.unit_capacitance(top, ground, plate, 0) == near((13 / 11 + 4 / 5 + 8 / 9) * FF)
+    assert network.unit_capacitance(top, ground, plate, 2) == near((2 / 3 + 2 + 4 / 5 + 8 / 9) * FF)
+    assert network.unit_capacitance(top, ground, plate, 15) == near(15 * FF)
+    plain = [[0.0] * 4 for _ in range(4)]
+    assert network.unit_capacitance(top, ground, plain, 2) == near((1 / 2 + 2 + 4 / 5 + 8 / 9) * FF)
+
+
+def test_plate_coupling_enters_the_bank(tmp_path):
+    """The drawn u1 unit takes its 3 fF from bit 0 to bit 1, the C12 unit its switch side."""
+    pair = written(tmp_path)
+    corner = {"ground": {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF},
+              "floating": {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF},
+              "bit_bottom_f": 0.0, "pair": pair}
+    bank = network.node_bank(corner, "u1")
+    c_top = [4 * FF * 2 ** k + wire for k, wire in enumerate([2 * FF, 0, 0, 6 * FF])]
+    c_bottom = [4 / 9 * FF * 2 ** k for k in range(4)]
+    plate = [[0.0] * 4 for _ in range(4)]
+    plate[0][1] = plate[1][0] = 3 * FF
+    for code in (0, 1, 2, 6, 15):
+        assert network.bank_capacitance(bank, code, False) == near(
+            network.unit_capacitance(c_top, c_bottom, plate, code))
+    # bit 0 open, bit 1 closed: the coupling to the tied plate adds to the bottom plate
+    lone = c_top[0] * (c_bottom[0] + 3 * FF) / (c_top[0] + c_bottom[0] + 3 * FF)
+    upper = sum(c_top[k] * c_bottom[k] / (c_top[k] + c_bottom[k]) for k in (2, 3))
+    assert bank["code_f"][2] == near(lone + c_top[1] + upper)
+    c12 = network.floating_bank(corner, {"a": "v1", "b": "v2"})
+    assert c12["plate_ground_f"][1] == near((8 / 9 + 0.5 + 0.5) * FF)
+    assert c12["plate_f"][2][3] == near(4 * FF)
 
 
 # ==============================================================================
@@ -151,10 +247,14 @@ def test_garbled_loads_file_fails(tmp_path):
     out = tmp_path / "pair_loads.toml"
     assert pair_loads.main([str(CASE), "--out", str(out)]) == 0
     text = out.read_text()
-    for old, new in (("total_f        = 1.6600e-13", "total_f        = 2.6600e-13"),
+    for old, new in (("total_f            = 1.6600e-13", "total_f            = 2.6600e-13"),
                      ("[side.u2n]", "[side.u2x]"),
                      ('generator = "scripts/pair_loads.py"', ""),
-                     ("bank_units     = 2", "bank_units     = 3")):
+                     ("bank_units         = 2", "bank_units         = 3"),
+                     ("bank_plate_f       = [[0.0000e+00, 5.0000e-16", "bank_plate_f       = [[0.0000e+00, 6.0000e-16"),
+                     ("bank_plate_f       = [[0.0000e+00, 5.0000e-16", "bank_plate_fx      = [[0.0000e+00, 5.0000e-16"),
+                     ("float_plate_f      = [[0.0000e+00", "float_plate_f      = [[1.0000e-16"),
+                     ("float_switch_bit_f = [0.0000e+00, 1.0000e-15", "float_switch_bit_f = [0.0000e+00, 2.0000e-15")):
         assert old in text
         bad = tmp_path / "bad.toml"
         bad.write_text(text.replace(old, new, 1))
@@ -174,7 +274,7 @@ def test_move_against_the_last_round(tmp_path):
     # 100 fF more on v1p to ground is 60 % of its 166 fF
     source = tmp_path / "case.spice"
     source.write_text(CASE.read_text().replace("Cw0 v1p vssa 1e-13", "Cw0 v1p vssa 2e-13"))
-    assert pair_loads.moved_pct(loads_of(source), out) == pytest.approx(100 / 166 * 100)
+    assert pair_loads.moved_pct(loads_of(source), out) == near(100 / 166 * 100)
     other = tmp_path / "other.toml"
     assert pair_loads.main([str(source), "--out", str(other), "--previous", str(out)]) == pair_loads.MOVED
     assert pair_loads.main([str(source), "--out", str(other), "--previous", str(out), "--within", "70"]) == 0

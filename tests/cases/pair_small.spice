@@ -1,6 +1,7 @@
 * bpf_pair, extracted by Magic
 * Case for tests/test_pair_loads.py with known wiring: one bank unit on each V1 side,
 * two on each U1 side, one C12 unit on each V1 side, wiring values in fF.
+* Cp lines couple bit plates, given in both orders of their nets.
 .subckt bpf_pair v1p v1n v2p v2n u2p u2n cm_v1 cm_u2 nb vcm en hold t0 t1 t2 t3 t0b t1b t2b t3b vdda vssa
 X0 v1p net_a0 cap_cmim l=1.52u w=1.52u
 X1 net_a0 t0 vssa vssa sg13_lv_nmos ad=59f pd=0.74u as=59f ps=0.74u w=0.2u l=0.13u pre_layout=0
@@ -108,4 +109,14 @@ Cw37 v2p v2n 5e-15
 Cw38 u2p vssa 4e-13
 Cw39 u2n vssa 4e-13
 Cw40 u2p v2n 2e-15
+Cp0 net_a2 net_a3 2e-15
+Cp1 net_b3 net_b2 2e-15
+Cp2 net_a0 net_a1 5e-16
+Cp3 net_c1 net_c0 6e-15
+Cp4 net_c0 net_d0 3e-15
+Cp5 net_e0 net_e1 3e-15
+Cp6 net_f1 net_f0 3e-15
+Cp7 net_g2 net_g3 4e-15
+Cp8 net_h3 net_h2 4e-15
+Cp9 net_a1 net_g1 1e-15
 .ends bpf_pair
