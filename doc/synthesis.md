@@ -253,18 +253,25 @@ For each node side the file holds the wiring capacitance listed below.
 | node_f | each side of every other drawn node | between nodes, see below |
 | bank_bit_f | bottom plate of each bit of the bpf_cap units on the side, per unit | added to that bit |
 | bank_bottom_f | from each bit's bottom plate to quiet nets, per unit | added to the open bit's residual |
-| float_bit_f, float_bottom_f | the same for the bpf_capf units whose plates are on the side | added to the C12 bits |
-| float_switch_f, other_bank_f | bit plates of C12 on its switch side, and of other nodes' banks | fixed load to ground |
+| bank_plate_f | between the bottom plates of two bits of one bpf_cap unit, per unit, by bit pair | in the unit's plate network |
+| float_bit_f, float_bottom_f, float_plate_f | the same for the bpf_capf units whose plates are on the side | in the C12 unit's plate network |
+| float_switch_bit_f | from the C12 unit's switch side onto each of its bit plates, per unit, kept on the plate side | in the C12 unit's plate network |
+| float_switch_f | bit plates of C12 on its switch side, the sum of the entry above | not again |
+| other_bank_f | bit plates of other nodes' banks | fixed load to ground |
 
 The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. V1 to V2 carries +20.7 fF (beside C12), V2 to U2 +2.9 fF and V1 to U1 +0.7 fF, the last from 20.5 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, these move the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on the same loads, bench codes), so they stay couplings.
 
 The wiring onto a bit's bottom plate is in parallel with that bit's MIM, so it switches with the bit. It is not binary-weighted: a bpf_cap unit carries 2.33, 1.70, 3.10 and 8.13 fF onto bits 0 to 3, against bit capacitances of 3.71, 7.42, 14.8 and 29.7 fF at tt, and 2.84, 2.31, 3.31 and 5.18 fF from the bottom plates to quiet nets, against the leaf's own estimate of 0.1 fF per LSB. The drawn unit's residual share is then 0.198 and its largest step, from code 7 to 8, 1.66 times its mean step (tt, model from the table of section 2 and these loads). No unit count moves that ratio, so the synthesis holds a drawn node to its mean step in the window of section 3, and the largest step of a drawn node is printed as it is.
 
-The schematic pair (`spice/bpf_pair.spice`) and the node fixtures of bench trim and cmfb (`spice/bpf_nodes.spice`) take the same loads as cap_cpara: each side's fixed load to vssa with the bank wiring lumped at the design's tt code, and the capacitors between sides as they were extracted. The fixtures put the wiring to the other nodes to ground. Bench trim therefore does not see the drawn bank's uneven steps, which only the extracted pair shows.
+The bottom plates of the bits in one drawn unit also couple to each other, by 56.6 fF in all in every bpf_cap and bpf_capf unit (13.8 fF between bits 0 and 1, 14.0 fF between bits 1 and 2 and 19.6 fF between bits 2 and 3, the rest between bits further apart), and each C12 bit plate carries 0.66, 1.29, 2.35 and 4.80 fF from its switch side. At a code, the plates of the bits that are on sit on their switch side (vssa for bpf_cap, v2 for bpf_capf), and the plates of the bits that are off float between their MIM, their bottom plate capacitance and their neighbours. The unit's capacitance at each code is therefore taken from a nodal solve of its four plates (`unit_capacitance` in `synth/network.py`), which the synthesis uses wherever it takes a bank's capacitance per code, C12 included. The C12 unit's bottom plate capacitance is counted towards its switch side, as the leaf's residual share is. Without plate coupling the solve gives the bit-by-bit figures above exactly.
+
+The coupling bends the drawn unit's trim curve. At tt a bpf_cap unit with the wiring of these loads gives 14.2 fF at code 0 and 70.9 fF at code 15 with or without coupling, but 48.9 fF at code 6 against 35.4 fF without it, because an open bit beside a closed one sees the coupling as capacitance to its switch side. Its largest step, from code 0 to 1, is 12.5 fF, 3.3 times its mean step, and its smallest 0.2 fF. The drawn nodes therefore step by 6.8 to 11.2% of their mid-range capacitance at their largest step against 3.5% (model, all three corners), which only a drawn unit with a grounded line between its bit plates can mend. The C12 unit spans 22.0% on its own (tt) where the schematic unit spans 25.4%.
+
+The schematic pair (`spice/bpf_pair.spice`) and the node fixtures of bench trim and cmfb (`spice/bpf_nodes.spice`) take the same loads as cap_cpara: each side's fixed load to vssa with the bank wiring lumped at the design's tt code, and the capacitors between sides as they were extracted. The fixtures put the wiring to the other nodes to ground. Bench trim therefore does not see the drawn bank's uneven steps, which only the extracted pair shows. The lumped bank wiring follows the plate network of the grounded banks at that code, but the C12 unit's wiring from its switch side (float_switch_f) stays on v2 to ground and its plate network is not carried, so there the schematic pair does not follow the model.
 
 The design follows its layout, so the loads are iterated until they hold. `make pair-loads` extracts the pair, reads its loads and compares them with those the design took. Where a side's total load or its wiring per bank unit moved by 5% or more, it places the design again on the new loads (`synth/bpf_synth.py --half --bench-codes 6,2,10 --refine --replace`), rebuilds the netlists and the layout, copies the generated SPICE to `spice/` and starts the next round. `--bench-codes` places the design for the trim codes that the benches fix at each corner, and `--refine` moves the unit counts of the design in place by the coordinate search; without it the search of section 3 runs whole (about 6 minutes on 3 workers).
 
-The design placed on these loads is kept as `synth/design_drawn.json` and is not the one placed in `synth/design.json`, for the reason given at the end of this section. It was reached in the placements below. Each row gives the largest total wiring capacitance per side of the pair as extracted after the placement (fF).
+The design placed on these loads is kept as `synth/design_drawn.json` and is not the one placed in `synth/design.json`, for the reason given at the end of this section. It was reached in the placements below. Each row gives the largest total wiring capacitance per side of the pair as extracted after the placement (fF). The first four rows took loads without the plate coupling, the last one with it.
 
 | Placement | Loads taken | Codes | V1 | U1 | V2 | U2 | Move of the loads |
 |---|---|---|---|---|---|---|---|
@@ -272,28 +279,29 @@ The design placed on these loads is kept as `synth/design_drawn.json` and is not
 | half units, full search | whole-unit extraction | own (3, 1, 7) | 505 | 455 | 433 | 755 | 35.7% |
 | half units, full search | extraction of the row above | 6, 2, 10 | 712 | 357 | 563 | 463 | 41.0% |
 | the same, refined | extraction of the row above | 6, 2, 10 | 717 | 358 | 563 | 468 | 1.0% |
+| half units, full search, plate coupling | the row above, drawn again with the present layout (665, 291, 478, 418) | 6, 2, 10 | 837 | 480 | 722 | 482 | 65.1% |
 
-The second row's design needs codes 3, 1 and 7, which are not the benches' codes; at 6, 2 and 10 its centre lies 9% low at tt (model), so the design was placed again for the bench codes. The last round moved the loads by 1.0%, so the design holds its loads.
+The row above the last was drawn again with the present leaf layout before the plate coupling was read, and its loads then came 3 to 18% below those that row records. A refined search from that design on the loads with plate coupling found no move that kept every node in its step window, so the search ran whole (15 minutes on 2 workers). Its design is `synth/design_drawn.json`, and `synth/pair_loads.toml` holds the loads it took. Its own extraction moved the loads by 65.1% (U1), so the design does not hold its loads yet. A refined search on those loads again found no better design, and on them the model puts the centre 6.7% low at tt (table below), where the drawn pair gives 4.1% low.
 
-That design has the cells listed below (units of 0.498 mS at tt), 51.5 units in all. The input shunt of section 3 takes off what the half-unit step of gm_in leaves.
+That design has the cells listed below (units of 0.498 mS at tt), 75 units in all, against the 60 units of the power budget of section 3. The input shunt of section 3 takes off what the half-unit step of gm_in leaves.
 
 | Cell | gm_in | gm_t1 | gm_t3 | gm_a1 | gm_b1 | gm_a2 | gm_b2 | gm_a3 | gm_b3 | gm_x12 | gm_x21 | gm_x23 | gm_x32 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Units | 5.5 | 2 | 2 | 2.5 | 8 | 5 | 7.5 | 2 | 13 | 0.5 | 0.5 | 1 | 2 |
+| Units | 9 | 2.5 | 3.5 | 7.5 | 6 | 5 | 17 | 4 | 14.5 | 0.5 | 1.5 | 2 | 2 |
 
-Its banks per side are v1 14 units (13 with the fixed plate off), v2 5 (0), v3 13 (11), u1 8 (7), u2 12 (12) and u3 15 (5), with 9 bpf_capf units from v1 to v2 and 1 from v3 to v2.
+Its banks per side are v1 18 units (18 with the fixed plate off), v2 8 (0), v3 17 (14), u1 14 (9), u2 13 (11) and u3 20 (7), with 13 bpf_capf units from v1 to v2 and 4 from v3 to v2.
 
-That design was run on bench ac at each corner's bench code, with the drawn pair from its extraction (a copy of `signoff/bpf265.toml` with bpf_pair listed by its layout, `build/layout/bpf_pair.gds`, and LVS schematic, `build/layout/bpf_pair.lvs.spice`; `signoff sim build/trial.toml ac --corner CORNER --samples 0`) and with the schematic pair carrying the extracted loads as cap_cpara (`signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`). The model column is the synthesis on the same loads at the same codes, with the gain calibration.
+That design was run on bench ac at each corner's bench code with the drawn pair from its own extraction (a copy of `signoff/bpf265.toml` with bpf_pair listed by its layout, `build/layout/bpf_pair.gds`, LVS schematic, `build/layout/bpf_pair.lvs.spice`, and merged extraction, `build/layout/bpf_pair.pex.spice`; `signoff sim build/trial.toml ac --corner CORNER --samples 0`). The model columns are the synthesis at the same codes with the gain calibration, on the loads the design took (placed) and on its own extraction (extracted). The schematic pair was not run with this design.
 
-| Figure | tt model | tt schematic | tt drawn | ss_cold model | ss_cold schematic | ss_cold drawn | ff_hot model | ff_hot schematic | ff_hot drawn |
+| Figure | tt placed | tt extracted | tt drawn | ss_cold placed | ss_cold extracted | ss_cold drawn | ff_hot placed | ff_hot extracted | ff_hot drawn |
 |---|---|---|---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | +0.00 | +0.02 | -1.26 | +1.81 | +1.37 | +0.20 | -1.95 | -1.46 | -2.38 |
-| Centre error (%) | +3.14 | +3.23 | -14.01 | +31.0 | -6.97 | -12.82 | -0.67 | +5.79 | -9.96 |
-| Fractional bandwidth (%) | 48.4 | 45.3 | 30.5 | 8.9 | 23.8 | 26.0 | 46.5 | 42.4 | 38.5 |
-| Rejection at 50 MHz (dB) | 44.5 | 44.8 | 42.8 | 46.8 | 45.7 | 44.2 | 42.2 | 44.1 | 42.2 |
-| Rejection at 570 MHz (dB) | 39.3 | 39.9 | 38.8 | 38.6 | 40.2 | 38.8 | 37.9 | 37.8 | 37.3 |
-| In-band peaking (dB) | | 0.66 | 2.98 | | 1.85 | 3.18 | | 0.01 | 1.95 |
+| Gain at 265 MHz (dB) | +0.00 | -0.33 | -0.46 | +1.05 | +1.65 | +0.84 | -1.65 | -2.22 | -1.92 |
+| Centre error (%) | -1.57 | -6.71 | -4.11 | +2.64 | -1.68 | -0.38 | -2.43 | -7.26 | -3.72 |
+| Fractional bandwidth (%) | 47.9 | 42.2 | 44.5 | 52.0 | 49.5 | 49.0 | 41.8 | 36.6 | 40.6 |
+| Rejection at 50 MHz (dB) | 41.0 | 40.2 | 40.6 | 42.4 | 42.4 | 41.7 | 39.5 | 38.4 | 39.9 |
+| Rejection at 570 MHz (dB) | 40.7 | 41.0 | 40.9 | 38.8 | 40.2 | 40.2 | 42.3 | 42.3 | 42.1 |
+| In-band peaking (dB) | | | 0.49 | | | 0.10 | | | 0.47 |
 
-The schematic pair meets every row at tt and agrees with the model there within 0.1 point of centre. At ss_cold the band peaks on the schematic, and the model's band dips below its -3 dB level there (doc/failures.md, F7), so both give a narrow band. With the drawn pair the band lies 10 to 14% low at every corner and peaks by 2 to 3 dB, because the bottom plates of the bits in each bank unit couple to each other by up to 20 fF, which the loads of this section do not hold (doc/failures.md, F13). Against the whole-unit design sized for the estimated loads (-10.2 dB at tt and no centre found with its drawn pair, doc/bpf_pair.md), the gain at 265 MHz is back within its limit at tt and ss_cold. Bench pair on the drawn pair (`signoff sim signoff/bpf_pair.toml pair --corner tt --samples 0`) puts the lower zero at 136 MHz, under the 140 to 180 MHz of its own row, with |V2/V1| of +10.1 dB at 265 MHz.
+With the plate coupling in the loads, the drawn pair's band is back near 265 MHz. The centre is within its limit at every corner and its error falls from -14.0%, -12.8% and -10.0% (F13) to -4.1%, -0.4% and -3.7%. The peaking falls from 2.0 to 3.2 dB to 0.1 to 0.5 dB. Gain at 265 MHz and both rejections are met at every corner. The bandwidth misses at tt (44.5%) and ff_hot (40.6%), the gain misses at ff_hot (-1.92 dB), and the centre at tt lies 0.1 point outside its limit. On the design's own extraction the model gives the centre 2.6 to 3.5 points lower than the drawn pair at tt and ff_hot, and 1.3 points lower at ss_cold, so a part of the plate network is still off in the model (the C12 unit's bottom plates are counted towards v2, not ground). Bench pair on this drawn pair (`signoff sim signoff/bpf_pair.toml pair --corner tt --samples 0`) puts the lower zero at 153 MHz, inside the 140 to 180 MHz of its own row, with |V2/V1| of +2.6 dB at 265 MHz.
 
-The design of `synth/design.json` was placed on the estimated loads (section 8) and meets the centre at all three corners on the schematic, which the design on the extracted loads does not. The drawn pair therefore stays out of the filter's runs until F13 is found, and `make pair-loads`, which replaces `synth/design.json`, is run only with that aim. The loads file `synth/pair_loads.toml` belongs to `synth/design_drawn.json`; the synthesis reads it by default, so a search on the estimate must be asked for with `--estimated-wires`.
+The design of `synth/design.json` was placed on the estimated loads (section 8) and meets the centre at all three corners on the schematic, which the design on the extracted loads does not (bandwidth at tt and ff_hot, gain at ff_hot). The drawn pair therefore stays out of the filter's runs until the loads hold and those rows are met, and `make pair-loads`, which replaces `synth/design.json`, is run only with that aim. The loads file `synth/pair_loads.toml` belongs to `synth/design_drawn.json`; the synthesis reads it by default, so a search on the estimate must be asked for with `--estimated-wires`.
