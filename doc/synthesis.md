@@ -281,7 +281,7 @@ The design placed on these loads is kept as `synth/design_drawn.json` and is not
 | the same, refined | extraction of the row above | 6, 2, 10 | 717 | 358 | 563 | 468 | 1.0% |
 | half units, full search, plate coupling | the row above, drawn again with the present layout (665, 291, 478, 418) | 6, 2, 10 | 837 | 480 | 722 | 482 | 65.1% |
 
-The row above the last was drawn again with the present leaf layout before the plate coupling was read, and its loads then came 3 to 18% below those that row records. A refined search from that design on the loads with plate coupling found no move that kept every node in its step window, so the search ran whole (15 minutes on 2 workers). Its design is `synth/design_drawn.json`, and `synth/pair_loads.toml` holds the loads it took. Its own extraction moved the loads by 65.1% (U1), so the design does not hold its loads yet. A refined search on those loads again found no better design, and on them the model puts the centre 6.7% low at tt (table below), where the drawn pair gives 4.1% low. A whole search on them (15 minutes on 2 workers) found a 63.5-unit design that the model puts within 3.8% of the centre and at 45.8% of bandwidth or more at all three corners, but its pair fails LVS. Its bpf_cmfb on U1 serves 9.5 units, and devices drawn at 2.9 um stand against 2.85 um in the schematic, so that design was not built further.
+The row above the last was drawn again with the present leaf layout before the plate coupling was read, and its loads then came 3 to 18% below those that row records. A refined search from that design on the loads with plate coupling found no better design, so the search ran whole (15 minutes on 2 workers). Its design is `synth/design_drawn.json`, and `synth/pair_loads.toml` holds the loads it took. Its own extraction moved the loads by 65.1% (U1), so the design does not hold its loads yet. A refined search on those loads again found no better design, and on them the model puts the centre 6.7% low at tt (table below), where the drawn pair gives 4.1% low. A whole search on them (15 minutes on 2 workers) found a 63.5-unit design that the model puts within 3.8% of the centre and at 45.8% of bandwidth or more at all three corners, but its pair fails LVS. Its bpf_cmfb on U1 serves 9.5 units, and devices drawn at 2.9 um stand against 2.85 um in the schematic, so that design was not built further.
 
 That design has the cells listed below (units of 0.498 mS at tt), 75 units in all, against the 60 units of the power budget of section 3. The input shunt of section 3 takes off what the half-unit step of gm_in leaves.
 
