@@ -76,7 +76,10 @@ def test_mixed_coupling_hand_case():
 
 @pytest.fixture(scope="module")
 def figs():
-    return synth.load(TABLE_FILE, ESTIMATES_FILE)
+    # The placed design is judged on the wire loads it was placed on.
+    taken = json.loads(DESIGN_FILE.read_text()).get("wire_loads", {}).get("v1_u1_v2_u2")
+    pair_loads = ROOT / taken["file"] if isinstance(taken, dict) else None
+    return synth.load(TABLE_FILE, ESTIMATES_FILE, pair_loads)
 
 
 @pytest.fixture(scope="module")
