@@ -92,7 +92,11 @@ build/signoff_pair` on the present design (synth/design.json, half units).
 
 The LVS schematic, `build/layout/bpf_pair.lvs.spice`, is the pair as drawn
 (`spice/gen_core.py --drawn`, without the estimated wire loads) with the leaves'
-subcircuits, their cparasitic loads left out too. The layout takes 7 s to build,
+subcircuits, their cparasitic loads left out too. The netlist that the benches simulate,
+`build/layout/bpf_pair.pex.spice` (`make pex`), is Magic's extraction with its 6,320
+transistor fingers and 3,858 MIM units merged into 898 and 643 instances with m copies
+(`scripts/pex_merge.py`). It gives the same bench ac figures to six digits and takes 85 s
+in place of 235 s at tt. The layout takes 7 s to build,
 `signoff extract signoff/bpf_pair.toml bpf_pair -D pex=` 35 s, and the whole run 4 minutes 8 s
 on two jobs (drc 62 s, lvs 40 s, pex 40 s, benches pair and rules 207 s, the fault 40 s).
 
@@ -143,5 +147,8 @@ changed by -3 to +25 fF, because the port lines grow with the spine.
 The zero stays far below its window, as with the whole-unit pair (124 to 127 MHz):
 the unit counts and trim were sized for 32 to 40 fF of wiring a node, so the drawn pair
 needs the synthesis to take its extracted loads. Until then signoff/bpf265.toml keeps
-the schematic pair and the item stands in signoff/pending. The filter was not simulated
-with this extraction.
+the schematic pair and the item stands in signoff/pending. Bench ac with the pair drawn at
+its first LVS match (the same devices, before the wiring was cut) gives -8.6 dB at 265 MHz
+and a centre 31.6% low at tt. The design placed on the extracted loads and the plate
+coupling of the bank units (synth/design_drawn.json, doc/synthesis.md section 11) puts
+the zero of its own drawn pair at 153 MHz, inside the row.
