@@ -63,14 +63,14 @@ its extraction (figures of that run on this revision).
 | LVS against the drawn schematic | match | match | | | lvs | met |
 | LU.b violations, own script | 0 | 0 | | | rules | met |
 | Wide-line spacing violations, own script | 0 | 0 | | | rules | met |
-| Lower transmission zero of the pair (MHz), own | 140 to 180 | 119 | 119 | 121 | pair | missed |
+| Lower transmission zero of the pair (MHz), own | 140 to 180 | 119 | 118 | 121 | pair | missed |
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
-The last two clean CI runs, on the same design, took 816 s and 982 s on 8 cores, with 4,496 s and 5,457 s
-of user time (75 and 91 CPU-minutes): within the 30 minutes aimed at, and at the 90 CPU-minutes aimed at
-only in the first. The 40 mismatch samples of bench ac take most of it. Its longest single runs are the three whole-macro transients of
-bench wake; the tt one took 512 s when run alone (`signoff sim`), and in CI all three ended within
-11 minutes of the sign-off's start while sharing the cores.
+The last clean CI run (`.ci/run` on a clean clone with an empty HOME) took 1,113 s on 8 cores with
+6,064 s of user time (101 CPU-minutes): within the 30 minutes aimed at, but above the 90 CPU-minutes. It
+runs both configurations, and `signoff/bpf_pair.toml` adds about 4 CPU-minutes. In the sign-off of
+bpf265 the 43 runs of bench ac (40 of them mismatch samples) take about 40 CPU-minutes, the three
+whole-macro transients of bench wake 26 and the three runs of bench bias, with the array replica, 10.
 
 ## Use
 

@@ -88,7 +88,7 @@ build/signoff_pair` on the present design (synth/design.json, half units).
 | pex | 20652 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
-| spec zero_low | missed: 119 MHz at tt and ss_cold, 121 MHz at ff_hot, against 140 to 180 MHz (signoff/pending) |
+| spec zero_low | missed: 119 MHz at tt, 118 at ss_cold and 121 at ff_hot in the clean CI run (119, 119 and 121 in the run above), against 140 to 180 MHz (signoff/pending) |
 
 The LVS schematic, `build/layout/bpf_pair.lvs.spice`, is the pair as drawn
 (`spice/gen_core.py --drawn`, without the estimated wire loads) with the leaves'
