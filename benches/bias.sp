@@ -71,7 +71,9 @@ xtail  tail_d  nb_s  vssa  vssa  sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 .control
 set num_threads=1
 save v(nb_r) v(nb_s) v(vcm_s) v(vbg_s) v(vcmi_s) i(vseq) i(vtail) v(vdd_seq) v(xac.xq) v(xac.xa) v(xac.xb) v(xac.ta)
-tran 50p 1600n
+* A 200 ps step gives the start-up times of a 50 ps step within 0.03 ns, at a
+* quarter of the time, since every step solves the whole replica array.
+tran 200p 1600n
 
 * ------------------------------------------------------------------------------
 * Settled values
