@@ -36,7 +36,7 @@ reason in `signoff/pending`.
 | Mismatch yield, 40 samples | 0.975 or more | | 0.875 | | ac | missed |
 | Trim span of the narrowest node (%) | 25 or more | 19.9 | 20.7 | 18.8 | trim | missed |
 | Largest trim step of any node (%) | 3.5 or less | 3.68 | 3.63 | 3.70 | trim | missed |
-| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.16 | 1.74 | -1.57 | wake | met at tt (function_tt), missed at ss_cold, ff_hot |
+| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.14 | 1.72 | -1.59 | wake | met at tt (function_tt), missed at ss_cold, ff_hot |
 | Wake-up, PD release to READY and tone settled (ns) | 300 or less | 184 | 184 | 184 | wake | met |
 | Active power (mW) | 10 or less | 8.86 | | | wake | met |
 | Powered-down current (uA) | 10 or less | | | 3.71 | wake | met |

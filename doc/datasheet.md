@@ -75,7 +75,7 @@ code, with the 100 ohm differential source and 0.3 pF on each output. The corner
 | Fractional bandwidth | -3 dB edges against peak gain | 47.4 | 50.0 | 44.6 | % | ac |
 | Rejection | 50 MHz, against 265 MHz | 39.6 | 40.8 | 38.6 | dB | ac |
 | Rejection | 570 MHz, against 265 MHz | 44.4 | 43.1 | 44.9 | dB | ac |
-| Settled tone gain | 265 MHz, 4 mV peak differential | 0.16 | 1.74 | -1.57 | dB | wake |
+| Settled tone gain | 265 MHz, 4 mV peak differential | 0.14 | 1.72 | -1.59 | dB | wake |
 | Wake-up time | pd release to ready and tone within 1 dB | 184 | 184 | 184 | ns | wake |
 | Supply power | active, all supplies | 8.86 | | | mW | wake |
 | Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.71 | uA | wake |
