@@ -206,7 +206,7 @@ the whole-unit design or a section of ``doc/failures.md`` is named.
        at wake-up.
      - bpf_bias gives the input its own filtered tap, vcm_in. The bias bench
        loads vcm as the filter does. Bias start-up 93.5, 145.7 and 51.1 ns
-       with the single replica pair, 43.9, 63.2 and 40.3 ns with the array.
+       with the single replica pair, 43.9, 63.1 and 40.3 ns with the array.
      - bench ``bias`` (row ``bias_startup``)
    * - D6
      - Bench cmfb judged two nodes that are not in the filter.

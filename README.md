@@ -41,7 +41,7 @@ reason in `signoff/pending`.
 | Active power (mW) | 10 or less | 8.86 | | | wake | met |
 | Powered-down current (uA) | 10 or less | | | 3.71 | wake | met |
 | CMFB phase margin, worst of six nodes (deg) | 45 or more | 48.8 | 47.0 | 52.0 | cmfb | met |
-| Bias start-up (ns) | 150 or less | 43.9 | 63.2 | 40.3 | bias | met |
+| Bias start-up (ns) | 150 or less | 43.9 | 63.1 | 40.3 | bias | met |
 | Model centre against transistors (%) | -2 to 2 | | | | model | not built |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknown, no violation, slack 0 or more | | | | seq_* | not built |
 | In-band IM3 (dBc), stretch | -35 or less | -10.5 | | | im3 | missed (stretch) |
@@ -66,11 +66,11 @@ its extraction (figures of that run on this revision).
 | Lower transmission zero of the pair (MHz), own | 140 to 180 | 119 | 118 | 121 | pair | missed |
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
-The last clean CI run (`.ci/run` on a clean clone with an empty HOME) took 1,113 s on 8 cores with
-6,064 s of user time (101 CPU-minutes): within the 30 minutes aimed at, but above the 90 CPU-minutes. It
-runs both configurations, and `signoff/bpf_pair.toml` adds about 4 CPU-minutes. In the sign-off of
-bpf265 the 43 runs of bench ac (40 of them mismatch samples) take about 40 CPU-minutes, the three
-whole-macro transients of bench wake 26 and the three runs of bench bias, with the array replica, 10.
+The last clean CI run (`.ci/run` on a clean clone with an empty HOME) took 1,020 s on 8 cores with
+5,267 s of user and 38 s of system time (88 CPU-minutes), within the 30 minutes and the 90 CPU-minutes
+aimed at. It runs both configurations, and `signoff/bpf_pair.toml` adds about 4 CPU-minutes. In the
+sign-off of bpf265 the 43 runs of bench ac (40 of them mismatch samples) take most of it, then the
+three whole-macro transients of bench wake (about 400 s each).
 
 ## Use
 
