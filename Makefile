@@ -60,7 +60,7 @@ $(SEQ_VVP): $(RTL)
 
 spice: $(GENERATED)
 
-$(GENERATED) &: spice/gen_core.py synth/design.json
+$(GENERATED) &: spice/gen_core.py synth/network.py synth/design.json synth/pair_loads.toml
 	@mkdir -p $(BUILD)/spice
 	$(PYTHON) spice/gen_core.py --out $(BUILD)/spice
 
@@ -143,7 +143,6 @@ pair-loads: build
 	    $(PYTHON) synth/bpf_synth.py $(PAIR_SYNTH) --design synth/design.json --pair-loads $(PAIR_LOADS) \
 	      >>$(BUILD)/pair_loads_round$$round.log 2>&1 || exit 1; \
 	  fi; \
-	  touch synth/design.json; \
 	  $(MAKE) --no-print-directory build || exit 1; \
 	  cp $(GENERATED) spice/; \
 	done; \

@@ -50,12 +50,9 @@ PAIR_LOADS = HERE / "pair_loads.toml"
 # Figures
 # ==============================================================================
 
-def load(table=TABLE, estimates=ESTIMATES, pair_loads="present"):
-    """Cell figures of every corner, with the estimates, the calibration and the
-    drawn pair's extracted loads: synth/pair_loads.toml where it is present, a
-    given file, or none for None."""
-    if pair_loads == "present":
-        pair_loads = PAIR_LOADS if PAIR_LOADS.exists() else None
+def load(table=TABLE, estimates=ESTIMATES, pair_loads=None):
+    """Cell figures of every corner, with the estimates, the calibration and,
+    where a file is given, the drawn pair's extracted loads."""
     return network.read_figures(table, estimates, pair_loads)
 
 
