@@ -66,9 +66,10 @@ its extraction (figures of that run on this revision).
 | Lower transmission zero of the pair (MHz), own | 140 to 180 | 119 | 118 | 121 | pair | missed |
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
-The last clean CI run (`.ci/run` on a clean clone with an empty HOME) took 1,020 s on 8 cores with
-5,267 s of user and 38 s of system time (88 CPU-minutes), within the 30 minutes and the 90 CPU-minutes
-aimed at. It runs both configurations, and `signoff/bpf_pair.toml` adds about 4 CPU-minutes. In the
+The last clean CI run (`.ci/run` on a clean clone with an empty HOME) took 1,050 s (17.5 minutes) on
+8 cores with 5,389 s of user and 42 s of system time (90.5 CPU-minutes): within the 30 minutes, and half
+a CPU-minute over the 90 aimed at. The run before it, on the same benches, took 1,020 s and 88
+CPU-minutes. It runs both configurations, and `signoff/bpf_pair.toml` adds about 4 CPU-minutes. In the
 sign-off of bpf265 the 43 runs of bench ac (40 of them mismatch samples) take most of it, then the
 three whole-macro transients of bench wake (about 400 s each).
 
