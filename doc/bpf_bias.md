@@ -164,8 +164,13 @@ the old levels for xa, xb, xd, xq, so, da, db and ta.
 The row bias_mismatch (2% or less) is missed by 0.11%. The nb spread of 1.06 mV comes mostly from the 20
 copies of side A (0.9 mV of threshold sigma), the five tail copies (0.48 mV) and the servo offset (1.8 mV
 sigma at xb - xa, against 217 mV across the loads at ss_cold), set against a drop of 89 mV. The unit's own
-1.5% leaves the bias about 1.4%. The crossings were not run with the array, nor was bench wake. The vcm
-generator is unchanged and leaves vcm 26 mV low at ss and 1.32 V.
+1.5% leaves the bias about 1.4%. The vcm generator is unchanged and leaves vcm 26 mV low at ss and 1.32 V.
+
+The crossings were run with the array (`make crossings`, doc/results/crossings.txt, schematic). Start-up is
+49.6 ns and 69.1 ns and the servo margin 57.5 and 48.7 degrees at ff_hot_low and ff_hot_wcs. At ss_cold_bcs
+the servo holds its error to 1.03 mV, but its loop gain at 1 kHz falls to 16.2 dB, under the 20 dB that the
+bench asks before it prints a margin, so the stability row is not met there (doc/failures.md B15). A later run
+of the same crossing with the present bench gives a start-up of 42.6 ns.
 
 ## 7. Replica arrays under mismatch
 

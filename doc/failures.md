@@ -41,6 +41,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | B12 | With the servo pair at 16 um x 4 um the spread fell to 2.12%, but the servo margin fell to 30 degrees at tt and 45.2 at ss_cold (bench bias, loop opened at ta) | The larger gates load xa and xb | Not taken; the 8 um x 2 um pair stays |
 | B13 | Bench bias printed no servo margin at tt and ff_hot with 20 copies on side A: the loop gain at 1 kHz could not be taken | The amplifier tail on nbi leaves a local path from xq through M17, nbi and M43 back to xq, which stayed closed when only ta was grounded, so Z(open) at low frequency was not the passive impedance of xq | The open-loop run grounds the amplifier tail node so as well: whole-loop gain 20 to 29 dB, margin 52.9 to 69.9 degrees |
 | B14 | G x R of one unit spreads by 2.11% sigma/mean over 40 samples at ss_cold, 1.60% for the mean of four (bench gmtrack, 20 and 128 copies, five tail copies) | nb spreads by 1.06 mV against a drop of 89 mV, besides the unit's own 1.5% | Kept as the best that meets servo_stability and start-up (63.2 ns or less); row bias_mismatch still missed (doc/bpf_bias.md section 6) |
+| B15 | Bench bias printed no servo margin at slow transistors with fast passives, 1.08 V, -20 C (make crossings): the loop gain at 1 kHz was 16.2 dB against the 20 dB that the bench asks before it prints a margin; the servo error was 1.03 mV and the margin, had it been printed, 75 degrees at 22.9 MHz | The local path through the amplifier tail on nbi opposes the replica path (B13), and with low passives the replica path's gain falls; nominal ss_cold already sits at 20.1 dB | Open: the amplifier needs a tail of its own, off nbi, which changes the block's mismatch figures. The bench now prints the start-up figures and the loop gain when no margin is printed, so only the stability row misses there |
 
 ## 3. Buffer and clamps
 
