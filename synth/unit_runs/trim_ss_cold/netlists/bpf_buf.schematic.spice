@@ -20,4 +20,6 @@ XM20 vdda gn outn vssa sg13_lv_nmos w=48u l=0.13u ng=8 m=1
 XM21 outn nbs vssa vssa sg13_lv_nmos w=240u l=0.5u ng=60 m=1
 XM22 gn en_off vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XC21 gn vssa cparasitic C=3f
+XM14 outp en_off vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM24 outn en_off vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends bpf_buf

@@ -1,6 +1,6 @@
 * bpf_cap
-.subckt bpf_cap a t0 t1 t2 t3 vssa fixed
-XC0 fixed vssa cap_cmim w=6.71e-6 l=6.71e-6 m=1
+.subckt bpf_cap a t0 t1 t2 t3 vssa fixed fbot
+XC0 fixed fbot cap_cmim w=6.71e-6 l=6.71e-6 m=1
 XC1 a n0 cap_cmim w=1.525e-6 l=1.525e-6 m=1
 XM0 n0 t0 vssa vssa sg13_lv_nmos w=0.4u l=0.13u ng=2 m=1
 XC5 n0 vssa cparasitic C=0.1f

@@ -6,7 +6,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
 .include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 method=gear reltol=1e-4
+.option seed=1 method=gear reltol=1e-4 klu
 .temp -20
 .param vdd=1.08
 .param vddd=1.08
@@ -29,7 +29,7 @@ cv3_p    v3_p     0      1.2p
 cv3_n    v3_n     0      1.2p
 vmeas_p  v3_p     in_p   0
 vmeas_n  v3_n     in_n   0
-xbias_ac vdda     vdda     nb_a  vcm_a  vbg_a  vdda    vssa  bpf_bias
+xbias_ac vdda     vdda     nb_a  vcm_a  vbg_a  vcmi_a  vdda    vssa  bpf_bias
 xbuf_ac  in_p  in_n  out_p  out_n  vbg_a  nb_a  vdda  vdda_b  vssa  bpf_buf
 xcnb_a   nb_a     vssa  cparasitic C=7p
 cout_p   out_p    0     0.3p
@@ -40,7 +40,7 @@ rtr_p    tr_src_p tr_p   1k
 rtr_n    tr_src_n tr_n   1k
 ctr_p    tr_p     0      1.2p
 ctr_n    tr_n     0      1.2p
-xbias_tr en_bias  en_cells nb_t  vcm_t  vbg_t  vdda_t  vssa  bpf_bias
+xbias_tr en_bias  en_cells nb_t  vcm_t  vbg_t  vcmi_t  vdda_t  vssa  bpf_bias
 xbuf_tr  tr_p  tr_n  tro_p  tro_n  vbg_t  nb_t  en_cells  vdda_t  vssa  bpf_buf
 xcnb_t   nb_t     vssa  cparasitic C=7p
 ctro_p   tro_p    0     0.3p

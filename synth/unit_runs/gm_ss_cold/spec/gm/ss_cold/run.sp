@@ -6,13 +6,13 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
 .include /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_bondpad.lib
-.option seed=1 method=gear reltol=1e-4
+.option seed=1 method=gear reltol=1e-4 klu
 .temp -20
 .param vdd=1.08
 .param vddd=1.08
 .param corner_id=1
 .include cells.spice
-.param iref=5u aci=0 aco=0 acnb=0 acph=0
+.param iref=5u aci=0 aco=0 acnb=0 acph=0 acc=0
 .param cload_side=28.3e-6
 .param iunit_tt=5u iunit_ss_cold=5.3u iunit_ff_hot=4.9u
 .param iunit = {corner_id == 1 ? iunit_ss_cold : corner_id == 2 ? iunit_ff_hot : iunit_tt}
@@ -25,28 +25,55 @@ vunitp iunitv 0    {iunit}
 vcmref vcm   0     {vdd-0.25}
 iref   vddb  nb    {iref}
 xmref  nb    nb    0     0     sg13_lv_nmos w=2u l=0.5u ng=1
-xdut   vinp  vinn  outp  outn  cmo  cmo  nb  vcm  vddu  0  bpf_gm
+xdut   vinp  vinn  outp  outn  cmo  nb    vddu  0     bpf_gm
+xdcm   outp  outn  cmo   nb    vcm  vddu  0     bpf_cmfb units=1
 vip    vinp  vcm   0     ac {aci}
 vin    vinn  vcm   0     ac {aci} 180
 vsh    outp  outn  0     ac {aco}
 xclp   outp  0     cap_cmim w={cload_side} l={cload_side} m=1
 xcln   outn  0     cap_cmim w={cload_side} l={cload_side} m=1
-xcap   cinp  cinn  coutp coutn ccmo ccmo nbc  vcm  vddx  0  bpf_gm
+xcap   cinp  cinn  coutp coutn ccmo nbc   vddx  0     bpf_gm
+xccm   coutp coutn ccmo  nbc   vcm  vddx  0     bpf_cmfb units=1
 vcip   cinp  vcm   0     ac {aci}
 vcin   cinn  vcm   0     ac {aci} 180
 vcsh   coutp coutn 0     ac {aco}
 vcnb   nbc   nb    0     ac {acnb}
-xph    hinp  hinn  houtp houtn hcm  hcm  nb   vcm  vddh  0  bpf_gm
+xcmo   mop   mon   mcg   nb    vcm  vddx  0     bpf_cmfb units=1
+vmop   mop   vcm   0     ac {acc}
+vmon   mon   vcm   0     ac {acc} 180
+xph    hinp  hinn  houtp houtn hcm  nb    vddh  0     bpf_gm
+xhcm   houtp houtn hcm   nb    vcm  vddh  0     bpf_cmfb units=1
 vhip   hinp  vcm   0     ac {acph}
 vhin   hinn  vcm   0     ac {acph} 180
 vhop   houtp vcm   0
 vhon   houtn vcm   0
-xtie1  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
-xtie2  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
-xtie3  vcm   vcm   toutp toutn tcm  tcm  nb   vcm  vddt  0  bpf_gm
+vhalf  vddf  0     {vdd}
+xhf    finp  finn  foutp foutn fcm  nb    vddf  0     bpf_gmh
+xhfcm  foutp foutn fcm   nb    vcm  vddf  0     bpf_cmfb units=0.5
+vfip   finp  vcm   0     ac {aci}
+vfin   finn  vcm   0     ac {aci} 180
+vfsh   foutp foutn 0     ac {aco}
+xcfp   foutp 0     cap_cmim w={cload_side} l={cload_side} m=1
+xcfn   foutn 0     cap_cmim w={cload_side} l={cload_side} m=1
+xhc    kinp  kinn  koutp koutn kcm  nb    vddf  0     bpf_gmh
+xhccm  koutp koutn kcm   nb    vcm  vddf  0     bpf_cmfb units=0.5
+vkip   kinp  vcm   0     ac {aci}
+vkin   kinn  vcm   0     ac {aci} 180
+vksh   koutp koutn 0     ac {aco}
+xhp    jinp  jinn  joutp joutn jcm  nb    vddf  0     bpf_gmh
+xhpcm  joutp joutn jcm   nb    vcm  vddf  0     bpf_cmfb units=0.5
+vjip   jinp  vcm   0     ac {acph}
+vjin   jinn  vcm   0     ac {acph} 180
+vjop   joutp vcm   0
+vjon   joutn vcm   0
+xtie1  vcm   vcm   toutp toutn tcm  nb    vddt  0     bpf_gm
+xtie2  vcm   vcm   toutp toutn tcm  nb    vddt  0     bpf_gm
+xtie3  vcm   vcm   toutp toutn tcm  nb    vddt  0     bpf_gm
+xtcm   toutp toutn tcm   nb    vcm  vddt  0     bpf_cmfb units=3
 xctp   toutp 0     cap_cmim w={cload_side} l={cload_side} m=1
 xctn   toutn 0     cap_cmim w={cload_side} l={cload_side} m=1
-xrec   vcm   vcm   routp routn rcm  rcm  nb   vcm  vddx  0  bpf_gm
+xrec   vcm   vcm   routp routn rcm  nb    vddx  0     bpf_gm
+xrcm   routp routn rcm   nb    vcm  vddx  0     bpf_cmfb units=1
 xcrp   routp 0     cap_cmim w={cload_side} l={cload_side} m=1
 xcrn   routn 0     cap_cmim w={cload_side} l={cload_side} m=1
 vgnd   gclamp 0    pulse({vdd} 0 30n 200p 200p 1 2)
@@ -55,7 +82,8 @@ xswp   routp gclamp 0     0  sg13_lv_nmos w=4u l=0.13u ng=2
 xswn   routn gclamp 0     0  sg13_lv_nmos w=4u l=0.13u ng=2
 xswd   routp dclamp routn 0  sg13_lv_nmos w=4u l=0.13u ng=2
 vpd    vddp  0     {vdd}
-xpd    0     0     0     0     vddp vddp 0    0    vddp  0  bpf_gm
+xpd    0     0     0     0     vddp 0     vddp  0     bpf_gm
+xpdcm  0     0     vddp  0     0    vddp  0     bpf_cmfb units=1
 .control
 set num_threads=1
 op
@@ -89,10 +117,10 @@ alterparam aci=0
 alterparam aco=1
 reset
 ac lin 1 1k 1k
-let gout = -real(i(vsh))*1e6
+let gout = -2*real(i(vsh))*1e6
 let gain = 20*log10($gm_value/gout)
-echo "gout_us = $&gout"
-echo "gain_db = $&gain"
+echo "gout_5ua_side_us = $&gout"
+echo "gain_5ua_db = $&gain"
 alterparam aco=0
 alterparam aci=0.5
 reset
@@ -129,13 +157,13 @@ alterparam aci=0
 alterparam aco=1
 reset
 ac lin 1 1k 1k
-let gout_high = -real(i(vsh))*1e6
+let gout_high = -2*real(i(vsh))*1e6
 let gain_high = 20*log10($gm_high/gout_high)
 echo "gain_6p5ua_db = $&gain_high"
 alterparam iref=4u
 reset
 ac lin 1 1k 1k
-let gout_low = -real(i(vsh))*1e6
+let gout_low = -2*real(i(vsh))*1e6
 let gain_low = 20*log10($gm_low/gout_low)
 echo "gain_4ua_db = $&gain_low"
 alterparam aci=0
@@ -168,6 +196,9 @@ let phase = 180/pi*cph(g_ph)
 let delay = -phase/360/265e6*1e12
 echo "gm_phase_deg = $&phase"
 echo "gm_delay_ps = $&delay"
+let g_half_ph = i(vjop) - i(vjon)
+let phase_half = 180/pi*cph(g_half_ph)
+echo "gm_half_phase_deg = $&phase_half"
 alterparam acph=0
 alterparam aci=0.5
 reset
@@ -175,26 +206,44 @@ ac lin 1 1k 1k
 let gm_unit = 2*real(i(vsh))*1e6
 set gm_unit = "$&gm_unit"
 echo "gm_unit_us = $gm_unit"
+let gm_half = 2*real(i(vfsh))*1e6
+set gm_half = "$&gm_half"
+echo "gm_half_us = $gm_half"
 alterparam aci=0
 alterparam aco=1
 reset
 ac lin 1 1k 1k
-let gout_unit = -real(i(vsh))*1e6
+let gout_unit = -2*real(i(vsh))*1e6
 let gain_unit = 20*log10($gm_unit/gout_unit)
-echo "gout_unit_us = $&gout_unit"
+echo "gout_side_us = $&gout_unit"
 echo "gain_unit_db = $&gain_unit"
+let gout_half = -2*real(i(vfsh))*1e6
+let gain_half = 20*log10($gm_half/gout_half)
+echo "gout_half_side_us = $&gout_half"
+echo "gain_half_db = $&gain_half"
 alterparam aco=0
 alterparam aci=0.5
 reset
 ac lin 1 1meg 1meg
 let cin_unit = imag(-i(vcip))/(2*pi*1e6*0.5)*1e15
 echo "cin_unit_ff = $&cin_unit"
+let cin_half = imag(-i(vkip))/(2*pi*1e6*0.5)*1e15
+echo "cin_half_ff = $&cin_half"
 alterparam aci=0
 alterparam aco=1
 reset
 ac lin 1 1meg 1meg
 let cout_unit = imag(-i(vcsh))/(2*pi*1e6*0.5)*1e15
 echo "cout_unit_ff = $&cout_unit"
+let cout_half = imag(-i(vksh))/(2*pi*1e6*0.5)*1e15
+echo "cout_half_ff = $&cout_half"
+alterparam aco=0
+alterparam acc=0.5
+reset
+ac lin 1 1meg 1meg
+let cout_cmfb = imag(-i(vmop))/(2*pi*1e6*0.5)*1e15
+echo "cout_cmfb_ff = $&cout_cmfb"
+alterparam acc=0
 alterparam aco=0
 alterparam aci=0
 alterparam iref=5u
