@@ -939,9 +939,18 @@ def relative(path):
 
 
 def pair_counts(design, figs, log=print):
-    """Bank units of the drawn nodes against those of the extraction the loads came from."""
+    """Bank units of the drawn nodes against those of the extraction the loads came from.
+
+    Loads composed from the leaves follow the design's own counts, so there
+    only the composed wiring of each node is printed.
+    """
     pair = figs.get("pair")
     if pair is None:
+        return True
+    if "remainder" in pair:
+        composed = network.compose_pair(pair, design)
+        log("drawn nodes' wiring composed for these counts (fF a side, fixed part): " + ", ".join(
+            f"{node} {composed['nodes'][node]['fixed_f'] * 1e15:.1f}" for node in network.PAIR_NODES))
         return True
     moved = []
     for item in design["ground"]:

@@ -175,7 +175,9 @@ def read_pair_loads(path):
     nodes, a capacitor joining like sides is a floating capacitor, and one
     joining opposite sides puts twice its value on each node to ground and its
     value as a negative floating capacitor. Returns {"source", "nodes": {node:
-    {...}}, "coupling": [(a, b, F)]}.
+    {...}}, "coupling": [(a, b, F)]}, and where the file holds the leaves'
+    own wiring also "sides", "leaves" and "remainder", from which
+    compose_pair takes the loads of another design.
     """
     path, data = _load(path)
     source = data.get("source")
@@ -185,7 +187,16 @@ def read_pair_loads(path):
     if not isinstance(sides, dict):
         raise KeyError(f"{path}: no [side] tables")
     rows = {node + half: _side_row(sides, node + half, path) for node in PAIR_NODES for half in "pn"}
+    result = {"source": {"file": str(path), **source}, **_reduce(rows, path)}
+    if "leaf" in data or "remainder" in data:
+        result["sides"] = rows
+        result["leaves"] = _read_leaves(data.get("leaf"), path)
+        result["remainder"] = _read_remainder(data.get("remainder"), path)
+    return result
 
+
+def _reduce(rows, path):
+    """Differential loads of the four drawn nodes from the eight side rows."""
     def between(a, b):
         try:
             return rows[a]["node_f"][b]
@@ -220,7 +231,276 @@ def read_pair_loads(path):
             same = (between(node + "p", other + "p") + between(node + "n", other + "n")) / 2
             cross = (between(node + "p", other + "n") + between(node + "n", other + "p")) / 2
             coupling.append((node, other, same - cross))
-    return {"source": {"file": str(path), **source}, "nodes": nodes, "coupling": coupling}
+    return {"nodes": nodes, "coupling": coupling}
+
+
+# ==============================================================================
+# Pair loads composed from the leaves
+# ==============================================================================
+
+PAIR_SIDES = tuple(node + half for node in PAIR_NODES for half in "pn")
+CMFB       = "bpf_cmfb"
+
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _read_leaves(table, path):
+    """Wiring of each drawn leaf extracted alone: {leaf: {"units", "pin": {pin: {net: F}}}}.
+
+    A net is another pin of the leaf or "inner" for the leaf's own nets, which
+    count to ground. The bank units' bit plates are left out, since their
+    wiring is counted per unit in the side rows.
+    """
+    if not isinstance(table, dict) or not table:
+        raise KeyError(f"{path}: no [leaf] tables")
+    leaves = {}
+    for name, leaf in table.items():
+        pins = leaf.get("pin") if isinstance(leaf, dict) else None
+        if not isinstance(pins, dict) or not pins:
+            raise KeyError(f"{path}: [leaf.{name}] has no pin tables")
+        entry = {"units": None, "pin": {}}
+        if name.startswith(CMFB + "_"):
+            units = leaf.get("units")
+            if not _finite(units) or units <= 0:
+                raise ValueError(f"{path}: [leaf.{name}] units is missing or not a count")
+            entry["units"] = float(units)
+        for pin, nets in pins.items():
+            if not isinstance(nets, dict):
+                raise ValueError(f"{path}: [leaf.{name}.pin.{pin}] is not a table")
+            for net, value in nets.items():
+                if not _capacitance(value):
+                    raise ValueError(f"{path}: [leaf.{name}.pin.{pin}] {net} is not a capacitance")
+                if net != "inner" and net not in pins:
+                    raise ValueError(f"{path}: [leaf.{name}.pin.{pin}] names {net}, not a pin of the leaf")
+            entry["pin"][pin] = {net: float(value) for net, value in nets.items()}
+        leaves[name] = entry
+    return leaves
+
+
+def _read_remainder(table, path):
+    """Wiring of each side that the leaves alone do not hold (trunks, port lines, straps)."""
+    if not isinstance(table, dict):
+        raise KeyError(f"{path}: no [remainder] tables")
+    result = {}
+    for side in PAIR_SIDES:
+        row = table.get(side)
+        if not isinstance(row, dict):
+            raise KeyError(f"{path}: no [remainder.{side}] table")
+        entry = {}
+        for key in ("ground_f", "other_side_f"):
+            if not _finite(row.get(key)):
+                raise ValueError(f"{path}: [remainder.{side}] {key} is missing or not a number")
+            entry[key] = float(row[key])
+        nodes = row.get("node_f")
+        if not isinstance(nodes, dict) or set(nodes) != set(PAIR_SIDES) - {side, _partner(side)}:
+            raise KeyError(f"{path}: [remainder.{side}.node_f] does not name the six other sides")
+        if not all(map(_finite, nodes.values())):
+            raise ValueError(f"{path}: [remainder.{side}.node_f] holds a value that is not a number")
+        entry["node_f"] = {other: float(value) for other, value in nodes.items()}
+        result[side] = entry
+    return result
+
+
+def _partner(side):
+    return side[:-1] + ("n" if side.endswith("p") else "p")
+
+
+def cmfb_leaf(units):
+    return f"{CMFB}_{units:g}".replace(".", "p")
+
+
+def _design_parts(design):
+    cells = design.get("cells", design.get("transconductors"))
+    banks = design.get("ground", design.get("grounded"))
+    if cells is None or banks is None or "floating" not in design:
+        raise KeyError("design has no cells, grounded banks or floating banks")
+    return cells, banks, design["floating"]
+
+
+def pair_instances(design):
+    """Leaf instances of the drawn pair, as spice/gen_core.py places them.
+
+    Returns {(leaf, ((pin, net), ...)): count}.
+    """
+    cells, banks, floating = _design_parts(design)
+    counts = {}
+
+    def add(leaf, pins, number=1):
+        if number:
+            key = (leaf, tuple(sorted(pins.items())))
+            counts[key] = counts.get(key, 0) + number
+
+    quiet = {"nb": "nb", "vdda": "vdda", "vssa": "vssa"}
+    for cell in cells:
+        if not (cell["from"] in PAIR_NODES and cell["to"] in PAIR_NODES and cell["from"] != cell["to"]):
+            continue
+        units = cell["units"]
+        if units < 0.5 or (2 * units) % 1:
+            raise ValueError(f"cell {cell['name']}: {units} units is not a positive multiple of 0.5")
+        out_p, out_n = cell["to"] + "p", cell["to"] + "n"
+        if cell["sign"] < 0:
+            out_p, out_n = out_n, out_p
+        pins = {"inp": cell["from"] + "p", "inn": cell["from"] + "n", "outp": out_p, "outn": out_n,
+                "cmg": "cm_" + cell["to"], **quiet}
+        add("bpf_gm", pins, int(units))
+        add("bpf_gmh", pins, int(2 * units % 2))
+
+    for node in PAIR_NODES:
+        units = sum(cell["units"] for cell in cells if cell["to"] == node)
+        if units:
+            add(cmfb_leaf(units), {"outp": node + "p", "outn": node + "n", "cmg": "cm_" + node, "nb": "nb",
+                                   "vcm": "vcm", "vdda": "vdda", "vssa": "vssa"})
+        add("bpf_clamp", {"p": node + "p", "n": node + "n", "cmg": "cm_" + node, "en": "en", "hold": "hold",
+                          "vdda": "vdda", "vssa": "vssa"})
+
+    trim = {f"t{k}": f"t{k}" for k in range(BITS)}
+    for bank in banks:
+        if bank["node"] not in PAIR_NODES:
+            continue
+        if bank.get("mos") or bank.get("plate_um"):
+            raise ValueError(f"node {bank['node']}: a MOS unit or a plate is not a drawn leaf")
+        units, off = int(bank["units"]), int(bank.get("fixed_off", 0))
+        if not 0 <= off <= units:
+            raise ValueError(f"node {bank['node']}: fixed_off {off} outside 0..{units}")
+        for side in (bank["node"] + "p", bank["node"] + "n"):
+            base = {"a": side, **trim, "vssa": "vssa", "fbot": "vssa"}
+            add("bpf_cap", dict(base, fixed=side), units - off)
+            add("bpf_cap", dict(base, fixed="vssa"), off)
+
+    trim_bar = {f"t{k}b": f"t{k}b" for k in range(BITS)}
+    for bank in floating:
+        if not {bank["a"], bank["b"]} <= set(PAIR_NODES):
+            continue
+        if bank.get("flipped"):
+            raise ValueError(f"floating bank {bank['a']}-{bank['b']}: flipped units are not composed")
+        for half in "pn":
+            add("bpf_capf", {"a": bank["a"] + half, "b": bank["b"] + half, **trim_bar, "vdda": "vdda"},
+                int(bank["units"]))
+    return counts
+
+
+def leaf_for(leaves, name):
+    """A leaf's wiring; a bpf_cmfb of a count not drawn is interpolated in units between the drawn ones."""
+    if name in leaves:
+        return leaves[name]["pin"]
+    if not name.startswith(CMFB + "_"):
+        raise KeyError(f"no extracted leaf {name}")
+    units = float(name[len(CMFB) + 1:].replace("p", "."))
+    drawn = sorted((leaf["units"], leaf["pin"]) for leaf in leaves.values() if leaf["units"] is not None)
+    if len(drawn) < 2:
+        raise KeyError(f"no extracted leaf {name}, and fewer than two bpf_cmfb counts to take it from")
+    below = [item for item in drawn if item[0] < units]
+    above = [item for item in drawn if item[0] > units]
+    if below and above:
+        first, second = below[-1], above[0]
+    elif below:
+        first, second = below[-2], below[-1]
+    else:
+        first, second = above[0], above[1]
+    weight = (units - first[0]) / (second[0] - first[0])
+    result = {}
+    for pin in set(first[1]) | set(second[1]):
+        nets = set(first[1].get(pin, {})) | set(second[1].get(pin, {}))
+        result[pin] = {net: max(0.0, (1 - weight) * first[1].get(pin, {}).get(net, 0.0)
+                                + weight * second[1].get(pin, {}).get(net, 0.0)) for net in nets}
+    return result
+
+
+def empty_rows():
+    return {side: {"ground_f": 0.0, "other_side_f": 0.0,
+                   "node_f": {other: 0.0 for other in PAIR_SIDES if other not in (side, _partner(side))}}
+            for side in PAIR_SIDES}
+
+
+def add_instance(rows, pins_of_leaf, pins, count=1):
+    """Add one leaf instance's own wiring to the side rows, its pins on the nets of pins."""
+    for pin, nets in pins_of_leaf.items():
+        if pin not in pins:
+            raise KeyError(f"leaf pin {pin} has no net in the instance")
+        side = pins[pin]
+        if side not in rows:
+            continue
+        row = rows[side]
+        for net, value in nets.items():
+            if net == "inner":
+                row["ground_f"] += count * value
+                continue
+            there = pins[net]
+            if there == side:
+                continue
+            if there == _partner(side):
+                row["other_side_f"] += count * value
+            elif there in rows:
+                row["node_f"][there] += count * value
+            else:
+                row["ground_f"] += count * value
+    return rows
+
+
+def leaf_rows(leaves, instances):
+    rows = empty_rows()
+    for (leaf, pins), count in instances.items():
+        add_instance(rows, leaf_for(leaves, leaf), dict(pins), count)
+    return rows
+
+
+def compose_pair(pair, design):
+    """The drawn pair's loads for a design's own unit counts.
+
+    Each side takes the leaves' own wiring for the instances that the design
+    places on it, plus the remainder of the extraction. The bank units'
+    wiring per unit stays as extracted.
+    """
+    if "remainder" not in pair:
+        return pair
+    instances = pair_instances(design)
+    key = tuple(sorted(instances.items()))
+    cache = pair.setdefault("_composed", {})
+    if key in cache:
+        return cache[key]
+    rows = leaf_rows(pair["leaves"], instances)
+    units = {side: 0 for side in PAIR_SIDES}
+    float_units = {side: 0 for side in PAIR_SIDES}
+    for (leaf, pins), count in instances.items():
+        if leaf == "bpf_cap":
+            units[dict(pins)["a"]] += count
+        elif leaf == "bpf_capf":
+            float_units[dict(pins)["a"]] += count
+    sides = {}
+    for side in PAIR_SIDES:
+        rest, own, drawn = pair["remainder"][side], rows[side], pair["sides"][side]
+        ground = own["ground_f"] + rest["ground_f"]
+        other_side = own["other_side_f"] + rest["other_side_f"]
+        node_f = {other: own["node_f"][other] + rest["node_f"][other] for other in own["node_f"]}
+        if ground < 0 or other_side < 0 or min(node_f.values()) < -1e-18:
+            raise ValueError(f"{side}: composed wiring is negative, the remainder exceeds the leaves")
+        sides[side] = dict(drawn, quiet_f=ground, cell_inner_f=0.0, other_bank_f=0.0, other_side_f=other_side,
+                           node_f={other: max(0.0, value) for other, value in node_f.items()},
+                           bank_units=units[side], float_units=float_units[side])
+        sides[side]["total_f"] = (ground + other_side + sum(sides[side]["node_f"].values())
+                                  + units[side] * sum(drawn["bank_bit_f"]) + float_units[side] * sum(drawn["float_bit_f"]))
+    for side in PAIR_SIDES:
+        sides[side]["float_switch_f"] = 0.0
+    for bank in _design_parts(design)[2]:
+        if {bank["a"], bank["b"]} <= set(PAIR_NODES):
+            for half in "pn":
+                plates = pair["sides"][bank["a"] + half]["float_switch_bit_f"]
+                sides[bank["b"] + half]["float_switch_f"] += bank["units"] * sum(plates)
+                sides[bank["b"] + half]["total_f"] += bank["units"] * sum(plates)
+    composed = dict(pair, **_reduce(sides, "composed pair"), composed_sides=sides)
+    composed.pop("_composed", None)
+    cache[key] = composed
+    return composed
+
+
+def with_pair_for(design, corner):
+    """The corner with the drawn pair's loads composed for the design's counts."""
+    pair = corner.get("pair")
+    if not pair or "remainder" not in pair:
+        return corner
+    return dict(corner, pair=compose_pair(pair, design))
 
 
 def with_wiring(cap, wire, bottom, estimate, plate=None, switch=None):
@@ -539,6 +819,7 @@ def build_network(design, corner, code=CODE_MID, lead_tau=0.0, switch_loss=True)
 
     lead_tau puts every node's fixed plates behind a lead of that time constant.
     """
+    corner = with_pair_for(design, corner)
     ground = {}
     lossy = []
     tau_g = switch_tau(corner["ground"]) if switch_loss else 0.0

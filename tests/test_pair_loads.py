@@ -2,6 +2,7 @@
 # test_pair_loads.py : checks of the drawn pair's extracted loads
 # ==============================================================================
 
+import json
 import pathlib
 import sys
 
@@ -271,10 +272,206 @@ def test_move_against_the_last_round(tmp_path):
     assert pair_loads.main([str(CASE), "--out", str(out), "--previous", str(out)]) == pair_loads.MOVED
     assert pair_loads.main([str(CASE), "--out", str(out), "--previous", str(out)]) == 0
 
-    # 100 fF more on v1p to ground is 60 % of its 166 fF
+    # 100 fF more on v1p to ground is 60 % of its 166 fF, and 66.7 % of the 150 fF
+    # that is not on bank bit plates
     source = tmp_path / "case.spice"
     source.write_text(CASE.read_text().replace("Cw0 v1p vssa 1e-13", "Cw0 v1p vssa 2e-13"))
-    assert pair_loads.moved_pct(loads_of(source), out) == near(100 / 166 * 100)
+    rows = pair_loads.moves(loads_of(source), out)
+    assert rows["v1p"]["extracted_f"] / rows["v1p"]["expected_f"] == near(266 / 166)
+    assert rows["v1p"]["expected_fixed_f"] == near(150 * FF)
+    assert pair_loads.moved_pct(loads_of(source), out) == near(100 / 150 * 100)
     other = tmp_path / "other.toml"
     assert pair_loads.main([str(source), "--out", str(other), "--previous", str(out)]) == pair_loads.MOVED
     assert pair_loads.main([str(source), "--out", str(other), "--previous", str(out), "--within", "70"]) == 0
+
+
+# ==============================================================================
+# Loads composed from the leaves
+# ==============================================================================
+
+LEAVES = ROOT / "tests" / "cases" / "pair_leaves"
+DESIGN = LEAVES / "design.json"
+
+
+def composed_file(tmp_path, design=DESIGN, leaves=LEAVES, drawn=LEAVES / "pair_drawn.spice"):
+    out = tmp_path / "pair_loads.toml"
+    status = pair_loads.main([str(CASE), "--out", str(out), "--leaves", str(leaves), "--drawn", str(drawn),
+                              "--leaf-netlists", str(LEAVES / "netlist"), "--design", str(design)])
+    return status, out
+
+
+def design_with(**changes):
+    design = json.loads(DESIGN.read_text())
+    cell = design["transconductors"][0]
+    cell.update(changes)
+    return design
+
+
+def test_leaf_alone():
+    """Pins both ways, the tail as inner, the bank unit's bit plates left out."""
+    gm = pair_loads.read_leaf(LEAVES / "bpf_gm.spice", "bpf_gm")
+    assert gm["outp"] == {"vssa": near(5 * FF), "outn": near(1 * FF), "inn": near(3 * FF), "inner": near(0.5 * FF)}
+    assert gm["inn"]["outp"] == near(3 * FF) and gm["inn"]["vssa"] == near(2 * FF)
+    cap = pair_loads.read_leaf(LEAVES / "bpf_cap.spice", "bpf_cap")
+    assert cap["a"] == {"vssa": near(4 * FF), "fixed": near(0.5 * FF), "t3": near(1 * FF)}
+    capf = pair_loads.read_leaf(LEAVES / "bpf_capf.spice", "bpf_capf")
+    assert capf["b"] == {"a": near(2 * FF), "vdda": near(1 * FF)}
+    assert capf["a"] == {"b": near(2 * FF), "vdda": near(1 * FF)}
+
+
+def test_remainder_of_the_case(tmp_path):
+    """v1p: 138.5 fF to ground after 2 (gm input), 5 (bank unit), 1 (C12) and 1.5 fF (clamp)."""
+    status, out = composed_file(tmp_path)
+    assert status == 0
+    pair = network.read_pair_loads(out)
+    rest = pair["remainder"]
+    assert rest["v1p"]["ground_f"] == near(118.5 * FF)
+    assert rest["v1p"]["node_f"]["v2p"] == near(2 * FF)
+    assert rest["v1n"]["node_f"]["u1p"] == near(7 * FF)
+    # u1p: 300 fF less the unit's output, the loop, two bank units (one with its fixed plate off) and the clamp
+    assert rest["u1p"]["ground_f"] == near((300 - 5.5 - 3 - 5 - 5.5 - 1.5) * FF)
+    assert rest["u1p"]["other_side_f"] == near(2 * FF)
+
+
+def test_composed_at_the_drawn_counts_are_the_extraction(tmp_path):
+    status, out = composed_file(tmp_path)
+    assert status == 0
+    pair = network.read_pair_loads(out)
+    composed = network.compose_pair(pair, json.loads(DESIGN.read_text()))
+    for node in network.PAIR_NODES:
+        assert composed["nodes"][node]["fixed_f"] == near(pair["nodes"][node]["fixed_f"])
+        assert composed["nodes"][node]["bank_units"] == pair["nodes"][node]["bank_units"]
+    for (a, b, value), (_, _, drawn) in zip(composed["coupling"], pair["coupling"]):
+        assert value == near(drawn)
+    for side in network.PAIR_SIDES:
+        assert composed["composed_sides"][side]["total_f"] == near(pair["sides"][side]["total_f"])
+
+
+def test_composed_loads_follow_the_units(tmp_path):
+    """A second unit of gm_a1 and a bpf_cmfb of 2 units in place of 1.
+
+    u1 gains (5.5 + 6) / 2 to ground, 2 x 1 between its sides and 3 to v1n from
+    the unit, and 3 a side from the loop (6 at 2 units, midway between 3 and 9);
+    v1 gains 2 to ground and 3 to u1p, and the v1-u1 coupling falls by 1.5 fF.
+    """
+    _, out = composed_file(tmp_path)
+    pair = network.read_pair_loads(out)
+    one = network.compose_pair(pair, design_with())
+    two = network.compose_pair(pair, design_with(units=2))
+    assert two["nodes"]["u1"]["fixed_f"] - one["nodes"]["u1"]["fixed_f"] == near(13.75 * FF)
+    assert two["nodes"]["v1"]["fixed_f"] - one["nodes"]["v1"]["fixed_f"] == near(5 * FF)
+    coupling = lambda composed: {(a, b): value for a, b, value in composed["coupling"]}[("v1", "u1")]
+    assert coupling(two) - coupling(one) == near(-1.5 * FF)
+
+
+def test_composed_loads_follow_the_sign(tmp_path):
+    """Crossed outputs put the 3 fF from inn to outp between like sides."""
+    _, out = composed_file(tmp_path)
+    pair = network.read_pair_loads(out)
+    plain = network.compose_pair(pair, design_with())
+    crossed = network.compose_pair(pair, design_with(sign=-1))
+    coupling = lambda composed: {(a, b): value for a, b, value in composed["coupling"]}[("v1", "u1")]
+    assert coupling(crossed) - coupling(plain) == near(3 * FF)
+    assert crossed["nodes"]["v1"]["fixed_f"] - plain["nodes"]["v1"]["fixed_f"] == near(-3 * FF)
+
+
+def test_composed_loads_follow_the_banks(tmp_path):
+    """Three bank units on u1 in place of two: one more fixed plate on u1 adds its 5 fF and its bit wiring."""
+    _, out = composed_file(tmp_path)
+    pair = network.read_pair_loads(out)
+    design = json.loads(DESIGN.read_text())
+    before = network.compose_pair(pair, design)
+    design["grounded"][1]["units"] = 3
+    after = network.compose_pair(pair, design)
+    assert after["nodes"]["u1"]["bank_units"] == 3
+    assert after["nodes"]["u1"]["fixed_f"] - before["nodes"]["u1"]["fixed_f"] == near(5 * FF)
+    side = after["composed_sides"]["u1p"]
+    assert side["total_f"] - before["composed_sides"]["u1p"]["total_f"] == near(5 * FF + sum(side["bank_bit_f"]))
+    design["grounded"][1]["fixed_off"] = 2
+    assert network.compose_pair(pair, design)["nodes"]["u1"]["fixed_f"] - after["nodes"]["u1"]["fixed_f"] == \
+        near(0.5 * FF)
+
+
+def test_loop_of_a_count_not_drawn():
+    leaves = network._read_leaves({
+        "bpf_cmfb_1": {"units": 1, "pin": {"outp": {"vssa": 2 * FF}, "vssa": {"outp": 2 * FF}}},
+        "bpf_cmfb_3": {"units": 3, "pin": {"outp": {"vssa": 6 * FF}, "vssa": {"outp": 6 * FF}}}}, "case")
+    assert network.leaf_for(leaves, "bpf_cmfb_2p5")["outp"]["vssa"] == near(5 * FF)
+    assert network.leaf_for(leaves, "bpf_cmfb_4")["outp"]["vssa"] == near(8 * FF)
+    assert network.leaf_for(leaves, "bpf_cmfb_0p5")["outp"]["vssa"] == near(1 * FF)
+    with pytest.raises(KeyError):
+        network.leaf_for(leaves, "bpf_gm")
+
+
+def test_prediction_against_the_extraction(tmp_path):
+    """The last round composed for the design drawn is what its extraction is held to."""
+    _, out = composed_file(tmp_path)
+    rows = pair_loads.moves(loads_of(CASE), out, DESIGN)
+    assert max(row["move_pct"] for row in rows.values()) == pytest.approx(0, abs=1e-9)
+    bigger = tmp_path / "bigger.json"
+    bigger.write_text(json.dumps(design_with(units=2)))
+    rows = pair_loads.moves(loads_of(CASE), out, bigger)
+    # the extraction holds one unit, the design two: u1p expected 5.5 + 1 + 3 + 3 fF more
+    assert rows["u1p"]["expected_f"] - rows["u1p"]["extracted_f"] == near(12.5 * FF)
+
+
+def test_design_unlike_the_drawing_fails(tmp_path):
+    other = tmp_path / "design.json"
+    other.write_text(json.dumps(design_with(units=2)))
+    status, out = composed_file(tmp_path, design=other)
+    assert status == 1 and not out.exists()
+
+
+@pytest.mark.parametrize("leaf, old, new", [
+    ("bpf_gm.spice", "C3 inn outp 3f", "C3 inn outp 3q"),
+    ("bpf_gm.spice", ".ends", ""),
+    ("bpf_gm.spice", ".subckt bpf_gm_alone", ".subckt bpf_gmh_alone"),
+    ("bpf_cap.spice", "X8 b3 t3 vssa vssa sg13_lv_nmos", "X8 b3 t3 vssa sg13_lv_nmos"),
+    ("pair_drawn.spice", "xclamp_u2 u2p u2n cm_u2 en hold vdda vssa bpf_clamp", "xclamp_u2 u2p u2n cm_u2 en hold vdda bpf_clamp"),
+    ("pair_drawn.spice", "cm_u1 nb vdda vssa bpf_gm", "cm_u1 nb vdda vssa bpf_gx"),
+])
+def test_garbled_leaf_input_fails(tmp_path, leaf, old, new):
+    copy = tmp_path / "leaves"
+    copy.mkdir()
+    for path in LEAVES.glob("*.spice"):
+        (copy / path.name).write_text(path.read_text())
+    text = (copy / leaf).read_text()
+    assert old in text
+    (copy / leaf).write_text(text.replace(old, new))
+    status, out = composed_file(tmp_path, leaves=copy, drawn=copy / "pair_drawn.spice")
+    assert status == 1 and not out.exists()
+
+
+def test_missing_leaf_fails(tmp_path):
+    copy = tmp_path / "leaves"
+    copy.mkdir()
+    for path in LEAVES.glob("*.spice"):
+        if path.name != "bpf_clamp.spice":
+            (copy / path.name).write_text(path.read_text())
+    status, out = composed_file(tmp_path, leaves=copy)
+    assert status == 1 and not out.exists()
+
+
+def test_garbled_composed_file_fails(tmp_path):
+    _, out = composed_file(tmp_path)
+    text = out.read_text()
+    for old, new in (("[remainder.u2n.node_f]\n", "[remainder.u2n.node_fx]\n"),
+                     ("[leaf.bpf_cmfb_1]\nunits = 1", "[leaf.bpf_cmfb_1]\nunits = -1"),
+                     ("[leaf.bpf_clamp.pin.p]\nhold               = 5.000000e-16",
+                      "[leaf.bpf_clamp.pin.p]\nholdx              = 5.000000e-16"),
+                     ("[remainder.v1p]\nground_f", "[remainder.v1p]\nground_fx")):
+        assert old in text
+        bad = tmp_path / "bad.toml"
+        bad.write_text(text.replace(old, new, 1))
+        with pytest.raises((KeyError, ValueError)):
+            network.read_pair_loads(bad)
+
+
+def test_remainder_above_the_leaves_fails(tmp_path):
+    """A design with far fewer instances than drawn cannot take a negative load."""
+    _, out = composed_file(tmp_path)
+    pair = network.read_pair_loads(out)
+    pair["remainder"]["u2p"]["ground_f"] = -10 * FF
+    design = json.loads(DESIGN.read_text())
+    with pytest.raises(ValueError, match="u2p"):
+        network.compose_pair(pair, design)
