@@ -219,10 +219,27 @@ def proto_gamma(proto):
             [0.0, -proto["c23"] * wz2, proto["g33"]]]
 
 
+def with_drawn_loads(figs, corner, cells, floating):
+    """Corner figures with the drawn pair's wiring composed for these cells.
+
+    While fitting, the bank counts are not known yet, so the banks are taken
+    as extracted and the floating ones rounded; the score composes every
+    count of the quantised design.
+    """
+    row = figs[corner]
+    pair = row.get("pair")
+    if not pair or "remainder" not in pair:
+        return row
+    ground = [{"node": node, "units": pair["nodes"][node]["bank_units"], "fixed_off": 0} for node in network.PAIR_NODES]
+    rounded_floating = [dict(item, units=max(1, round(item["units"]))) for item in floating]
+    return network.with_pair_for({"cells": cells, "ground": ground, "floating": rounded_floating}, row)
+
+
 def continuous_network(cells, node_caps, figs, corner="tt"):
     """Network with unquantised grounded totals, used while fitting."""
-    row = figs[corner]
-    loads = network.load_figures(row, cells, floating_estimate(node_caps, figs))
+    floating = floating_estimate(node_caps, figs)
+    row = with_drawn_loads(figs, corner, cells, floating)
+    loads = network.load_figures(row, cells, floating)
     probe = Network(FILTER_NODES, cells, {}, [], "v3", **loads)
     parasitic = probe.parasitic()
     ground = {name: node_caps[name] - parasitic[name] for name in FILTER_NODES}
@@ -302,7 +319,8 @@ def quantise(cells, node_caps, figs):
     for a, b, key in FLOATING:
         per_unit = bank_capacitance(network.floating_bank(figs["tt"], {"a": a, "b": b}), CODE_TT)
         floating.append({"a": a, "b": b, "units": max(1, int(round(node_caps[key] / per_unit)))})
-    probe = Network(FILTER_NODES, cells, {}, [], "v3", **network.load_figures(figs["tt"], cells, floating))
+    probe = Network(FILTER_NODES, cells, {}, [], "v3",
+                    **network.load_figures(with_drawn_loads(figs, "tt", cells, floating), cells, floating))
     parasitic = probe.parasitic()
     ground = []
     for name in FILTER_NODES:

@@ -475,3 +475,28 @@ def test_remainder_above_the_leaves_fails(tmp_path):
     design = json.loads(DESIGN.read_text())
     with pytest.raises(ValueError, match="u2p"):
         network.compose_pair(pair, design)
+
+
+def test_network_takes_the_loads_of_its_own_counts(tmp_path):
+    """build_network composes the pair for the design it builds.
+
+    A second gm_a1 unit adds its output pins (40 fF) and 13.75 fF of composed
+    wiring to u1, its input pins (12 fF) and 5 fF to v1, and the v1-u1
+    coupling, counted on both nodes, falls by 1.5 fF.
+    """
+    _, out = composed_file(tmp_path)
+    bank = {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF, "r_switch_lsb_ohm": 100.0}
+    corner = {"c_clamp_f": 2 * FF, "wire_node_f": 10 * FF, "wire_pin_f": 1.5 * FF, "c_buf_f": 30 * FF,
+              "c_in_f": 12 * FF, "c_out_f": 40 * FF, "c_couple_f": 2e-12, "g_buf_s": 1e-4, "lag_deg": 0.0,
+              "g_unit_s": 0.5e-3, "g_out_side_s": 1e-6, "buffer_gain": 0.8, "bit_bottom_f": 0.0,
+              "g_half_s": 0.25e-3, "g_out_half_side_s": 0.5e-6, "c_in_half_f": 6 * FF, "c_out_half_f": 20 * FF,
+              "ground": bank, "floating": dict(bank, a_ground_f=0.0, b_ground_f=0.0, b_ground_step_f=0.0),
+              "pair": network.read_pair_loads(out)}
+    parasitic = {}
+    for units in (1, 2):
+        case = design_with(units=units)
+        ground = case["grounded"] + [{"node": "v2", "units": 1, "fixed_off": 0}]
+        design = {"cells": case["transconductors"], "ground": ground, "floating": case["floating"]}
+        parasitic[units] = network.build_network(design, corner).parasitic()
+    assert parasitic[2]["u1"] - parasitic[1]["u1"] == near((40 + 13.75 - 1.5) * FF)
+    assert parasitic[2]["v1"] - parasitic[1]["v1"] == near((12 + 5 - 1.5) * FF)
