@@ -88,6 +88,8 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | F12 | A half-unit design placed on the extracted loads centres at codes 3, 1 and 7 and lies 9% low at tt at the benches' codes 6, 2 and 10 (model) | The search took each corner's best code, while the benches fix theirs | The design is placed and judged at the benches' codes (--bench-codes 6,2,10) |
 | F13 | With the drawn pair the centre lies at -14.0% (tt) and -12.8% (ss_cold) at the benches' codes, and the band peaks by 3.0 to 3.2 dB, where the schematic pair with the same loads as cap_cpara gives +3.2% and -7.0% (bench ac, extracted and schematic pair) | The bit plates of one bank unit couple to each other: the extraction holds 5.5 pF between unnamed nets, the bottom plates of bits in the same bpf_cap or bpf_capf unit (19.7 fF between the bit 2 and bit 3 plates of a C12 unit, against 13 and 26 fF of MIM), which pair_loads.py does not read. The same ac deck run by hand with ngspice (tt, design_drawn.json, its extraction merged) gives -14.0% with every capacitor and +4.8% centre, 48.1% bandwidth and 0.78 dB peaking with only those plate-to-plate capacitors removed | Open: the loads file must hold each unit's plate-to-plate coupling and the synthesis must take the bank's code-dependent capacitance from it, or the bank units must be drawn with a grounded line between bit plates |
 | F14 | A design placed on the loads with the plate coupling (synth/design_drawn.json, 75 units) centres at -4.1%, -0.4% and -3.7% at the benches' codes with 0.1 to 0.5 dB of peaking, but its bandwidth is 44.5% at tt and 40.6% at ff_hot, its gain -1.92 dB at ff_hot, and its own extraction moves the loads by 65% (bench ac, extracted pair, three corners) | The coupling bends each drawn unit's trim curve (48.9 fF at code 6 against 35.4 fF without it at tt, largest step 3.3 times the mean), and the pair's wiring grows with its bank and cell counts, so placement and extraction have not met. On the design's own extraction the model reads the centre 1.3 to 3.5 points lower than the drawn pair | Open: pair_loads.py reads the plate coupling and the synthesis solves each unit's plate network (section 11 of doc/synthesis.md); the loop of placement and extraction must go on, and the steps need bank units drawn with a grounded line between bit plates |
+| F15 | The fixed side loads of one extraction miss those of another design by -28.5% to +41.5%, so a design placed on one extraction moved its own loads by 65% (F14) | Most of a node's wiring lies inside the leaf cells (a transconductor output 8.0 fF, a bpf_cmfb 21 to 36 fF, a clamp 8.8 fF a side) and moves with the unit counts, while the synthesis took one fixed load a node | Each leaf is extracted alone and the synthesis composes every design's loads from its own instances plus the extraction's remainder (section 11.1 of doc/synthesis.md). The composed loads came within 1.7% of an extraction that they had not seen (2.9% on the part off the bank bits), and the 61-unit design placed on them moved its own loads by 3.3% at most |
+| F16 | The 61-unit design placed on the composed loads centres at +5.2% at ss_cold and gives -1.57 dB at ff_hot with its drawn pair, and that pair fails LVS (bench ac with the extraction in place of the schematic pair, no LVS, three corners) | The search put the ss_cold centre at +4.2%, at the edge of its limit, and the drawn pair centres 0.6 to 2.4 points above the model on the same extraction. The bpf_cmfb of v2 serves 10.5 units and draws XM14 and XM15 at 3.19 um against 3.15 um | Open: the model's gap to the drawn pair (F14) and the half-unit bpf_cmfb drawn off by more than 1% |
 
 ## 6. Benches and tools
 

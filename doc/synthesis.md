@@ -258,6 +258,8 @@ For each node side the file holds the wiring capacitance listed below.
 | float_switch_bit_f | from the C12 unit's switch side onto each of its bit plates, per unit, kept on the plate side | in the C12 unit's plate network |
 | float_switch_f | bit plates of C12 on its switch side, the sum of the entry above | not again |
 | other_bank_f | bit plates of other nodes' banks | fixed load to ground |
+| leaf.LEAF.pin.PIN | from a pin of a leaf extracted alone to its other pins and to its own inner nets (inner), bank bit plates left out | per instance placed, see below |
+| remainder.SIDE | what the drawn instances do not explain: trunks, port lines, straps, coupling between cells | fixed, see below |
 
 The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. V1 to V2 carries +20.7 fF (beside C12), V2 to U2 +2.9 fF and V1 to U1 +0.7 fF, the last from 20.5 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, these move the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on the same loads, bench codes), so they stay couplings.
 
@@ -269,9 +271,47 @@ The coupling bends the drawn unit's trim curve. At tt a bpf_cap unit with the wi
 
 The schematic pair (`spice/bpf_pair.spice`) and the node fixtures of bench trim and cmfb (`spice/bpf_nodes.spice`) take the same loads as cap_cpara: each side's fixed load to vssa with the bank wiring lumped at the design's tt code, and the capacitors between sides as they were extracted. The fixtures put the wiring to the other nodes to ground. Bench trim therefore does not see the drawn bank's uneven steps, which only the extracted pair shows. The lumped bank wiring follows the plate network of the grounded banks at that code, but the C12 unit's wiring from its switch side (float_switch_f) stays on v2 to ground and its plate network is not carried, so there the schematic pair does not follow the model.
 
-The design follows its layout, so the loads are iterated until they hold. `make pair-loads` extracts the pair, reads its loads and compares them with those the design took. Where a side's total load or its wiring per bank unit moved by 5% or more, it places the design again on the new loads (`synth/bpf_synth.py --half --bench-codes 6,2,10 --refine --replace`), rebuilds the netlists and the layout, copies the generated SPICE to `spice/` and starts the next round. `--bench-codes` places the design for the trim codes that the benches fix at each corner, and `--refine` moves the unit counts of the design in place by the coordinate search; without it the search of section 3 runs whole (about 6 minutes on 3 workers).
+The schematic pair and the node fixtures take the side figures as extracted, for the counts of the design that was drawn, not composed for the design that they hold.
 
-The design placed on these loads is kept as `synth/design_drawn.json` and is not the one placed in `synth/design.json`, for the reason given at the end of this section. It was reached in the placements below. Each row gives the largest total wiring capacitance per side of the pair as extracted after the placement (fF). The first four rows took loads without the plate coupling, the last one with it.
+### 11.1 Loads composed for the design's counts
+
+Most of a drawn node's wiring lies inside its leaf cells, so it moves with the design's unit counts. The leaves are therefore extracted alone as well. `scripts/leaf_extract.py` flattens every leaf in `build/layout/mag` (bpf_gm, bpf_gmh, bpf_cap, bpf_capf, bpf_clamp and bpf_cmfb at each drawn count) and extracts it with the Magic options of the pair's own extraction into `build/leaves`. `pair_loads.py --leaves build/leaves --design DESIGN` then writes each leaf's wiring pin by pin into the loads file, and for each side the remainder, the extracted wiring less that of the instances drawn on it. It fails unless the instances of the drawn netlist (`build/spice/bpf_pair_drawn.spice`) are exactly those that the synthesis places for DESIGN.
+
+`network.compose_pair` places the instances of a design as `spice/gen_core.py` does (the cells of the pair in whole and half units, one bpf_cmfb and one clamp a node, the bank units with their fixed plates on the node or on vssa, the C12 units) and adds each instance's wiring to the side that each pin lands on: to ground, to the node's other side, or to another node side. The remainder is added unchanged, and the bank units' bit wiring stays per unit. A bpf_cmfb of a count that was not drawn is interpolated linearly in units between the nearest drawn counts, or extrapolated from the two nearest. `build_network` composes the loads for the design that it builds, so every design that the search scores carries its own wiring. While the prototype is fitted and quantised the bank counts are not yet known, and the banks are taken there as extracted. At the counts of the design that was drawn the composed loads equal the extraction.
+
+Each leaf instance carries the wiring below, from each pin to everything but the bank bit plates (fF, leaves of the 75-unit design drawn in a scratch copy, `synth/pair_loads.toml`).
+
+| Leaf | Wiring per instance |
+|---|---|
+| bpf_gm | outp 7.99, outn 7.38, inp 4.12, inn 3.80 |
+| bpf_gmh | outp 6.33, outn 5.82, inp 4.04, inn 3.65 |
+| bpf_cmfb | 21.3 a side at 7.5 units, 22.7 at 9, 27.3 at 11.5, 31.4 at 15, 34.2 at 17, 36.0 at 17.5 |
+| bpf_clamp | 8.8 a side |
+| bpf_cap | 6.1 from the top plate, and 2.3 from the fixed plate where it is strapped to the node |
+| bpf_capf | 6.7 on its plate side, 11.2 on its switch side |
+
+The remainder is 41 to 73 fF a side, 11 to 21% of the wiring that is not on bank bit plates.
+
+The composition was checked against an extraction that it had not seen. The loads of the design in `synth/design.json` (63.5 units, drawn and extracted by `make build`) were composed for the 75-unit design of F14, which was then drawn and extracted in a scratch copy. The table below gives each side's wiring in all and the part that is not on bank bit plates (fF).
+
+| Side | Total composed | Total extracted | Error (%) | Fixed part composed | Fixed part extracted | Error (%) |
+|---|---|---|---|---|---|---|
+| v1p | 835.1 | 832.4 | -0.3 | 366.1 | 363.4 | -0.7 |
+| v1n | 833.8 | 836.8 | +0.4 | 364.8 | 367.7 | +0.8 |
+| u1p | 486.4 | 479.5 | -1.4 | 272.6 | 265.9 | -2.5 |
+| u1n | 487.5 | 479.5 | -1.7 | 273.8 | 265.9 | -2.9 |
+| v2p | 704.8 | 711.9 | +1.0 | 464.4 | 471.3 | +1.5 |
+| v2n | 714.9 | 721.8 | +1.0 | 474.5 | 481.1 | +1.4 |
+| u2p | 489.9 | 482.4 | -1.5 | 291.5 | 284.1 | -2.5 |
+| u2n | 482.8 | 474.9 | -1.6 | 284.3 | 276.6 | -2.7 |
+
+The fixed part of the first extraction, taken as it was, would have missed by -28.5% to +41.5%. The node loads of the network (fixed_f) came within 2.5%, and the V1 to V2 coupling beside C12 within 3.3 fF (27.5 fF composed, 30.8 fF extracted), because the port lines of the C12 rows grow with their units and lie in the remainder.
+
+### 11.2 Placement and extraction
+
+The design follows its layout, so the loads are iterated until they hold. Each round extracts the drawn pair and its leaves, reads the loads and compares every side's total, its fixed part and its wiring per bank unit with the loads that the design took, composed for the design's counts (`pair_loads.py --leaves build/leaves --design DESIGN --previous LOADS`, which exits with 3 where one moved by 5% or more). Where one moved, the design is placed again on the new loads (`synth/bpf_synth.py --half --bench-codes 6,2,10`, with `--refine` to move the counts of the design in place by the coordinate search, without it the search of section 3 runs whole), the netlists and the layout are rebuilt and the next round starts. `--bench-codes` places the design for the trim codes that the benches fix at each corner. Note that `make pair-loads` still compares against the loads as extracted and replaces `synth/design.json`, so the rounds below were run step by step in a scratch copy, with the design in `synth/design.json` there.
+
+The design placed on the extracted loads is kept as `synth/design_drawn.json` and is not the one placed in `synth/design.json`, for the reason given at the end of this section. It was reached in the placements below. Each row gives the largest total wiring capacitance per side of the pair as extracted after the placement (fF). The first four rows took loads without the plate coupling, and the last row took loads composed for each design's counts.
 
 | Placement | Loads taken | Codes | V1 | U1 | V2 | U2 | Move of the loads |
 |---|---|---|---|---|---|---|---|
@@ -279,29 +319,43 @@ The design placed on these loads is kept as `synth/design_drawn.json` and is not
 | half units, full search | whole-unit extraction | own (3, 1, 7) | 505 | 455 | 433 | 755 | 35.7% |
 | half units, full search | extraction of the row above | 6, 2, 10 | 712 | 357 | 563 | 463 | 41.0% |
 | the same, refined | extraction of the row above | 6, 2, 10 | 717 | 358 | 563 | 468 | 1.0% |
-| half units, full search, plate coupling | the row above, drawn again with the present layout (665, 291, 478, 418) | 6, 2, 10 | 837 | 480 | 722 | 482 | 65.1% |
+| half units, full search, plate coupling (75 units) | the row above, drawn again with the present layout (665, 291, 478, 418) | 6, 2, 10 | 837 | 480 | 722 | 482 | 65.1% |
+| half units, full search, composed loads (61 units) | extraction of the row above, with its leaves | 6, 2, 10 | 734 | 444 | 573 | 385 | 3.3% against the composed loads |
 
-The row above the last was drawn again with the present leaf layout before the plate coupling was read, and its loads then came 3 to 18% below those that row records. A refined search from that design on the loads with plate coupling found no better design, so the search ran whole (15 minutes on 2 workers). Its design is `synth/design_drawn.json`, and `synth/pair_loads.toml` holds the loads it took. Its own extraction moved the loads by 65.1% (U1), so the design does not hold its loads yet. A refined search on those loads again found no better design, and on them the model puts the centre 6.7% low at tt (table below), where the drawn pair gives 4.1% low. A whole search on them (15 minutes on 2 workers) found a 63.5-unit design that the model puts within 3.8% of the centre and at 45.8% of bandwidth or more at all three corners, but its pair fails LVS. Its bpf_cmfb on U1 serves 9.5 units, and devices drawn at 2.9 um stand against 2.85 um in the schematic, so that design was not built further.
+The last search ran whole (23 minutes on 2 workers) and found a design that scores 370 against 846 for the 75-unit design on the same loads, but not better at every corner (ss_cold 141 against 65), so it was taken from the candidate file. Its own extraction moved the loads by 3.3% at most against those composed for it (U1, the fixed part), so the design holds its loads. A refined search on its own extraction kept every count and moved only gm_in by a half unit to set the gain, which the model puts 0.08 dB higher at tt. `synth/design_drawn.json` is the design before that step, and `synth/pair_loads.toml` holds the loads that it took, from the extraction of the 75-unit design (drawn as `synth/design.json` of the scratch copy, which the file's source names).
 
-That design has the cells listed below (units of 0.498 mS at tt), 75 units in all, against the 60 units of the power budget of section 3. The input shunt of section 3 takes off what the half-unit step of gm_in leaves.
+Its own extraction moved the loads by the amounts below (fF).
+
+| Side | Total composed | Total extracted | Error (%) | Fixed part composed | Fixed part extracted | Error (%) |
+|---|---|---|---|---|---|---|
+| v1p | 729.7 | 734.3 | +0.6 | 321.1 | 325.7 | +1.4 |
+| v1n | 731.3 | 733.7 | +0.3 | 322.7 | 325.1 | +0.7 |
+| u1p | 452.6 | 444.0 | -1.9 | 269.5 | 261.0 | -3.1 |
+| u1n | 451.7 | 442.8 | -2.0 | 268.6 | 259.8 | -3.3 |
+| v2p | 572.0 | 563.4 | -1.5 | 380.1 | 371.5 | -2.2 |
+| v2n | 578.1 | 572.6 | -0.9 | 386.2 | 380.7 | -1.4 |
+| u2p | 391.5 | 384.9 | -1.7 | 239.0 | 232.3 | -2.8 |
+| u2n | 385.9 | 379.0 | -1.8 | 233.3 | 226.5 | -2.9 |
+
+That design has the cells listed below (units of 0.498 mS at tt), 61 units in all, one above the 60 units of the power budget of section 3. The input shunt of section 3 takes off what the half-unit step of gm_in leaves.
 
 | Cell | gm_in | gm_t1 | gm_t3 | gm_a1 | gm_b1 | gm_a2 | gm_b2 | gm_a3 | gm_b3 | gm_x12 | gm_x21 | gm_x23 | gm_x32 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Units | 9 | 2.5 | 3.5 | 7.5 | 6 | 5 | 17 | 4 | 14.5 | 0.5 | 1.5 | 2 | 2 |
+| Units | 8 | 2 | 2.5 | 11 | 3 | 5 | 10.5 | 4 | 8.5 | 0.5 | 2 | 2 | 2 |
 
-Its banks per side are v1 18 units (18 with the fixed plate off), v2 8 (0), v3 17 (14), u1 14 (9), u2 13 (11) and u3 20 (7), with 13 bpf_capf units from v1 to v2 and 4 from v3 to v2.
+Its banks per side are v1 16 units (16 with the fixed plate off), v2 6 (0), v3 11 (9), u1 12 (12), u2 10 (10) and u3 18 (6), with 11 bpf_capf units from v1 to v2 and 2 from v3 to v2.
 
-That design was run on bench ac at each corner's bench code with the drawn pair from its own extraction (a copy of `signoff/bpf265.toml` with bpf_pair listed by its layout, `build/layout/bpf_pair.gds`, LVS schematic, `build/layout/bpf_pair.lvs.spice`, and merged extraction, `build/layout/bpf_pair.pex.spice`; `signoff sim build/trial.toml ac --corner CORNER --samples 0`). The model columns are the synthesis at the same codes with the gain calibration, on the loads the design took (placed) and on its own extraction (extracted). The schematic pair was not run with this design.
+Its pair fails LVS. The bpf_cmfb of v2 serves 10.5 units, and its XM14 and XM15 are drawn 3.19 um wide against 3.15 um in the schematic (1.3%, beyond the 1% that LVS allows), so `signoff extract` writes no netlist and bench ac cannot run with the drawn pair through a configuration that lists it by its layout. Its loads were read from the same Magic extraction run by hand on `build/layout/bpf_pair.gds` (the options of `signoff extract`, nets named after the drawn netlist), which on the design in `synth/design.json` gives the side loads of `signoff extract` to 0.1 fF. Bench ac ran with that extraction, merged by `scripts/pex_merge.py`, in place of `spice/bpf_pair.spice` of the scratch copy (`signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`). These runs are not checked by LVS, and signoff reports them as schematic. The model columns are the synthesis at the benches' codes with the gain calibration, on the loads the design took (placed) and on its own extraction (extracted).
 
 | Figure | tt placed | tt extracted | tt drawn | ss_cold placed | ss_cold extracted | ss_cold drawn | ff_hot placed | ff_hot extracted | ff_hot drawn |
 |---|---|---|---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | +0.00 | -0.33 | -0.46 | +1.05 | +1.65 | +0.84 | -1.65 | -2.22 | -1.92 |
-| Centre error (%) | -1.57 | -6.71 | -4.11 | +2.64 | -1.68 | -0.38 | -2.43 | -7.26 | -3.72 |
-| Fractional bandwidth (%) | 47.9 | 42.2 | 44.5 | 52.0 | 49.5 | 49.0 | 41.8 | 36.6 | 40.6 |
-| Rejection at 50 MHz (dB) | 41.0 | 40.2 | 40.6 | 42.4 | 42.4 | 41.7 | 39.5 | 38.4 | 39.9 |
-| Rejection at 570 MHz (dB) | 40.7 | 41.0 | 40.9 | 38.8 | 40.2 | 40.2 | 42.3 | 42.3 | 42.1 |
-| In-band peaking (dB) | | | 0.49 | | | 0.10 | | | 0.47 |
+| Gain at 265 MHz (dB) | +0.00 | -0.08 | -0.26 | +0.74 | +0.62 | +0.38 | -1.52 | -1.56 | -1.57 |
+| Centre error (%) | -0.45 | -0.07 | +2.00 | +4.24 | +4.62 | +5.20 | -1.43 | -1.00 | +1.35 |
+| Fractional bandwidth (%) | 52.4 | 52.7 | 52.2 | 56.1 | 55.8 | 52.8 | 45.7 | 46.1 | 48.1 |
+| Rejection at 50 MHz (dB) | 40.5 | 40.5 | 41.0 | 41.8 | 41.7 | 41.7 | 38.8 | 38.8 | 40.0 |
+| Rejection at 570 MHz (dB) | 43.3 | 43.2 | 42.6 | 40.1 | 40.0 | 40.8 | 42.8 | 42.7 | 42.1 |
+| Ripple (model) or in-band peaking (dB) | 0.64 | 0.61 | 0.00 | 1.78 | 2.00 | 1.29 | 0.00 | 0.00 | 0.02 |
 
-With the plate coupling in the loads, the drawn pair's band is back near 265 MHz. The centre is within its limit at every corner and its error falls from -14.0%, -12.8% and -10.0% (F13) to -4.1%, -0.4% and -3.7%. The peaking falls from 2.0 to 3.2 dB to 0.1 to 0.5 dB. Gain at 265 MHz and both rejections are met at every corner. The bandwidth misses at tt (44.5%) and ff_hot (40.6%), the gain misses at ff_hot (-1.92 dB), and the centre at tt lies 0.1 point outside its limit. On the design's own extraction the model gives the centre 2.6 to 3.5 points lower than the drawn pair at tt and ff_hot, and 1.3 points lower at ss_cold, so a part of the plate network is still off in the model (the C12 unit's bottom plates are counted towards v2, not ground). Bench pair on this drawn pair (`signoff sim signoff/bpf_pair.toml pair --corner tt --samples 0`) puts the lower zero at 153 MHz, inside the 140 to 180 MHz of its own row, with |V2/V1| of +2.6 dB at 265 MHz.
+With loads that follow the counts, the model on the loads the design took and on its own extraction agree within 0.45 point of centre, 0.4 point of bandwidth and 0.12 dB of gain. Against the design of F14 the drawn pair now meets the bandwidth at every corner (52.2%, 52.8% and 48.1% against 44.5%, 49.0% and 40.6%) and the centre at tt and ff_hot. The centre at ss_cold misses at +5.2% (the model placed it at +4.2%, within its limit but at its edge), and the gain at ff_hot at -1.57 dB, 0.07 dB outside. The drawn pair still centres 0.6 to 2.4 points above the model on the same extraction, as in F14, and that part of the plate network stays open.
 
-The design of `synth/design.json` was placed on the estimated loads (section 8) and meets the centre at all three corners on the schematic, which the design on the extracted loads does not (bandwidth at tt and ff_hot, gain at ff_hot). The drawn pair therefore stays out of the filter's runs until the loads hold and those rows are met, and `make pair-loads`, which replaces `synth/design.json`, is run only with that aim. The loads file `synth/pair_loads.toml` belongs to `synth/design_drawn.json`; the synthesis reads it by default, so a search on the estimate must be asked for with `--estimated-wires`.
+The design of `synth/design.json` was placed on the estimated loads (section 8) and meets the centre at all three corners on the schematic, which the design on the extracted loads does not yet (centre at ss_cold, gain at ff_hot), and its pair does not pass LVS. The drawn pair therefore stays out of the filter's runs until those rows are met, and `make pair-loads`, which replaces `synth/design.json`, is run only with that aim. The loads file `synth/pair_loads.toml` belongs to `synth/design_drawn.json`; the synthesis reads it by default, so a search on the estimate must be asked for with `--estimated-wires`.
