@@ -460,6 +460,8 @@ def compose_pair(pair, design):
     cache = pair.setdefault("_composed", {})
     if key in cache:
         return cache[key]
+    if len(cache) > 4096:
+        cache.clear()
     rows = leaf_rows(pair["leaves"], instances)
     units = {side: 0 for side in PAIR_SIDES}
     float_units = {side: 0 for side in PAIR_SIDES}
@@ -475,7 +477,7 @@ def compose_pair(pair, design):
         other_side = own["other_side_f"] + rest["other_side_f"]
         node_f = {other: own["node_f"][other] + rest["node_f"][other] for other in own["node_f"]}
         if ground < 0 or other_side < 0 or min(node_f.values()) < -1e-18:
-            raise ValueError(f"{side}: composed wiring is negative, the remainder exceeds the leaves")
+            raise ValueError(f"{side}: composed wiring is negative, the remainder takes off more than the leaves add")
         sides[side] = dict(drawn, quiet_f=ground, cell_inner_f=0.0, other_bank_f=0.0, other_side_f=other_side,
                            node_f={other: max(0.0, value) for other, value in node_f.items()},
                            bank_units=units[side], float_units=float_units[side])
