@@ -353,6 +353,25 @@ def remainder(loads, leaves, instances):
     return rest, own
 
 
+def instance_table(leaves, instances):
+    """Per side and per leaf pin that lands on it: instances and their wiring in all."""
+    table = {side: {} for side in SIDES}
+    for (leaf, pins), count in instances.items():
+        pins = dict(pins)
+        pins_of_leaf = network.leaf_for(leaves, leaf)
+        for pin in pins_of_leaf:
+            side = pins.get(pin)
+            if side not in table:
+                continue
+            rows = network.add_instance(network.empty_rows(), {pin: pins_of_leaf[pin]}, pins, count)
+            row = rows[side]
+            wiring = row["ground_f"] + row["other_side_f"] + sum(row["node_f"].values())
+            entry = table[side].setdefault(f"{leaf}:{pin}", [0, 0.0])
+            entry[0] += count
+            entry[1] += wiring
+    return table
+
+
 def same_instances(drawn, design_path):
     """The design's own instances, composed as the synthesis does, must be those drawn."""
     with open(design_path) as handle:
@@ -388,6 +407,8 @@ def write_toml(loads, source, digest, out, composed=None):
              "# plate to quiet nets. bank_plate_f and float_plate_f hold the coupling",
              "# between the bit plates of one unit, row and column by bit, and",
              "# float_switch_bit_f that of each C12 bit plate to the unit's switch side.",
+             "# Where the leaves were read, instances counts each leaf pin on the side",
+             "# and its own wiring in all.",
              "",
              "[source]",
              f"generator = {toml_value('scripts/pair_loads.py')}",
@@ -409,6 +430,11 @@ def write_toml(loads, source, digest, out, composed=None):
         for other, value in row["node_f"].items():
             lines.append(f"{other:18s} = {toml_value(value)}")
         lines.append("")
+        if composed:
+            lines.append(f"[side.{side}.instances]")
+            for key, (count, wiring) in sorted(composed["instances"][side].items()):
+                lines.append(f"{chr(34) + key + chr(34):22s} = {{instances = {count}, wiring_f = {toml_value(wiring, 6)}}}")
+            lines.append("")
     if composed:
         lines += composed_lines(composed)
     out = pathlib.Path(out)
@@ -553,6 +579,7 @@ def main(argv=None):
                 same_instances(instances, args.design)
             rest, own = remainder(loads, leaves, instances)
             composed = {"leaves": leaves, "remainder": rest, "own": own,
+                        "instances": instance_table(leaves, instances),
                         "source": {"leaves": args.leaves, "drawn": args.drawn, **({"design": args.design} if args.design else {})}}
         move = None
         if args.previous and pathlib.Path(args.previous).is_file():

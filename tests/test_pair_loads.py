@@ -5,6 +5,7 @@
 import json
 import pathlib
 import sys
+import tomllib
 
 import pytest
 
@@ -500,3 +501,16 @@ def test_network_takes_the_loads_of_its_own_counts(tmp_path):
         parasitic[units] = network.build_network(design, corner).parasitic()
     assert parasitic[2]["u1"] - parasitic[1]["u1"] == near((40 + 13.75 - 1.5) * FF)
     assert parasitic[2]["v1"] - parasitic[1]["v1"] == near((12 + 5 - 1.5) * FF)
+
+
+def test_instances_per_side(tmp_path):
+    """u1p: two bank units (5 and 5.5 fF), one transconductor output (5.5 + 1 + 3 fF)."""
+    _, out = composed_file(tmp_path)
+    with open(out, "rb") as handle:
+        sides = tomllib.load(handle)["side"]
+    u1p = sides["u1p"]["instances"]
+    assert u1p["bpf_cap:a"]["instances"] == 2
+    assert u1p["bpf_cap:a"]["wiring_f"] == near(10.5 * FF)
+    assert u1p["bpf_gm:outp"] == {"instances": 1, "wiring_f": near(9.5 * FF)}
+    assert sides["v1n"]["instances"]["bpf_gm:inn"]["wiring_f"] == near(5 * FF)
+    assert "bpf_gm:outp" not in sides["v1p"]["instances"]
