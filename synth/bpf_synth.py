@@ -841,6 +841,7 @@ def corner_table(design, figs, codes, log=print, lead=0.0):
              ("rejection_50_db", "rejection 50 MHz (dB)", "{:.1f}"),
              ("rejection_570_db", "rejection 570 MHz (dB)", "{:.1f}"),
              ("ripple_db", "ripple (dB)", "{:.2f}"),
+             ("peaking_db", "in-band peaking (dB)", "{:.2f}"),
              ("db_per_deg", "gain per degree more lag (dB)", "{:+.2f}"),
              ("db_per_us", "gain per uS more g_out a side (dB)", "{:+.3f}")]
     log(f"  {'':36s}" + "".join(f"{corner:>10s}" for corner in CORNERS))

@@ -15,6 +15,7 @@ import numpy as np
 F_CENTRE     = 265e6
 W_CENTRE     = 2 * math.pi * F_CENTRE
 F_REJECT     = (50e6, 570e6)
+F_PEAKING    = (206.9e6, 339.4e6)     # band that bench ac searches for its peak
 CODES        = range(16)
 CODE_MID     = 7
 FILTER_NODES = ("v1", "v2", "v3", "u1", "u2", "u3")
@@ -931,6 +932,16 @@ def ripple(freqs, gain_db, low, high):
     return float(np.max(band) - np.min(band[maxima[0]:maxima[-1] + 1]))
 
 
+def peaking(freqs, gain_db, band=F_PEAKING, reference=F_CENTRE):
+    """Largest gain inside the band less the gain at the reference frequency, dB, as bench ac takes it."""
+    freqs = np.asarray(freqs, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    inside = (freqs >= band[0]) & (freqs <= band[1])
+    if not np.any(inside) or not freqs[0] <= reference <= freqs[-1]:
+        raise ValueError("peaking band or reference outside the sweep")
+    return float(np.max(gain_db[inside]) - np.interp(reference, freqs, gain_db))
+
+
 def worst(values):
     """Smallest of several figures that must all be large."""
     values = list(values)
@@ -962,6 +973,7 @@ def figures(network, freqs=None):
         "gain_265_db":        float(np.interp(F_CENTRE, freqs, gain_db)),
         "peak_db":            float(np.max(gain_db)),
         "ripple_db":          ripple(freqs, gain_db, low, high),
+        "peaking_db":         peaking(freqs, gain_db),
         "rejection_50_db":    float(rej[0]),
         "rejection_570_db":   float(rej[1]),
         "rejection_worst_db": worst(rej),

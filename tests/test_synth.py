@@ -169,6 +169,21 @@ def test_rejection_of_known_bandpass():
         synth.rejection(freqs, gain_db, (10e6,))
 
 
+def test_peaking_of_a_band_that_peaks_above_the_centre():
+    """A gain of -10 ((f - 300 MHz) / 100 MHz)^2 dB is 1.225 dB below its 300 MHz peak at 265 MHz.
+
+    A peak outside the band that bench ac searches does not count.
+    """
+    freqs = np.linspace(20e6, 800e6, 7801)
+    gain_db = -10 * ((freqs - 300e6) / 100e6) ** 2
+    assert synth.network.peaking(freqs, gain_db) == pytest.approx(1.225, abs=1e-3)
+    # peak at 400 MHz: the band's largest gain is at its upper end, 339.4 MHz
+    shifted = -10 * ((freqs - 400e6) / 100e6) ** 2
+    assert synth.network.peaking(freqs, shifted) == pytest.approx(10 * (1.35 ** 2 - 0.606 ** 2), abs=1e-3)
+    with pytest.raises(ValueError):
+        synth.network.peaking(freqs[freqs > 300e6], gain_db[freqs > 300e6])
+
+
 @pytest.mark.parametrize("values", [[31.0, 44.0], [44.0, 31.0]])
 def test_worst_rejection_either_order(values):
     assert synth.worst(values) == 31.0

@@ -260,6 +260,7 @@ For each node side the file holds the wiring capacitance listed below.
 | other_bank_f | bit plates of other nodes' banks | fixed load to ground |
 | leaf.LEAF.pin.PIN | from a pin of a leaf extracted alone to its other pins and to its own inner nets (inner), bank bit plates left out | per instance placed, see below |
 | remainder.SIDE | what the drawn instances do not explain: trunks, port lines, straps, coupling between cells | fixed, see below |
+| side.SIDE.instances | each leaf pin that lands on the side: its instances and their own wiring in all | not read, a breakdown for review |
 
 The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. V1 to V2 carries +20.7 fF (beside C12), V2 to U2 +2.9 fF and V1 to U1 +0.7 fF, the last from 20.5 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, these move the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on the same loads, bench codes), so they stay couplings.
 
@@ -345,7 +346,7 @@ That design has the cells listed below (units of 0.498 mS at tt), 61 units in al
 
 Its banks per side are v1 16 units (16 with the fixed plate off), v2 6 (0), v3 11 (9), u1 12 (12), u2 10 (10) and u3 18 (6), with 11 bpf_capf units from v1 to v2 and 2 from v3 to v2.
 
-Its pair fails LVS. The bpf_cmfb of v2 serves 10.5 units, and its XM14 and XM15 are drawn 3.19 um wide against 3.15 um in the schematic (1.3%, beyond the 1% that LVS allows), so `signoff extract` writes no netlist and bench ac cannot run with the drawn pair through a configuration that lists it by its layout. Its loads were read from the same Magic extraction run by hand on `build/layout/bpf_pair.gds` (the options of `signoff extract`, nets named after the drawn netlist), which on the design in `synth/design.json` gives the side loads of `signoff extract` to 0.1 fF. Bench ac ran with that extraction, merged by `scripts/pex_merge.py`, in place of `spice/bpf_pair.spice` of the scratch copy (`signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`). These runs are not checked by LVS, and signoff reports them as schematic. The model columns are the synthesis at the benches' codes with the gain calibration, on the loads the design took (placed) and on its own extraction (extracted).
+Its pair fails LVS. The bpf_cmfb of v2 serves 10.5 units, and its XM14 and XM15 are drawn 3.19 um wide against 3.15 um in the schematic (1.3%, beyond the 1% that LVS allows), so `signoff extract` writes no netlist and bench ac cannot run with the drawn pair through a configuration that lists it by its layout. Its loads were read from the same Magic extraction run by hand on `build/layout/bpf_pair.gds` (the options of `signoff extract`, nets named after the drawn netlist), which on the design in `synth/design.json` gives the side loads of `signoff extract` to 0.1 fF. Bench ac ran with that extraction, merged by `scripts/pex_merge.py`, in place of `spice/bpf_pair.spice` of the scratch copy (`signoff sim signoff/bpf265.toml ac --corner CORNER --samples 0`). These runs are not checked by LVS, and signoff reports them as schematic. The model columns are the synthesis at the benches' codes with the gain calibration, on the loads the design took (placed) and on its own extraction (extracted). The model's in-band peaking is taken as bench ac takes it, the largest gain from 206.9 to 339.4 MHz less the gain at 265 MHz.
 
 | Figure | tt placed | tt extracted | tt drawn | ss_cold placed | ss_cold extracted | ss_cold drawn | ff_hot placed | ff_hot extracted | ff_hot drawn |
 |---|---|---|---|---|---|---|---|---|---|
@@ -354,7 +355,7 @@ Its pair fails LVS. The bpf_cmfb of v2 serves 10.5 units, and its XM14 and XM15 
 | Fractional bandwidth (%) | 52.4 | 52.7 | 52.2 | 56.1 | 55.8 | 52.8 | 45.7 | 46.1 | 48.1 |
 | Rejection at 50 MHz (dB) | 40.5 | 40.5 | 41.0 | 41.8 | 41.7 | 41.7 | 38.8 | 38.8 | 40.0 |
 | Rejection at 570 MHz (dB) | 43.3 | 43.2 | 42.6 | 40.1 | 40.0 | 40.8 | 42.8 | 42.7 | 42.1 |
-| Ripple (model) or in-band peaking (dB) | 0.64 | 0.61 | 0.00 | 1.78 | 2.00 | 1.29 | 0.00 | 0.00 | 0.02 |
+| In-band peaking (dB) | 0.00 | 0.00 | 0.00 | 1.15 | 1.38 | 1.29 | 0.11 | 0.09 | 0.02 |
 
 With loads that follow the counts, the model on the loads the design took and on its own extraction agree within 0.45 point of centre, 0.4 point of bandwidth and 0.12 dB of gain. Against the design of F14 the drawn pair now meets the bandwidth at every corner (52.2%, 52.8% and 48.1% against 44.5%, 49.0% and 40.6%) and the centre at tt and ff_hot. The centre at ss_cold misses at +5.2% (the model placed it at +4.2%, within its limit but at its edge), and the gain at ff_hot at -1.57 dB, 0.07 dB outside. The drawn pair still centres 0.6 to 2.4 points above the model on the same extraction, as in F14, and that part of the plate network stays open.
 
