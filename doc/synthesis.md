@@ -262,7 +262,7 @@ For each node side the file holds the wiring capacitance listed below.
 | remainder.SIDE | what the drawn instances do not explain: trunks, port lines, straps, coupling between cells | fixed, see below |
 | side.SIDE.instances | each leaf pin that lands on the side: its instances and their own wiring in all | not read, a breakdown for review |
 
-The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. V1 to V2 carries +20.7 fF (beside C12), V2 to U2 +2.9 fF and V1 to U1 +0.7 fF, the last from 20.5 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, these move the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on the same loads, bench codes), so they stay couplings.
+The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. In the extraction of the 75-unit design (`synth/pair_loads.toml`) V1 to V2 carries +30.8 fF (beside C12), V2 to U2 +2.8 fF and V1 to U1 -1.7 fF, the last mostly from 7.6 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, couplings of this size moved the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on an earlier extraction, bench codes), so they stay couplings.
 
 The wiring onto a bit's bottom plate is in parallel with that bit's MIM, so it switches with the bit. It is not binary-weighted: a bpf_cap unit carries 2.33, 1.70, 3.10 and 8.13 fF onto bits 0 to 3, against bit capacitances of 3.71, 7.42, 14.8 and 29.7 fF at tt, and 2.84, 2.31, 3.31 and 5.18 fF from the bottom plates to quiet nets, against the leaf's own estimate of 0.1 fF per LSB. The drawn unit's residual share is then 0.198 and its largest step, from code 7 to 8, 1.66 times its mean step (tt, model from the table of section 2 and these loads). No unit count moves that ratio, so the synthesis holds a drawn node to its mean step in the window of section 3, and the largest step of a drawn node is printed as it is.
 
