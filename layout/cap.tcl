@@ -2,27 +2,29 @@
 # cap.tcl : the bank units bpf_cap and bpf_capf (sourced by bpf_pair.tcl)
 # ==============================================================================
 # Both units have one fixed MIM and a binary array of 1, 2, 4 and 8 unit MIMs on
-# one top plate (a, TopMetal1), each group switched by its own transistor. The
-# sixteen places of the array hold the groups in common centroid:
+# one top plate (a, TopMetal1), each bit switched by its own transistors. The
+# fifteen places of the array hold the bits about one centre, so that every
+# bit's centroid is the array's:
 #
-#   row 3:  C3 C4 C2 C4        C4 on the checkerboard, C3 on four places and C2 on
-#   row 2:  C4 C3 C4 D         two about the centre; C1 and the dummy D share the
-#   row 1:  C1 C4 C3 C4        last pair. A column of dummies stands at each side.
-#   row 0:  C4 C2 C4 C3        Dummies have both plates on a.
+#   row 2:  2 3 1 3 2       Each plate sits in a Metal5 grid on a, so that no
+#   row 1:  3 3 0 3 3       two plates face each other. A bit's plates reach a
+#   row 0:  2 3 1 3 2       Metal4 line in one column gap by a stub under the
+#   gap:   0 1 2 3 4 5      plate itself, and each gap holds one bit's line.
 #
-# Each group's bottom plates drop by Via4 to its own Metal4 line in every row, and
-# a Metal2 collector joins the rows above the group's switch.
+# Gap bits 2 3 1 0 3 2. Bits 3 and 2 take two gaps each and have their switch
+# split in two halves, one under each of their gaps.
 
 namespace eval bpf {}
 
-# Places of the groups (row col), bit 0 to 3, and the dummy place
-set bpf::groups {{{1 0}} {{0 1} {3 2}} {{1 2} {2 1} {0 3} {3 0}} {{0 0} {0 2} {1 1} {1 3} {2 0} {2 2} {3 1} {3 3}}}
-set bpf::dummy_place {2 3}
+# Bit of each place, row 0 first, and the bit of each column gap
+set bpf::places {{2 3 1 3 2} {3 3 0 3 3} {2 3 1 3 2}}
+set bpf::gap_bits {2 3 1 0 3 2}
 
 # The unit of either kind. kind cap: switches are NMOS to vssa, fixed MIM fixed-fbot.
 # kind capf: switches are PMOS to b, fixed MIM a-b.
 proc bpf::bank {name kind devs} {
     bpf::newcell $name
+
     # --- sizes from the netlist
     set big [bpf::device $devs XC0]
     set bigw [bpf::val [dict get [lindex $big 3] w]]
@@ -36,37 +38,96 @@ proc bpf::bank {name kind devs} {
         set t [bpf::device $devs XM$i]
         set p [lindex $t 3]
         set ng [bpf::val [dict get $p ng]]
-        lappend sw [list [expr {[bpf::val [dict get $p w]] / $ng}] [bpf::val [dict get $p l]] $ng]
+        lappend sw [list [expr {[bpf::val [dict get $p w]] / $ng}] [bpf::val [dict get $p l]] [expr {int(round($ng))}]]
     }
     set type [expr {$kind eq "cap" ? "nmos" : "pmos"}]
     set unit 0
     foreach c $caps { set unit [expr {max($unit, [lindex $c 0], [lindex $c 1])}] }
-    set p [expr {ceil(($unit + 1.48) / 0.05 - 1e-6) * 0.05}]
-    set plate [expr {$unit / 2. + 0.6}]
+    set half [expr {$unit / 2. + 0.6}]
+
+    # --- each place's gap: the neighbouring one that carries its bit
+    set gaps [llength $bpf::gap_bits]
+    set rows [llength $bpf::places]
+    set cols [llength [lindex $bpf::places 0]]
+    array unset plates
+    set placed {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set b [lindex $bpf::places $r $c]
+            if {[lindex $bpf::gap_bits $c] == $b} { set k $c } \
+            elseif {[lindex $bpf::gap_bits [expr {$c + 1}]] == $b} { set k [expr {$c + 1}] } \
+            else { error "$name: place $r $c of bit $b has no gap of its bit beside it" }
+            lappend placed [list $r $c $b $k]
+            incr plates($k)
+        }
+    }
+
+    # --- switches: one device a gap, two fingers a plate, one drain stripe a plate
+    set gapdev {}
+    for {set k 0} {$k < $gaps} {incr k} {
+        set b [lindex $bpf::gap_bits $k]
+        lassign [lindex $sw $b] wf l ng
+        set n [expr {2 * $plates($k)}]
+        if {$ng != 2 * (1 << $b)} { error "$name: XM$b has $ng fingers, the array wants two a plate" }
+        set d [bpf::mosdev $type $wf $l $n]
+        # drain stripes clear of the gate riser on the first gate, the last ones
+        set xs [dict get $d xs]
+        set gx0 [lindex [dict get $d gx] 0]
+        set free {}
+        for {set s 0} {$s < [llength $xs]} {incr s 2} {
+            if {abs([lindex $xs $s] - $gx0) > 0.6} { lappend free [lindex $xs $s] }
+        }
+        set drains [lrange $free end-[expr {$plates($k) - 1}] end]
+        if {[llength $drains] != $plates($k)} { error "$name: gap $k has [llength $drains] free drain stripes for $plates($k) plates" }
+        set o [expr {([lindex $drains 0] + [lindex $drains end]) / 2.}]
+        lappend gapdev [list $b $wf $l $n $o [dict get $d bb] $drains]
+    }
+
+    # --- array pitch
+    # Plate to grid 0.3 um; grid strips 0.3 um between rows and at least 0.6 um
+    # over the gap lines, wider where two switches under neighbouring gaps need it.
+    set space 0.3
+    set strip 0.3
+    set px [expr {2 * $half + 2 * $space + 0.6}]
+    for {set k 1} {$k < $gaps} {incr k} {
+        lassign [lindex $gapdev [expr {$k - 1}]] - - - - o1 bb1
+        lassign [lindex $gapdev $k] - - - - o2 bb2
+        set px [expr {max($px, ([lindex $bb1 2] - $o1) - ([lindex $bb2 0] - $o2) + 0.35)}]
+    }
+    set px [expr {ceil($px / 0.01 - 1e-6) * 0.01}]
+    set py [expr {ceil((2 * $half + 2 * $space + $strip) / 0.01 - 1e-6) * 0.01}]
+    set gapw [expr {floor(($px - 2 * $half - 2 * $space) / 0.01 + 1e-6) * 0.01}]
 
     # --- rail and switches
     set yr 0.3
     set wlast [lindex $sw end 0]
     set yd [expr {$kind eq "cap" ? 1.1 : 1.35 + $wlast / 2.}]
-    set x 0.25
+    lassign [lindex $gapdev 0] - - - - o0 bb0
+    # Gap centres on the 10 nm grid, plate centres half a pitch on
+    set xg0 [expr {ceil((max(0.3 + $gapw / 2., 0.25 - ([lindex $bb0 0] - $o0))) / 0.01 - 1e-6) * 0.01}]
+    set X0 [expr {$xg0 - $gapw / 2.}]
+    set xg {}
+    for {set k 0} {$k < $gaps} {incr k} { lappend xg [expr {$xg0 + $k * $px}] }
     set sws {}
-    foreach s $sw {
-        lassign $s wf l ng
-        set d [bpf::mosdev $type $wf $l $ng]
-        set bb [dict get $d bb]
-        set xc [expr {$x - [lindex $bb 0]}]
+    for {set k 0} {$k < $gaps} {incr k} {
+        lassign [lindex $gapdev $k] b wf l n o bb drains
+        set xc [expr {[lindex $xg $k] - $o}]
         if {$kind eq "cap"} {
-            lappend sws [bpf::mos $type $wf $l $ng $xc $yd nob 1 yb $yr]
+            set d [bpf::mos $type $wf $l $n $xc $yd nob 1 yb $yr]
         } else {
-            lappend sws [bpf::mos $type $wf $l $ng $xc $yd]
+            set d [bpf::mos $type $wf $l $n $xc $yd]
         }
-        set x [expr {$xc + [lindex $bb 2] + 0.35}]
+        lappend sws [dict merge $d [dict create bit $b drains [lmap x $drains { expr {$x + $xc} }]]]
     }
+    set xlast [expr {[lindex $xg end] - [lindex $gapdev end 4] + [lindex $gapdev end 5 2]}]
+    set XR [expr {[lindex $xg end] + $gapw / 2.}]
     # The lane at the right edge (fbot, or b) clears the switches and the array
-    set xl [bpf::q [expr {max($x + 0.35, 6 * $p + 0.3 + 0.7)}]]
+    set xl [bpf::q [expr {max($xlast + 0.35, $XR + 0.7)}]]
     set W [bpf::q [expr {$xl + 0.6}]]
     if {$kind eq "cap"} {
-        bpf::ptap 0 $W $yr
+        # contacts held 0.2 um from the cell edges, clear of the next unit's
+        bpf::R psd 0 [expr {$yr - 0.15}] $W [expr {$yr + 0.15}]
+        bpf::R psc 0.2 [expr {$yr - 0.08}] [expr {$W - 0.2}] [expr {$yr + 0.08}]
     } else {
         # PMOS in one n-well tied to vdda along the rail
         bpf::R nwell 0 -0.2 $W [expr {$yd + $wlast / 2. + 0.9}]
@@ -82,78 +143,124 @@ proc bpf::bank {name kind devs} {
         lappend trims $y
         bpf::H m4 $y 0 $W 0.24
     }
-    for {set i 0} {$i < 4} {incr i} {
-        set d [lindex $sws $i]
-        set xg [lindex [dict get $d gx] 0]
+    foreach d $sws {
+        set xg0 [lindex [dict get $d gx] 0]
         set yg [dict get $d yg]
         set yv [expr {$yg + 0.4}]
-        bpf::R m1 [expr {$xg - 0.13}] $yg [expr {$xg + 0.13}] [expr {$yv + 0.145}]
-        bpf::via 1 $xg $yv v
-        bpf::V m2 $xg [expr {$yv - 0.145}] [lindex $trims $i] 0.29
-        bpf::stack 2 4 $xg [expr {[lindex $trims $i] - 0.45}] v
+        set yt [lindex $trims [dict get $d bit]]
+        bpf::R m1 [expr {$xg0 - 0.13}] $yg [expr {$xg0 + 0.13}] [expr {$yv + 0.145}]
+        bpf::via 1 $xg0 $yv v
+        bpf::V m2 $xg0 [expr {$yv - 0.145}] $yt 0.29
+        bpf::stack 2 4 $xg0 [expr {$yt - 0.45}] v
     }
 
-    # --- the array
-    set X0 0.3
-    set Ya [expr {[lindex $trims end] + 0.6}]
-    set cx {}; for {set c -1} {$c <= 4} {incr c} { lappend cx [expr {$X0 + ($c + 1) * $p + $p / 2.}] }
-    set ry {}; for {set r 0} {$r < 4} {incr r} { lappend ry [expr {$Ya + $r * $p + $p / 2.}] }
-    set xa [expr {[lindex $cx 0] - $plate}]
-    set xb [expr {[lindex $cx end] + $plate}]
-    set ytop [expr {[lindex $ry end] + $plate}]
-    # Metal4 lines of the four groups in each row, over the array and the collectors
-    set l1 $xa; set l2 $xb
-    foreach d $sws { set l1 [expr {min($l1, [dict get $d x1] - 0.3)}]; set l2 [expr {max($l2, [dict get $d x2] + 0.3)}] }
-    set line {}
-    foreach y $ry {
-        set l {}
-        foreach off {-0.75 -0.25 0.25 0.75} { lappend l [expr {$y + $off}]; bpf::H m4 [expr {$y + $off}] $l1 $l2 0.2 }
-        lappend line $l
+    # --- collectors: one a plate, each from its drain stripe up past the trim lines,
+    # so that the switch side of every plate is drawn alike; a short Metal4 bar
+    # joins those of one gap to its line.
+    set ys [expr {[lindex $trims end] + 0.35}]
+    set yline [expr {$ys + 0.45}]
+    for {set k 0} {$k < $gaps} {incr k} {
+        set drains [dict get [lindex $sws $k] drains]
+        foreach x $drains {
+            bpf::V m2 $x $yd [expr {$ys + 0.145}] 0.21
+            bpf::stack 2 4 $x $ys v
+        }
+        # the bar takes one drain pitch a plate, so that it grows with the bit
+        set pitch [expr {2 * ([lindex [dict get [lindex $sws $k] xs] 1] - [lindex [dict get [lindex $sws $k] xs] 0])}]
+        bpf::H m4 $yline [expr {[lindex $drains 0] - $pitch / 2.}] [expr {[lindex $drains end] + $pitch / 2.}] 0.29
     }
-    # Collectors: above each switch's last A stripe, from its A bar to the top row's line
-    set coll {}
-    for {set i 0} {$i < 4} {incr i} {
-        set d [lindex $sws $i]
-        set xc [lindex [dict get $d xs] end]
-        if {[llength [dict get $d xs]] % 2 == 0} { set xc [lindex [dict get $d xs] end-1] }
-        lappend coll $xc
-        bpf::V m2 $xc $yd [lindex $line end $i] 0.21
-        for {set r 0} {$r < 4} {incr r} { bpf::stack 2 4 $xc [expr {[lindex $line $r $i] - 0.45}] v }
+
+    # --- the array: plates and their stubs
+    # The Metal3 plane on a under the array keeps the bit lines off the substrate;
+    # it is wider than 10 um, so other Metal3 stays 0.6 um away.
+    set yplane [expr {$yline + 0.145 + 0.6}]
+    set ylow [expr {$yplane + 1.0}]
+    set Y0 [expr {ceil(($ylow + 1.2) / 0.01 - 1e-6) * 0.01}]
+    set YT [expr {$Y0 + $rows * $py + $strip}]
+    set cx {}; for {set c 0} {$c < $cols} {incr c} { lappend cx [expr {[lindex $xg $c] + $px / 2.}] }
+    set cy {}; for {set r 0} {$r < $rows} {incr r} { lappend cy [expr {$Y0 + $strip + ($py - $strip) / 2. + $r * $py}] }
+    array unset reach
+    foreach p $placed {
+        lassign $p r c b k
+        lassign [lindex $caps $b] w l
+        set x [lindex $cx $c]; set y [lindex $cy $r]
+        bpf::mim $w $l $x $y
+        # the drop sits 0.7 um toward the plate's gap, clear of the column's a line
+        set s [expr {[lindex $xg $k] > $x ? 1 : -1}]
+        bpf::via 4 [expr {$x + $s * 0.7}] $y h
+        bpf::H m4 $y [expr {min($x + $s * 0.45, [lindex $xg $k] - 0.1)}] [expr {max($x + $s * 0.45, [lindex $xg $k] + 0.1)}] 0.2
+        set reach($k) [expr {max([info exists reach($k)] ? $reach($k) : $yline, $y)}]
     }
-    # Unit capacitors
-    for {set i 0} {$i < 4} {incr i} {
-        lassign [lindex $caps $i] w l
-        foreach place [lindex $bpf::groups $i] {
-            lassign $place r c
-            set x [lindex $cx [expr {$c + 1}]]; set y [lindex $ry $r]
-            bpf::mim $w $l $x $y
-            bpf::via 4 $x [lindex $line $r $i] h
+
+    # --- the sheet and the grid's pads
+    # Pads on the grid over the end columns meet the TopMetal1 sheet by a TopVia1
+    # just above the array.
+    set yv5 [expr {$YT + 0.45}]
+    set ysheet [expr {$yv5 + 0.32 + 0.34}]
+    bpf::R m6 $X0 $Y0 $XR $ysheet
+    foreach x [list [lindex $cx 0] [lindex $cx end]] {
+        bpf::R m5 [expr {$x - 0.8}] [expr {$YT - 0.1}] [expr {$x + 0.8}] [expr {$yv5 + 0.45}]
+        bpf::R via5 [expr {$x - 0.32}] [expr {$yv5 - 0.32}] [expr {$x + 0.32}] [expr {$yv5 + 0.32}]
+    }
+
+    # --- links between the gaps of a split bit
+    # Metal5 over the plane with no metal above. The longest runs under the
+    # array, 1.1 um below the grid, so that its gap lines end at their plates;
+    # the others above the sheet, 3.5 um apart.
+    set links {}
+    for {set b 0} {$b < 4} {incr b} {
+        set on {}
+        for {set k 0} {$k < $gaps} {incr k} { if {[lindex $bpf::gap_bits $k] == $b} { lappend on $k } }
+        if {[llength $on] > 1} { lappend links [list [expr {[lindex $xg [lindex $on end]] - [lindex $xg [lindex $on 0]]}] $b $on] }
+    }
+    set ylink [expr {$ysheet - 2.5}]
+    set links [lsort -real -index 0 $links]
+    foreach link $links {
+        lassign $link span b on
+        if {$link eq [lindex $links end]} {
+            set y $ylow
+        } else {
+            set ylink [expr {$ylink + 3.5}]
+            set y $ylink
+        }
+        bpf::H m5 $y [expr {[lindex $xg [lindex $on 0]] - 0.25}] [expr {[lindex $xg [lindex $on end]] + 0.25}] 0.2
+        foreach k $on {
+            bpf::via 4 [lindex $xg $k] $y h
+            set reach($k) [expr {max($reach($k), $y + 0.1)}]
         }
     }
-    # Dummies: the columns at each side and the dummy place, on a strip of Metal5
-    lassign [lindex $caps 3] w l
-    set ystrip [expr {$ytop + 1.0}]
-    foreach c {-1 4} {
-        set x [lindex $cx [expr {$c + 1}]]
-        for {set r 0} {$r < 4} {incr r} { bpf::mim $w $l $x [lindex $ry $r] }
-        bpf::R m5 [expr {$x - $plate}] [expr {[lindex $ry 0] - $plate}] [expr {$x + $plate}] $ystrip
-    }
-    lassign $bpf::dummy_place r c
-    bpf::mim $w $l [lindex $cx [expr {$c + 1}]] [lindex $ry $r]
-    bpf::R m5 [lindex $cx [expr {$c + 1}]] [expr {[lindex $ry $r] - $plate}] [lindex $cx end] [expr {[lindex $ry $r] + $plate}]
-    # The top plate: one TopMetal1 sheet; the dummy strips meet it and the a line by TopVia1 and Via4
-    set ya [expr {$ytop + 0.55}]
-    set ysheet [expr {$ya + 0.21 + 0.45}]
+    set ylink [expr {max($ylink, $ysheet)}]
+    set ya [expr {$ylink + 1.0}]
     bpf::H m4 $ya 0 $W 0.4
-    foreach x [list [lindex $cx 0] [lindex $cx end]] {
-        bpf::R via5 [expr {$x - 0.32}] [expr {$ya - 0.32}] [expr {$x + 0.32}] [expr {$ya + 0.32}]
-        bpf::via 4 [expr {$x + ($x < $W / 2. ? 0.7 : -0.7)}] $ya h
+
+    # --- a lines under the column centres, up to the a line, between the gap lines
+    foreach x $cx { bpf::V m4 $x $Y0 $ya 0.2 }
+
+    # --- gap lines
+    for {set k 0} {$k < $gaps} {incr k} {
+        if {![info exists reach($k)]} { error "$name: gap $k serves no plate" }
+        bpf::V m4 [lindex $xg $k] $yline [expr {$reach($k) + 0.1}] 0.2
     }
-    bpf::R m6 $xa [expr {[lindex $ry 0] - $plate}] $xb $ysheet
+
+    # --- the grid on a: column strips over the gap lines, row strips between rows
+    foreach x $xg { bpf::R m5 [expr {$x - $gapw / 2.}] $Y0 [expr {$x + $gapw / 2.}] $YT }
+    for {set r 0} {$r <= $rows} {incr r} {
+        set y [expr {$Y0 + $r * $py}]
+        bpf::R m5 $X0 $y $XR [expr {$y + $strip}]
+    }
+
+    # --- the plane under the whole unit, up past the links to the a line
+    # A Via3 takes it to the a line, and Via3 and Via4 stacks under the first and
+    # last row strips between the columns take it to the grid.
+    bpf::R m3 0 $yplane $W [expr {$ya + 0.3}]
+    bpf::via 3 [lindex $cx 2] $ya h
+    foreach r [list 0 $rows] {
+        foreach c {1 3} { bpf::stack 3 5 [expr {[lindex $cx $c] - 0.225}] [expr {$Y0 + $r * $py + $strip / 2.}] h }
+    }
 
     # --- the fixed MIM above the array
     set xf [expr {$W / 2.}]
-    set yf [expr {$ysheet + 1.5 + $bigl / 2.}]
+    set yf [expr {$ya + 1.5 + $bigl / 2.}]
     bpf::mim $bigw $bigl $xf $yf
     set f5 [list [expr {$xf - $bigw / 2. - 0.6}] [expr {$yf - $bigl / 2. - 0.6}] [expr {$xf + $bigw / 2. + 0.6}] [expr {$yf + $bigl / 2. + 0.6}]]
     set f6 [list [expr {$xf - $bigw / 2. + 0.2}] [expr {$yf - $bigl / 2. + 0.2}] [expr {$xf + $bigw / 2. - 0.2}] [expr {$yf + $bigl / 2. - 0.2}]]
