@@ -154,23 +154,37 @@ proc bpf::colcell {name rows buses {mims {}}} {
     return [dict create W [bpf::q $W] H [bpf::q $H] buses $bl rails [list vssa $yr vdda $yv]]
 }
 
+# The fingers of one device on the 10 nm grid: {{wf nf} ...}, one width where
+# it comes within 0.5% of the netlist's width, else two rows of widths 10 nm
+# apart that add up to it exactly. A half-unit node gives fingers off the grid
+# (9.5 units: 2.85 um over 10 fingers), and one rounded width can miss LVS's 1%.
+proc bpf::fingers {w ng} {
+    set one [expr {round($w / $ng * 100.0) / 100.0}]
+    if {abs($one * $ng - $w) <= 0.005 * $w} { return [list [list $one $ng]] }
+    set lo [expr {round(floor($w / $ng * 100.0 + 1e-6)) / 100.0}]
+    set wide [expr {int(round(($w - $lo * $ng) * 100.0))}]
+    return [list [list $lo [expr {$ng - $wide}]] [list [expr {round($lo * 100.0 + 1) / 100.0}] $wide]]
+}
+
 # bpf_cmfb of a given unit count: sizes from its netlist
-# A node with a half unit gives fingers off the 10 nm grid (units x 0.3 um over
-# ceil(units) fingers); they are drawn on it, within the 1% that LVS allows.
 proc bpf::cmfb {name devs units} {
     foreach d $devs {
         lassign $d dn nodes model p
         if {![string match -nocase "*mos" $model]} continue
-        set ng [bpf::val [dict get $p ng] $units]
-        set dev($dn) [list [string range $model end-3 end] [expr {round([bpf::val [dict get $p w] $units] / $ng * 100.0) / 100.0}] [bpf::val [dict get $p l] $units] [expr {int(round($ng))}]]
+        set ng [expr {int(round([bpf::val [dict get $p ng] $units]))}]
+        set dev($dn) {}
+        foreach part [bpf::fingers [bpf::val [dict get $p w] $units] $ng] {
+            lassign $part wf nf
+            lappend dev($dn) [list [string range $model end-3 end] $wf [bpf::val [dict get $p l] $units] $nf]
+        }
         set net($dn) $nodes
     }
-    # {type wf l nf A G B}: drain as A, source as B
+    # {type wf l nf A G B}: drain as A, source as B; a device of two widths takes two rows
     set rows {}
     foreach dn {XM16 XM10 XM13 ptap XM14 XM15 XM8 XM9 ptap XM11 XM12 XM7} {
         if {$dn eq "ptap"} { lappend rows ptap; continue }
         lassign $net($dn) nd ng ns
-        lappend rows [list {*}$dev($dn) $nd $ng $ns]
+        foreach part $dev($dn) { lappend rows [list {*}$part $nd $ng $ns] }
     }
     set mims {}
     foreach cn {XC1 XC2} {

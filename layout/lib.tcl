@@ -193,6 +193,9 @@ proc bpf::mos {type wf l nf x y args} {
         foreach xa $ax {
             bpf::via 1 $xa $ya h
             if {$half < 0.16} { bpf::R m1 [expr {$xa - 0.13}] [expr {$y - 0.3}] [expr {$xa + 0.13}] [expr {$ya + 0.105}] }
+            # Under 0.5 um the contact's Metal1 and the via come under M1.d's 0.09 um2
+            # (0.46 um: 0.0895), so the stripe is drawn 0.1 um longer downwards.
+            if {$half >= 0.16 && $half < 0.25} { bpf::R m1 [expr {$xa - 0.13}] [expr {$y - $half + 0.07 - 0.1}] [expr {$xa + 0.13}] [expr {$y + 0.105}] }
         }
         bpf::R m2 [expr {[lindex $ax 0] - 0.105}] [expr {$ya - 0.105}] [expr {[lindex $ax end] + 0.105}] [expr {$ya + 0.105}]
     }
