@@ -238,7 +238,7 @@ proc place {cell name x y} {
 
 # Draws one segment with its left or right edge at xe, bottom at y
 proc segment {seg side xe y} {
-    global leaf tx S gap
+    global leaf tx S gap reach
     lassign $seg sk key shared mem
     set f $leaf($key)
     set W [dict get $f W]
@@ -276,7 +276,17 @@ proc segment {seg side xe y} {
         set xt $tx($net)
         if {$side eq "L"} { bpf::H m4 $yy [expr {$edge - 0.5}] [expr {$xt + 0.3}] 0.24 } \
         else { bpf::H m4 $yy [expr {$xt - 0.3}] [expr {$edge + 0.5}] 0.24 }
-        bpf::via 4 $xt $yy h
+        # Lines of one net from both sides of a row can meet their trunk a little
+        # apart (cells of two heights): they are joined on Metal4 and share one Via4.
+        set near ""
+        if {[dict exists $reach $net]} {
+            foreach y0 [dict get $reach $net] { if {abs($y0 - $yy) < 0.5} { set near $y0 } }
+        }
+        if {$near eq ""} {
+            bpf::via 4 $xt $yy h
+        } elseif {$near != $yy} {
+            bpf::R m4 [expr {$xt - 0.3}] [expr {min($near, $yy) - 0.12}] [expr {$xt + 0.3}] [expr {max($near, $yy) + 0.12}]
+        }
         reach_add $net $yy
     }
     # rails to this side's supply trunks
