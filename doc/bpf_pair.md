@@ -8,9 +8,9 @@ drawn in Magic with the IHP SG13G2 kit's own device generators. `make layout` bu
 ![bpf_pair layout](plots/bpf_pair_layout.png)
 
 Rendered from `build/layout/bpf_pair.gds` by KLayout (active, poly, Metal1 to Metal5,
-MIM and TopMetal1 shown). The drawing is 477.2 um x 733.1 um (349,870 um²).
+MIM and TopMetal1 shown). The drawing is 541.9 um x 724.4 um (392,510 um²).
 
-## Floorplan
+## 1. Floorplan
 
 A spine of vertical Metal5 trunks, one for each net of the pair, runs up the middle.
 Each node's p and n trunks have the longest free quiet trunk (a trim line, nb or vcm)
@@ -19,7 +19,9 @@ the shorter quiet trunks. vssa and vdda have a trunk at each edge of the spine, 
 under the rows by TopMetal1. Instances that share all their nets abut in a row on one
 side of the spine; their port lines (Metal4) and rails (Metal1) run into the spine and
 meet their trunks by vias. Two rows share a height where no port line of the left meets
-another net's line of the right.
+another net's line of the right. Where the lines of one net from the two sides of a row
+reach their trunk less than 0.5 um apart (cells of two heights), they are joined on
+Metal4 and share one Via4.
 
 Every node's cells lie on one side of the transconductors: the u banks, loops and
 clamps below them, the v clamps, loops and banks above. A trunk runs only between the
@@ -42,8 +44,7 @@ The rows are listed below from the bottom up.
 | 1 | gm_x12, 1 half unit | |
 | 1 | gm_b2, 7 units | |
 | 1 | bpf_clamp of v1 | bpf_clamp of v2 |
-| 1 | bpf_cmfb of v1 (11.5 units) | |
-| 1 | bpf_cmfb of v2 (15 units) | |
+| 1 | bpf_cmfb of v1 (11.5 units) | bpf_cmfb of v2 (15 units) |
 | 1 | v1p banks, 9 units | v1n banks |
 | 1 | v2p banks, 4 units | v2n banks |
 | 1 | C12 units (bpf_capf) on the p sides, 8 | on the n sides, 8 |
@@ -53,30 +54,111 @@ The rows, their order and their lengths come from the netlist, so a change of un
 counts in synth/design.json moves them. The fixed MIM of each bank unit is strapped by
 its own nets: to its node (a TopMetal1 bridge) or to its bottom plate on vssa (a TopVia1).
 
-## Cells
+## 2. Cells
 
 Every leaf is drawn once, from the device sizes of its netlist in `build/netlist/`.
 Each transistor comes from `sg13g2::sg13_lv_nmos` or `sg13_lv_pmos` (through
-`magic::gencell_makecell`), each MIM from `sg13g2::cap_cmim`.
+`magic::gencell_makecell`), each MIM from `sg13g2::cap_cmim`. The cells are listed below.
 
 | Cell | Size (um) | Drawing |
 |---|---|---|
 | bpf_gm | 16.4 x 23.1 | tail XM0 over the vssa ties; input pair XM1/XM2 as one four-finger row ABBA about the shared tail, a dummy with its own diffusion at each end (gate, source and drain on vssa); cascodes XM3/XM4 either side; loads XM5/XM6 in one n-well under the vdda ties; six Metal4 port lines 0.24 um wide at 0.9 um pitch, outn, cmg, outp, then 1.8 um higher inn, nb, inp; the nb riser 0.8 um clear of the outp riser |
 | bpf_gmh | 16.0 x 21.6 | bpf_gm at half width: a 6-finger tail, 1.75 um pair fingers and 3-finger loads, drawn by the same procedure |
-| bpf_cap | 20.9 x 26.5 | the 1, 2, 4, 8 unit MIMs in a 4 x 4 common-centroid array (C4 on the checkerboard, C3 and C2 about the centre, C1 and a dummy on the last pair), a dummy column each side, all under one TopMetal1 top plate; each group's bottom plates on its own Metal4 line, a Metal2 collector above its switch; the fixed MIM above the array |
-| bpf_capf | 21.6 x 28.7 | the same array, PMOS switches to b in an n-well, the fixed MIM between a and b; the b line 0.66 um clear of t0b |
-| bpf_cmfb | 21.3 to 30.5 x 47.3 to 49.0 | one device a row and one Metal3 column a net, one cell for each unit count (7.5, 9, 11.5, 15); port lines nb, outp, cmg, outn, vcm at 0.9 um pitch, so that each side lies between its loop line and a quiet line; the two MIMs over the port lines on one bottom plate (cmg) |
+| bpf_cap | 24.1 x 31.0 | the 1, 2, 4, 8 unit MIMs in a 3 x 5 array about one centre, in a Metal5 grid on the top plate, over a Metal3 plane on the top plate (section 3); six NMOS switch devices under the array, one for each column gap; the fixed MIM above the array |
+| bpf_capf | 25.8 x 33.0 | the same array, PMOS switches to b in an n-well, the fixed MIM between a and b |
+| bpf_cmfb | 21.3 to 30.5 x 47.3 to 53.5 | one device a row and one Metal3 column a net, one cell for each unit count (7.5, 9, 11.5, 15); port lines nb, outp, cmg, outn, vcm at 0.9 um pitch, so that each side lies between its loop line and a quiet line; the two MIMs over the port lines on one bottom plate (cmg) |
 | bpf_clamp | 11.7 x 47.1 | one device a row, one column a net, as bpf_cmfb; port lines en, p, cmg, n, hold |
 
-A loop of a half-unit node gives fingers off the 10 nm grid (units x 0.3 um over
-ceil(units) fingers in the cross pair). They are drawn on it, within the 1% that LVS allows.
+A device of bpf_cmfb has units x w over ceil(units) fingers. Its fingers are drawn on
+the 10 nm grid, in one width where that comes within 0.5% of the netlist's width, and
+otherwise in two rows of fingers 10 nm apart whose widths add up to it exactly. At
+11.5 units the cross pair is 3 fingers of 0.28 um and 9 of 0.29 um (3.45 um); one width
+would give 3.48 um, and at 9.5 units 2.90 um against 2.85 um, outside the 1% that LVS
+allows. Every count from 5 to 20 units in 0.5-unit steps matches and is free of DRC
+markers (section 4). A transconductor of any half-unit count is whole bpf_gm cells and
+at most one bpf_gmh, so its count only changes the number of instances.
+
 The drain vias of a device under 0.32 um are drawn 30 nm below the diffusion centre,
 because at 0.28 um the generator's gate contacts come within 0.18 um of a centred via.
-The generator leaves the Vmim cut out of a MIM under 2 um, drawing its contact area too
-small; the script widens that area to the plate in the generated cell. All leaves have
-their substrate ties next to their NMOS rows and their n-well ties over their PMOS rows.
+The drain stripes of fingers from 0.32 to 0.5 um are drawn 0.1 um longer downwards,
+because the contact's Metal1 and the via cover only 0.0895 um² at 0.46 um (M1.d asks
+0.09 um²). The generator leaves the Vmim cut out of a MIM under 2 um, drawing its
+contact area too small; the script widens that area to the plate in the generated cell.
+All leaves have their substrate ties next to their NMOS rows and their n-well ties over
+their PMOS rows.
 
-## Checks
+## 3. Bank units
+
+The 15 unit MIMs of bpf_cap and bpf_capf stand in three rows of five, with every bit's
+centroid at the centre of the array:
+
+```
+row 2:  2 3 1 3 2
+row 1:  3 3 0 3 3
+row 0:  2 3 1 3 2
+gap:   0 1 2 3 4 5     bits of the gaps: 2 3 1 0 3 2
+```
+
+Each plate's bottom plate (Metal5) sits in a grid of Metal5 on the top plate a, 0.3 um
+from it on every side, so that no two plates face each other and every plate sees the
+same grid. Each column gap carries one bit's Metal4 line under its grid strip, and a
+plate reaches the gap of its bit beside it by a Metal4 stub under its own plate. A
+Metal4 line on a under each column centre separates the gap lines, and a Metal3 plane on
+a under the whole unit keeps the lines off the substrate. Bits 3 and 2 take two gaps
+each; their halves are joined by Metal5 links with no metal above, bit 2's under the
+array and bit 3's above the TopMetal1 sheet. Each gap has its own switch device below
+it, with two fingers and one drain collector a plate, so that the switch side grows with
+the bit.
+
+The first drawing, a 4 x 4 array with all four groups' Metal4 lines side by side in
+every row, coupled the bottom plates of one unit to each other. The figures below come
+from bpf_cap extracted alone (Magic `extract all`, `ext2spice cthresh 0`), and the
+lines' part from the same unit extracted once more with its MIM cells emptied.
+
+| Bits | Coupling (fF) | Metal4 group lines side by side | Plate edges and lines under other plates |
+|---|---|---|---|
+| 0-1 | 13.82 | 13.44 | 0.38 |
+| 1-2 | 14.03 | 13.36 | 0.67 |
+| 2-3 | 19.61 | 13.28 | 6.33, of which about 5.0 from 12 facing plate edges |
+| 0-3 | 4.65 | 2.26 | 2.39, of which about 1.3 from 3 facing plate edges |
+| 1-3 | 3.68 | 0.10 | 3.58, of which about 2.5 from 6 facing plate edges |
+| 0-2 | 0.69 | 0.08 | 0.61 |
+
+The table below gives each unit's figures before and after the redrawing, per unit,
+bits 0 to 3, with each bit's deviation from its binary share of the unit's total. The
+leaf figures are from each unit extracted alone; the pair figures are from
+`scripts/pair_loads.py` on the pair extracted by `make pex` (u1p for bpf_cap, v1p for
+bpf_capf).
+
+| Figure | Unit | Before | After |
+|---|---|---|---|
+| Largest plate-to-plate coupling (fF), leaf | bpf_cap | 19.61 | 0.73 |
+| | bpf_capf | 19.74 | 0.66 |
+| Largest plate-to-plate coupling (fF), pair | bpf_cap | 19.61 | 0.73 |
+| | bpf_capf | 19.74 | 0.66 |
+| Top plate to bottom plate (fF), pair | bpf_cap | 2.33, 1.71, 3.10, 8.13 (+129, -16, -24, 0%) | 4.07, 7.44, 15.91, 28.44 (+9, 0, +7, -5%) |
+| | bpf_capf | 2.23, 1.64, 3.04, 8.05 (+124, -18, -24, +1%) | 4.02, 7.40, 16.00, 28.31 (+8, 0, +8, -5%) |
+| Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.90, 1.39, 3.75, 5.60 (+17, -10, +21, -10%) |
+| | bpf_capf | 2.64, 1.82, 2.49, 3.50 (+279, +31, -11, -37%) | 0.76, 1.08, 2.84, 3.85 (+34, -5, +25, -15%) |
+| Bottom plate to switch side b (fF), pair | bpf_capf | 0.67, 1.29, 2.35, 4.80 | 0.61, 1.19, 2.60, 5.06 (-3, -5, +3, 0%) |
+| Top plate to quiet nets (fF), leaf | bpf_cap | 6.06 | 13.03 |
+| Size (um) | bpf_cap | 20.9 x 26.8 (559 um²) | 24.1 x 31.0 (747 um²) |
+| | bpf_capf | 21.6 x 28.7 (618 um²) | 25.8 x 33.0 (851 um²) |
+
+Every coupling between two bit plates is now 1 fF or less, and each bit's top-plate
+coupling lies within 10% of its binary share. Each plate now carries about 3.5 fF of
+wiring to the top plate (grid, plane, sheet and column line), as much as its MIM,
+against about 1 fF before, and this wiring switches with the bit. The top plate carries
+7 fF more to vssa (the plane). Each bottom plate's
+capacitance to quiet nets still misses its binary share, by up to 21% (bpf_cap) and 34%
+(bpf_capf). Nearly all of it lies on the switch side, where each switch device adds a
+fixed part beside its per-plate collectors (its gate riser next to the first collector),
+so the one-plate bit 0 carries the most per plate; bit 2's corner plates, its outer gap
+lines and its 20 um link add the rest. The unit width is set by the six switch devices
+under the gaps (4.07 um gap pitch for the NMOS, 4.33 um for the PMOS), and the height by
+the link zones above and below the array.
+
+## 4. Checks
 
 The results below are from `signoff run signoff/bpf_pair.toml -j 2 --out
 build/signoff_pair` on the present design (synth/design.json, half units).
@@ -85,70 +167,60 @@ build/signoff_pair` on the present design (synth/design.json, half units).
 |---|---|
 | drc | 0 markers, the kit's KLayout deck (main and extra rules) |
 | lvs | match: every device, size and port (netgen, after Magic's extraction) |
-| pex | 20652 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
+| pex | 19545 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
-| spec zero_low | missed: 119 MHz at tt, 118 at ss_cold and 121 at ff_hot in the clean CI run (119, 119 and 121 in the run above), against 140 to 180 MHz (signoff/pending) |
+| spec zero_low | missed: 109 MHz at tt, 119 at ss_cold and 101 at ff_hot, against 140 to 180 MHz (signoff/pending) |
+
+The run took about 3 minutes on two jobs (drc 64 s, lvs 50 s, pex 50 s, benches pair and
+rules 78 s, the fault 54 s). The drawn design of synth/design_drawn.json (bpf_cmfb at
+17.5, 9, 17 and 7.5 units) was built in a copy of the project and checked by
+`signoff run signoff/bpf_pair.toml --only drc,lvs`: LVS matches and DRC gives 0 markers.
+The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were checked the same way,
+four at a time in the present pair with its four loop cells set to them in the pair
+netlist and the LVS schematic: LVS matches at every count and DRC gives 0 markers.
+The counts from 7 to 12.5 units were checked before the drain stripes of section 2 were
+lengthened, the others after it; the present design and the drawn design cover 7.5, 9,
+11.5, 15, 17 and 17.5 units with it.
 
 The LVS schematic, `build/layout/bpf_pair.lvs.spice`, is the pair as drawn
 (`spice/gen_core.py --drawn`, without the estimated wire loads) with the leaves'
 subcircuits, their cparasitic loads left out too. The netlist that the benches simulate,
 `build/layout/bpf_pair.pex.spice` (`make pex`), is Magic's extraction with its 6,320
-transistor fingers and 3,858 MIM units merged into 898 and 643 instances with m copies
-(`scripts/pex_merge.py`). It gives the same bench ac figures to six digits and takes 85 s
-in place of 235 s at tt. The layout takes 7 s to build,
-`signoff extract signoff/bpf_pair.toml bpf_pair -D pex=` 35 s, and the whole run 4 minutes 8 s
-on two jobs (drc 62 s, lvs 40 s, pex 40 s, benches pair and rules 207 s, the fault 40 s).
+transistor fingers and 2,472 MIM units merged into 900 and 633 instances with m copies
+(`scripts/pex_merge.py`).
 
-## Extracted figures
+## 5. Extracted figures
 
 Bench `pair` (`benches/pair.sp`) holds V1 at vcm with 1 V differential AC and reads V2,
 with bpf_bias and the corner's trim code (6, 2, 11). The figures below are from the
-same run, on the extracted pair.
+run of section 4, on the extracted pair.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Lower transmission zero (MHz) | 119 | 119 | 121 |
-| Zero depth (dB) | -45.4 | -43.9 | -48.9 |
-| \|V2/V1\| at 265 MHz (dB) | -2.60 | -2.47 | -2.31 |
+| Lower transmission zero (MHz) | 109 | 119 | 101 |
+| Zero depth (dB) | -46.7 | -43.0 | -52.0 |
+| \|V2/V1\| at 265 MHz (dB) | -3.42 | -2.36 | -4.33 |
 
-Wiring capacitance on each node side is listed below (fF, from `signoff extract
-signoff/bpf_pair.toml bpf_pair -D pex=`). Loop lines are the cm_ nets, inner nets the bank units'
-bottom plates and the cells' own inner nodes.
+Wiring capacitance on each node side is listed below (fF, from `make pex`). Loop lines
+are the cm_ nets, inner nets the bank units' bottom plates and the cells' own inner
+nodes.
 
 | Side | Total | To quiet nets | To its other side | To other nodes | To loop lines | To inner nets |
 |---|---|---|---|---|---|---|
-| v1p | 519 | 194 | 12 | 21 | 24 | 268 |
-| v1n | 517 | 180 | 12 | 32 | 24 | 268 |
-| v2p | 497 | 245 | 12 | 24 | 60 | 155 |
-| v2n | 505 | 241 | 12 | 41 | 56 | 156 |
-| u1p | 798 | 297 | 8 | 9 | 44 | 441 |
-| u1n | 800 | 294 | 8 | 11 | 45 | 441 |
-| u2p | 821 | 326 | 15 | 9 | 32 | 439 |
-| u2n | 815 | 312 | 15 | 14 | 34 | 440 |
+| v1p | 1329 | 301 | 12 | 34 | 24 | 959 |
+| v1n | 1328 | 288 | 12 | 45 | 24 | 959 |
+| v2p | 712 | 282 | 13 | 37 | 60 | 321 |
+| v2n | 719 | 277 | 13 | 54 | 55 | 321 |
+| u1p | 2129 | 491 | 8 | 9 | 44 | 1577 |
+| u1n | 2130 | 488 | 8 | 11 | 45 | 1578 |
+| u2p | 2152 | 521 | 15 | 9 | 32 | 1575 |
+| u2n | 2146 | 507 | 15 | 14 | 34 | 1576 |
 
-gen_core's estimate was 32.5 to 40 fF a side. Only 42 to 68 fF a side lies outside the
-leaf cells (trunks, port lines and straps): the same nets extracted in each leaf alone
-and summed over the instances give 431 to 759 fF a side. A bank unit couples about
-15 fF to its own bottom plates (TopMetal1 edges over the 0.6 um Metal5 margins that
-MIM.c asks round each 1.52 um plate) and about 5 fF to ground, and the 28 units of a u
-node give 622 fF a side. The 8 C12 units give 174 fF a side on v1 and 162 fF on v2, and
-a transconductor output takes 7.4 to 8.0 fF a unit. The coupling from v1 to v2 (19 fF a
-side) is mostly the C12 units' own plates, in parallel with C12.
-
-The half-unit pair was first drawn with the floorplan and cells of the whole-unit one,
-and gave 546 to 887 fF a side (p to n 10 to 25 fF, to the loop lines 26 to 86 fF). The
-v loops and clamps above the transconductors, the wider port-line pitch in the cells,
-shielded p and n trunks, 0.4 um signal trunks and the moved C12 b line and nb riser took
-27 to 113 fF off each side, p to n coupling to 8 to 15 fF and loop-line coupling to 24 to
-60 fF. The trunk pitch alone moves little: at 3.2 um in place of 1.6 um the totals
-changed by -3 to +25 fF, because the port lines grow with the spine.
-
-The zero stays far below its window, as with the whole-unit pair (124 to 127 MHz):
-the unit counts and trim were sized for 32 to 40 fF of wiring a node, so the drawn pair
-needs the synthesis to take its extracted loads. Until then signoff/bpf265.toml keeps
-the schematic pair and the item stands in signoff/pending. Bench ac with the pair drawn at
-its first LVS match (the same devices, before the wiring was cut) gives -8.6 dB at 265 MHz
-and a centre 31.6% low at tt. The design placed on the extracted loads and the plate
-coupling of the bank units (synth/design_drawn.json, doc/synthesis.md section 11) puts
-the zero of its own drawn pair at 153 MHz, inside the row.
+Most of each side's wiring is now the bank units' bit plates: about 56 fF a unit from
+the top plate to the bottom plates, which switch with the bits, against 15 fF before.
+The wiring to quiet nets rose by about 7 fF a unit (the Metal3 plane). The present
+design was placed on the loads of the earlier units, so the zero stays outside its
+window and moves further with corner (101 to 119 MHz, against 118 to 121 MHz before); the
+synthesis must place the design again on these loads (`make pair-loads`). Until then
+signoff/bpf265.toml keeps the schematic pair and the item stands in signoff/pending.
