@@ -150,8 +150,16 @@ proc bpf::bank {name kind devs} {
         set yt [lindex $trims [dict get $d bit]]
         bpf::R m1 [expr {$xg0 - 0.13}] $yg [expr {$xg0 + 0.13}] [expr {$yv + 0.145}]
         bpf::via 1 $xg0 $yv v
-        bpf::V m2 $xg0 [expr {$yv - 0.145}] $yt 0.29
-        bpf::stack 2 4 $xg0 [expr {$yt - 0.45}] v
+        if {$yt - $yv < 1.0} {
+            bpf::V m2 $xg0 [expr {$yv - 0.145}] $yt 0.29
+            bpf::stack 2 4 $xg0 [expr {$yt - 0.45}] v
+        } else {
+            # Up on Metal3, off the plane of the drain collectors beside it
+            bpf::V m2 $xg0 [expr {$yv - 0.145}] [expr {$yv + 0.595}] 0.29
+            bpf::via 2 $xg0 [expr {$yv + 0.45}] v
+            bpf::V m3 $xg0 [expr {$yv + 0.305}] [expr {$yt + 0.145}] 0.21
+            bpf::via 3 $xg0 $yt v
+        }
     }
 
     # --- collectors: one a plate, each from its drain stripe up past the trim lines,

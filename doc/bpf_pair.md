@@ -132,14 +132,14 @@ bpf_capf).
 
 | Figure | Unit | Before | After |
 |---|---|---|---|
-| Largest plate-to-plate coupling (fF), leaf | bpf_cap | 19.61 | 0.73 |
-| | bpf_capf | 19.74 | 0.66 |
-| Largest plate-to-plate coupling (fF), pair | bpf_cap | 19.61 | 0.73 |
-| | bpf_capf | 19.74 | 0.66 |
+| Largest plate-to-plate coupling (fF), leaf | bpf_cap | 19.61 | 0.79 |
+| | bpf_capf | 19.74 | 0.71 |
+| Largest plate-to-plate coupling (fF), pair | bpf_cap | 19.61 | 0.79 |
+| | bpf_capf | 19.74 | 0.71 |
 | Top plate to bottom plate (fF), pair | bpf_cap | 2.33, 1.71, 3.10, 8.13 (+129, -16, -24, 0%) | 4.07, 7.44, 15.91, 28.44 (+9, 0, +7, -5%) |
 | | bpf_capf | 2.23, 1.64, 3.04, 8.05 (+124, -18, -24, +1%) | 4.02, 7.40, 16.00, 28.31 (+8, 0, +8, -5%) |
-| Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.90, 1.39, 3.75, 5.60 (+17, -10, +21, -10%) |
-| | bpf_capf | 2.64, 1.82, 2.49, 3.50 (+279, +31, -11, -37%) | 0.76, 1.08, 2.84, 3.85 (+34, -5, +25, -15%) |
+| Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.87, 1.39, 3.59, 5.41 (+16, -7, +19, -10%) |
+| | bpf_capf | 2.64, 1.82, 2.49, 3.50 (+279, +31, -11, -37%) | 0.74, 1.05, 2.67, 3.64 (+37, -3, +24, -16%) |
 | Bottom plate to switch side b (fF), pair | bpf_capf | 0.67, 1.29, 2.35, 4.80 | 0.61, 1.19, 2.60, 5.06 (-3, -5, +3, 0%) |
 | Top plate to quiet nets (fF), leaf | bpf_cap | 6.06 | 13.03 |
 | Size (um) | bpf_cap | 20.9 x 26.8 (559 um²) | 24.1 x 31.0 (747 um²) |
@@ -150,9 +150,10 @@ coupling lies within 10% of its binary share. Each plate now carries about 3.5 f
 wiring to the top plate (grid, plane, sheet and column line), as much as its MIM,
 against about 1 fF before, and this wiring switches with the bit. The top plate carries
 7 fF more to vssa (the plane). Each bottom plate's
-capacitance to quiet nets still misses its binary share, by up to 21% (bpf_cap) and 34%
+capacitance to quiet nets still misses its binary share, by up to 19% (bpf_cap) and 37%
 (bpf_capf). Nearly all of it lies on the switch side, where each switch device adds a
-fixed part beside its per-plate collectors (its gate riser next to the first collector),
+fixed part beside its per-plate collectors (device ends, the gate riser beside the first
+collector, which rises on Metal3 to keep off them),
 so the one-plate bit 0 carries the most per plate; bit 2's corner plates, its outer gap
 lines and its 20 um link add the rest. The unit width is set by the six switch devices
 under the gaps (4.07 um gap pitch for the NMOS, 4.33 um for the PMOS), and the height by
@@ -167,13 +168,13 @@ build/signoff_pair` on the present design (synth/design.json, half units).
 |---|---|
 | drc | 0 markers, the kit's KLayout deck (main and extra rules) |
 | lvs | match: every device, size and port (netgen, after Magic's extraction) |
-| pex | 19545 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
+| pex | 19519 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
 | spec zero_low | missed: 109 MHz at tt, 119 at ss_cold and 101 at ff_hot, against 140 to 180 MHz (signoff/pending) |
 
-The run took about 3 minutes on two jobs (drc 64 s, lvs 50 s, pex 50 s, benches pair and
-rules 78 s, the fault 54 s). The drawn design of synth/design_drawn.json (bpf_cmfb at
+The run took about 3 minutes on two jobs (drc 59 s, lvs 49 s, pex 49 s, benches pair and
+rules 77 s, the fault 48 s). The drawn design of synth/design_drawn.json (bpf_cmfb at
 17.5, 9, 17 and 7.5 units) was built in a copy of the project and checked by
 `signoff run signoff/bpf_pair.toml --only drc,lvs`: LVS matches and DRC gives 0 markers.
 The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were checked the same way,
@@ -199,8 +200,8 @@ run of section 4, on the extracted pair.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Lower transmission zero (MHz) | 109 | 119 | 101 |
-| Zero depth (dB) | -46.7 | -43.0 | -52.0 |
-| \|V2/V1\| at 265 MHz (dB) | -3.42 | -2.36 | -4.33 |
+| Zero depth (dB) | -46.7 | -43.1 | -52.1 |
+| \|V2/V1\| at 265 MHz (dB) | -3.39 | -2.31 | -4.32 |
 
 Wiring capacitance on each node side is listed below (fF, from `make pex`). Loop lines
 are the cm_ nets, inner nets the bank units' bottom plates and the cells' own inner
@@ -208,7 +209,7 @@ nodes.
 
 | Side | Total | To quiet nets | To its other side | To other nodes | To loop lines | To inner nets |
 |---|---|---|---|---|---|---|
-| v1p | 1329 | 301 | 12 | 34 | 24 | 959 |
+| v1p | 1329 | 300 | 12 | 34 | 24 | 959 |
 | v1n | 1328 | 288 | 12 | 45 | 24 | 959 |
 | v2p | 712 | 282 | 13 | 37 | 60 | 321 |
 | v2n | 719 | 277 | 13 | 54 | 55 | 321 |

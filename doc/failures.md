@@ -131,10 +131,10 @@ The rows below were met on the drawn pair bpf_pair (layout/), with the check tha
 | L3 | 8 Metal1 spacing (M1.b) markers in bpf_cmfb at 7.5 units (check drc) | The cross pair's fingers are 0.28 um wide (7.5 x 0.3 um over 8 fingers), and at that width the kit generator's gate contacts come 0.175 um from a centred Via1 pad | The drain vias of every device under 0.32 um are drawn 30 nm low |
 | L4 | Wiring 546 to 887 fF a side on the half-unit pair against the 32 to 40 fF the synthesis took (`signoff extract`) | Only 51 to 96 fF a side lies outside the leaf cells (trunks, port lines, straps); the rest is the cells' own: a bank unit couples about 15 fF to its own bottom plates and 5 fF to ground, a C12 unit about 22 fF on each side, a transconductor output 11 fF a unit | Partly: v loops and clamps above the transconductors, 0.9 um port-line pitch in bpf_gm and the column cells, shielded and narrower trunks, the C12 b line and the nb riser moved give 497 to 821 fF a side; the synthesis must take the extracted loads |
 | L5 | The lower zero of the drawn pair is 119 to 121 MHz against 140 to 180 MHz (bench pair, three corners) | L4: the unit counts and trim were sized for 32 to 40 fF of wiring a node | Open until the synthesis places the design with the extracted loads |
-| L6 | The bit plates of one bank unit coupled 13.8 fF (bits 0 and 1), 14.0 (1, 2), 19.6 (2, 3) and 4.7 (0, 3) to each other, which bent every unit's trim curve (bpf_cap extracted alone; F13, F14) | All four group lines ran side by side on Metal4, 0.3 um apart, across every row of the 4 x 4 array: 13.3 to 13.4 fF of each neighbouring pair (the unit extracted once more with its MIM cells emptied). The rest came from Metal5 plate edges 0.33 um apart, 12 of them between bits 2 and 3, and from lines under other bits' plates | Units redrawn: a 3 x 5 array with every bit centred, each plate in a Metal5 grid on the top plate, each bit's plates on one Metal4 line in its own column gap, an a line under each column, a Metal3 plane on a under the unit, split bits joined by Metal5 links. At most 0.73 fF between two bits (doc/bpf_pair.md section 3) |
+| L6 | The bit plates of one bank unit coupled 13.8 fF (bits 0 and 1), 14.0 (1, 2), 19.6 (2, 3) and 4.7 (0, 3) to each other, which bent every unit's trim curve (bpf_cap extracted alone; F13, F14) | All four group lines ran side by side on Metal4, 0.3 um apart, across every row of the 4 x 4 array: 13.3 to 13.4 fF of each neighbouring pair (the unit extracted once more with its MIM cells emptied). The rest came from Metal5 plate edges 0.33 um apart, 12 of them between bits 2 and 3, and from lines under other bits' plates | Units redrawn: a 3 x 5 array with every bit centred, each plate in a Metal5 grid on the top plate, each bit's plates on one Metal4 line in its own column gap, an a line under each column, a Metal3 plane on a under the unit, split bits joined by Metal5 links. At most 0.79 fF between two bits (doc/bpf_pair.md section 3) |
 | L7 | In the redrawn units bit 2's top-plate-to-bottom-plate capacitance came 17 to 20% over its binary share (units extracted alone) | Its two halves were joined by a 20 um Metal4 link over the plane, 2.7 fF to the top plate | The longest link drawn on Metal5 under the array and the others above the TopMetal1 sheet, none under metal: +6 to +7% |
 | L8 | Endcap markers V1.c1, M2.c1 and V4.c1 in the first redrawn units and Cnt.b between two abutting units (the kit's decks on two abutting units of each kind) | Gap and plate centres fell on 2.5 nm (half of a 0.745 um strip), so via pads were snapped 5 nm short of their endcap; the substrate-tie contacts ended 0.07 um from the cell edge | Gap centres on the 10 nm grid and plate centres half a pitch from them, stubs 0.25 um past their Via4, tie contacts 0.2 um from the edges |
-| L9 | Each bottom plate's capacitance to quiet nets misses its binary share by more than 15%: bit 0 +17%, bit 2 +21% in bpf_cap, bit 0 +34%, bit 2 +25% in bpf_capf (`make pex`, scripts/pair_loads.py) | Nearly all of it lies on the switch side, where each switch device adds a fixed part beside its per-plate collectors (the gate riser next to the first collector), so the one-plate bit 0 carries the most per plate; bit 2's corner plates, outer gap lines and 20 um link add the rest | Open: the switch side needs one identical switch and collector a plate, which the gap pitch does not hold |
+| L9 | Each bottom plate's capacitance to quiet nets misses its binary share by more than 15%: bit 0 +16%, bit 2 +19% in bpf_cap, bit 0 +37%, bit 2 +24% in bpf_capf (`make pex`, scripts/pair_loads.py) | Nearly all of it lies on the switch side, where each switch device adds a fixed part beside its per-plate collectors (device ends, the gate riser beside the first collector, which now rises on Metal3), so the one-plate bit 0 carries the most per plate; bit 2's corner plates, outer gap lines and 20 um link add the rest | Open: the switch side needs one identical switch and collector a plate, which the gap pitch does not hold |
 | L10 | The pair of a 63.5-unit design found on the drawn design's own loads, with bpf_cmfb at 9.5 units on U1, drew devices 2.90 um wide against 2.85 um and failed LVS (doc/synthesis.md section 11) | Fingers were rounded to 10 nm: 2.85 um over 10 fingers gave 0.29 um (+1.75%), and 5.5 units gave -1.82% | A device whose single rounded width misses by more than 0.5% is drawn as two rows of fingers 10 nm apart that add up exactly. Every count from 5 to 20 units in 0.5-unit steps matches with 0 DRC markers (`signoff run --only drc,lvs` on a copy of the pair, four counts at a time) |
 | L11 | 7 Metal1 area markers (M1.d) in bpf_cmfb at 5.5 and 6.5 units (check drc) | The tail's 0.46 um fingers: the contact's Metal1 and its Via1 pad cover 0.0895 um² | The drain stripes of fingers from 0.32 to 0.5 um drawn 0.1 um longer downwards |
 | L12 | The drawn design of synth/design_drawn.json gave one Via4 spacing marker (V4.b) on a trunk (check drc) | Its bpf_cmfb cells of v1 and v2 share a row at two heights, so their nb lines met the trunk 0.22 um apart, each with its own Via4 | Lines of one net that meet their trunk less than 0.5 um apart are joined on Metal4 and share one Via4 |
