@@ -141,7 +141,7 @@ bpf_capf).
 | Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.87, 1.39, 3.59, 5.41 (+16, -7, +19, -10%) |
 | | bpf_capf | 2.64, 1.82, 2.49, 3.50 (+279, +31, -11, -37%) | 0.74, 1.05, 2.67, 3.64 (+37, -3, +24, -16%) |
 | Bottom plate to switch side b (fF), pair | bpf_capf | 0.67, 1.29, 2.35, 4.80 | 0.61, 1.19, 2.60, 5.06 (-3, -5, +3, 0%) |
-| Top plate to quiet nets (fF), leaf | bpf_cap | 6.06 | 13.03 |
+| Top plate to quiet nets (fF), leaf | bpf_cap | 6.06 | 13.02 |
 | Size (um) | bpf_cap | 20.9 x 26.8 (559 um²) | 24.1 x 31.0 (747 um²) |
 | | bpf_capf | 21.6 x 28.7 (618 um²) | 25.8 x 33.0 (851 um²) |
 
