@@ -62,7 +62,9 @@ proc bpf::bank {name kind devs} {
         }
     }
 
-    # --- switches: one device a gap, two fingers a plate, one drain stripe a plate
+    # --- switches: one device a gap, two fingers a plate
+    # Drains on the odd stripes, one a plate with its own collector, sources on the
+    # even ones: a device ends on its sources, and every drain has a source either side.
     set gapdev {}
     for {set k 0} {$k < $gaps} {incr k} {
         set b [lindex $bpf::gap_bits $k]
@@ -70,15 +72,9 @@ proc bpf::bank {name kind devs} {
         set n [expr {2 * $plates($k)}]
         if {$ng != 2 * (1 << $b)} { error "$name: XM$b has $ng fingers, the array wants two a plate" }
         set d [bpf::mosdev $type $wf $l $n]
-        # drain stripes clear of the gate riser on the first gate, the last ones
         set xs [dict get $d xs]
-        set gx0 [lindex [dict get $d gx] 0]
-        set free {}
-        for {set s 0} {$s < [llength $xs]} {incr s 2} {
-            if {abs([lindex $xs $s] - $gx0) > 0.6} { lappend free [lindex $xs $s] }
-        }
-        set drains [lrange $free end-[expr {$plates($k) - 1}] end]
-        if {[llength $drains] != $plates($k)} { error "$name: gap $k has [llength $drains] free drain stripes for $plates($k) plates" }
+        set drains {}
+        for {set s 1} {$s < [llength $xs]} {incr s 2} { lappend drains [lindex $xs $s] }
         set o [expr {([lindex $drains 0] + [lindex $drains end]) / 2.}]
         lappend gapdev [list $b $wf $l $n $o [dict get $d bb] $drains]
     }
@@ -112,12 +108,25 @@ proc bpf::bank {name kind devs} {
     for {set k 0} {$k < $gaps} {incr k} {
         lassign [lindex $gapdev $k] b wf l n o bb drains
         set xc [expr {[lindex $xg $k] - $o}]
-        if {$kind eq "cap"} {
-            set d [bpf::mos $type $wf $l $n $xc $yd nob 1 yb $yr]
-        } else {
-            set d [bpf::mos $type $wf $l $n $xc $yd]
+        set d [bpf::mos $type $wf $l $n $xc $yd noa 1 nob 1 yb $yd]
+        set half [dict get $d half]
+        set stripe [expr {$half < 0.16 ? 0.08 : $half - 0.07}]
+        # sources down to the rail (NMOS) or to the b bar (PMOS)
+        set by [expr {$yd - $half - ($half < 0.16 ? 0.5 : 0.38)}]
+        set ybot [expr {$kind eq "cap" ? $yr : $by}]
+        set xs [dict get $d xs]
+        for {set s 0} {$s < [llength $xs]} {incr s 2} {
+            set x [lindex $xs $s]
+            bpf::R m1 [expr {$x - 0.13}] $ybot [expr {$x + 0.13}] [expr {$yd + $stripe}]
         }
-        lappend sws [dict merge $d [dict create bit $b drains [lmap x $drains { expr {$x + $xc} }]]]
+        # drain vias, 30 nm low on a narrow finger as in bpf::mos
+        set ya [expr {$half < 0.16 ? $yd - 0.03 : $yd}]
+        set dx [lmap x $drains { expr {$x + $xc} }]
+        foreach x $dx {
+            bpf::via 1 $x $ya h
+            if {$half < 0.16} { bpf::R m1 [expr {$x - 0.13}] [expr {$yd - 0.3}] [expr {$x + 0.13}] [expr {$ya + 0.105}] }
+        }
+        lappend sws [dict merge $d [dict create bit $b drains $dx ya $ya by $by]]
     }
     set xlast [expr {[lindex $xg end] - [lindex $gapdev end 4] + [lindex $gapdev end 5 2]}]
     set XR [expr {[lindex $xg end] + $gapw / 2.}]
@@ -143,8 +152,9 @@ proc bpf::bank {name kind devs} {
         lappend trims $y
         bpf::H m4 $y 0 $W 0.24
     }
+    # Each gate rises over the device's first source stripe, 0.57 um from its first drain
     foreach d $sws {
-        set xg0 [lindex [dict get $d gx] 0]
+        set xg0 [lindex [dict get $d xs] 0]
         set yg [dict get $d yg]
         set yv [expr {$yg + 0.4}]
         set yt [lindex $trims [dict get $d bit]]
@@ -170,7 +180,7 @@ proc bpf::bank {name kind devs} {
     for {set k 0} {$k < $gaps} {incr k} {
         set drains [dict get [lindex $sws $k] drains]
         foreach x $drains {
-            bpf::V m2 $x $yd [expr {$ys + 0.145}] 0.21
+            bpf::V m2 $x [expr {[dict get [lindex $sws $k] ya] - 0.105}] [expr {$ys + 0.145}] 0.21
             bpf::stack 2 4 $x $ys v
         }
         # the bar takes one drain pitch a plate, so that it grows with the bit

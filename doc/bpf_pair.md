@@ -107,8 +107,10 @@ Metal4 line on a under each column centre separates the gap lines, and a Metal3 
 a under the whole unit keeps the lines off the substrate. Bits 3 and 2 take two gaps
 each; their halves are joined by Metal5 links with no metal above, bit 2's under the
 array and bit 3's above the TopMetal1 sheet. Each gap has its own switch device below
-it, with two fingers and one drain collector a plate, so that the switch side grows with
-the bit.
+it, with two fingers a plate. Its drains lie on the odd stripes, one a plate with its own
+collector up to the gap's line, and its sources on the even stripes, so that a device
+ends on its sources and every drain has a source on either side: the switch side grows
+with the bit.
 
 The first drawing, a 4 x 4 array with all four groups' Metal4 lines side by side in
 every row, coupled the bottom plates of one unit to each other. The figures below come
@@ -132,16 +134,16 @@ bpf_capf).
 
 | Figure | Unit | Before | After |
 |---|---|---|---|
-| Largest plate-to-plate coupling (fF), leaf | bpf_cap | 19.61 | 0.79 |
-| | bpf_capf | 19.74 | 0.71 |
-| Largest plate-to-plate coupling (fF), pair | bpf_cap | 19.61 | 0.79 |
-| | bpf_capf | 19.74 | 0.71 |
-| Top plate to bottom plate (fF), pair | bpf_cap | 2.33, 1.71, 3.10, 8.13 (+129, -16, -24, 0%) | 4.07, 7.44, 15.91, 28.44 (+9, 0, +7, -5%) |
-| | bpf_capf | 2.23, 1.64, 3.04, 8.05 (+124, -18, -24, +1%) | 4.02, 7.40, 16.00, 28.31 (+8, 0, +8, -5%) |
-| Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.87, 1.39, 3.59, 5.41 (+16, -7, +19, -10%) |
-| | bpf_capf | 2.64, 1.82, 2.49, 3.50 (+279, +31, -11, -37%) | 0.74, 1.05, 2.67, 3.64 (+37, -3, +24, -16%) |
-| Bottom plate to switch side b (fF), pair | bpf_capf | 0.67, 1.29, 2.35, 4.80 | 0.61, 1.19, 2.60, 5.06 (-3, -5, +3, 0%) |
-| Top plate to quiet nets (fF), leaf | bpf_cap | 6.06 | 13.02 |
+| Largest plate-to-plate coupling (fF), leaf | bpf_cap | 19.61 | 0.68 |
+| | bpf_capf | 19.74 | 0.59 |
+| Largest plate-to-plate coupling (fF), pair | bpf_cap | 19.61 | 0.68 |
+| | bpf_capf | 19.74 | 0.59 |
+| Top plate to bottom plate (fF), pair | bpf_cap | 2.33, 1.71, 3.10, 8.13 (+129, -16, -24, 0%) | 4.07, 7.43, 15.90, 28.42 (+9, 0, +7, -5%) |
+| | bpf_capf | 2.23, 1.64, 3.04, 8.05 (+124, -18, -24, +1%) | 4.01, 7.39, 15.99, 28.30 (+8, 0, +8, -5%) |
+| Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.71, 1.18, 3.03, 4.59 (+12, -7, +20, -10%) |
+| | bpf_capf | 2.64, 1.82, 2.49, 3.50 (+279, +31, -11, -37%) | 0.64, 0.91, 2.41, 3.22 (+34, -5, +26, -16%) |
+| Bottom plate to switch side b (fF), pair | bpf_capf | 0.67, 1.29, 2.35, 4.80 (+10, +7, -3, -1%) | 0.56, 1.12, 2.41, 4.80 (-5, -6, +2, +1%) |
+| Top plate to quiet nets (fF), leaf | bpf_cap | 6.06 | 12.23 |
 | Size (um) | bpf_cap | 20.9 x 26.8 (559 um²) | 24.1 x 31.0 (747 um²) |
 | | bpf_capf | 21.6 x 28.7 (618 um²) | 25.8 x 33.0 (851 um²) |
 
@@ -149,13 +151,12 @@ Every coupling between two bit plates is now 1 fF or less, and each bit's top-pl
 coupling lies within 10% of its binary share. Each plate now carries about 3.5 fF of
 wiring to the top plate (grid, plane, sheet and column line), as much as its MIM,
 against about 1 fF before, and this wiring switches with the bit. The top plate carries
-7 fF more to vssa (the plane). Each bottom plate's
-capacitance to quiet nets still misses its binary share, by up to 19% (bpf_cap) and 37%
-(bpf_capf). Nearly all of it lies on the switch side, where each switch device adds a
-fixed part beside its per-plate collectors (device ends, the gate riser beside the first
-collector, which rises on Metal3 to keep off them),
-so the one-plate bit 0 carries the most per plate; bit 2's corner plates, its outer gap
-lines and its 20 um link add the rest. The unit width is set by the six switch devices
+6 fF more to vssa (the plane). Each bottom plate's capacitance to quiet nets still
+misses its binary share for bit 2 (+20% in bpf_cap, +26% in bpf_capf) and for bit 0 of
+bpf_capf (+34%). Bit 2 carries its 20 um link (about 0.45 fF to the substrate through the
+plane) and the corner plates and outer gap lines at the unit's edges. In bpf_capf each
+PMOS switch still adds a fixed part beside its per-plate drains, which weighs most on the
+one-plate bit 0. The unit width is set by the six switch devices
 under the gaps (4.07 um gap pitch for the NMOS, 4.33 um for the PMOS), and the height by
 the link zones above and below the array.
 
@@ -168,13 +169,13 @@ build/signoff_pair` on the present design (synth/design.json, half units).
 |---|---|
 | drc | 0 markers, the kit's KLayout deck (main and extra rules) |
 | lvs | match: every device, size and port (netgen, after Magic's extraction) |
-| pex | 19519 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
+| pex | 19156 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
-| spec zero_low | missed: 109 MHz at tt, 119 at ss_cold and 101 at ff_hot, against 140 to 180 MHz (signoff/pending) |
+| spec zero_low | missed: 110 MHz at tt, 120 at ss_cold and 101 at ff_hot, against 140 to 180 MHz (signoff/pending) |
 
-The run took about 3 minutes on two jobs (drc 59 s, lvs 49 s, pex 49 s, benches pair and
-rules 77 s, the fault 48 s). The drawn design of synth/design_drawn.json (bpf_cmfb at
+The run took about 3 minutes on two jobs (drc 66 s, lvs 60 s, pex 60 s, benches pair and
+rules 84 s, the fault 46 s). The drawn design of synth/design_drawn.json (bpf_cmfb at
 17.5, 9, 17 and 7.5 units) was built in a copy of the project and checked by
 `signoff run signoff/bpf_pair.toml --only drc,lvs`: LVS matches and DRC gives 0 markers.
 The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were checked the same way,
@@ -199,9 +200,9 @@ run of section 4, on the extracted pair.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Lower transmission zero (MHz) | 109 | 119 | 101 |
-| Zero depth (dB) | -46.7 | -43.1 | -52.1 |
-| \|V2/V1\| at 265 MHz (dB) | -3.39 | -2.31 | -4.32 |
+| Lower transmission zero (MHz) | 110 | 120 | 101 |
+| Zero depth (dB) | -46.6 | -42.9 | -51.5 |
+| \|V2/V1\| at 265 MHz (dB) | -3.31 | -2.19 | -4.28 |
 
 Wiring capacitance on each node side is listed below (fF, from `make pex`). Loop lines
 are the cm_ nets, inner nets the bank units' bottom plates and the cells' own inner
@@ -209,19 +210,19 @@ nodes.
 
 | Side | Total | To quiet nets | To its other side | To other nodes | To loop lines | To inner nets |
 |---|---|---|---|---|---|---|
-| v1p | 1329 | 300 | 12 | 34 | 24 | 959 |
-| v1n | 1328 | 288 | 12 | 45 | 24 | 959 |
-| v2p | 712 | 282 | 13 | 37 | 60 | 321 |
-| v2n | 719 | 277 | 13 | 54 | 55 | 321 |
-| u1p | 2129 | 491 | 8 | 9 | 44 | 1577 |
-| u1n | 2130 | 488 | 8 | 11 | 45 | 1578 |
-| u2p | 2152 | 521 | 15 | 9 | 32 | 1575 |
-| u2n | 2146 | 507 | 15 | 14 | 34 | 1576 |
+| v1p | 1318 | 294 | 12 | 30 | 24 | 958 |
+| v1n | 1317 | 281 | 12 | 41 | 24 | 959 |
+| v2p | 705 | 284 | 13 | 33 | 60 | 316 |
+| v2n | 713 | 279 | 13 | 50 | 55 | 316 |
+| u1p | 2107 | 471 | 8 | 9 | 44 | 1576 |
+| u1n | 2109 | 468 | 8 | 11 | 45 | 1577 |
+| u2p | 2131 | 501 | 15 | 9 | 32 | 1574 |
+| u2n | 2125 | 487 | 15 | 14 | 34 | 1575 |
 
 Most of each side's wiring is now the bank units' bit plates: about 56 fF a unit from
 the top plate to the bottom plates, which switch with the bits, against 15 fF before.
-The wiring to quiet nets rose by about 7 fF a unit (the Metal3 plane). The present
+The wiring to quiet nets rose by about 6 fF a unit (the Metal3 plane). The present
 design was placed on the loads of the earlier units, so the zero stays outside its
-window and moves further with corner (101 to 119 MHz, against 118 to 121 MHz before); the
+window and moves further with corner (101 to 120 MHz, against 118 to 121 MHz before); the
 synthesis must place the design again on these loads (`make pair-loads`). Until then
 signoff/bpf265.toml keeps the schematic pair and the item stands in signoff/pending.

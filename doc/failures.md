@@ -134,7 +134,7 @@ The rows below were met on the drawn pair bpf_pair (layout/), with the check tha
 | L6 | The bit plates of one bank unit coupled 13.8 fF (bits 0 and 1), 14.0 (1, 2), 19.6 (2, 3) and 4.7 (0, 3) to each other, which bent every unit's trim curve (bpf_cap extracted alone; F13, F14) | All four group lines ran side by side on Metal4, 0.3 um apart, across every row of the 4 x 4 array: 13.3 to 13.4 fF of each neighbouring pair (the unit extracted once more with its MIM cells emptied). The rest came from Metal5 plate edges 0.33 um apart, 12 of them between bits 2 and 3, and from lines under other bits' plates | Units redrawn: a 3 x 5 array with every bit centred, each plate in a Metal5 grid on the top plate, each bit's plates on one Metal4 line in its own column gap, an a line under each column, a Metal3 plane on a under the unit, split bits joined by Metal5 links. At most 0.79 fF between two bits (doc/bpf_pair.md section 3) |
 | L7 | In the redrawn units bit 2's top-plate-to-bottom-plate capacitance came 17 to 20% over its binary share (units extracted alone) | Its two halves were joined by a 20 um Metal4 link over the plane, 2.7 fF to the top plate | The longest link drawn on Metal5 under the array and the others above the TopMetal1 sheet, none under metal: +6 to +7% |
 | L8 | Endcap markers V1.c1, M2.c1 and V4.c1 in the first redrawn units and Cnt.b between two abutting units (the kit's decks on two abutting units of each kind) | Gap and plate centres fell on 2.5 nm (half of a 0.745 um strip), so via pads were snapped 5 nm short of their endcap; the substrate-tie contacts ended 0.07 um from the cell edge | Gap centres on the 10 nm grid and plate centres half a pitch from them, stubs 0.25 um past their Via4, tie contacts 0.2 um from the edges |
-| L9 | Each bottom plate's capacitance to quiet nets misses its binary share by more than 15%: bit 0 +16%, bit 2 +19% in bpf_cap, bit 0 +37%, bit 2 +24% in bpf_capf (`make pex`, scripts/pair_loads.py) | Nearly all of it lies on the switch side, where each switch device adds a fixed part beside its per-plate collectors (device ends, the gate riser beside the first collector, which now rises on Metal3), so the one-plate bit 0 carries the most per plate; bit 2's corner plates, outer gap lines and 20 um link add the rest | Open: the switch side needs one identical switch and collector a plate, which the gap pitch does not hold |
+| L9 | Each bottom plate's capacitance to quiet nets missed its binary share by more than 15%: bit 0 +16%, bit 2 +19% in bpf_cap, bit 0 +37%, bit 2 +24% in bpf_capf (`make pex`, scripts/pair_loads.py) | Each switch device added a fixed part beside its per-plate collectors: drains on the even stripes, so a device of n plates had n + 1 drain stripes with its ends among them, and the gate riser beside the first collector. Bit 2 also carries its 20 um Metal5 link, about 0.45 fF to the substrate through the plane, and the corner plates and outer gap lines | Partly: drains on the odd stripes (one a plate, sources at the device ends) and gate risers on Metal3 give bit 0 +12% and bit 2 +20% in bpf_cap, bit 0 +34% and bit 2 +26% in bpf_capf. A Metal4 link with Metal5 bridges over the gap lines took bit 2 only to +31% (unit alone) and coupled bits 2 and 3 by 1.07 fF, so it was not kept. Open |
 | L10 | The pair of a 63.5-unit design found on the drawn design's own loads, with bpf_cmfb at 9.5 units on U1, drew devices 2.90 um wide against 2.85 um and failed LVS (doc/synthesis.md section 11) | Fingers were rounded to 10 nm: 2.85 um over 10 fingers gave 0.29 um (+1.75%), and 5.5 units gave -1.82% | A device whose single rounded width misses by more than 0.5% is drawn as two rows of fingers 10 nm apart that add up exactly. Every count from 5 to 20 units in 0.5-unit steps matches with 0 DRC markers (`signoff run --only drc,lvs` on a copy of the pair, four counts at a time) |
 | L11 | 7 Metal1 area markers (M1.d) in bpf_cmfb at 5.5 and 6.5 units (check drc) | The tail's 0.46 um fingers: the contact's Metal1 and its Via1 pad cover 0.0895 um² | The drain stripes of fingers from 0.32 to 0.5 um drawn 0.1 um longer downwards |
 | L12 | The drawn design of synth/design_drawn.json gave one Via4 spacing marker (V4.b) on a trunk (check drc) | Its bpf_cmfb cells of v1 and v2 share a row at two heights, so their nb lines met the trunk 0.22 um apart, each with its own Via4 | Lines of one net that meet their trunk less than 0.5 um apart are joined on Metal4 and share one Via4 |
