@@ -138,6 +138,10 @@ bpf_capf).
 | | bpf_capf | 19.74 | 0.59 |
 | Largest plate-to-plate coupling (fF), pair | bpf_cap | 19.61 | 0.68 |
 | | bpf_capf | 19.74 | 0.59 |
+| Top plate to bottom plate (fF), leaf | bpf_cap | 2.35, 1.73, 3.14, 8.13 (+130, -15, -23, -1%) | 4.08, 7.44, 15.80, 28.38 (+10, 0, +6, -5%) |
+| | bpf_capf | 2.26, 1.67, 3.08, 8.04 (+125, -17, -23, 0%) | 4.02, 7.41, 15.91, 28.38 (+8, 0, +7, -5%) |
+| Bottom plate to quiet nets (fF), leaf | bpf_cap | 2.84, 2.28, 3.33, 5.40 (+207, +24, -10, -27%) | 0.71, 1.18, 3.60, 4.61 (+5, -12, +34, -14%) |
+| | bpf_capf | 2.70, 1.82, 2.56, 3.81 (+272, +25, -12, -34%) | 0.65, 0.93, 3.06, 3.31 (+23, -12, +44, -22%) |
 | Top plate to bottom plate (fF), pair | bpf_cap | 2.33, 1.71, 3.10, 8.13 (+129, -16, -24, 0%) | 4.07, 7.43, 15.90, 28.42 (+9, 0, +7, -5%) |
 | | bpf_capf | 2.23, 1.64, 3.04, 8.05 (+124, -18, -24, +1%) | 4.01, 7.39, 15.99, 28.30 (+8, 0, +8, -5%) |
 | Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.71, 1.18, 3.03, 4.59 (+12, -7, +20, -10%) |
@@ -152,8 +156,9 @@ coupling lies within 10% of its binary share. Each plate now carries about 3.5 f
 wiring to the top plate (grid, plane, sheet and column line), as much as its MIM,
 against about 1 fF before, and this wiring switches with the bit. The top plate carries
 6 fF more to vssa (the plane). Each bottom plate's capacitance to quiet nets still
-misses its binary share for bit 2 (+20% in bpf_cap, +26% in bpf_capf) and for bit 0 of
-bpf_capf (+34%). Bit 2 carries its 20 um link (about 0.45 fF to the substrate through the
+misses its binary share for bit 2 (+20% in bpf_cap, +26% in bpf_capf, in the pair) and
+for bit 0 of bpf_capf (+34%). A unit alone shows more at its edges, where no neighbour
+continues its plane. Bit 2 carries its 20 um link (about 0.45 fF to the substrate through the
 plane) and the corner plates and outer gap lines at the unit's edges. In bpf_capf each
 PMOS switch still adds a fixed part beside its per-plate drains, which weighs most on the
 one-plate bit 0. The unit width is set by the six switch devices
