@@ -20,7 +20,7 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 RTL        := rtl/bpf_seq.sv rtl/bpf_seq_cosim.sv
 SEQ_VVP    := $(BUILD)/rtl/bpf_seq.vvp
-GENERATED  := $(BUILD)/spice/bpf_pair.spice $(BUILD)/spice/bpf265_core.spice $(BUILD)/spice/bpf_nodes.spice
+GENERATED  := $(BUILD)/spice/bpf_pair.spice $(BUILD)/spice/bpf265_core.spice $(BUILD)/spice/bpf_nodes.spice $(BUILD)/spice/bpf_codes.spice
 
 .PHONY: all build netlists rtl spice response test pytest signoff sweep-trim crossings unit-table unit-runs clean
 .DELETE_ON_ERROR:
@@ -87,7 +87,7 @@ pex: $(PAIR_PEX)
 
 $(PAIR_GDS): layout/bpf_pair.tcl layout/lib.tcl layout/cap.tcl layout/gm.tcl layout/col.tcl $(BUILD)/spice/bpf_pair.spice $(NETLISTS)
 	@mkdir -p $(LAYOUT_DIR)
-	@rm -f $@
+	@rm -rf $@ $(LAYOUT_DIR)/mag
 	@BPF_PAIR=$(BUILD)/spice/bpf_pair.spice BPF_NETDIR=$(NETDIR) BPF_OUT=$(LAYOUT_DIR) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/bpf_pair.tcl >$(LAYOUT_DIR)/magic.log 2>&1 </dev/null || true
 	@grep -q '^BPF_PAIR written' $(LAYOUT_DIR)/magic.log && test -s $@ || { echo "magic wrote no $@ (see $(LAYOUT_DIR)/magic.log)"; rm -f $@; exit 1; }

@@ -23,9 +23,7 @@ bpf_pair pair: V1 to V2 transfer of the pair alone and its lower transmission ze
 * ------------------------------------------------------------------------------
 * Trim code of each corner, as bench ac
 * ------------------------------------------------------------------------------
-.param code_tt      = 6
-.param code_ss_cold = 2
-.param code_ff_hot  = 11
+.include ../spice/bpf_codes.spice
 .param code = {corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}

@@ -12,7 +12,6 @@ subcircuit. Each node gets one bpf_cmfb sized for the units that drive it.
 import argparse
 import json
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +25,7 @@ import network        # noqa: E402
 
 PAIR_NODES = ("v1", "u1", "v2", "u2")
 ALL_NODES = ("v1", "u1", "v2", "u2", "v3", "u3")
+CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
 TRIM = "t0 t1 t2 t3"
 TRIM_BAR = "t0b t1b t2b t3b"
 
@@ -230,8 +230,9 @@ def wire_lines(nodes, cells, extracted=None):
 def extracted_loads(design, root=ROOT):
     """Wire loads of the pair's node sides from the extraction that the design took.
 
-    Each side gets its load to quiet nets and cell inner nets, and the wiring
-    onto the bank bits lumped at the design's tt code for the units it has now.
+    Each side gets its load to quiet nets, composed from the leaves for the
+    design's own counts, and the wiring onto the bank bits lumped at the
+    design's tt code.
     Capacitors between two node sides stay between them. Returns None where the
     design took the estimate.
     """
@@ -241,9 +242,10 @@ def extracted_loads(design, root=ROOT):
     path = root / source["file"]
     if not path.is_file():
         raise ValueError(f"design took its pair loads from {source['file']}, which is missing")
-    with open(path, "rb") as handle:
-        sides_ = tomllib.load(handle).get("side", {})
-    pair = network.read_pair_loads(path)
+    pair = network.compose_pair(network.read_pair_loads(path), design)
+    sides_ = pair.get("composed_sides")
+    if sides_ is None:
+        raise ValueError(f"{source['file']} holds no leaf wiring to compose the design's loads from")
     figures = design.get("unit_figures", {}).get("tt")
     code = design.get("codes", {}).get("tt")
     if figures is None or code is None:
@@ -452,6 +454,17 @@ def node_fixture_text(design, extracted=None):
     return "\n".join(lines)
 
 
+def codes_text(design):
+    """The trim code of each corner, as the synthesis placed the design at it."""
+    codes = design.get("codes")
+    if not isinstance(codes, dict) or any(not isinstance(codes.get(corner), int) or not 0 <= codes[corner] <= 15
+                                          for corner in CORNER_NAMES):
+        raise ValueError("design has no trim code of 0 to 15 for each of tt, ss_cold and ff_hot")
+    lines = banner("bpf_codes.spice", "trim code of each corner")
+    lines += [f".param code_{corner:<8s} = {codes[corner]}" for corner in CORNER_NAMES]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--design", default=ROOT / "synth" / "design.json")
@@ -469,6 +482,7 @@ def main(argv=None):
     (out / "bpf_pair.spice").write_text(pair)
     (out / "bpf265_core.spice").write_text(core_text(design, ports))
     (out / "bpf_nodes.spice").write_text(node_fixture_text(design, extracted))
+    (out / "bpf_codes.spice").write_text(codes_text(design))
     return 0
 
 
