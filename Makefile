@@ -112,26 +112,31 @@ $(PAIR_PEX): $(PAIR_GDS) $(PAIR_LVS) scripts/pex_merge.py
 # ------------------------------------------------------------------------------
 # Extracted loads of the drawn pair, back into the synthesis
 # ------------------------------------------------------------------------------
-# Each round extracts the drawn pair and reads its loads. Where they moved by
-# PAIR_WITHIN percent or more against those the design took, the design is placed
-# again on the new loads and rebuilt, and the layout follows it. The loads file
-# is replaced only in a round that places the design, so that it stays the one
+# Each round extracts the drawn pair and its leaves alone, and composes the loads
+# of the design that was drawn from them. Where the extraction moved by
+# PAIR_WITHIN percent or more against the loads the design took, the design is
+# placed again on the new loads, rebuilt and drawn again. The loads file is
+# replaced only in a round that places the design, so that it stays the one
 # synth/design.json names; a design kept over the new search is reported again
-# on the new loads. The benches fix each corner's trim code, so the design is
-# placed for those codes.
+# on the new loads. Each corner's trim code comes with the design
+# (spice/bpf_codes.spice), as the trim would set it.
 
 PAIR_LOADS     := synth/pair_loads.toml
 PAIR_EXTRACTED := $(BUILD)/extracted/bpf_pair.spice
+PAIR_LEAF_DIR  := $(BUILD)/leaves
 PAIR_ROUNDS    := 4
 PAIR_WITHIN    := 5
-PAIR_SYNTH     := --half --bench-codes 6,2,10 --refine
+PAIR_SYNTH     := --half --jobs 4
 
 .PHONY: pair-loads
 pair-loads: build
 	@for round in $$(seq 1 $(PAIR_ROUNDS)); do \
 	  echo "== pair-loads round $$round"; \
-	  $(PYTHON) scripts/pair_loads.py $(PAIR_EXTRACTED) --out $(BUILD)/pair_loads.toml \
-	    --previous $(PAIR_LOADS) --within $(PAIR_WITHIN); \
+	  rm -rf $(PAIR_LEAF_DIR); \
+	  $(PYTHON) scripts/leaf_extract.py $(LAYOUT_DIR)/mag --out $(PAIR_LEAF_DIR) >$(BUILD)/leaves.log 2>&1 \
+	    || { echo "leaf extraction failed, see $(BUILD)/leaves.log"; exit 1; }; \
+	  $(PYTHON) scripts/pair_loads.py $(PAIR_EXTRACTED) --out $(BUILD)/pair_loads.toml --leaves $(PAIR_LEAF_DIR) \
+	    --design synth/design.json --previous $(PAIR_LOADS) --within $(PAIR_WITHIN); \
 	  status=$$?; \
 	  if [ $$status -eq 0 ]; then echo "pair-loads: the design holds its loads (round $$round)"; exit 0; fi; \
 	  [ $$status -eq 3 ] || exit 1; \
