@@ -6,10 +6,14 @@
 # fifteen places of the array hold the bits about one centre, so that every
 # bit's centroid is the array's:
 #
-#   row 2:  2 3 1 3 2       Each plate sits in a Metal5 grid on a, so that no
-#   row 1:  3 3 0 3 3       two plates face each other. A bit's plates reach a
-#   row 0:  2 3 1 3 2       Metal4 line in one column gap by a stub under the
-#   gap:   0 1 2 3 4 5      plate itself, and each gap holds one bit's line.
+#   row 2:  2 3 1 3 2       Each plate sits in a Metal5 grid on a, 0.6 um
+#   row 1:  3 3 0 3 3       away, so that no two plates face each other. A bit's
+#   row 0:  2 3 1 3 2       plates reach a Metal4 line in one column gap by a stub
+#   gap:   0 1 2 3 4 5      under the plate itself, and each gap holds one bit's line.
+#
+# Everything around a bit plate is a, and that wiring switches with the bit but not
+# with the MIM's corner. So the unit has no Metal3 plane and no a lines between the
+# gap lines, and TopMetal1 joins the MIMs in strips over the rows, not in a sheet.
 #
 # Gap bits 2 3 1 0 3 2. Bits 3 and 2 take two gaps each and have their switch
 # split in two halves, one under each of their gaps.
@@ -80,9 +84,10 @@ proc bpf::bank {name kind devs} {
     }
 
     # --- array pitch
-    # Plate to grid 0.3 um; grid strips 0.3 um between rows and at least 0.6 um
-    # over the gap lines, wider where two switches under neighbouring gaps need it.
-    set space 0.3
+    # Plate to grid 0.6 um: at 0.3 um the grid's sidewalls took 2 fF of each plate.
+    # Grid strips 0.3 um between rows and at least 0.6 um over the gap lines, wider
+    # where two switches under neighbouring gaps need it.
+    set space 0.6
     set strip 0.3
     set px [expr {2 * $half + 2 * $space + 0.6}]
     for {set k 1} {$k < $gaps} {incr k} {
@@ -189,11 +194,8 @@ proc bpf::bank {name kind devs} {
     }
 
     # --- the array: plates and their stubs
-    # The Metal3 plane on a under the array keeps the bit lines off the substrate;
-    # it is wider than 10 um, so other Metal3 stays 0.6 um away.
-    set yplane [expr {$yline + 0.145 + 0.6}]
-    set ylow [expr {$yplane + 1.0}]
-    set Y0 [expr {ceil(($ylow + 1.2) / 0.01 - 1e-6) * 0.01}]
+    set ylow [expr {$yline + 0.145 + 1.6}]
+    set Y0 [expr {ceil(($ylow + 2.2) / 0.01 - 1e-6) * 0.01}]
     set YT [expr {$Y0 + $rows * $py + $strip}]
     set cx {}; for {set c 0} {$c < $cols} {incr c} { lappend cx [expr {[lindex $xg $c] + $px / 2.}] }
     set cy {}; for {set r 0} {$r < $rows} {incr r} { lappend cy [expr {$Y0 + $strip + ($py - $strip) / 2. + $r * $py}] }
@@ -210,21 +212,25 @@ proc bpf::bank {name kind devs} {
         set reach($k) [expr {max([info exists reach($k)] ? $reach($k) : $yline, $y)}]
     }
 
-    # --- the sheet and the grid's pads
-    # Pads on the grid over the end columns meet the TopMetal1 sheet by a TopVia1
-    # just above the array.
+    # --- TopMetal1 and the grid's pads
+    # Strips 1.64 um wide (the MIM's own TopMetal1) over the rows, joined at both
+    # ends of the array and by a band above it; a sheet over the array took 0.6 fF
+    # of each plate. Pads on the grid over the end columns meet the band by a TopVia1.
     set yv5 [expr {$YT + 0.45}]
     set ysheet [expr {$yv5 + 0.32 + 0.34}]
-    bpf::R m6 $X0 $Y0 $XR $ysheet
+    foreach y [lrange $cy 0 end-1] { bpf::R m6 $X0 [expr {$y - 0.82}] $XR [expr {$y + 0.82}] }
+    bpf::R m6 $X0 [expr {[lindex $cy end] - 0.82}] $XR $ysheet
+    bpf::R m6 $X0 $Y0 [expr {$X0 + 1.64}] $ysheet
+    bpf::R m6 [expr {$XR - 1.64}] $Y0 $XR $ysheet
     foreach x [list [lindex $cx 0] [lindex $cx end]] {
         bpf::R m5 [expr {$x - 0.8}] [expr {$YT - 0.1}] [expr {$x + 0.8}] [expr {$yv5 + 0.45}]
         bpf::R via5 [expr {$x - 0.32}] [expr {$yv5 - 0.32}] [expr {$x + 0.32}] [expr {$yv5 + 0.32}]
     }
 
     # --- links between the gaps of a split bit
-    # Metal5 over the plane with no metal above. The longest runs under the
-    # array, 1.1 um below the grid, so that its gap lines end at their plates;
-    # the others above the sheet, 3.5 um apart.
+    # Metal5 with no metal above. The longest runs under the array, 2.1 um below
+    # the grid (at 1.1 um it took 0.5 fF of a), so that its gap lines end at their
+    # plates; the others above the TopMetal1 band, 3.5 um apart.
     set links {}
     for {set b 0} {$b < 4} {incr b} {
         set on {}
@@ -251,8 +257,10 @@ proc bpf::bank {name kind devs} {
     set ya [expr {$ylink + 1.0}]
     bpf::H m4 $ya 0 $W 0.4
 
-    # --- a lines under the column centres, up to the a line, between the gap lines
-    foreach x $cx { bpf::V m4 $x $Y0 $ya 0.2 }
+    # The first column's pad goes on up to the a line
+    set x [lindex $cx 0]
+    bpf::R m5 [expr {$x - 0.8}] [expr {$yv5 + 0.45}] [expr {$x + 0.8}] [expr {$ya + 0.3}]
+    bpf::via 4 $x $ya h
 
     # --- gap lines
     for {set k 0} {$k < $gaps} {incr k} {
@@ -265,15 +273,6 @@ proc bpf::bank {name kind devs} {
     for {set r 0} {$r <= $rows} {incr r} {
         set y [expr {$Y0 + $r * $py}]
         bpf::R m5 $X0 $y $XR [expr {$y + $strip}]
-    }
-
-    # --- the plane under the whole unit, up past the links to the a line
-    # A Via3 takes it to the a line, and Via3 and Via4 stacks under the first and
-    # last row strips between the columns take it to the grid.
-    bpf::R m3 0 $yplane $W [expr {$ya + 0.3}]
-    bpf::via 3 [lindex $cx 2] $ya h
-    foreach r [list 0 $rows] {
-        foreach c {1 3} { bpf::stack 3 5 [expr {[lindex $cx $c] - 0.225}] [expr {$Y0 + $r * $py + $strip / 2.}] h }
     }
 
     # --- the fixed MIM above the array
