@@ -6,7 +6,7 @@
 # fifteen places of the array hold the bits about one centre, so that every
 # bit's centroid is the array's:
 #
-#   row 2:  2 3 1 3 2       Each plate sits in a Metal5 grid on a, 0.6 um
+#   row 2:  2 3 1 3 2       Each plate sits in a Metal5 grid on a, 0.8 um
 #   row 1:  3 3 0 3 3       away, so that no two plates face each other. A bit's
 #   row 0:  2 3 1 3 2       plates reach a Metal4 line in one column gap by a stub
 #   gap:   0 1 2 3 4 5      under the plate itself, and each gap holds one bit's line.
@@ -84,10 +84,10 @@ proc bpf::bank {name kind devs} {
     }
 
     # --- array pitch
-    # Plate to grid 0.6 um: at 0.3 um the grid's sidewalls took 2 fF of each plate.
+    # Plate to grid 0.8 um: at 0.3 um the grid's sidewalls took 2 fF of each plate.
     # Grid strips 0.3 um between rows and at least 0.6 um over the gap lines, wider
     # where two switches under neighbouring gaps need it.
-    set space 0.6
+    set space 0.8
     set strip 0.3
     set px [expr {2 * $half + 2 * $space + 0.6}]
     for {set k 1} {$k < $gaps} {incr k} {
@@ -195,7 +195,7 @@ proc bpf::bank {name kind devs} {
 
     # --- the array: plates and their stubs
     set ylow [expr {$yline + 0.145 + 1.6}]
-    set Y0 [expr {ceil(($ylow + 2.2) / 0.01 - 1e-6) * 0.01}]
+    set Y0 [expr {ceil(($ylow + 2.7) / 0.01 - 1e-6) * 0.01}]
     set YT [expr {$Y0 + $rows * $py + $strip}]
     set cx {}; for {set c 0} {$c < $cols} {incr c} { lappend cx [expr {[lindex $xg $c] + $px / 2.}] }
     set cy {}; for {set r 0} {$r < $rows} {incr r} { lappend cy [expr {$Y0 + $strip + ($py - $strip) / 2. + $r * $py}] }
@@ -214,22 +214,23 @@ proc bpf::bank {name kind devs} {
 
     # --- TopMetal1 and the grid's pads
     # Strips 1.64 um wide (the MIM's own TopMetal1) over the rows, joined at both
-    # ends of the array and by a band above it; a sheet over the array took 0.6 fF
-    # of each plate. Pads on the grid over the end columns meet the band by a TopVia1.
+    # ends of the array and by a band above it; a sheet over the array took 0.35 to
+    # 0.55 fF of each plate. Pads on the grid over the end columns meet the band by a
+    # TopVia1.
     set yv5 [expr {$YT + 0.45}]
-    set ysheet [expr {$yv5 + 0.32 + 0.34}]
+    set yband [expr {$yv5 + 0.32 + 0.34}]
     foreach y [lrange $cy 0 end-1] { bpf::R m6 $X0 [expr {$y - 0.82}] $XR [expr {$y + 0.82}] }
-    bpf::R m6 $X0 [expr {[lindex $cy end] - 0.82}] $XR $ysheet
-    bpf::R m6 $X0 $Y0 [expr {$X0 + 1.64}] $ysheet
-    bpf::R m6 [expr {$XR - 1.64}] $Y0 $XR $ysheet
+    bpf::R m6 $X0 [expr {[lindex $cy end] - 0.82}] $XR $yband
+    bpf::R m6 $X0 $Y0 [expr {$X0 + 1.64}] $yband
+    bpf::R m6 [expr {$XR - 1.64}] $Y0 $XR $yband
     foreach x [list [lindex $cx 0] [lindex $cx end]] {
         bpf::R m5 [expr {$x - 0.8}] [expr {$YT - 0.1}] [expr {$x + 0.8}] [expr {$yv5 + 0.45}]
         bpf::R via5 [expr {$x - 0.32}] [expr {$yv5 - 0.32}] [expr {$x + 0.32}] [expr {$yv5 + 0.32}]
     }
 
     # --- links between the gaps of a split bit
-    # Metal5 with no metal above. The longest runs under the array, 2.1 um below
-    # the grid (at 1.1 um it took 0.5 fF of a), so that its gap lines end at their
+    # Metal5 with no metal above. The longest runs under the array, 2.6 um below
+    # the grid (at 1.1 um it took 0.7 fF of a), so that its gap lines end at their
     # plates; the others above the TopMetal1 band, 3.5 um apart.
     set links {}
     for {set b 0} {$b < 4} {incr b} {
@@ -237,7 +238,7 @@ proc bpf::bank {name kind devs} {
         for {set k 0} {$k < $gaps} {incr k} { if {[lindex $bpf::gap_bits $k] == $b} { lappend on $k } }
         if {[llength $on] > 1} { lappend links [list [expr {[lindex $xg [lindex $on end]] - [lindex $xg [lindex $on 0]]}] $b $on] }
     }
-    set ylink [expr {$ysheet - 2.5}]
+    set ylink [expr {$yband - 2.5}]
     set links [lsort -real -index 0 $links]
     foreach link $links {
         lassign $link span b on
@@ -253,7 +254,7 @@ proc bpf::bank {name kind devs} {
             set reach($k) [expr {max($reach($k), $y + 0.1)}]
         }
     }
-    set ylink [expr {max($ylink, $ysheet)}]
+    set ylink [expr {max($ylink, $yband)}]
     set ya [expr {$ylink + 1.0}]
     bpf::H m4 $ya 0 $W 0.4
 
@@ -303,8 +304,8 @@ proc bpf::bank {name kind devs} {
         bpf::R m1 [dict get [lindex $sws 0] x1] [expr {$by - 0.13}] [expr {$xl + 0.3}] [expr {$by + 0.13}]
         bpf::stack 1 5 $xl $by v
     }
-    # fixed to a: a TopMetal1 bridge across the gap between the sheet and the fixed plate
-    dict set sites fixed_a [list m6 [expr {$xf - 1.4}] [expr {$ysheet - 0.2}] [expr {$xf + 1.4}] [expr {[lindex $f6 1] + 0.2}]]
+    # fixed to a: a TopMetal1 bridge across the gap between the band and the fixed plate
+    dict set sites fixed_a [list m6 [expr {$xf - 1.4}] [expr {$yband - 0.2}] [expr {$xf + 1.4}] [expr {[lindex $f6 1] + 0.2}]]
     if {$kind eq "capf"} { bpf::R {*}[dict get $sites fixed_a] }
 
     bpf::pin a m4 0.5 $ya
