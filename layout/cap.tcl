@@ -6,7 +6,7 @@
 # fifteen places of the array hold the bits about one centre, so that every
 # bit's centroid is the array's:
 #
-#   row 2:  2 3 1 3 2       Each plate sits in a Metal5 grid on a, 0.8 um
+#   row 2:  2 3 1 3 2       Each plate sits in a Metal5 grid on a, 0.7 um
 #   row 1:  3 3 0 3 3       away, so that no two plates face each other. A bit's
 #   row 0:  2 3 1 3 2       plates reach a Metal4 line in one column gap by a stub
 #   gap:   0 1 2 3 4 5      under the plate itself, and each gap holds one bit's line.
@@ -84,10 +84,10 @@ proc bpf::bank {name kind devs} {
     }
 
     # --- array pitch
-    # Plate to grid 0.8 um: at 0.3 um the grid's sidewalls took 2 fF of each plate.
+    # Plate to grid 0.7 um: at 0.3 um the grid's sidewalls took 2 fF of each plate.
     # Grid strips 0.3 um between rows and at least 0.6 um over the gap lines, wider
     # where two switches under neighbouring gaps need it.
-    set space 0.8
+    set space 0.7
     set strip 0.3
     set px [expr {2 * $half + 2 * $space + 0.6}]
     for {set k 1} {$k < $gaps} {incr k} {
@@ -195,7 +195,7 @@ proc bpf::bank {name kind devs} {
 
     # --- the array: plates and their stubs
     set ylow [expr {$yline + 0.145 + 1.6}]
-    set Y0 [expr {ceil(($ylow + 2.7) / 0.01 - 1e-6) * 0.01}]
+    set Y0 [expr {ceil(($ylow + 1.7) / 0.01 - 1e-6) * 0.01}]
     set YT [expr {$Y0 + $rows * $py + $strip}]
     set cx {}; for {set c 0} {$c < $cols} {incr c} { lappend cx [expr {[lindex $xg $c] + $px / 2.}] }
     set cy {}; for {set r 0} {$r < $rows} {incr r} { lappend cy [expr {$Y0 + $strip + ($py - $strip) / 2. + $r * $py}] }
@@ -230,8 +230,8 @@ proc bpf::bank {name kind devs} {
 
     # --- links between the gaps of a split bit
     # Metal5 with no metal above. The longest runs under the array, 2.6 um below
-    # the grid (at 1.1 um it took 0.7 fF of a), so that its gap lines end at their
-    # plates; the others above the TopMetal1 band, 3.5 um apart.
+    # the first row, so that its gap lines end at their plates; the others above the
+    # TopMetal1 band, 3.5 um apart.
     set links {}
     for {set b 0} {$b < 4} {incr b} {
         set on {}
@@ -270,8 +270,10 @@ proc bpf::bank {name kind devs} {
     }
 
     # --- the grid on a: column strips over the gap lines, row strips between rows
+    # None under the first row: there it ran beside bit 2's link and took 0.7 fF of a
+    # from bit 2 alone.
     foreach x $xg { bpf::R m5 [expr {$x - $gapw / 2.}] $Y0 [expr {$x + $gapw / 2.}] $YT }
-    for {set r 0} {$r <= $rows} {incr r} {
+    for {set r 1} {$r <= $rows} {incr r} {
         set y [expr {$Y0 + $r * $py}]
         bpf::R m5 $X0 $y $XR [expr {$y + $strip}]
     }

@@ -8,7 +8,7 @@ drawn in Magic with the IHP SG13G2 kit's own device generators. `make layout` bu
 ![bpf_pair layout](plots/bpf_pair_layout.png)
 
 Rendered from `build/layout/bpf_pair.gds` by KLayout (active, poly, Metal1 to Metal5,
-MIM and TopMetal1 shown). The drawing is 627.9 um x 764.9 um (480,234 um²).
+MIM and TopMetal1 shown). The drawing is 607.9 um x 750.5 um (456,184 um²).
 
 ## 1. Floorplan
 
@@ -64,8 +64,8 @@ Each transistor comes from `sg13g2::sg13_lv_nmos` or `sg13_lv_pmos` (through
 |---|---|---|
 | bpf_gm | 16.4 x 23.1 | tail XM0 over the vssa ties; input pair XM1/XM2 as one four-finger row ABBA about the shared tail, a dummy with its own diffusion at each end (gate, source and drain on vssa); cascodes XM3/XM4 either side; loads XM5/XM6 in one n-well under the vdda ties; six Metal4 port lines 0.24 um wide at 0.9 um pitch, outn, cmg, outp, then 1.8 um higher inn, nb, inp; the nb riser 0.8 um clear of the outp riser |
 | bpf_gmh | 16.0 x 21.6 | bpf_gm at half width: a 6-finger tail, 1.75 um pair fingers and 3-finger loads, drawn by the same procedure |
-| bpf_cap | 28.4 x 35.2 | the 1, 2, 4, 8 unit MIMs in a 3 x 5 array about one centre, in a Metal5 grid on the top plate, joined by TopMetal1 strips over the rows (section 3); six NMOS switch devices under the array, one for each column gap; the fixed MIM above the array |
-| bpf_capf | 28.4 x 37.4 | the same array, PMOS switches to b in an n-well, the fixed MIM between a and b |
+| bpf_cap | 27.4 x 33.6 | the 1, 2, 4, 8 unit MIMs in a 3 x 5 array about one centre, in a Metal5 grid on the top plate, joined by TopMetal1 strips over the rows (section 3); six NMOS switch devices under the array, one for each column gap; the fixed MIM above the array |
+| bpf_capf | 27.4 x 35.8 | the same array, PMOS switches to b in an n-well, the fixed MIM between a and b |
 | bpf_cmfb | 21.3 to 30.5 x 47.3 to 53.5 | one device a row and one Metal3 column a net, one cell for each unit count (7.5, 9, 11.5, 15); port lines nb, outp, cmg, outn, vcm at 0.9 um pitch, so that each side lies between its loop line and a quiet line; the two MIMs over the port lines on one bottom plate (cmg) |
 | bpf_clamp | 11.7 x 47.1 | one device a row, one column a net, as bpf_cmfb; port lines en, p, cmg, n, hold |
 
@@ -99,19 +99,18 @@ row 0:  2 3 1 3 2
 gap:   0 1 2 3 4 5     bits of the gaps: 2 3 1 0 3 2
 ```
 
-Each plate's bottom plate (Metal5) sits in a grid of Metal5 on the top plate a, 0.8 um
-from it on every side, so that no two plates face each other and every plate sees the
-same grid. Each column gap carries one bit's Metal4 line under its grid strip, and a
-plate reaches the gap of its bit beside it by a Metal4 stub under its own plate. The
-MIMs' top plates are joined by TopMetal1 strips 1.64 um wide, one over each row, which
-meet a strip at either end of the array and a band above it. No other metal on a lies
-near the plates. Bits 3 and 2 take two gaps each; their halves are joined by Metal5
-links with no metal above, bit 2's 2.6 um under the grid and bit 3's above the TopMetal1
-band. Each gap has its own switch device below
-it, with two fingers a plate. Its drains lie on the odd stripes, one a plate with its own
-collector up to the gap's line, and its sources on the even stripes, so that a device
-ends on its sources and every drain has a source on either side: the switch side grows
-with the bit.
+Each plate's bottom plate (Metal5) sits in a grid of Metal5 on the top plate a, 0.7 um
+from it, so that no two plates face each other. The grid has no strip under the first
+row. Each column gap carries one bit's Metal4 line under its grid strip, and a plate
+reaches the gap of its bit beside it by a Metal4 stub under its own plate. The MIMs' top
+plates are joined by TopMetal1 strips 1.64 um wide, one over each row, which meet a
+strip at either end of the array and a band above it. No other metal on a lies near the
+plates. Bits 3 and 2 take two gaps each; their halves are joined by Metal5 links with no
+metal above, bit 2's under the array, 2.6 um below the first row, and bit 3's above the
+TopMetal1 band. Each gap has its own switch device below it, with two fingers a plate.
+Its drains lie on the odd stripes, one a plate with its own collector up to the gap's
+line, and its sources on the even stripes, so that a device ends on its sources and
+every drain has a source on either side: the switch side grows with the bit.
 
 The first drawing, a 4 x 4 array with all four groups' Metal4 lines side by side in
 every row, coupled the bottom plates of one unit to each other. The figures below come
@@ -146,45 +145,46 @@ the sheet each left unconnected, so that each shows as a net of its own.
 A part taken away hands some of its field to the others. With the grid 1.0 um away its
 share fell to 0.77 fF a plate, but the plane's rose to 1.07 fF and the sheet's to
 0.55 fF. Without the grid and the plane, each plate kept about 1 fF, but bits 2 and 3
-coupled 2.0 fF. The present units therefore keep the grid at 0.8 um and drop the plane
-and the column lines, and the sheet is cut to strips over the rows. Bit 2's link runs
-2.6 um under the grid, because at 1.1 um it took 0.7 fF of a.
+coupled 2.0 fF. The present units therefore keep the grid at 0.7 um and drop the plane
+and the column lines, and the sheet is cut to strips over the rows. The grid's strip
+under the first row ran beside bit 2's link and took 0.7 fF of a from bit 2 alone, so it
+was left out.
 
 The table below gives each unit's figures for the three drawings, per unit, bits 0 to 3,
 with each bit's deviation from its binary share of the unit's total. The leaf figures
 are from each unit extracted alone; the pair figures are from `scripts/pair_loads.py` on
 the pair extracted by `make pex` (u1p for bpf_cap, v1p for bpf_capf).
 
-| Figure | Unit | 4 x 4 array | Grid at 0.3 um | Grid at 0.8 um |
+| Figure | Unit | 4 x 4 array | Grid at 0.3 um | Grid at 0.7 um |
 |---|---|---|---|---|
-| Largest plate-to-plate coupling (fF), leaf | bpf_cap | 19.61 | 0.68 | 0.81 |
-| | bpf_capf | 19.74 | 0.59 | 0.83 |
-| Largest plate-to-plate coupling (fF), pair | bpf_cap | 19.61 | 0.68 | 0.81 |
-| | bpf_capf | 19.74 | 0.59 | 0.83 |
-| Top plate to bottom plate (fF), leaf | bpf_cap | 2.35, 1.73, 3.14, 8.13 (+130, -15, -23, -1%) | 4.08, 7.44, 15.80, 28.38 (+10, 0, +6, -5%) | 1.30, 2.54, 5.85, 10.44 (-3, -5, +9, -3%) |
-| | bpf_capf | 2.26, 1.67, 3.08, 8.04 (+125, -17, -23, 0%) | 4.02, 7.41, 15.91, 28.38 (+8, 0, +7, -5%) | 1.27, 2.49, 5.71, 10.36 (-4, -6, +8, -2%) |
-| Bottom plate to quiet nets (fF), leaf | bpf_cap | 2.84, 2.28, 3.33, 5.40 (+207, +24, -10, -27%) | 0.71, 1.18, 3.60, 4.61 (+5, -12, +34, -14%) | 1.21, 2.08, 5.55, 7.60 (+10, -5, +27, -13%) |
-| | bpf_capf | 2.70, 1.82, 2.56, 3.81 (+272, +25, -12, -34%) | 0.65, 0.93, 3.06, 3.31 (+23, -12, +44, -22%) | 1.13, 1.79, 4.91, 6.15 (+21, -4, +32, -18%) |
-| Top plate to bottom plate (fF), pair | bpf_cap | 2.33, 1.71, 3.10, 8.13 (+129, -16, -24, 0%) | 4.07, 7.43, 15.90, 28.42 (+9, 0, +7, -5%) | 1.30, 2.54, 5.84, 10.52 (-4, -6, +9, -2%) |
-| | bpf_capf | 2.23, 1.64, 3.04, 8.05 (+124, -18, -24, +1%) | 4.01, 7.39, 15.99, 28.30 (+8, 0, +8, -5%) | 1.26, 2.48, 5.70, 10.33 (-4, -6, +8, -2%) |
-| Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.71, 1.18, 3.03, 4.59 (+12, -7, +20, -10%) | 1.21, 2.08, 4.97, 7.58 (+15, -2, +18, -10%) |
-| | bpf_capf | 2.64, 1.82, 2.49, 3.50 (+279, +31, -11, -37%) | 0.64, 0.91, 2.41, 3.22 (+34, -5, +26, -16%) | 1.12, 1.77, 4.23, 6.06 (+27, +1, +21, -14%) |
-| Bottom plate to switch side b (fF), pair | bpf_capf | 0.67, 1.29, 2.35, 4.80 (+10, +7, -3, -1%) | 0.56, 1.12, 2.41, 4.80 (-5, -6, +2, +1%) | 0.56, 1.12, 2.44, 4.81 (-5, -6, +2, +1%) |
-| Top plate to quiet nets (fF), leaf | bpf_cap | 6.06 | 12.23 | 8.35 |
-| Size (um) | bpf_cap | 20.9 x 26.8 (559 um²) | 24.1 x 30.7 (740 um²) | 28.4 x 35.2 (1000 um²) |
-| | bpf_capf | 21.6 x 28.7 (618 um²) | 25.8 x 32.9 (849 um²) | 28.4 x 37.4 (1060 um²) |
+| Largest plate-to-plate coupling (fF), leaf | bpf_cap | 19.61 | 0.68 | 0.94 |
+| | bpf_capf | 19.74 | 0.59 | 0.95 |
+| Largest plate-to-plate coupling (fF), pair | bpf_cap | 19.61 | 0.68 | 0.94 |
+| | bpf_capf | 19.74 | 0.59 | 0.95 |
+| Top plate to bottom plate (fF), leaf | bpf_cap | 2.35, 1.73, 3.14, 8.13 (+130, -15, -23, -1%) | 4.08, 7.44, 15.80, 28.38 (+10, 0, +6, -5%) | 1.37, 2.48, 5.46, 10.64 (+3, -7, +3, 0%) |
+| | bpf_capf | 2.26, 1.67, 3.08, 8.04 (+125, -17, -23, 0%) | 4.02, 7.41, 15.91, 28.38 (+8, 0, +7, -5%) | 1.33, 2.43, 5.33, 10.56 (+2, -7, +2, +1%) |
+| Bottom plate to quiet nets (fF), leaf | bpf_cap | 2.84, 2.28, 3.33, 5.40 (+207, +24, -10, -27%) | 0.71, 1.18, 3.60, 4.61 (+5, -12, +34, -14%) | 1.15, 2.01, 5.39, 7.41 (+8, -5, +27, -13%) |
+| | bpf_capf | 2.70, 1.82, 2.56, 3.81 (+272, +25, -12, -34%) | 0.65, 0.93, 3.06, 3.31 (+23, -12, +44, -22%) | 1.07, 1.73, 4.75, 5.96 (+19, -4, +32, -17%) |
+| Top plate to bottom plate (fF), pair | bpf_cap | 2.33, 1.71, 3.10, 8.13 (+129, -16, -24, 0%) | 4.07, 7.43, 15.90, 28.42 (+9, 0, +7, -5%) | 1.36, 2.47, 5.44, 10.72 (+2, -7, +2, 0%) |
+| | bpf_capf | 2.23, 1.64, 3.04, 8.05 (+124, -18, -24, +1%) | 4.01, 7.39, 15.99, 28.30 (+8, 0, +8, -5%) | 1.32, 2.42, 5.31, 10.53 (+1, -7, +2, +1%) |
+| Bottom plate to quiet nets (fF), pair | bpf_cap | 2.83, 2.30, 3.31, 5.18 (+211, +27, -9, -29%) | 0.71, 1.18, 3.03, 4.59 (+12, -7, +20, -10%) | 1.15, 2.01, 4.85, 7.39 (+12, -2, +18, -10%) |
+| | bpf_capf | 2.64, 1.82, 2.49, 3.50 (+279, +31, -11, -37%) | 0.64, 0.91, 2.41, 3.22 (+34, -5, +26, -16%) | 1.06, 1.71, 4.12, 5.87 (+25, 0, +21, -14%) |
+| Bottom plate to switch side b (fF), pair | bpf_capf | 0.67, 1.29, 2.35, 4.80 (+10, +7, -3, -1%) | 0.56, 1.12, 2.41, 4.80 (-5, -6, +2, +1%) | 0.56, 1.12, 2.43, 4.80 (-5, -6, +2, +1%) |
+| Top plate to quiet nets (fF), leaf | bpf_cap | 6.06 | 12.23 | 8.60 |
+| Size (um) | bpf_cap | 20.9 x 26.8 (559 um²) | 24.1 x 30.7 (740 um²) | 27.4 x 33.6 (921 um²) |
+| | bpf_capf | 21.6 x 28.7 (618 um²) | 25.8 x 32.9 (849 um²) | 27.4 x 35.8 (979 um²) |
 
 Every coupling between two bit plates is 1 fF or less, and each bit's top-plate wiring
-lies within 10% of its binary share and at 34 to 40% of its MIM (3.7, 7.4, 14.8 and
-29.7 fF). Bit 2 is the closest, at 5.84 fF against its MIM's 14.8 fF. With no plane under
-them, the bit lines and plates see the substrate, so each bottom plate's capacitance to
-quiet nets is about 1.6 to 1.9 times that of the grid at 0.3 um. It still misses its
-binary share for bit 2 (+18% in bpf_cap, +21% in bpf_capf, in the pair) and for bit 0
-(+15%, +27%). Bit 2 carries its 20 um link and the corner plates and outer gap lines at
-the unit's edges. In bpf_capf each PMOS switch still adds a fixed part beside its
-per-plate drains, which weighs most on the one-plate bit 0. The unit's width and height
-are now set by the array (in bpf_cap 4.92 um gap pitch and 4.62 um row pitch), with the link zones
-above and below it.
+lies within 8% of its binary share and at 33 to 37% of its MIM (3.7, 7.4, 14.8 and 29.7
+fF). The closest couplings are those of bits 2 and 3 (0.94 fF in bpf_cap), which set the
+grid's spacing and the link's depth. With no plane under them, the bit lines and plates
+see the substrate, so each bottom plate's capacitance to quiet nets is about 1.6 to 1.9
+times that of the grid at 0.3 um. It still misses its binary share for bit 2 (+18% in
+bpf_cap, +21% in bpf_capf, in the pair) and for bit 0 (+12%, +25%). Bit 2 carries its 20
+um link and the corner plates and outer gap lines at the unit's edges. In bpf_capf each
+PMOS switch still adds a fixed part beside its per-plate drains, which weighs most on
+the one-plate bit 0. The unit's width and height are now set by the array (in bpf_cap
+4.72 um gap pitch and 4.42 um row pitch), with the link zones above and below it.
 
 ## 4. Checks
 
@@ -195,13 +195,13 @@ build/signoff_pair` on the present design (synth/design.json, half units).
 |---|---|
 | drc | 0 markers, the kit's KLayout deck (main and extra rules) |
 | lvs | match: every device, size and port (netgen, after Magic's extraction) |
-| pex | 14810 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
+| pex | 14506 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
-| spec zero_low | missed: 125 MHz at tt, 127 at ss_cold and 123 at ff_hot, against 140 to 180 MHz (signoff/pending) |
+| spec zero_low | missed: 126 MHz at tt, 127 at ss_cold and 123 at ff_hot, against 140 to 180 MHz (signoff/pending) |
 
-The run took about 4 minutes on two jobs (drc 79 s, lvs 69 s, pex 67 s, benches pair and
-rules 95 s, the fault 49 s). The drawn design of synth/design_drawn.json (bpf_cmfb at
+The run took about 4 minutes on two jobs (drc 56 s, lvs 44 s, pex 44 s, benches pair and
+rules 73 s, the fault 43 s). The drawn design of synth/design_drawn.json (bpf_cmfb at
 17.5, 9, 17 and 7.5 units) was built in a copy of the project and checked by
 `signoff run signoff/bpf_pair.toml --only drc,lvs`: LVS matches and DRC gives 0 markers.
 The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were checked the same way,
@@ -226,9 +226,9 @@ run of section 4, on the extracted pair.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Lower transmission zero (MHz) | 125 | 127 | 123 |
-| Zero depth (dB) | -44.4 | -42.0 | -48.2 |
-| \|V2/V1\| at 265 MHz (dB) | -2.00 | -1.91 | -2.63 |
+| Lower transmission zero (MHz) | 126 | 127 | 123 |
+| Zero depth (dB) | -44.4 | -42.0 | -48.1 |
+| \|V2/V1\| at 265 MHz (dB) | -1.72 | -1.65 | -2.48 |
 
 Wiring capacitance on each node side is listed below (fF, from `make pex`). Loop lines
 are the cm_ nets, inner nets the bank units' bottom plates and the cells' own inner
@@ -236,20 +236,20 @@ nodes.
 
 | Side | Total | To quiet nets | To its other side | To other nodes | To loop lines | To inner nets |
 |---|---|---|---|---|---|---|
-| v1p | 665 | 281 | 12 | 22 | 24 | 327 |
-| v1n | 663 | 268 | 12 | 32 | 24 | 326 |
-| v2p | 556 | 346 | 13 | 24 | 60 | 114 |
-| v2n | 564 | 336 | 13 | 41 | 55 | 119 |
-| u1p | 1049 | 453 | 8 | 9 | 44 | 535 |
-| u1n | 1050 | 452 | 8 | 11 | 45 | 534 |
-| u2p | 1073 | 472 | 15 | 9 | 32 | 545 |
-| u2n | 1066 | 461 | 15 | 14 | 34 | 543 |
+| v1p | 648 | 268 | 12 | 21 | 24 | 323 |
+| v1n | 646 | 255 | 12 | 32 | 24 | 323 |
+| v2p | 548 | 339 | 13 | 24 | 60 | 113 |
+| v2n | 556 | 330 | 13 | 41 | 55 | 118 |
+| u1p | 1021 | 431 | 8 | 9 | 44 | 530 |
+| u1n | 1022 | 430 | 8 | 11 | 45 | 528 |
+| u2p | 1045 | 449 | 15 | 9 | 32 | 540 |
+| u2n | 1038 | 438 | 15 | 14 | 34 | 538 |
 
 The bank units' bit plates now take about 20 fF a unit from the top plate, against 56 fF
-with the grid at 0.3 um. The wiring to quiet nets fell by 13 to 18 fF on the u and v1
-sides and rose by about 60 fF on the v2 sides. Each unit's own top plate takes 3.9 fF
+with the grid at 0.3 um. The wiring to quiet nets fell by 26 to 52 fF on the u and v1
+sides and rose by about 50 fF on the v2 sides. Each unit's own top plate takes 3.6 fF
 less to quiet nets than before (leaf), so the rest of the change lies in the wiring
-outside the units, which the larger units lengthen. The present design was placed on the loads of earlier units, so the
-zero stays outside its window (123 to 127 MHz); the synthesis must place the design
-again on these loads (`make pair-loads`). Until then
+outside the units, which the larger units lengthen. The present design was placed on the
+loads of earlier units, so the zero stays outside its window (123 to 127 MHz); the
+synthesis must place the design again on these loads (`make pair-loads`). Until then
 signoff/bpf265.toml keeps the schematic pair and the item stands in signoff/pending.

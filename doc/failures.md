@@ -138,4 +138,4 @@ The rows below were met on the drawn pair bpf_pair (layout/), with the check tha
 | L10 | The pair of a 63.5-unit design found on the drawn design's own loads, with bpf_cmfb at 9.5 units on U1, drew devices 2.90 um wide against 2.85 um and failed LVS (doc/synthesis.md section 11) | Fingers were rounded to 10 nm: 2.85 um over 10 fingers gave 0.29 um (+1.75%), and 5.5 units gave -1.82% | A device whose single rounded width misses by more than 0.5% is drawn as two rows of fingers 10 nm apart that add up exactly. Every count from 5 to 20 units in 0.5-unit steps matches with 0 DRC markers (`signoff run --only drc,lvs` on a copy of the pair, four counts at a time) |
 | L11 | 7 Metal1 area markers (M1.d) in bpf_cmfb at 5.5 and 6.5 units (check drc) | The tail's 0.46 um fingers: the contact's Metal1 and its Via1 pad cover 0.0895 um² | The drain stripes of fingers from 0.32 to 0.5 um drawn 0.1 um longer downwards |
 | L12 | The drawn design of synth/design_drawn.json gave one Via4 spacing marker (V4.b) on a trunk (check drc) | Its bpf_cmfb cells of v1 and v2 share a row at two heights, so their nb lines met the trunk 0.22 um apart, each with its own Via4 | Lines of one net that meet their trunk less than 0.5 um apart are joined on Metal4 and share one Via4 |
-| L13 | Each bit plate of the redrawn units carried about 3.5 fF of wiring to the top plate, as much as its MIM: 4.07, 7.43, 15.90 and 28.42 fF on bits 0 to 3 of bpf_cap (`make pex`, scripts/pair_loads.py). That wiring switches with the bit but does not follow cap_cmim's corner, so the trim no longer tracked the corners | Every conductor around a plate was a. With each part left unconnected in the unit extracted alone, a bit-3 plate took 1.96 fF from the Metal5 grid 0.3 um away, 0.79 fF from the Metal3 plane, 0.44 fF from the a lines and 0.35 fF from the TopMetal1 sheet (bit 0: 2.07, 1.13, 0.52, 0.35) | Plane and a lines under the columns removed, grid 0.8 um from the plates, TopMetal1 in 1.64 um strips over the rows, bit 2's link 2.6 um under the grid: 1.30, 2.54, 5.84, 10.52 fF (35 to 39% of each MIM), plates at most 0.81 fF apart. Without the grid, bits 2 and 3 coupled 2.0 fF, so the grid stays. The unit grows from 24.1 x 30.7 um to 28.4 x 35.2 um |
+| L13 | Each bit plate of the redrawn units carried about 3.5 fF of wiring to the top plate, as much as its MIM: 4.07, 7.43, 15.90 and 28.42 fF on bits 0 to 3 of bpf_cap (`make pex`, scripts/pair_loads.py). That wiring switches with the bit but does not follow cap_cmim's corner, so the trim no longer tracked the corners | Every conductor around a plate was a. With each part left unconnected in the unit extracted alone, a bit-3 plate took 1.96 fF from the Metal5 grid 0.3 um away, 0.79 fF from the Metal3 plane, 0.44 fF from the a lines and 0.35 fF from the TopMetal1 sheet (bit 0: 2.07, 1.13, 0.52, 0.35) | Plane and a lines under the columns removed, grid 0.7 um from the plates and none under the first row (there it took 0.7 fF of bit 2 from its link), TopMetal1 in 1.64 um strips over the rows: 1.36, 2.47, 5.44, 10.72 fF (33 to 37% of each MIM), plates at most 0.94 fF apart. Without the grid, bits 2 and 3 coupled 2.0 fF, so the grid stays. The unit grows from 24.1 x 30.7 um to 27.4 x 33.6 um |
