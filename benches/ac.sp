@@ -27,6 +27,7 @@ bpf265 ac: frequency response of the filter core at its corner trim code
 .param code = {trim_code >= 0 ? trim_code : corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}
 
 .csparam cs_code = {code}
+.csparam cs_corner = {corner_id}
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
@@ -65,26 +66,55 @@ xdut inp inn outp outn en_bias en_cells hold trim0 trim1 trim2 trim3 vdda vssa b
 cloadp outp 0 0.3p
 cloadn outn 0 0.3p
 
+* ------------------------------------------------------------------------------
+* Starting guess for the operating point
+* ------------------------------------------------------------------------------
+* From zero volts Newton fails on the six common-mode loops and the bias block's
+* loops, and gmin stepping then takes about 700 iterations (11 s) for each
+* analysis. With outputs near vcm and loop gates one PMOS gate-source voltage
+* below the supply each converges in about 50 at tt and ff_hot. The names hold
+* for the schematic pair and its extraction alike. ngspice ignores a guess on a
+* net that is missing, so a renamed net only costs time.
+.nodeset v(xdut.nb)=0.35
++ v(xdut.v1p)={vdd-0.25} v(xdut.v1n)={vdd-0.25} v(xdut.cm_v1)={vdd-0.48}
++ v(xdut.xpair.u1p)={vdd-0.25} v(xdut.xpair.u1n)={vdd-0.25} v(xdut.xpair.cm_u1)={vdd-0.48}
++ v(xdut.v2p)={vdd-0.25} v(xdut.v2n)={vdd-0.25} v(xdut.xpair.cm_v2)={vdd-0.48}
++ v(xdut.u2p)={vdd-0.25} v(xdut.u2n)={vdd-0.25} v(xdut.cm_u2)={vdd-0.48}
++ v(xdut.v3p)={vdd-0.25} v(xdut.v3n)={vdd-0.25} v(xdut.cm_v3)={vdd-0.48}
++ v(xdut.u3p)={vdd-0.25} v(xdut.u3n)={vdd-0.25} v(xdut.cm_u3)={vdd-0.48}
+
+* Bias block: its ss_cold operating point, close enough at the other corners
+.nodeset v(xdut.vcm)={vdd-0.25} v(xdut.vcm_in)={vdd-0.25} v(xdut.vbg)={vdd-0.11}
++ v(xdut.xbias.cmt)={vdd-0.008} v(xdut.xbias.v2)={vdd-0.253}
++ v(xdut.xbias.da)=0.522 v(xdut.xbias.db)=0.522 v(xdut.xbias.n1)=0.395 v(xdut.xbias.nbi)=0.422
++ v(xdut.xbias.pg)=0.545 v(xdut.xbias.rs)=0.051 v(xdut.xbias.sb)=0.360 v(xdut.xbias.so)=0.377
++ v(xdut.xbias.st)=0.026 v(xdut.xbias.ta)=0.271 v(xdut.xbias.va)=0.392 v(xdut.xbias.vw)=0.357
++ v(xdut.xbias.xa)=0.863 v(xdut.xbias.xb)=0.862 v(xdut.xbias.xd)=0.515 v(xdut.xbias.xq)=0.513
+
 .control
+set num_threads=1
 save outp outn
+
+* At ss_cold Newton fails even from the exact operating point of the nets above
+* (KLU), and from there gmin stepping follows in any case. The direct attempt is
+* skipped there, which saves 100 iterations an analysis.
+if cs_corner = 1
+  option noopiter
+end
 
 * ------------------------------------------------------------------------------
 * Response at the corner code
 * ------------------------------------------------------------------------------
-* The stop band is taken first, and its two gains are kept in variables because
-* the band sweep below opens a new plot.
-ac dec 20 10e6 2e9
+* One sweep serves the stop band, the band and the plot, because each analysis
+* costs an operating point (14 s at ss_cold) and 700 more points cost 3 s. The
+* linear grid of 2 MHz (0.75% at 265 MHz) reads a sharp in-band peak within a
+* few tenths of a dB, where a log grid of 2.3% read it up to 3 dB low, and it
+* holds 50 and 570 MHz exactly.
+ac lin 996 10e6 2e9
 let gain_db = db(v(outp) - v(outn))
+wrdata ac_response.txt gain_db
 meas ac gain_50 find gain_db at=50e6
 meas ac gain_570 find gain_db at=570e6
-set gain_50_kept = $&gain_50
-set gain_570_kept = $&gain_570
-wrdata ac_response.txt gain_db
-
-* A linear grid of 2 MHz (0.75% at 265 MHz) so that a sharp in-band peak is
-* read within a few tenths of a dB; a log grid of 2.3% read it up to 3 dB low.
-ac lin 231 100e6 560e6
-let gain_db = db(v(outp) - v(outn))
 meas ac gain_265_db find gain_db at=265e6
 meas ac peak max gain_db from=150e6 to=450e6
 meas ac f_peak max_at gain_db from=150e6 to=450e6
@@ -100,8 +130,8 @@ meas ac f_high when gain_db=edge_level fall=1 from=$&f_peak to=560e6
 let fc = sqrt(f_low*f_high)
 let fc_error_pct = (fc/265e6 - 1)*100
 let fbw_pct = (f_high - f_low)/fc*100
-let rejection_50_db = gain_265_db - $gain_50_kept
-let rejection_570_db = gain_265_db - $gain_570_kept
+let rejection_50_db = gain_265_db - gain_50
+let rejection_570_db = gain_265_db - gain_570
 let peaking_db = band_max - gain_265_db
 let mc_pass = (abs(gain_265_db) le 2) and (peaking_db lt 1.5)
 

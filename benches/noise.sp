@@ -66,7 +66,33 @@ xdut inp inn outp outn en_bias en_cells hold trim0 trim1 trim2 trim3 vdda vssa b
 cloadp outp 0 0.3p
 cloadn outn 0 0.3p
 
+* ------------------------------------------------------------------------------
+* Starting guess for the operating point
+* ------------------------------------------------------------------------------
+* From zero volts Newton fails on the six common-mode loops and the bias block's
+* loops, and gmin stepping then takes about 700 iterations (11 s). With outputs
+* near vcm and loop gates one PMOS gate-source voltage below the supply the
+* operating point converges in about 50. The names hold for the schematic pair
+* and its extraction alike. ngspice ignores a guess on a net that is missing, so
+* a renamed net only costs time.
+.nodeset v(xdut.nb)=0.35
++ v(xdut.v1p)={vdd-0.25} v(xdut.v1n)={vdd-0.25} v(xdut.cm_v1)={vdd-0.48}
++ v(xdut.xpair.u1p)={vdd-0.25} v(xdut.xpair.u1n)={vdd-0.25} v(xdut.xpair.cm_u1)={vdd-0.48}
++ v(xdut.v2p)={vdd-0.25} v(xdut.v2n)={vdd-0.25} v(xdut.xpair.cm_v2)={vdd-0.48}
++ v(xdut.u2p)={vdd-0.25} v(xdut.u2n)={vdd-0.25} v(xdut.cm_u2)={vdd-0.48}
++ v(xdut.v3p)={vdd-0.25} v(xdut.v3n)={vdd-0.25} v(xdut.cm_v3)={vdd-0.48}
++ v(xdut.u3p)={vdd-0.25} v(xdut.u3n)={vdd-0.25} v(xdut.cm_u3)={vdd-0.48}
+
+* Bias block: its ss_cold operating point, close enough at the other corners
+.nodeset v(xdut.vcm)={vdd-0.25} v(xdut.vcm_in)={vdd-0.25} v(xdut.vbg)={vdd-0.11}
++ v(xdut.xbias.cmt)={vdd-0.008} v(xdut.xbias.v2)={vdd-0.253}
++ v(xdut.xbias.da)=0.522 v(xdut.xbias.db)=0.522 v(xdut.xbias.n1)=0.395 v(xdut.xbias.nbi)=0.422
++ v(xdut.xbias.pg)=0.545 v(xdut.xbias.rs)=0.051 v(xdut.xbias.sb)=0.360 v(xdut.xbias.so)=0.377
++ v(xdut.xbias.st)=0.026 v(xdut.xbias.ta)=0.271 v(xdut.xbias.va)=0.392 v(xdut.xbias.vw)=0.357
++ v(xdut.xbias.xa)=0.863 v(xdut.xbias.xb)=0.862 v(xdut.xbias.xd)=0.515 v(xdut.xbias.xq)=0.513
+
 .control
+set num_threads=1
 noise v(outp,outn) vs lin 3 260e6 270e6
 setplot noise1
 let noise_nv = 1e9*inoise_spectrum[1]
