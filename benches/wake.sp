@@ -108,7 +108,7 @@ save outp outn ready vdda#branch vddd#branch
 * by 0.03 dB at most against 100 ps and saves a quarter of the run.
 * ngspice cuts trtol from 7 to 1 for the whole circuit when it holds XSPICE
 * devices (the sequencer's bridges here), which took 8,400 time points in place
-* of 6,100. The default is set back: the figures move by 0.01 ns and 0.003 dB.
+* of 6,100. The default is set back: the figures move by 0.01 ns and 0.007 dB.
 set xtrtol=7
 tran 50p $&cs_t_stop 0 150p
 let vout = v(outp) - v(outn)
