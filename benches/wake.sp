@@ -21,9 +21,7 @@ bpf265 wake: power-down, wake-up, settled tone and re-entry of the whole macro
 * ------------------------------------------------------------------------------
 * Trim code of each corner
 * ------------------------------------------------------------------------------
-.param code_tt      = 6
-.param code_ss_cold = 2
-.param code_ff_hot  = 10
+.include ../spice/bpf_codes.spice
 * trim_code of 0 to 15 overrides the corner's code (sweeps only)
 .param trim_code = -1
 .param code = {trim_code >= 0 ? trim_code : corner_id == 1 ? code_ss_cold : corner_id == 2 ? code_ff_hot : code_tt}

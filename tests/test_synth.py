@@ -111,9 +111,12 @@ def test_corners_trim_into_limits(figs, design):
         assert low < figure["edge_low_mhz"] and high > figure["edge_high_mhz"]
 
 
-def test_floating_capacitors_follow_the_code(figs, design):
-    low = synth.build(design, figs, "tt", 0)
-    high = synth.build(design, figs, "tt", 15)
+def test_floating_capacitors_follow_the_code(design):
+    # Without the drawn wiring, whose fixed coupling does not follow the code,
+    # the C12 and C23 banks span exactly as the bank units do.
+    bare = synth.load(TABLE_FILE, ESTIMATES_FILE, None)
+    low = synth.build(design, bare, "tt", 0)
+    high = synth.build(design, bare, "tt", 15)
     for a, b in (("v1", "v2"), ("v3", "v2")):
         i, j = low.index[a], low.index[b]
         c0 = -low.matrices()[0][i, j]
