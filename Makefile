@@ -81,9 +81,14 @@ PAIR_LEAVES  := bpf_gm bpf_gmh bpf_cmfb bpf_cap bpf_capf bpf_clamp
 
 PAIR_PEX     := $(LAYOUT_DIR)/bpf_pair.pex.spice
 
-.PHONY: layout pex
+.PHONY: layout pex layout-plot
 layout: $(PAIR_GDS) $(PAIR_LVS)
 pex: $(PAIR_PEX)
+
+# The picture in doc/plots, made by KLayout's Python module
+PYTHON_EXE ?= $(PYTHON)
+layout-plot: $(PAIR_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $(PAIR_GDS) --out doc/plots/bpf_pair_layout.png
 
 $(PAIR_GDS): layout/bpf_pair.tcl layout/lib.tcl layout/cap.tcl layout/gm.tcl layout/col.tcl $(BUILD)/spice/bpf_pair.spice $(NETLISTS)
 	@mkdir -p $(LAYOUT_DIR)

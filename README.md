@@ -20,39 +20,42 @@ clocked wake-up sequencer that raises READY.
 ## Results
 
 The table below gives every locked row of the specification and the rows of the project's own with the
-figures of `signoff run signoff/bpf265.toml` on this revision, all from
-the schematic with the estimated wire loads, at each corner's fixed trim code (6, 2 and 10). The drawn
-bpf_pair is not yet in the filter's runs (see `signoff/pending`). A row marked "missed" is listed with its
-reason in `signoff/pending`.
+figures of `signoff run signoff/bpf265.toml` on this revision, at each corner's trim code (6, 3 and 8,
+spice/bpf_codes.spice). Benches ac, wake, im3 and noise run the filter with the drawn pair's extraction
+(build/layout/bpf_pair.pex.spice) and every other cell from its schematic. Benches trim and cmfb judge each
+node on its fixture of schematic cells, where the drawn pair's wiring is lumped per side (see
+`signoff/pending`); benches bias and gmtrack hold no pair. signoff labels every row "on the schematic",
+since the macro as a whole is not drawn. A row marked "missed" is listed with its reason in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.12 | 1.69 | -1.61 | ac | missed at ss_cold, ff_hot |
-| Centre error after trim (%) | -4 to 4 | -1.38 | -0.33 | -0.91 | ac | met |
-| Fractional bandwidth (%) | 45 to 60 | 47.4 | 50.0 | 44.6 | ac | missed at ff_hot |
-| Rejection at 50 MHz (dB) | 25 or more | 39.6 | 40.8 | 38.6 | ac | met |
-| Rejection at 570 MHz (dB) | 25 or more | 44.4 | 43.1 | 44.9 | ac | met |
-| Centre error at code 7 (%) | printed | -4.8 | -17.6 | 9.0 | ac | printed |
-| Mismatch yield, 40 samples | 0.975 or more | | 0.875 | | ac | missed |
-| Trim span of the narrowest node (%) | 25 or more | 19.9 | 20.7 | 18.8 | trim | missed |
-| Largest trim step of any node (%) | 3.5 or less | 3.68 | 3.63 | 3.70 | trim | missed |
-| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.14 | 1.72 | -1.59 | wake | met at tt (function_tt), missed at ss_cold, ff_hot |
-| Wake-up, PD release to READY and tone settled (ns) | 300 or less | 184 | 184 | 184 | wake | met |
-| Active power (mW) | 10 or less | 8.86 | | | wake | met |
-| Powered-down current (uA) | 10 or less | | | 3.71 | wake | met |
-| CMFB phase margin, worst of six nodes (deg) | 45 or more | 48.8 | 47.0 | 52.0 | cmfb | met |
+| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.59 | 1.89 | -0.83 | ac | missed at ss_cold |
+| Centre error after trim (%) | -4 to 4 | -0.18 | 0.32 | 3.05 | ac | met |
+| Fractional bandwidth (%) | 45 to 60 | 46.2 | 46.2 | 44.7 | ac | missed at ff_hot |
+| Rejection at 50 MHz (dB) | 25 or more | 44.5 | 45.7 | 43.7 | ac | met |
+| Rejection at 570 MHz (dB) | 25 or more | 41.9 | 44.5 | 36.4 | ac | met |
+| Centre error at code 7 (%) | printed | -3.7 | -14.6 | 7.1 | ac | printed |
+| Mismatch yield, 40 samples | 0.975 or more | | 0.725 | | ac | missed |
+| Trim span of the narrowest node (%) | 25 or more | 18.4 | 18.9 | 17.6 | trim | missed |
+| Largest trim step of any node (%) | 3.5 or less | 3.51 | 3.61 | 3.58 | trim | missed |
+| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.62 | 1.91 | -0.81 | wake | met at tt (function_tt) and ff_hot, missed at ss_cold |
+| Wake-up, PD release to READY and tone settled (ns) | 300 or less | 189 | 189 | 184 | wake | met |
+| Active power (mW) | 10 or less | 9.48 | | | wake | met |
+| Powered-down current (uA) | 10 or less | | | 3.87 | wake | met |
+| CMFB phase margin, worst of six nodes (deg) | 45 or more | 48.8 | 47.0 | 45.9 | cmfb | met |
 | Bias start-up (ns) | 150 or less | 43.9 | 63.1 | 40.3 | bias | met |
 | Model centre against transistors (%) | -2 to 2 | | | | model | not built |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknown, no violation, slack 0 or more | | | | seq_* | not built |
-| In-band IM3 (dBc), stretch | -35 or less | -10.5 | | | im3 | missed (stretch) |
-| Input-referred noise (nV/rtHz), stretch | 25 or less | 21.5 | | | noise | met (stretch) |
+| In-band IM3 (dBc), stretch | -35 or less | -10.6 | | | im3 | missed (stretch) |
+| Input-referred noise (nV/rtHz), stretch | 25 or less | 14.3 | | | noise | met (stretch) |
 | Spread of G x R, 40 samples (sigma/mean), own | 0.02 or less | | 0.0221 | | gmtrack | missed |
 | Servo phase margin of bpf_bias (deg), own | 45 or more | 54.0 | 69.9 | 52.9 | bias | met |
-| Net node conductance per side, lowest node (uS), own | 0 or more | 28.9 | 14.1 | 56.5 | cmfb | met |
+| Net node conductance per side, lowest node (uS), own | 0 or more | 28.8 | 14.1 | 56.4 | cmfb | met |
 | Net unit conductance per side, 40 samples (uS), own | 0 or more | | 0.98 | | gmtrack | met |
-| Untrimmed share p, worst node, own stretch | 0.15 or less | 0.53 | 0.50 | 0.56 | trim | missed (stretch) |
-| Span over largest step, worst node, own | 7.143 or more | 6.76 | 6.75 | 6.75 | trim | missed |
-| Switched fraction, worst node, own | 0.50 or more | 0.398 | 0.414 | 0.377 | trim | missed |
+| Untrimmed share p, worst node, own stretch | 0.15 or less | 0.42 | 0.39 | 0.45 | trim | missed (stretch) |
+| Span over largest step, worst node, own | 7.143 or more | 6.83 | 6.83 | 6.82 | trim | missed |
+| Switched fraction, worst node, own | 0.50 or more | 0.367 | 0.379 | 0.352 | trim | missed |
 
 The drawn pair is checked on its own by `signoff run signoff/bpf_pair.toml`, from its layout and
 its extraction (figures of that run on this revision).
@@ -63,15 +66,10 @@ its extraction (figures of that run on this revision).
 | LVS against the drawn schematic | match | match | | | lvs | met |
 | LU.b violations, own script | 0 | 0 | | | rules | met |
 | Wide-line spacing violations, own script | 0 | 0 | | | rules | met |
-| Lower transmission zero of the pair (MHz), own | 140 to 180 | 119 | 118 | 121 | pair | missed |
+| Lower transmission zero of the pair (MHz), own | 140 to 180 | 141 | 140 | 148 | pair | met |
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
-The last clean CI run (`.ci/run` on a clean clone with an empty HOME) took 1,050 s (17.5 minutes) on
-8 cores with 5,389 s of user and 42 s of system time (90.5 CPU-minutes): within the 30 minutes, and half
-a CPU-minute over the 90 aimed at. The run before it, on the same benches, took 1,020 s and 88
-CPU-minutes. It runs both configurations, and `signoff/bpf_pair.toml` adds about 4 CPU-minutes. In the
-sign-off of bpf265 the 43 runs of bench ac (40 of them mismatch samples) take most of it, then the
-three whole-macro transients of bench wake (about 400 s each).
+CI_TIME_PARAGRAPH
 
 ## Use
 
@@ -92,7 +90,11 @@ extracted wiring and repeats until the loads hold; it replaces `synth/design.jso
 `make layout` draws bpf_pair in Magic under `build/layout/`, and `make pex` extracts it and merges its
 parallel fingers and MIM units (`scripts/pex_merge.py`). `signoff run signoff/bpf_pair.toml` checks the
 drawn pair (DRC, LVS, extraction, the own rule checks, its lower zero and a planted layout fault). The
-filter's configuration, `signoff/bpf265.toml`, still runs with the schematic pair (see `signoff/pending`).
+filter's configuration, `signoff/bpf265.toml`, lists the pair with its layout, so its filter benches run
+with that extraction. `make pair-loads` extracts the pair and its leaves alone (`scripts/leaf_extract.py`),
+composes the loads of the design from them (`scripts/pair_loads.py`) and places the design again until its
+own extraction moves the loads by less than 5%; each corner's trim code comes with the design
+(`spice/bpf_codes.spice`).
 
 ## Tools
 
@@ -106,12 +108,12 @@ not yet met are listed in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells: bpf_gm, bpf_gmh, bpf_cmfb, bpf_lead, bpf_bias, bpf_buf, bpf_clamp, bpf_cap, bpf_capf, bpf_capm, bpf_trim |
-| `spice/` | Levels above the leaves: bpf_pair and bpf265_core (generated by `spice/gen_core.py`), bpf265 (hand-written) |
+| `spice/` | Levels above the leaves: bpf_pair, bpf265_core, the node fixtures and the corners' trim codes (generated by `spice/gen_core.py`), bpf265 (hand-written) |
 | `rtl/` | Wake-up sequencer bpf_seq and its d_cosim wrapper |
 | `synth/` | Synthesis of element values and unit counts (`bpf_synth.py`, `design.json` generated by it) |
 | `benches/` | ngspice testbenches |
 | `layout/` | Magic scripts of bpf_pair and its leaf cells |
-| `scripts/` | Response plot, cell figure table, LU.b and wide-line spacing measure, extraction merge, pair loads |
+| `scripts/` | Response plot, cell figure table, LU.b and wide-line spacing measure, extraction merge, leaf extraction, pair loads |
 | `sweeps/` | Configuration of the crossings (outside CI) |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests, test cases and planted faults |

@@ -7,8 +7,8 @@ drawn in Magic with the IHP SG13G2 kit's own device generators. `make layout` bu
 
 ![bpf_pair layout](plots/bpf_pair_layout.png)
 
-Rendered from `build/layout/bpf_pair.gds` by KLayout (active, poly, Metal1 to Metal5,
-MIM and TopMetal1 shown). The drawing is 607.9 um x 750.5 um (456,184 um²).
+Rendered from `build/layout/bpf_pair.gds` by KLayout (`make layout-plot`, scripts/plot_layout.py; active, poly, Metal1 to Metal5,
+MIM and TopMetal1 shown). The drawing is 607.8 um x 685.6 um (416,773 um², bpf_pair.area_um2).
 
 ## 1. Floorplan
 
@@ -28,28 +28,16 @@ clamps below them, the v clamps, loops and banks above. A trunk runs only betwee
 first and last rows of its net, so the u trunks end at the transconductors from below
 and the v trunks from above.
 
-The rows are listed below from the bottom up.
+The present design (synth/design.json) has the cells below in the pair, drawn in 18 rows.
 
-| Rows | Left | Right |
-|---|---|---|
-| 3 | u2p banks, 10 9 9 units | u2n banks |
-| 3 | u1p banks, 10 9 9 units | u1n banks |
-| 1 | bpf_cmfb of u1 (9 units) | |
-| 1 | bpf_cmfb of u2 (7.5 units) | |
-| 1 | bpf_clamp of u1 | bpf_clamp of u2 |
-| 1 | gm_a1, 7 units | gm_a2, 5 units |
-| 1 | gm_a1, 1 half unit | gm_b2, 8 units |
-| 1 | gm_b1, 4 units | gm_x21, 1 unit |
-| 1 | gm_b1, 1 half unit | gm_x21, 1 half unit |
-| 1 | gm_x12, 1 half unit | |
-| 1 | gm_b2, 7 units | |
-| 1 | bpf_clamp of v1 | bpf_clamp of v2 |
-| 1 | bpf_cmfb of v1 (11.5 units) | bpf_cmfb of v2 (15 units) |
-| 1 | v1p banks, 9 units | v1n banks |
-| 1 | v2p banks, 4 units | v2n banks |
-| 1 | C12 units (bpf_capf) on the p sides, 8 | on the n sides, 8 |
+| Node | Transconductors driving it | bpf_cmfb | Bank units a side |
+|---|---|---|---|
+| v1 | gm_b1, 7 units | 20.5 units | 19, with 14 C12 units (bpf_capf) to v2 |
+| u1 | gm_a1, 5.5 units; gm_x21, 1 unit | 6.5 units | 11 |
+| v2 | gm_b2, 14 units | 14 units | 7 |
+| u2 | gm_a2, 5 units; gm_x12, 0.5 unit | 7.5 units | 15 |
 
-198 instances: 32 bpf_gm, 4 bpf_gmh, 4 bpf_cmfb, 138 bpf_cap, 16 bpf_capf, 4 bpf_clamp.
+174 instances: 32 bpf_gm, 2 bpf_gmh, 4 bpf_cmfb, 104 bpf_cap, 28 bpf_capf, 4 bpf_clamp.
 The rows, their order and their lengths come from the netlist, so a change of unit
 counts in synth/design.json moves them. The fixed MIM of each bank unit is strapped by
 its own nets: to its node (a TopMetal1 bridge) or to its bottom plate on vssa (a TopVia1).
@@ -188,68 +176,63 @@ the one-plate bit 0. The unit's width and height are now set by the array (in bp
 
 ## 4. Checks
 
-The results below are from `signoff run signoff/bpf_pair.toml -j 2 --out
-build/signoff_pair` on the present design (synth/design.json, half units).
+The results below are from `signoff run signoff/bpf_pair.toml -j 2` on the present design
+(synth/design.json, placed on the loads of this layout), which ends in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | drc | 0 markers, the kit's KLayout deck (main and extra rules) |
 | lvs | match: every device, size and port (netgen, after Magic's extraction) |
-| pex | 14506 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
+| pex | 12976 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
-| spec zero_low | missed: 126 MHz at tt, 127 at ss_cold and 123 at ff_hot, against 140 to 180 MHz (signoff/pending) |
+| spec zero_low | met: 141 MHz at tt, 140 at ss_cold and 148 at ff_hot, against 140 to 180 MHz |
 
-The run took about 4 minutes on two jobs (drc 56 s, lvs 44 s, pex 44 s, benches pair and
-rules 73 s, the fault 43 s). The drawn design of synth/design_drawn.json (bpf_cmfb at
-17.5, 9, 17 and 7.5 units) was built in a copy of the project and checked by
-`signoff run signoff/bpf_pair.toml --only drc,lvs`: LVS matches and DRC gives 0 markers.
-The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were checked the same way,
-four at a time in the present pair with its four loop cells set to them in the pair
-netlist and the LVS schematic: LVS matches at every count and DRC gives 0 markers.
-The counts from 7 to 12.5 units were checked before the drain stripes of section 2 were
-lengthened, the others after it; the present design and the drawn design cover 7.5, 9,
-11.5, 15, 17 and 17.5 units with it.
+The run took 3 minutes 54 s on two jobs (drc 142 s, lvs 74 s, pex 74 s, the fault 89 s,
+partly in parallel). The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were
+checked by `signoff run signoff/bpf_pair.toml --only drc,lvs`, four at a time in an
+earlier pair with its four loop cells set to them in the pair netlist and the LVS
+schematic: LVS matched at every count and DRC gave 0 markers. The counts from 7 to 12.5
+units were checked before the drain stripes of section 2 were lengthened, the others
+after it. The present design's 20.5 units lie outside that range and pass in the run above.
 
 The LVS schematic, `build/layout/bpf_pair.lvs.spice`, is the pair as drawn
 (`spice/gen_core.py --drawn`, without the estimated wire loads) with the leaves'
 subcircuits, their cparasitic loads left out too. The netlist that the benches simulate,
-`build/layout/bpf_pair.pex.spice` (`make pex`), is Magic's extraction with its 6,320
-transistor fingers and 2,472 MIM units merged into 900 and 633 instances with m copies
+`build/layout/bpf_pair.pex.spice` (`make pex`), is Magic's extraction with its 5,676
+transistor fingers and 2,120 MIM units merged into 805 and 543 instances with m copies
 (`scripts/pex_merge.py`).
 
 ## 5. Extracted figures
 
 Bench `pair` (`benches/pair.sp`) holds V1 at vcm with 1 V differential AC and reads V2,
-with bpf_bias and the corner's trim code (6, 2, 11). The figures below are from the
-run of section 4, on the extracted pair.
+with bpf_bias and the corner's trim code (6, 3 and 8, spice/bpf_codes.spice). The figures
+below are from `signoff sim signoff/bpf_pair.toml pair --corner C --samples 0` on the
+extracted pair of this revision.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Lower transmission zero (MHz) | 126 | 127 | 123 |
-| Zero depth (dB) | -44.4 | -42.0 | -48.1 |
-| \|V2/V1\| at 265 MHz (dB) | -1.72 | -1.65 | -2.48 |
+| Lower transmission zero (MHz) | 141 | 140 | 148 |
+| Zero depth (dB) | -44.5 | -41.8 | -49.4 |
+| \|V2/V1\| at 265 MHz (dB) | 10.1 | 7.7 | 6.3 |
 
-Wiring capacitance on each node side is listed below (fF, from `make pex`). Loop lines
-are the cm_ nets, inner nets the bank units' bottom plates and the cells' own inner
-nodes.
+Wiring capacitance on each node side is listed below (fF, `scripts/pair_loads.py` on the
+extraction of `make pex`). Quiet nets include the loop lines; the bank column is the
+wiring onto the bank units' bit plates.
 
-| Side | Total | To quiet nets | To its other side | To other nodes | To loop lines | To inner nets |
-|---|---|---|---|---|---|---|
-| v1p | 648 | 268 | 12 | 21 | 24 | 323 |
-| v1n | 646 | 255 | 12 | 32 | 24 | 323 |
-| v2p | 548 | 339 | 13 | 24 | 60 | 113 |
-| v2n | 556 | 330 | 13 | 41 | 55 | 118 |
-| u1p | 1021 | 431 | 8 | 9 | 44 | 530 |
-| u1n | 1022 | 430 | 8 | 11 | 45 | 528 |
-| u2p | 1045 | 449 | 15 | 9 | 32 | 540 |
-| u2n | 1038 | 438 | 15 | 14 | 34 | 538 |
+| Side | Total | To quiet nets | Cell inner nets | To its other side | To other nodes | Bank units | Onto bit plates |
+|---|---|---|---|---|---|---|---|
+| v1p | 1137 | 420 | 16 | 13 | 35 | 19 + 14 C12 | 652 |
+| v1n | 1141 | 414 | 17 | 13 | 45 | 19 + 14 C12 | 652 |
+| u1p | 466 | 220 | 11 | 9 | 7 | 11 | 219 |
+| u1n | 465 | 217 | 12 | 9 | 9 | 11 | 219 |
+| v2p | 767 | 432 | 20 | 12 | 37 | 7 | 140 |
+| v2n | 776 | 427 | 20 | 12 | 52 | 7 | 140 |
+| u2p | 624 | 291 | 11 | 15 | 9 | 15 | 299 |
+| u2n | 616 | 279 | 12 | 15 | 13 | 15 | 299 |
 
-The bank units' bit plates now take about 20 fF a unit from the top plate, against 56 fF
-with the grid at 0.3 um. The wiring to quiet nets fell by 26 to 52 fF on the u and v1
-sides and rose by about 50 fF on the v2 sides. Each unit's own top plate takes 3.6 fF
-less to quiet nets than before (leaf), so the rest of the change lies in the wiring
-outside the units, which the larger units lengthen. The present design was placed on the
-loads of earlier units, so the zero stays outside its window (123 to 127 MHz); the
-synthesis must place the design again on these loads (`make pair-loads`). Until then
-signoff/bpf265.toml keeps the schematic pair and the item stands in signoff/pending.
+The wiring onto the bit plates (about 20 fF a unit, 33 to 37% of each bit's MIM) switches
+with the bits. The rest follows the unit counts: a design's loads are composed from the
+leaves extracted alone and a remainder of 28 to 60 fF a side (doc/synthesis.md section
+11.1), and this design's own extraction moved them by 4.7% at most against the loads it
+was placed on. The filter's configuration, signoff/bpf265.toml, runs with this extraction.

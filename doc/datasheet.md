@@ -12,14 +12,14 @@ electric-dominant and places a transmission zero below the band, and the 2-3 pai
 places one above it. All signal paths are fully differential.
 
 The input is AC-coupled onto an input transconductor that drives V1, and V3 drives an AC-coupled
-source-follower buffer. Every transconductor is a whole number of one unit cell, so the filter is built from
-54 identical units. A constant-gm bias servos a replica of the unit so that its transconductance tracks 1/R
+source-follower buffer. Every transconductor is a whole number of one unit cell, with at most one half
+cell, so the filter is built from 70 units in all. A constant-gm bias servos a replica of the unit so that its transconductance tracks 1/R
 of the kit's rppd, and a 4-bit capacitor trim takes out the R x C spread of the process. A wake-up
 sequencer brings the bias, the cells and the clamps up in order and raises READY.
 
 ![Frequency response](plots/response_tt.png)
 
-The response above is the schematic at the typical corner, trim code 6, from bench ac.
+The response above is bench ac at the typical corner, trim code 6, with resonators 1 and 2 as drawn and extracted (signoff run of this revision).
 
 ## 2. Pins
 
@@ -53,53 +53,61 @@ enables can start in any order.
 
 Trim code 0 gives the smallest capacitance and the highest centre frequency, code 15 the lowest. Every
 capacitor that sets a time constant is trimmed by the same code, the floating couplings C12 and C23
-included, so the response moves in frequency without changing shape. The codes below are the ones the
-benches fix for each corner.
+included, so near each corner's code the response moves in frequency with little change of shape, by
+about 3.5% a code at tt. Far from it the nodes' trims part, and the band peaks by up to 5.7 dB at code 15
+at tt and 15.8 dB at ss_cold (`make sweep-trim`, doc/results/trim_sweep_*.txt). The codes below are the ones the
+synthesis places the design at for each corner (spice/bpf_codes.spice), as a trim would set them.
 
 | Corner | Process, supply, temperature | Trim code |
 |---|---|---|
 | tt | tt, 1.2 V, 27 C | 6 |
-| ss_cold | ss, 1.08 V, -20 C, passives wcs | 2 |
-| ff_hot | ff, 1.32 V, 85 C, passives bcs | 10 |
+| ss_cold | ss, 1.08 V, -20 C, passives wcs | 3 |
+| ff_hot | ff, 1.32 V, 85 C, passives bcs | 8 |
 
 ## 5. Electrical characteristics
 
-The figures below are from the `signoff run` of this revision on the schematic, at each corner's trim
-code, with the 100 ohm differential source and 0.3 pF on each output. The corners are listed in section 4.
+The figures below are from the `signoff run` of this revision, at each corner's trim code, with the 100 ohm
+differential source and 0.3 pF on each output. Benches ac, wake, noise and im3 run resonators 1 and 2 as
+drawn and extracted, every other cell from its schematic, and bench trim each node on a fixture of
+schematic cells with the drawn wiring lumped per side. The corners are listed in section 4.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz | differential output over source EMF | 0.12 | 1.69 | -1.61 | dB | ac |
-| Centre frequency error | after trim | -1.38 | -0.33 | -0.91 | % | ac |
-| Centre frequency error | code 7 | -4.8 | -17.6 | 9.0 | % | ac |
-| Fractional bandwidth | -3 dB edges against peak gain | 47.4 | 50.0 | 44.6 | % | ac |
-| Rejection | 50 MHz, against 265 MHz | 39.6 | 40.8 | 38.6 | dB | ac |
-| Rejection | 570 MHz, against 265 MHz | 44.4 | 43.1 | 44.9 | dB | ac |
-| Settled tone gain | 265 MHz, 4 mV peak differential | 0.14 | 1.72 | -1.59 | dB | wake |
-| Wake-up time | pd release to ready and tone within 1 dB | 184 | 184 | 184 | ns | wake |
-| Supply power | active, all supplies | 8.86 | | | mW | wake |
-| Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.71 | uA | wake |
-| Input-referred noise | 265 MHz, .noise | 21.5 | | | nV/rtHz | noise |
-| In-band IM3 | two tones of 100 mV peak differential | -10.5 | | | dBc | im3 |
-| Trim span, narrowest node | (C15 - C0)/(C15 + C0) | 19.9 | 20.7 | 18.8 | % | trim |
-| Trim step, largest of any node | of the mid-range capacitance | 3.68 | 3.63 | 3.70 | % | trim |
+| Gain at 265 MHz | differential output over source EMF | 0.59 | 1.89 | -0.83 | dB | ac |
+| Centre frequency error | after trim | -0.18 | 0.32 | 3.05 | % | ac |
+| Centre frequency error | code 7 | -3.7 | -14.6 | 7.1 | % | ac |
+| Fractional bandwidth | -3 dB edges against peak gain | 46.2 | 46.2 | 44.7 | % | ac |
+| Rejection | 50 MHz, against 265 MHz | 44.5 | 45.7 | 43.7 | dB | ac |
+| Rejection | 570 MHz, against 265 MHz | 41.9 | 44.5 | 36.4 | dB | ac |
+| Settled tone gain | 265 MHz, 4 mV peak differential | 0.62 | 1.91 | -0.81 | dB | wake |
+| Wake-up time | pd release to ready and tone within 1 dB | 189 | 189 | 184 | ns | wake |
+| Supply power | active, all supplies | 9.48 | | | mW | wake |
+| Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.87 | uA | wake |
+| Input-referred noise | 265 MHz, .noise | 14.3 | | | nV/rtHz | noise |
+| In-band IM3 | two tones of 100 mV peak differential | -10.6 | | | dBc | im3 |
+| Trim span, narrowest node | (C15 - C0)/(C15 + C0) | 18.4 | 18.9 | 17.6 | % | trim |
+| Trim step, largest of any node | of the mid-range capacitance | 3.51 | 3.61 | 3.58 | % | trim |
 
-The figures are those of the half-unit design with the array replica of bpf_bias (B14 in failures.md). The limits of the specification are
-met at tt for every row above but the trim rows and the stretch IM3 row. At ss_cold the gain and the settled
-tone gain, and at ff_hot the gain, the settled tone gain and the bandwidth are outside their limits, because
+The figures are those of the design placed on the drawn pair's extracted wiring (synthesis.md section 11.3),
+with the array replica of bpf_bias (B14 in failures.md). The limits of the specification are met at tt for
+every row above but the trim rows and the stretch IM3 row. At ss_cold the gain and the settled tone gain,
+and at ff_hot the bandwidth are outside their limits, because
 the response is sensitive to the lag of the unit transconductor and to its output conductance, both of which
 move over corners. The linearity is poor: a 20 mV tone already compresses the gain by 0.6 dB at tt, so the
 wake bench drives a 4 mV tone.
 
 ## 6. Verification
 
-Every figure in this datasheet is from the schematic in ngspice, with the kit's junction areas and
-estimated wire loads. The pair bpf_pair is drawn and passes DRC and LVS (bpf_pair.md), but its extraction is not yet in these runs (signoff/pending, drawn-pair-in-filter). The whole macro runs with the sequencer as
+Every figure in this datasheet is from ngspice, with the kit's junction areas. Resonators 1 and 2
+(bpf_pair) are drawn, pass DRC and LVS (bpf_pair.md) and run as extracted in benches ac, wake, noise and
+im3; resonator 3, the input and output cells and the bias run from their schematics with estimated wire
+loads. Benches trim and cmfb run each node on a fixture of schematic cells, on which the pair's wiring is
+lumped per side at the tt code. The whole macro runs with the sequencer as
 compiled SystemVerilog in d_cosim (bench wake) at tt, ss_cold and ff_hot. The filter core alone is judged
 in bench ac, with 40 fixed-seed mismatch samples at ss_cold. Each leaf cell has its own bench (gm, gmtrack,
 cmfb, bias, buf, clamp, trim), described in its note in this folder.
 
 The following was not run: the real-number model and its agreement with the transistors, the sequencer's
-self-checking bench, reset test and OpenROAD flow, the crossings of the corners for most blocks, a wake-up
+self-checking bench, reset test and OpenROAD flow, a wake-up
 run with vddd 50 mV away from vdda, and a power-up with pd low. The open items and their reasons are in
 `signoff/pending`, and the design failures met so far in `failures.md`.

@@ -91,6 +91,9 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | F14 | A design placed on the loads with the plate coupling (synth/design_drawn.json, 75 units) centres at -4.1%, -0.4% and -3.7% at the benches' codes with 0.1 to 0.5 dB of peaking, but its bandwidth is 44.5% at tt and 40.6% at ff_hot, its gain -1.92 dB at ff_hot, and its own extraction moves the loads by 65% (bench ac, extracted pair, three corners) | The coupling bends each drawn unit's trim curve (48.9 fF at code 6 against 35.4 fF without it at tt, largest step 3.3 times the mean), and the pair's wiring grows with its bank and cell counts, so placement and extraction have not met. On the design's own extraction the model reads the centre 1.3 to 3.5 points lower than the drawn pair | Open: pair_loads.py reads the plate coupling and the synthesis solves each unit's plate network (section 11 of doc/synthesis.md); the loop of placement and extraction must go on, and the steps need bank units drawn with a grounded line between bit plates |
 | F15 | The fixed side loads of one extraction miss those of another design by -28.5% to +41.5%, so a design placed on one extraction moved its own loads by 65% (F14) | Most of a node's wiring lies inside the leaf cells (a transconductor output 8.0 fF, a bpf_cmfb 21 to 36 fF, a clamp 8.8 fF a side) and moves with the unit counts, while the synthesis took one fixed load a node | Each leaf is extracted alone and the synthesis composes every design's loads from its own instances plus the extraction's remainder (section 11.1 of doc/synthesis.md). The composed loads came within 1.7% of an extraction that they had not seen (2.9% on the part off the bank bits), and the 61-unit design placed on them moved its own loads by 3.3% at most |
 | F16 | The 61-unit design placed on the composed loads centres at +5.2% at ss_cold and gives -1.57 dB at ff_hot with its drawn pair, and that pair fails LVS (bench ac with the extraction in place of the schematic pair, no LVS, three corners) | The search put the ss_cold centre at +4.2%, at the edge of its limit, and the drawn pair centres 0.6 to 2.4 points above the model on the same extraction. The bpf_cmfb of v2 serves 10.5 units and draws XM14 and XM15 at 3.19 um against 3.15 um | Open: the model's gap to the drawn pair (F14) and the half-unit bpf_cmfb drawn off by more than 1% |
+| F17 | On the bank units redrawn for L6 the best design of a whole search gave 44.4% bandwidth at tt, and the 61-unit design 36.9% at ff_hot (model on the extracted loads, benches' codes 6, 2 and 10) | Half of each drawn bit was wiring onto its bottom plate (L13), which does not follow the MIM corner (9.3% high at ss_cold, 9.3% low at ff_hot), so the trim codes that centre each corner moved closer together and the codes fixed by the benches left ss_cold 5% high and ff_hot 17% low | The units were drawn again with a third of that wiring (L13), and each corner's code now comes with the design (spice/bpf_codes.spice, below) |
+| F18 | A search free to choose each corner's code centred the design at codes 2, 0 and 4, leaving no code below ss_cold (model) | The search takes the code with the lowest score at each corner, and lower codes carry less untrimmed capacitance | The design is placed at codes fixed near the middle with the corner spread the free search found (6, 4, 8), then judged at codes 6, 3 and 8, where its model centres lie within 2% (synth/design.json). gen_core writes them into spice/bpf_codes.spice, which every filter bench and bench pair include, so that the benches and the design never disagree on a code again (bench pair had ff_hot at 11 against 10 in the others) |
+| F19 | The design placed on the composed loads (70 units, codes 6, 3 and 8) gives +1.89 dB at ss_cold with the drawn pair, against +0.73 dB predicted, and 44.7% bandwidth at ff_hot, against 47.0% (bench ac, extracted pair; tt +0.59 dB, 46.2%, centre -0.18%) | Not traced; the model's loads held to 4.7% on the design's own extraction (make pair-loads round), so the gap lies in the cells' corner figures, as with the schematic pair (A2 to A4) | Open: gain_265 at ss_cold and bandwidth at ff_hot stay in signoff/pending |
 
 ## 6. Benches and tools
 

@@ -36,22 +36,23 @@ The parameters are those of the real-number model. Their sources are given below
 
 The mapping from bench figures to parameters is one table at the top of the script, so that the names change in one place when the unit's bench prints per-side figures. Code 15 of a bank holds all its MIM, so it sets the corner's cap_cmim area capacitance once the kit's sidewall term (0.04 fF per um) is taken off, and the drawn plate sizes of bpf_cap and bpf_capf split it into the fixed plate and the bits. The slope over the sixteen codes then gives the residual share of an open bit.
 
-The figures of the table are given below (unit_figures.toml, schematic runs of `make unit-table`).
+The figures of the table are given below (unit_figures.toml, schematic runs of `make unit-table` with the array replica bias; the half cell's own runs give its G and output conductance, which is lower than half the unit's).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| G of one unit (uS) | 497.8 | 461.0 | 538.5 |
-| Output conductance per side (uS) | 4.81 | 2.40 | 9.55 |
-| Lag at 265 MHz (degrees) | -2.82 | -3.26 | -2.49 |
+| G of one unit (uS) | 499.9 | 459.7 | 535.6 |
+| Output conductance per side (uS) | 4.85 | 2.39 | 9.45 |
+| Lag at 265 MHz (degrees) | -2.81 | -3.27 | -2.50 |
 | Input / output capacitance per side (fF) | 12.31 / 39.53 | 12.41 / 39.18 | 12.32 / 40.33 |
+| G and output conductance per side of a half cell (uS) | 245.2, 1.58 | 247.7, 1.36 | 246.7, 2.82 |
 | bpf_cap fixed plate / LSB (fF) | 68.61 / 3.710 | 75.34 / 4.056 | 61.87 / 3.364 |
-| bpf_cap residual share | 0.094 | 0.081 | 0.101 |
-| bpf_cap LSB switch resistance (ohm) | 1743 | 2240 | 1468 |
+| bpf_cap residual share | 0.094 | 0.089 | 0.101 |
+| bpf_cap LSB switch resistance (ohm) | 1743 | 2261 | 1468 |
 | bpf_capf fixed plate / LSB (fF) | 73.56 / 3.341 | 80.79 / 3.651 | 66.33 / 3.030 |
 | bpf_capf LSB switch resistance (ohm) | 1887 | 3172 | 1343 |
 | bpf_capf b-side load, code 0 and per code (fF) | 30.10 + 5.06 | 30.19 + 4.91 | 30.07 + 5.15 |
 | Buffer gain | 0.792 | 0.798 | 0.787 |
-| Buffer input per side (fF, uS) | 35.88, 79.2 | 34.81, 68.3 | 37.25, 90.1 |
+| Buffer input per side (fF, uS) | 35.88, 79.2 | 34.81, 68.3 | 37.24, 90.0 |
 | Clamp load per side (fF) | 2.33 | 2.38 | 2.28 |
 
 The wire loads of V3 and U3 (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`. V1, U1, V2 and U2 are drawn in bpf_pair and take their wire loads from its extraction (section 11).
@@ -272,7 +273,7 @@ The coupling bends the drawn unit's trim curve. At tt a bpf_cap unit with the wi
 
 The schematic pair (`spice/bpf_pair.spice`) and the node fixtures of bench trim and cmfb (`spice/bpf_nodes.spice`) take the same loads as cap_cpara: each side's fixed load to vssa with the bank wiring lumped at the design's tt code, and the capacitors between sides as they were extracted. The fixtures put the wiring to the other nodes to ground. Bench trim therefore does not see the drawn bank's uneven steps, which only the extracted pair shows. The lumped bank wiring follows the plate network of the grounded banks at that code, but the C12 unit's wiring from its switch side (float_switch_f) stays on v2 to ground and its plate network is not carried, so there the schematic pair does not follow the model.
 
-The schematic pair and the node fixtures take the side figures as extracted, for the counts of the design that was drawn, not composed for the design that they hold.
+The schematic pair and the node fixtures take the side figures composed for the design that they hold (section 11.1).
 
 ### 11.1 Loads composed for the design's counts
 
@@ -310,9 +311,9 @@ The fixed part of the first extraction, taken as it was, would have missed by -2
 
 ### 11.2 Placement and extraction
 
-The design follows its layout, so the loads are iterated until they hold. Each round extracts the drawn pair and its leaves, reads the loads and compares every side's total, its fixed part and its wiring per bank unit with the loads that the design took, composed for the design's counts (`pair_loads.py --leaves build/leaves --design DESIGN --previous LOADS`, which exits with 3 where one moved by 5% or more). Where one moved, the design is placed again on the new loads (`synth/bpf_synth.py --half --bench-codes 6,2,10`, with `--refine` to move the counts of the design in place by the coordinate search, without it the search of section 3 runs whole), the netlists and the layout are rebuilt and the next round starts. `--bench-codes` places the design for the trim codes that the benches fix at each corner. Note that `make pair-loads` still compares against the loads as extracted and replaces `synth/design.json`, so the rounds below were run step by step in a scratch copy, with the design in `synth/design.json` there.
+The design follows its layout, so the loads are iterated until they hold. Each round extracts the drawn pair and its leaves, reads the loads and compares every side's total, its fixed part and its wiring per bank unit with the loads that the design took, composed for the design's counts (`pair_loads.py --leaves build/leaves --design DESIGN --previous LOADS`, which exits with 3 where one moved by 5% or more). Where one moved, the design is placed again on the new loads (`synth/bpf_synth.py --half --bench-codes 6,2,10`, with `--refine` to move the counts of the design in place by the coordinate search, without it the search of section 3 runs whole), the netlists and the layout are rebuilt and the next round starts. `--bench-codes` places the design for fixed trim codes at each corner. The rounds below were run step by step in a scratch copy, with the design in `synth/design.json` there; `make pair-loads` now runs the same rounds on the project's own design (section 11.3).
 
-The design placed on the extracted loads is kept as `synth/design_drawn.json` and is not the one placed in `synth/design.json`, for the reason given at the end of this section. It was reached in the placements below. Each row gives the largest total wiring capacitance per side of the pair as extracted after the placement (fF). The first four rows took loads without the plate coupling, and the last row took loads composed for each design's counts.
+The design placed on these loads was kept as `synth/design_drawn.json` until the present design (section 11.3) replaced both it and its loads. It was reached in the placements below. Each row gives the largest total wiring capacitance per side of the pair as extracted after the placement (fF). The first four rows took loads without the plate coupling, and the last row took loads composed for each design's counts.
 
 | Placement | Loads taken | Codes | V1 | U1 | V2 | U2 | Move of the loads |
 |---|---|---|---|---|---|---|---|
@@ -359,4 +360,21 @@ Its pair fails LVS. The bpf_cmfb of v2 serves 10.5 units, and its XM14 and XM15 
 
 With loads that follow the counts, the model on the loads the design took and on its own extraction agree within 0.45 point of centre, 0.4 point of bandwidth and 0.12 dB of gain. Against the design of F14 the drawn pair now meets the bandwidth at every corner (52.2%, 52.8% and 48.1% against 44.5%, 49.0% and 40.6%) and the centre at tt and ff_hot. The centre at ss_cold misses at +5.2% (the model placed it at +4.2%, within its limit but at its edge), and the gain at ff_hot at -1.57 dB, 0.07 dB outside. The drawn pair still centres 0.6 to 2.4 points above the model on the same extraction, as in F14, and that part of the plate network stays open.
 
-The design of `synth/design.json` was placed on the estimated loads (section 8) and meets the centre at all three corners on the schematic, which the design on the extracted loads does not yet (centre at ss_cold, gain at ff_hot), and its pair does not pass LVS. The drawn pair therefore stays out of the filter's runs until those rows are met, and `make pair-loads`, which replaces `synth/design.json`, is run only with that aim. The loads file `synth/pair_loads.toml` belongs to `synth/design_drawn.json`; the synthesis reads it by default, so a search on the estimate must be asked for with `--estimated-wires`.
+Its pair did not pass LVS and its ss_cold centre and ff_hot gain missed, so it was not placed in the filter. The bank units it was drawn with were then redrawn (section 11.3).
+
+### 11.3 The placed design
+
+The bank units were redrawn so that their bit plates no longer couple (doc/failures.md L6, L13): each plate sits in a Metal5 grid on the top plate 0.7 um away, and the coupling between any two plates of a unit is 0.95 fF or less. The wiring from the top plate onto each bit is then 1.36, 2.47, 5.44 and 10.72 fF a bpf_cap unit, 33 to 37% of each MIM and within -7% to +2% of its binary share. That wiring does not follow the MIM corner, and with the first redrawn units it was as large as the MIM, so the codes that centre each corner moved closer together (F17). The design is therefore placed for codes that come with it: gen_core writes them into `spice/bpf_codes.spice`, which every filter bench and bench pair include.
+
+`synth/design.json` was placed on the loads of the redrawn pair composed for its counts (`synth/bpf_synth.py --half --bench-codes 6,4,8`, a whole search, about 10 minutes on 4 workers) and is judged at codes 6, 3 and 8, where its model centres lie within 2% (F18). Its own extraction moved the composed loads by 4.7% at most (u1n, the fixed part), under the 5% that `make pair-loads` takes as held. The table below gives the model at those codes on the loads the design took, with the gain calibration, beside bench ac with the drawn pair's extraction in the filter (signoff run of this revision).
+
+| Figure | tt model | tt drawn | ss_cold model | ss_cold drawn | ff_hot model | ff_hot drawn |
+|---|---|---|---|---|---|---|
+| Gain at 265 MHz (dB) | +0.00 | +0.59 | +0.73 | +1.89 | -1.17 | -0.83 |
+| Centre error (%) | -1.94 | -0.18 | -0.77 | +0.32 | +0.17 | +3.05 |
+| Fractional bandwidth (%) | 48.8 | 46.2 | 49.9 | 46.2 | 47.0 | 44.7 |
+| Rejection at 50 MHz (dB) | 43.4 | 44.5 | 43.6 | 45.7 | 42.9 | 43.7 |
+| Rejection at 570 MHz (dB) | 41.0 | 41.9 | 42.4 | 44.5 | 36.2 | 36.4 |
+
+The design has 70 units of transconductance, with banks of 19, 7, 16, 11, 15 and 20 units a side on v1, v2, v3, u1, u2 and u3 and 14 bpf_capf units from v1 to v2. The drawn pair reads 0.3 to 1.2 dB higher and 2.3 to 3.7 points narrower than the model, and the gain at ss_cold and the bandwidth at ff_hot miss (F19).
+
