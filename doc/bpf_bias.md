@@ -166,7 +166,7 @@ copies of side A (0.9 mV of threshold sigma), the five tail copies (0.48 mV) and
 sigma at xb - xa, against 217 mV across the loads at ss_cold), set against a drop of 89 mV. The unit's own
 1.5% leaves the bias about 1.4%. The vcm generator is unchanged and leaves vcm 26 mV low at ss and 1.32 V.
 
-The crossings were run with the array (`make crossings`, doc/results/crossings.txt, schematic). Start-up is
+The crossings were run with the array (`make crossings`, doc/results/crossings.txt, schematic cells; the bias holds no pair). Start-up is
 49.6 ns and 69.1 ns and the servo margin 57.5 and 48.7 degrees at ff_hot_low and ff_hot_wcs. At ss_cold_bcs
 the servo holds its error to 1.03 mV, but its loop gain at 1 kHz falls to 16.2 dB, under the 20 dB that the
 bench asks before it prints a margin, so the stability row is not met there (doc/failures.md B15). A later run
