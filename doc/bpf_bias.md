@@ -169,8 +169,7 @@ sigma at xb - xa, against 217 mV across the loads at ss_cold), set against a dro
 The crossings were run with the array (`make crossings`, doc/results/crossings.txt, schematic cells; the bias holds no pair). Start-up is
 49.6 ns and 69.1 ns and the servo margin 57.5 and 48.7 degrees at ff_hot_low and ff_hot_wcs. At ss_cold_bcs
 the servo holds its error to 1.03 mV, but its loop gain at 1 kHz falls to 16.2 dB, under the 20 dB that the
-bench asks before it prints a margin, so the stability row is not met there (doc/failures.md B15). A later run
-of the same crossing with the present bench gives a start-up of 42.6 ns.
+bench asks before it prints a margin, so the stability row is not met there (doc/failures.md B15). Start-up there is 42.6 ns.
 
 ## 7. Replica arrays under mismatch
 
