@@ -30,8 +30,8 @@ since the macro as a whole is not drawn. A row marked "missed" is listed with it
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.59 | 1.89 | -0.83 | ac | missed at ss_cold |
-| Centre error after trim (%) | -4 to 4 | -0.18 | 0.32 | 3.05 | ac | met |
+| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.01 | 1.30 | -1.41 | ac | met |
+| Centre error after trim (%) | -4 to 4 | -0.19 | 0.32 | 3.05 | ac | met |
 | Fractional bandwidth (%) | 45 to 60 | 46.2 | 46.2 | 44.7 | ac | missed at ff_hot |
 | Rejection at 50 MHz (dB) | 25 or more | 44.5 | 45.7 | 43.7 | ac | met |
 | Rejection at 570 MHz (dB) | 25 or more | 41.9 | 44.5 | 36.4 | ac | met |
@@ -39,9 +39,9 @@ since the macro as a whole is not drawn. A row marked "missed" is listed with it
 | Mismatch yield, 40 samples | 0.975 or more | | 0.725 | | ac | missed |
 | Trim span of the narrowest node (%) | 25 or more | 18.4 | 18.9 | 17.6 | trim | missed |
 | Largest trim step of any node (%) | 3.5 or less | 3.51 | 3.61 | 3.58 | trim | missed |
-| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.62 | 1.91 | -0.81 | wake | met at tt (function_tt) and ff_hot, missed at ss_cold |
+| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.04 | 1.32 | -1.38 | wake | met (function_tt and function) |
 | Wake-up, PD release to READY and tone settled (ns) | 300 or less | 189 | 189 | 184 | wake | met |
-| Active power (mW) | 10 or less | 9.48 | | | wake | met |
+| Active power (mW) | 10 or less | 9.49 | | | wake | met |
 | Powered-down current (uA) | 10 or less | | | 3.87 | wake | met |
 | CMFB phase margin, worst of six nodes (deg) | 45 or more | 48.8 | 47.0 | 45.9 | cmfb | met |
 | Bias start-up (ns) | 150 or less | 43.9 | 63.1 | 40.3 | bias | met |

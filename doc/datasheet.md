@@ -73,15 +73,15 @@ schematic cells with the drawn wiring lumped per side. The corners are listed in
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz | differential output over source EMF | 0.59 | 1.89 | -0.83 | dB | ac |
-| Centre frequency error | after trim | -0.18 | 0.32 | 3.05 | % | ac |
+| Gain at 265 MHz | differential output over source EMF | 0.01 | 1.30 | -1.41 | dB | ac |
+| Centre frequency error | after trim | -0.19 | 0.32 | 3.05 | % | ac |
 | Centre frequency error | code 7 | -3.7 | -14.6 | 7.1 | % | ac |
 | Fractional bandwidth | -3 dB edges against peak gain | 46.2 | 46.2 | 44.7 | % | ac |
 | Rejection | 50 MHz, against 265 MHz | 44.5 | 45.7 | 43.7 | dB | ac |
 | Rejection | 570 MHz, against 265 MHz | 41.9 | 44.5 | 36.4 | dB | ac |
-| Settled tone gain | 265 MHz, 4 mV peak differential | 0.62 | 1.91 | -0.81 | dB | wake |
+| Settled tone gain | 265 MHz, 4 mV peak differential | 0.04 | 1.32 | -1.38 | dB | wake |
 | Wake-up time | pd release to ready and tone within 1 dB | 189 | 189 | 184 | ns | wake |
-| Supply power | active, all supplies | 9.48 | | | mW | wake |
+| Supply power | active, all supplies | 9.49 | | | mW | wake |
 | Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.87 | uA | wake |
 | Input-referred noise | 265 MHz, .noise | 14.3 | | | nV/rtHz | noise |
 | In-band IM3 | two tones of 100 mV peak differential | -10.6 | | | dBc | im3 |
@@ -90,8 +90,9 @@ schematic cells with the drawn wiring lumped per side. The corners are listed in
 
 The figures are those of the design placed on the drawn pair's extracted wiring (synthesis.md section 11.3),
 with the array replica of bpf_bias (B14 in failures.md). The limits of the specification are met at tt for
-every row above but the trim rows and the stretch IM3 row. At ss_cold the gain and the settled tone gain,
-and at ff_hot the bandwidth are outside their limits, because
+every row above but the trim rows and the stretch IM3 row, and at every corner for the gain and the
+settled tone gain, with ff_hot 0.09 dB and 0.12 dB inside the lower limit. At ff_hot the bandwidth is
+outside its limit, because
 the response is sensitive to the lag of the unit transconductor and to its output conductance, both of which
 move over corners. The linearity is poor: a 20 mV tone already compresses the gain by 0.6 dB at tt, so the
 wake bench drives a 4 mV tone.
