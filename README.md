@@ -36,7 +36,7 @@ since the macro as a whole is not drawn. A row marked "missed" is listed with it
 | Rejection at 50 MHz (dB) | 25 or more | 44.5 | 45.7 | 43.7 | ac | met |
 | Rejection at 570 MHz (dB) | 25 or more | 41.9 | 44.5 | 36.4 | ac | met |
 | Centre error at code 7 (%) | printed | -3.7 | -14.6 | 7.1 | ac | printed |
-| Mismatch yield, 40 samples | 0.975 or more | | 0.725 | | ac | missed |
+| Mismatch yield, 40 samples | 0.975 or more | | 1.000 | | ac | met |
 | Trim span of the narrowest node (%) | 25 or more | 18.4 | 18.9 | 17.6 | trim | missed |
 | Largest trim step of any node (%) | 3.5 or less | 3.51 | 3.61 | 3.58 | trim | missed |
 | Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.04 | 1.32 | -1.38 | wake | met (function_tt and function) |

@@ -95,7 +95,7 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | F17 | On the bank units redrawn for L6 the best design of a whole search gave 44.4% bandwidth at tt, and the 61-unit design 36.9% at ff_hot (model on the extracted loads, benches' codes 6, 2 and 10) | Half of each drawn bit was wiring onto its bottom plate (L13), which does not follow the MIM corner (9.3% high at ss_cold, 9.3% low at ff_hot), so the trim codes that centre each corner moved closer together and the codes fixed by the benches left ss_cold 5% high and ff_hot 17% low | The units were drawn again with a third of that wiring (L13), and each corner's code now comes with the design (spice/bpf_codes.spice, below) |
 | F18 | A search free to choose each corner's code centred the design at codes 2, 0 and 4, leaving no code below ss_cold (model) | The search takes the code with the lowest score at each corner, and lower codes carry less untrimmed capacitance | The design is placed at codes fixed near the middle with the corner spread the free search found (6, 4, 8), then judged at codes 6, 3 and 8, where its model centres lie within 2% (synth/design.json). gen_core writes them into spice/bpf_codes.spice, which every filter bench and bench pair include, so that the benches and the design never disagree on a code again (bench pair had ff_hot at 11 against 10 in the others) |
 | F19 | The design placed on the composed loads (70 units, codes 6, 3 and 8) gives +1.89 dB at ss_cold with the drawn pair, against +0.73 dB predicted, and 44.7% bandwidth at ff_hot, against 47.0% (bench ac, extracted pair; tt +0.59 dB, 46.2%, centre -0.18%) | Not traced; the model's loads held to 4.7% on the design's own extraction (make pair-loads round), so the gap lies in the cells' corner figures, as with the schematic pair (A2 to A4) | The gain: F20. The bandwidth at ff_hot stays in signoff/pending |
-| F20 | The 265 MHz gain of the drawn-pair design stood 0.59 dB above 0 at tt, so ss_cold read +1.89 dB (bench ac, extracted pair) | The gain calibration (-0.66 dB, bench less model at tt) was taken on the schematic pair's design, and with the drawn pair the bench reads only 0.07 dB under the model | Calibration taken again on this design (-0.07 dB, synth/estimates.toml) and the input cell's gain set with it: the gate shunt grows from 108 to 265 fF a side, and bench ac gives +0.01, +1.30 and -1.41 dB, bench wake +0.04, +1.32 and -1.38 dB (tt, ss_cold, ff_hot) |
+| F20 | The 265 MHz gain of the drawn-pair design stood 0.59 dB above 0 at tt, so ss_cold read +1.89 dB (bench ac, extracted pair) | The gain calibration (-0.66 dB, bench less model at tt) was taken on the schematic pair's design, and with the drawn pair the bench reads only 0.07 dB under the model | Calibration taken again on this design (-0.07 dB, synth/estimates.toml) and the input cell's gain set with it: the gate shunt grows from 108 to 265 fF a side, and bench ac gives +0.01, +1.30 and -1.41 dB, bench wake +0.04, +1.32 and -1.38 dB (tt, ss_cold, ff_hot), and all 40 mismatch samples at ss_cold pass (0.725 before) |
 
 ## 6. Benches and tools
 
