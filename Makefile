@@ -124,14 +124,17 @@ $(PAIR_PEX): $(PAIR_GDS) $(PAIR_LVS) scripts/pex_merge.py
 # replaced only in a round that places the design, so that it stays the one
 # synth/design.json names; a design kept over the new search is reported again
 # on the new loads. Each corner's trim code comes with the design
-# (spice/bpf_codes.spice), as the trim would set it.
+# (spice/bpf_codes.spice), as the trim would set it. The codes are held near
+# mid-range (PAIR_CODES), because a search free to choose them centres each
+# corner at its lowest codes and leaves no trim below ss_cold.
 
 PAIR_LOADS     := synth/pair_loads.toml
 PAIR_EXTRACTED := $(BUILD)/extracted/bpf_pair.spice
 PAIR_LEAF_DIR  := $(BUILD)/leaves
 PAIR_ROUNDS    := 4
 PAIR_WITHIN    := 5
-PAIR_SYNTH     := --half --jobs 4
+PAIR_CODES     := 6,3,8
+PAIR_SYNTH     := --half --jobs 4 --bench-codes $(PAIR_CODES)
 
 .PHONY: pair-loads
 pair-loads: build
