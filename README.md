@@ -69,10 +69,12 @@ its extraction (figures of that run on this revision).
 | Lower transmission zero of the pair (MHz), own | 140 to 180 | 141 | 140 | 148 | pair | met |
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
-The last clean CI run (`.ci/run` on a clean clone with an empty HOME) took 1,050 s (17.5 minutes) on
-8 cores with 5,389 s of user and 42 s of system time (90.5 CPU-minutes), on the revision before the
-drawn pair entered the filter's runs. The sign-off of bpf265 alone on this revision took 10 minutes on
-8 cores with 54.6 CPU-minutes, and that of bpf_pair 3 minutes 54 s with 4.6 CPU-minutes.
+The last clean CI run (`.ci/run` on a clean clone with an empty HOME, on the revision before this
+paragraph) took 1,036 s (17.3 minutes) on 8 cores with 4,535 s of user and 48 s of system time (76.4
+CPU-minutes), within the 30 minutes and 90 CPU-minutes aimed at. It runs both configurations: the
+sign-off of bpf265, whose filter benches run the drawn pair's extraction, and that of bpf_pair, which
+adds about 4 CPU-minutes. Bench ac with its 40 mismatch samples and the three whole-macro transients of
+bench wake take most of it.
 
 ## Use
 
