@@ -25,7 +25,6 @@ import network        # noqa: E402
 
 PAIR_NODES = ("v1", "u1", "v2", "u2")
 ALL_NODES = ("v1", "u1", "v2", "u2", "v3", "u3")
-CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
 TRIM = "t0 t1 t2 t3"
 TRIM_BAR = "t0b t1b t2b t3b"
 
@@ -458,10 +457,10 @@ def codes_text(design):
     """The trim code of each corner, as the synthesis placed the design at it."""
     codes = design.get("codes")
     if not isinstance(codes, dict) or any(not isinstance(codes.get(corner), int) or not 0 <= codes[corner] <= 15
-                                          for corner in CORNER_NAMES):
+                                          for corner in network.CORNERS):
         raise ValueError("design has no trim code of 0 to 15 for each of tt, ss_cold and ff_hot")
     lines = banner("bpf_codes.spice", "trim code of each corner")
-    lines += [f".param code_{corner:<8s} = {codes[corner]}" for corner in CORNER_NAMES]
+    lines += [f".param code_{corner:<8s} = {codes[corner]}" for corner in network.CORNERS]
     return "\n".join(lines) + "\n"
 
 
