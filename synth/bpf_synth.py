@@ -597,6 +597,8 @@ def set_gain(design, figs, quantum=1.0):
     design = {key: ([dict(item) for item in value] if isinstance(value, list) else value)
               for key, value in design.items()}
     design["input_shunt_f"] = 0.0
+    # The drawn input sizes follow from the shunt, so sizes read with the design go stale here.
+    design.pop("input_coupling", None)
     offset = figs["calibration"]["gain_offset_db"]
     cell = next(cell for cell in design["cells"] if cell["from"] == "in")
 

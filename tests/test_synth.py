@@ -111,6 +111,14 @@ def test_corners_trim_into_limits(figs, design):
         assert low < figure["edge_low_mhz"] and high > figure["edge_high_mhz"]
 
 
+def test_set_gain_drops_input_sizes_of_the_old_shunt(figs, design):
+    stale = dict(design, input_coupling={"shunt_w_um": 1.0, "shunt_l_um": 1.0})
+    regained = synth.set_gain(stale, figs, 0.5)
+    assert "input_coupling" not in regained
+    sizes = synth.input_coupling(regained, figs)
+    assert sizes["shunt_w_um"] ** 2 * synth.MIM_F_PER_UM2 == pytest.approx(regained["input_shunt_f"], rel=1e-9)
+
+
 def test_floating_capacitors_follow_the_code(design):
     # Without the drawn wiring, whose fixed coupling does not follow the code,
     # the C12 and C23 banks span exactly as the bank units do.
