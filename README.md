@@ -70,7 +70,7 @@ its extraction (figures of that run on this revision).
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
 The last clean CI run (`.ci/run` on a clean clone with an empty HOME, on the revision before this
-paragraph) took 1,036 s (17.3 minutes) on 8 cores with 4,535 s of user and 48 s of system time (76.4
+paragraph) took 1,083 s (18.1 minutes) on 8 cores with 4,630 s of user and 47 s of system time (77.9
 CPU-minutes), within the 30 minutes and 90 CPU-minutes aimed at. It runs both configurations: the
 sign-off of bpf265, whose filter benches run the drawn pair's extraction, and that of bpf_pair, which
 adds about 4 CPU-minutes. Bench ac with its 40 mismatch samples and the three whole-macro transients of
