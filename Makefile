@@ -81,9 +81,16 @@ PAIR_LEAVES  := bpf_gm bpf_gmh bpf_cmfb bpf_cap bpf_capf bpf_clamp
 
 PAIR_PEX     := $(LAYOUT_DIR)/bpf_pair.pex.spice
 
+# The bank units drawn for the pair also serve resonator 3 and C23 outside it:
+# signoff/bpf265.toml lists them by their layout, so every filter bench runs
+# them from their extraction, as it runs the pair.
+UNITS        := bpf_cap bpf_capf
+UNIT_LVS     := $(addprefix $(LAYOUT_DIR)/,$(addsuffix .lvs.spice,$(UNITS)))
+UNIT_PEX     := $(addprefix $(LAYOUT_DIR)/,$(addsuffix .pex.spice,$(UNITS)))
+
 .PHONY: layout pex layout-plot
-layout: $(PAIR_GDS) $(PAIR_LVS)
-pex: $(PAIR_PEX)
+layout: $(PAIR_GDS) $(PAIR_LVS) $(UNIT_LVS)
+pex: $(PAIR_PEX) $(UNIT_PEX)
 
 # The picture in doc/plots, made by KLayout's Python module
 PYTHON_EXE ?= $(PYTHON)
@@ -108,7 +115,22 @@ $(PAIR_LVS): $(PAIR_DRAWN) $(addprefix $(NETDIR)/,$(addsuffix .spice,$(PAIR_LEAV
 	@{ cat $(PAIR_DRAWN); for leaf in $(PAIR_LEAVES); do grep -viE 'cparasitic|^\.end$$' $(NETDIR)/$$leaf.spice; done; } >$@
 	@echo "lvs      $@"
 
+# A unit's LVS schematic leaves out its estimated wire loads, for which the
+# extraction stands.
+$(LAYOUT_DIR)/%.lvs.spice: $(NETDIR)/%.spice
+	@mkdir -p $(dir $@)
+	@grep -viE 'cparasitic|^\.end$$' $< >$@
+	@echo "lvs      $@"
+
 # signoff extract writes Magic's flat netlist only where the layout matches.
+# The units are drawn with the pair, in its folder of Magic cells.
+$(UNIT_PEX) &: $(PAIR_GDS) $(UNIT_LVS) scripts/pex_merge.py
+	@rm -f $(UNIT_PEX) $(addprefix $(BUILD)/extracted/,$(addsuffix .spice,$(UNITS)))
+	$(SIGNOFF) extract signoff/bpf265.toml $(UNITS) -D cap_pex= -D capf_pex=
+	@for unit in $(UNITS); do \
+	  $(PYTHON) scripts/pex_merge.py $(BUILD)/extracted/$$unit.spice --out $(LAYOUT_DIR)/$$unit.pex.spice || exit 1; \
+	done
+
 $(PAIR_PEX): $(PAIR_GDS) $(PAIR_LVS) scripts/pex_merge.py
 	@rm -f $@ $(BUILD)/extracted/bpf_pair.spice
 	$(SIGNOFF) extract signoff/bpf_pair.toml bpf_pair -D pex=

@@ -154,6 +154,15 @@ def merge(text):
             counts["mim_in"] += 1
             continue
 
+        # A resistor is kept as written: Magic ties the substrate of a cell with
+        # no substrate port to ground through one.
+        if head.startswith("r"):
+            if len(words) != 4:
+                raise NetlistError(f"line {line_no}: resistor needs two nets and a value")
+            value(words[3], line_no)
+            out.append(raw)
+            continue
+
         raise NetlistError(f"line {line_no}: device '{words[0]}' is not read")
 
     if inside:

@@ -64,6 +64,13 @@ def test_mim_units_and_capacitors_add():
     assert float(caps[0][3]) == pytest.approx(4.0e-15)
 
 
+def test_substrate_resistors_stay_as_written():
+    text = ".subckt a x y\nC0 x sub 1f\nC1 x sub 2f\nRfloat0 sub 0 1e15\nRsubstrate sub 0 1m\n.ends a\n"
+    merged, counts = pex_merge.merge(text)
+    assert "Rfloat0 sub 0 1e15" in merged and "Rsubstrate sub 0 1m" in merged
+    assert counts["cap_in"] == 2 and counts["cap_out"] == 1
+
+
 def test_other_gate_stays_apart():
     merged, _ = pex_merge.merge(CASE.read_text())
     other = [line for line in device_lines(merged) if " g2 " in line]
@@ -77,7 +84,9 @@ def test_other_gate_stays_apart():
 @pytest.mark.parametrize("text, message", [
     (".subckt a x y\nX0 x y cap_cmim l=1u w=1u\n", "no .ends"),
     ("X0 x y cap_cmim l=1u w=1u\n", "outside"),
-    (".subckt a x y\nR0 x y 1k\n.ends a\n", "not read"),
+    (".subckt a x y\nL0 x y 1n\n.ends a\n", "not read"),
+    (".subckt a x y\nR0 x y\n.ends a\n", "resistor needs two nets"),
+    (".subckt a x y\nR0 x y 1q5\n.ends a\n", "not a number"),
     (".subckt a x y\nC0 x y 1.5q\n.ends a\n", "not a number"),
     (".subckt a x y\nX0 x y x y sg13_lv_nmos w=1u l=0.13u\n.ends a\n", "lacks ad"),
     ("* nothing\n", "no .subckt"),
