@@ -155,7 +155,7 @@ PAIR_EXTRACTED := $(BUILD)/extracted/bpf_pair.spice
 PAIR_LEAF_DIR  := $(BUILD)/leaves
 PAIR_ROUNDS    := 4
 PAIR_WITHIN    := 5
-PAIR_CODES     := 6,3,8
+PAIR_CODES     := 6,3,9
 PAIR_SYNTH     := --half --jobs 4 --bench-codes $(PAIR_CODES)
 
 .PHONY: pair-loads

@@ -252,6 +252,9 @@ def build(runs):
             if names["vector"] not in vectors:
                 raise TableError(f"trim at {corner}: no vector {names['vector']} in its run log")
             source = netlist_folder / f"{names['cell']}.schematic.spice"
+            if (netlist_folder / f"{names['cell']}.spice").is_file():
+                raise TableError(f"trim at {corner}: {names['cell']} ran from its extraction; the bank figures are "
+                                 "those of the unit without its wiring, which the synthesis adds itself")
             if not source.is_file():
                 raise TableError(f"trim at {corner}: no netlist {source}")
             plates = mim_plates(source.read_text(), names["cell"])

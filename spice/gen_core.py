@@ -226,14 +226,19 @@ def wire_lines(nodes, cells, extracted=None):
 # Extracted loads of the drawn pair
 # ------------------------------------------------------------------------------
 
+BANK_LEAVES = ("bpf_cap", "bpf_capf")
+
+
 def extracted_loads(design, root=ROOT):
     """Wire loads of the pair's node sides from the extraction that the design took.
 
-    Each side gets its load to quiet nets, composed from the leaves for the
-    design's own counts, and the wiring onto the bank bits lumped at the
-    design's tt code.
-    Capacitors between two node sides stay between them. Returns None where the
-    design took the estimate.
+    Each side gets the wiring composed from the leaves for the design's own
+    counts, less the bank units' own wiring, which every unit carries itself
+    (drawn, from its extraction; schematic, as its estimated wire loads). The
+    difference between the wiring onto the bits of a unit in the pair and of
+    the drawn unit is lumped at the design's tt code. Capacitors between two
+    node sides stay between them. Returns None where the design took the
+    estimate.
     """
     source = design.get("wire_loads", {}).get("v1_u1_v2_u2")
     if source is None:
@@ -250,20 +255,29 @@ def extracted_loads(design, root=ROOT):
     if figures is None or code is None:
         raise ValueError("design has no tt unit figures or tt code for its pair loads")
     corner = dict(figures, pair=pair)
+    unit = network.drawn_unit(pair, "ground")
+    if unit is None:
+        raise ValueError(f"{source['file']} holds no drawn bank unit")
+    drawn = network.with_wiring(corner["ground"], unit["bank_bit_f"], unit["bank_bottom_f"],
+                                corner["bit_bottom_f"], unit["bank_plate_f"])
+    instances = {key: count for key, count in network.pair_instances(design).items() if key[0] in BANK_LEAVES}
+    own = network.leaf_rows(pair["leaves"], instances)
     units = {bank["node"]: int(bank["units"]) for bank in design["grounded"]}
     ground, between = {}, []
     for node in PAIR_NODES:
         wired = network.node_bank(corner, node)
-        per_unit = network.bank_capacitance(wired, code, False) - network.bank_capacitance(corner["ground"], code, False)
+        per_unit = network.bank_capacitance(wired, code, False) - network.bank_capacitance(drawn, code, False)
         for side in sides(node):
             row = sides_[side]
-            fixed = row["quiet_f"] + row["cell_inner_f"] + row["other_bank_f"] + row["float_switch_f"]
+            fixed = row["quiet_f"] + row["cell_inner_f"] + row["other_bank_f"] - own[side]["ground_f"]
             ground[side] = (fixed + units.get(node, 0) * per_unit) * 1e15
+            if ground[side] < 0:
+                raise ValueError(f"{side}: the bank units' own wiring exceeds the side's composed wiring")
     done = set()
     for side, row in sides_.items():
-        others = dict(row.get("node_f", {}))
+        others = {other: value - own[side]["node_f"][other] for other, value in row.get("node_f", {}).items()}
         mate = side[:-1] + ("n" if side.endswith("p") else "p")
-        others[mate] = row["other_side_f"]
+        others[mate] = row["other_side_f"] - own[side]["other_side_f"]
         for other, value in others.items():
             key = tuple(sorted((side, other)))
             if key in done or value * 1e15 < 0.05:

@@ -589,8 +589,9 @@ def input_gates(design, row):
 
 
 def set_gain(design, figs, quantum=1.0):
-    """Input cells in steps of the quantum bring the expected gain at tt to 0 dB
-    or just above, and a shunt capacitor at the gates takes off the rest.
+    """Input cells in steps of the quantum bring the expected gain at tt to the
+    target (0 dB unless the calibration sets gain_target_db) or just above, and
+    a shunt capacitor at the gates takes off the rest.
 
     The expected gain is the model's at tt and its own code plus the calibration offset.
     """
@@ -606,9 +607,10 @@ def set_gain(design, figs, quantum=1.0):
         _, fig = best_code(design, figs, "tt")
         return fig["gain_265_db"] + offset
 
-    while expected() < 0:
+    target = figs["calibration"].get("gain_target_db", 0.0)
+    while expected() < target:
         cell["units"] += quantum
-    excess_db = expected()
+    excess_db = expected() - target
     gates = figs["tt"]["c_couple_f"] + input_gates(design, figs["tt"])
     design["input_shunt_f"] = gates * (10 ** (excess_db / 20) - 1)
     return design
@@ -946,9 +948,11 @@ def wire_source(figs):
     if pair is None:
         return {"all_nodes": estimate}
     source = pair["source"]
+    units = ("; bank units of v3, u3 and C23 with the drawn unit's own wiring from the same file"
+             if network.drawn_unit(pair, "ground") and network.unit_pins(pair, "ground") else "")
     return {"v1_u1_v2_u2": {"file": relative(source["file"]), "extracted": source.get("extracted"),
                             "sha256": source.get("sha256"), "run": source.get("run")},
-            "v3_u3": estimate}
+            "v3_u3": estimate + units}
 
 
 def relative(path):
@@ -1057,6 +1061,8 @@ def main(argv=None):
                         help="leave the extracted loads out and take the wire estimate on every node")
     parser.add_argument("--out", default=str(HERE / "design.json"))
     parser.add_argument("--design", help="report on an existing design.json instead of searching")
+    parser.add_argument("--set-gain", action="store_true",
+                        help="with --design, set its input cell and gate shunt again for the present calibration")
     parser.add_argument("--half", action="store_true", help="quantise the cells in half units")
     parser.add_argument("--candidate", default="build/synth/candidate.json",
                         help="where a searched design goes when it does not beat the one in --out")
@@ -1085,6 +1091,8 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     if args.design:
         design = read_design(args.design)
+        if args.set_gain:
+            design = set_gain(design, figs, quantum)
     elif args.refine:
         design, value, _ = descend(read_design(out), figs, quantum, log=print)
         print(f"refined {out}, score {value:.2f}, {total_units(design):g} units")

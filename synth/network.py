@@ -37,7 +37,7 @@ GROUND_KEYS   = ("c_fixed_f", "c_lsb_f", "residual_share", "r_switch_lsb_ohm")
 FLOATING_KEYS = ("c_fixed_f", "c_lsb_f", "residual_share", "r_switch_lsb_ohm",
                  "a_ground_f", "b_ground_f", "b_ground_step_f")
 ESTIMATE_KEYS = ("c_couple_f", "wire_node_f", "wire_pin_f", "bit_bottom_f")
-SIGNED_KEYS   = ("lag_deg", "residual_share", "gain_offset_db")
+SIGNED_KEYS   = ("lag_deg", "residual_share", "gain_offset_db", "gain_target_db")
 OPTIONAL_KEYS = ("lead_r_ohm",)
 
 
@@ -77,8 +77,11 @@ def read_figures(table_path, estimates_path, pair_path=None):
     if calibration is None:
         raise KeyError(f"{estimates_path}: no [calibration] table")
     offset = _number(calibration, "gain_offset_db", "calibration", estimates_path)
+    target = _number(calibration, "gain_target_db", "calibration", estimates_path) \
+        if "gain_target_db" in calibration else 0.0
 
-    result = {"source": table.get("source", {}), "calibration": {"gain_offset_db": offset}}
+    result = {"source": table.get("source", {}),
+              "calibration": {"gain_offset_db": offset, "gain_target_db": target}}
     for corner in CORNERS:
         data = table.get("corner", {}).get(corner)
         if data is None:
@@ -547,12 +550,102 @@ def unit_capacitance(top, ground, plate, code):
     return float(sum(top[k] * (1 - voltage[k]) for k in range(BITS)))
 
 
-def node_bank(corner, name, form="ground"):
-    """Bank unit figures on one node, with the drawn pair's wiring where it is drawn."""
+UNIT_KEYS = {"ground": ("bank_units", "bank_bit_f", "bank_bottom_f", "bank_plate_f"),
+             "floating": ("float_units", "float_bit_f", "float_bottom_f", "float_plate_f", "float_switch_bit_f")}
+
+
+def drawn_unit(pair, form):
+    """Wiring onto the bit plates of one drawn bank unit of a form ("ground" or "floating").
+
+    Every unit of a form is the same drawn leaf, so the figures are the mean,
+    weighted by units, over the pair's extracted sides that hold units of the
+    form. Returns None where the pair's loads hold no side rows or no such unit.
+    """
+    sides = pair.get("sides") if pair else None
+    if not sides:
+        return None
+    cache = pair.setdefault("_units", {})
+    if form in cache:
+        return cache[form]
+    count, *keys = UNIT_KEYS[form]
+    total = sum(row[count] for row in sides.values())
+    result = None
+    if total:
+        result = {}
+        for key in keys:
+            if key.endswith("plate_f"):
+                result[key] = [[sum(row[count] * row[key][j][k] for row in sides.values()) / total
+                                for k in range(BITS)] for j in range(BITS)]
+            else:
+                result[key] = [sum(row[count] * row[key][k] for row in sides.values()) / total for k in range(BITS)]
+    cache[form] = result
+    return result
+
+
+def unit_pins(pair, form):
+    """Wiring of one drawn unit's node pins, from its leaf extracted alone.
+
+    Ground form: {"a_f": pin a to every other net, "a_fixed_f": pin a to the
+    fixed plate, "fixed_f": the fixed plate pin to every net but a}. A unit
+    with its fixed plate used loads its node by a_f - a_fixed_f + fixed_f, one
+    with the plate left out (fixed on vssa) by a_f. Floating form: {"a_f",
+    "b_f": each side to quiet nets and its own inner nets, "ab_f": between its
+    sides}. Returns None where the pair's loads hold no leaf of the form.
+    """
+    leaves = pair.get("leaves") if pair else None
+    name = "bpf_cap" if form == "ground" else "bpf_capf"
+    if not leaves or name not in leaves:
+        return None
+    pins = leaves[name]["pin"]
+    for pin in ("a", "fixed") if form == "ground" else ("a", "b"):
+        if pin not in pins:
+            raise KeyError(f"extracted leaf {name} has no pin {pin}")
+    if form == "ground":
+        return {"a_f": sum(pins["a"].values()), "a_fixed_f": pins["a"].get("fixed", 0.0),
+                "fixed_f": sum(value for net, value in pins["fixed"].items() if net != "a")}
+    return {"a_f": sum(value for net, value in pins["a"].items() if net != "b"),
+            "b_f": sum(value for net, value in pins["b"].items() if net != "a"),
+            "ab_f": pins["a"].get("b", 0.0)}
+
+
+def drawn_bank(corner, form):
+    """Bank unit figures of a drawn unit outside the pair: resonator 3 and C23.
+
+    Its bit plates take the drawn unit's wiring as a pair node's do, and its
+    node pins' own wiring goes with the unit: a grounded unit's pin a into
+    every code, its fixed plate pin into c_fixed_f; a floating unit's sides
+    into a_ground_f and b_ground_f, and the wiring between them into every
+    code of the coupling.
+    """
     cap = corner[form]
     pair = corner.get("pair")
-    if not pair or name not in pair["nodes"]:
+    unit, pins = drawn_unit(pair, form), unit_pins(pair, form)
+    if unit is None or pins is None:
         return cap
+    if form == "ground":
+        wired = with_wiring(cap, unit["bank_bit_f"], unit["bank_bottom_f"], corner["bit_bottom_f"],
+                            unit["bank_plate_f"])
+        return dict(wired, code_f=[value + pins["a_f"] for value in wired["code_f"]],
+                    c_fixed_f=cap["c_fixed_f"] + pins["fixed_f"] - pins["a_fixed_f"])
+    wired = with_wiring(cap, unit["float_bit_f"], unit["float_bottom_f"], corner["bit_bottom_f"],
+                        unit["float_plate_f"], unit["float_switch_bit_f"])
+    return dict(wired, code_f=[value + pins["ab_f"] for value in wired["code_f"]],
+                a_ground_f=cap["a_ground_f"] + pins["a_f"], b_ground_f=cap["b_ground_f"] + pins["b_f"])
+
+
+def node_bank(corner, name, form="ground"):
+    """Bank unit figures on one node, with the drawn wiring.
+
+    A node of the drawn pair takes the wiring extracted on it, and its pins'
+    wiring lies in the pair's composed loads. A node outside the pair takes
+    the drawn unit's own wiring (drawn_bank), where the pair's loads carry it.
+    """
+    cap = corner[form]
+    pair = corner.get("pair")
+    if not pair:
+        return cap
+    if name not in pair["nodes"]:
+        return drawn_bank(corner, form)
     node = pair["nodes"][name]
     if form == "ground":
         return with_wiring(cap, node["bank_bit_f"], node["bank_bottom_f"], corner["bit_bottom_f"],
@@ -562,11 +655,15 @@ def node_bank(corner, name, form="ground"):
 
 
 def floating_bank(corner, item):
-    """Figures of a floating bank unit, from whichever of its sides holds the drawn plates."""
+    """Figures of a floating bank unit: from whichever of its sides in the pair
+    holds the drawn plates, or as a drawn unit outside the pair where its plate
+    side lies outside it."""
     pair = corner.get("pair")
     for name in (item["a"], item["b"]):
         if pair and name in pair["nodes"] and pair["nodes"][name]["float_units"]:
             return node_bank(corner, name, "floating")
+    if pair and item["a"] not in pair["nodes"]:
+        return drawn_bank(corner, "floating")
     return corner["floating"]
 
 
@@ -796,7 +893,6 @@ def load_figures(corner, cells, floating, input_shunt=0.0):
     code 0, which counts as untrimmed parasitic there, and its bit plates load
     the a side by a_ground_f.
     """
-    cap_f = corner["floating"]
     extra = {name: corner["c_clamp_f"] + corner["wire_node_f"] for name in FILTER_NODES}
     wire_pin = {name: corner["wire_pin_f"] for name in FILTER_NODES}
     pair = corner.get("pair")
@@ -806,6 +902,7 @@ def load_figures(corner, cells, floating, input_shunt=0.0):
             wire_pin[name] = 0.0
     extra["v3"] += corner["c_buf_f"]
     for item in floating:
+        cap_f = floating_bank(corner, item)
         extra[item["b"]] += item["units"] * cap_f["b_ground_f"]
         extra[item["a"]] += item["units"] * cap_f["a_ground_f"]
     probe = Network(FILTER_NODES, [], half=half_figures(corner), c_in=corner["c_in_f"])

@@ -514,3 +514,61 @@ def test_instances_per_side(tmp_path):
     assert u1p["bpf_gm:outp"] == {"instances": 1, "wiring_f": near(9.5 * FF)}
     assert sides["v1n"]["instances"]["bpf_gm:inn"]["wiring_f"] == near(5 * FF)
     assert "bpf_gm:outp" not in sides["v1p"]["instances"]
+
+
+# ==============================================================================
+# Drawn bank units outside the pair (resonator 3 and C23)
+# ==============================================================================
+
+def unit_row(units, bits, plate=0.0):
+    matrix = [[0.0 if j == k else plate for k in range(4)] for j in range(4)]
+    return {"bank_units": units, "bank_bit_f": bits, "bank_bottom_f": [b / 2 for b in bits], "bank_plate_f": matrix,
+            "float_units": 0, "float_bit_f": [0.0] * 4, "float_bottom_f": [0.0] * 4,
+            "float_plate_f": [[0.0] * 4 for _ in range(4)], "float_switch_bit_f": [0.0] * 4}
+
+
+def test_drawn_unit_is_the_mean_over_units():
+    """One unit of 1, 2, 3, 4 fF and three of 3, 2, 1, 0 fF: 2.5, 2, 1.5 and 1 fF a unit."""
+    pair = {"sides": {"v1p": unit_row(1, [1 * FF, 2 * FF, 3 * FF, 4 * FF], 4 * FF),
+                      "u1p": unit_row(3, [3 * FF, 2 * FF, 1 * FF, 0.0], 0.0)}}
+    unit = network.drawn_unit(pair, "ground")
+    assert unit["bank_bit_f"] == near([2.5 * FF, 2 * FF, 1.5 * FF, 1 * FF])
+    assert unit["bank_bottom_f"] == near([1.25 * FF, 1 * FF, 0.75 * FF, 0.5 * FF])
+    assert unit["bank_plate_f"][0][1] == near(1 * FF) and unit["bank_plate_f"][2][2] == 0
+    assert network.drawn_unit(pair, "floating") is None
+    assert network.drawn_unit({"nodes": {}}, "ground") is None
+
+
+def test_unit_pins_from_the_leaves(tmp_path):
+    """bpf_cap: a to vssa 4, to fixed 0.5, to t3 1 fF; bpf_capf: a-b 2 fF, each side 1 fF to vdda."""
+    status, out = composed_file(tmp_path)
+    assert status == 0
+    pair = network.read_pair_loads(out)
+    assert network.unit_pins(pair, "ground") == {"a_f": near(5.5 * FF), "a_fixed_f": near(0.5 * FF), "fixed_f": 0.0}
+    assert network.unit_pins(pair, "floating") == {"a_f": near(1 * FF), "b_f": near(1 * FF), "ab_f": near(2 * FF)}
+    assert network.unit_pins({"sides": {}}, "ground") is None
+
+
+def test_bank_outside_the_pair_carries_the_drawn_wiring(tmp_path):
+    _, out = composed_file(tmp_path)
+    pair = network.read_pair_loads(out)
+    bank = {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF}
+    floating = dict(bank, a_ground_f=3 * FF, b_ground_f=30 * FF, b_ground_step_f=5 * FF)
+    corner = {"ground": bank, "floating": floating, "bit_bottom_f": 0.0, "pair": pair}
+    unit = network.drawn_unit(pair, "ground")
+    wired = network.with_wiring(bank, unit["bank_bit_f"], unit["bank_bottom_f"], 0.0, unit["bank_plate_f"])
+    v3 = network.node_bank(corner, "v3")
+    assert v3["code_f"] == near([value + 5.5 * FF for value in wired["code_f"]])
+    assert v3["c_fixed_f"] == near(69.5 * FF)
+    # the bits take their wiring: the unit outside the pair outweighs the bare one at every code
+    assert all(network.bank_capacitance(v3, code, False) > network.bank_capacitance(bank, code, False) + 5.5 * FF
+               for code in range(16))
+    c23 = network.floating_bank(corner, {"a": "v3", "b": "v2"})
+    plates = network.drawn_unit(pair, "floating")
+    wired_f = network.with_wiring(floating, plates["float_bit_f"], plates["float_bottom_f"], 0.0,
+                                  plates["float_plate_f"], plates["float_switch_bit_f"])
+    assert c23["code_f"] == near([value + 2 * FF for value in wired_f["code_f"]])
+    assert c23["a_ground_f"] == near(4 * FF) and c23["b_ground_f"] == near(31 * FF)
+    # without the leaves the unit is taken as it is
+    bare = dict(corner, pair={key: value for key, value in pair.items() if key != "leaves"})
+    assert network.node_bank(bare, "v3") is bank

@@ -344,11 +344,22 @@ def test_lead_puts_a_resistor_behind_the_plate():
     assert node.response([f])[0] == pytest.approx(expected, rel=1e-9)
 
 
-def test_gain_setting_lands_on_zero(figs, design):
+def test_gain_setting_lands_on_the_target(figs, design):
     placed = synth.set_gain(design, figs)
     _, figure = synth.best_code(placed, figs, "tt")
-    assert figure["gain_265_db"] + figs["calibration"]["gain_offset_db"] == pytest.approx(0.0, abs=0.05)
+    target = figs["calibration"]["gain_target_db"]
+    assert figure["gain_265_db"] + figs["calibration"]["gain_offset_db"] == pytest.approx(target, abs=0.05)
     assert placed["input_shunt_f"] >= 0
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 0.5), (0.5, 0.0)])
+def test_gain_target_moves_the_tt_gain_by_itself(figs, design, first, second):
+    gains = []
+    for target in (first, second):
+        moved = dict(figs, calibration=dict(figs["calibration"], gain_target_db=target))
+        _, figure = synth.best_code(synth.set_gain(design, moved, 0.5), moved, "tt")
+        gains.append(figure["gain_265_db"])
+    assert gains[1] - gains[0] == pytest.approx(second - first, abs=0.02)
 
 
 def test_input_parts_keep_the_time_constant(figs, design):

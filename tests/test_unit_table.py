@@ -162,3 +162,10 @@ def test_run_at_the_wrong_corner_fails(runs):
     target.write_text(source.read_text())
     with pytest.raises(unit_table.TableError, match="not at ss_cold"):
         unit_table.build(runs)
+
+
+def test_bank_unit_run_from_its_extraction_fails(runs):
+    folder = unit_table.run_dir(runs, "trim", "tt") / "netlists"
+    shutil.copy(folder / "bpf_cap.schematic.spice", folder / "bpf_cap.spice")
+    with pytest.raises(unit_table.TableError, match="ran from its extraction"):
+        unit_table.build(runs)

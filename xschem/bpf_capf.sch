@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 420 -70 0 0 {name=l4 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l5 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 420 -10 0 0 {name=l6 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 420 -40 0 0 {name=l7 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 510 -60 0 0 {name=C5 model=cparasitic C=0.1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 510 -60 0 0 {name=C5 model=cparasitic C=1.06f spiceprefix=X}
 C {devices/lab_pin.sym} 510 -90 0 0 {name=l8 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 510 -30 0 0 {name=l9 sig_type=std_logic lab=vdda}
 T {bit 0: 1 x 3.35 fF, PMOS 2 fingers of 1.8 um, Q above 50 at ss_cold} 360 20 0 0 0.2 0.2 {}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 680 -70 0 0 {name=l12 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 640 -40 0 0 {name=l13 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 680 -10 0 0 {name=l14 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 680 -40 0 0 {name=l15 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 770 -60 0 0 {name=C6 model=cparasitic C=0.2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 770 -60 0 0 {name=C6 model=cparasitic C=1.71f spiceprefix=X}
 C {devices/lab_pin.sym} 770 -90 0 0 {name=l16 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l17 sig_type=std_logic lab=vdda}
 T {bit 1: 2 x 3.35 fF, PMOS 4 fingers of 1.8 um, Q above 50 at ss_cold} 620 20 0 0 0.2 0.2 {}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 940 -70 0 0 {name=l20 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 900 -40 0 0 {name=l21 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 940 -10 0 0 {name=l22 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 940 -40 0 0 {name=l23 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 1030 -60 0 0 {name=C7 model=cparasitic C=0.4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1030 -60 0 0 {name=C7 model=cparasitic C=4.70f spiceprefix=X}
 C {devices/lab_pin.sym} 1030 -90 0 0 {name=l24 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1030 -30 0 0 {name=l25 sig_type=std_logic lab=vdda}
 T {bit 2: 4 x 3.35 fF, PMOS 8 fingers of 1.8 um, Q above 50 at ss_cold} 880 20 0 0 0.2 0.2 {}
@@ -62,8 +62,74 @@ C {devices/lab_pin.sym} 1200 -70 0 0 {name=l28 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1160 -40 0 0 {name=l29 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} 1200 -10 0 0 {name=l30 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1200 -40 0 0 {name=l31 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/cap_cpara.sym} 1290 -60 0 0 {name=C8 model=cparasitic C=0.8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1290 -60 0 0 {name=C8 model=cparasitic C=5.87f spiceprefix=X}
 C {devices/lab_pin.sym} 1290 -90 0 0 {name=l32 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1290 -30 0 0 {name=l33 sig_type=std_logic lab=vdda}
 T {bit 3: 8 x 3.35 fF, PMOS 16 fingers of 1.8 um, Q above 50 at ss_cold} 1140 20 0 0 0.2 0.2 {}
-T {bottom plate and strap load, estimate} 1240 -10 0 0 0.2 0.2 {}
+T {bottom plate wiring to quiet nets, drawn} 1240 -10 0 0 0.2 0.2 {}
+T {Wire loads of the drawn unit, Magic's extraction of the unit alone (make pex, build/extracted/bpf_capf.spice)} 0 80 0 0 0.25 0.25 {}
+T {substrate (vssa in the level above, no pin here) and trim lines lumped onto vdda, both quiet; couplings under 0.05 fF left out} 0 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 60 220 0 0 {name=C9 model=cparasitic C=8.52f spiceprefix=X}
+C {devices/lab_pin.sym} 60 190 0 0 {name=l34 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 60 250 0 0 {name=l35 sig_type=std_logic lab=vdda}
+T {plate side to substrate, vdda and trim lines} 20 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 230 220 0 0 {name=C10 model=cparasitic C=12.37f spiceprefix=X}
+C {devices/lab_pin.sym} 230 190 0 0 {name=l36 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 230 250 0 0 {name=l37 sig_type=std_logic lab=vdda}
+T {switch side to substrate, vdda and trim lines} 190 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 220 0 0 {name=C11 model=cparasitic C=1.89f spiceprefix=X}
+C {devices/lab_pin.sym} 400 190 0 0 {name=l38 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 400 250 0 0 {name=l39 sig_type=std_logic lab=b}
+T {plate side to switch side} 360 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 570 220 0 0 {name=C12 model=cparasitic C=1.32f spiceprefix=X}
+C {devices/lab_pin.sym} 570 190 0 0 {name=l40 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 570 250 0 0 {name=l41 sig_type=std_logic lab=n0}
+T {plate side onto bit 0 plate} 530 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 740 220 0 0 {name=C13 model=cparasitic C=2.42f spiceprefix=X}
+C {devices/lab_pin.sym} 740 190 0 0 {name=l42 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 740 250 0 0 {name=l43 sig_type=std_logic lab=n1}
+T {plate side onto bit 1 plates} 700 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 910 220 0 0 {name=C14 model=cparasitic C=5.31f spiceprefix=X}
+C {devices/lab_pin.sym} 910 190 0 0 {name=l44 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 910 250 0 0 {name=l45 sig_type=std_logic lab=n2}
+T {plate side onto bit 2 plates} 870 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 220 0 0 {name=C15 model=cparasitic C=10.53f spiceprefix=X}
+C {devices/lab_pin.sym} 1080 190 0 0 {name=l46 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=l47 sig_type=std_logic lab=n3}
+T {plate side onto bit 3 plates} 1040 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1250 220 0 0 {name=C16 model=cparasitic C=0.56f spiceprefix=X}
+C {devices/lab_pin.sym} 1250 190 0 0 {name=l48 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1250 250 0 0 {name=l49 sig_type=std_logic lab=n0}
+T {switch side onto bit 0 plate} 1210 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1420 220 0 0 {name=C17 model=cparasitic C=1.12f spiceprefix=X}
+C {devices/lab_pin.sym} 1420 190 0 0 {name=l50 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1420 250 0 0 {name=l51 sig_type=std_logic lab=n1}
+T {switch side onto bit 1 plates} 1380 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1590 220 0 0 {name=C18 model=cparasitic C=2.37f spiceprefix=X}
+C {devices/lab_pin.sym} 1590 190 0 0 {name=l52 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1590 250 0 0 {name=l53 sig_type=std_logic lab=n2}
+T {switch side onto bit 2 plates} 1550 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1760 220 0 0 {name=C19 model=cparasitic C=4.80f spiceprefix=X}
+C {devices/lab_pin.sym} 1760 190 0 0 {name=l54 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1760 250 0 0 {name=l55 sig_type=std_logic lab=n3}
+T {switch side onto bit 3 plates} 1720 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1930 220 0 0 {name=C20 model=cparasitic C=0.24f spiceprefix=X}
+C {devices/lab_pin.sym} 1930 190 0 0 {name=l56 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 1930 250 0 0 {name=l57 sig_type=std_logic lab=n1}
+T {bit 0 to bit 1 plates} 1890 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 220 0 0 {name=C21 model=cparasitic C=0.24f spiceprefix=X}
+C {devices/lab_pin.sym} 2100 190 0 0 {name=l58 sig_type=std_logic lab=n0}
+C {devices/lab_pin.sym} 2100 250 0 0 {name=l59 sig_type=std_logic lab=n3}
+T {bit 0 to bit 3 plates} 2060 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2270 220 0 0 {name=C22 model=cparasitic C=0.10f spiceprefix=X}
+C {devices/lab_pin.sym} 2270 190 0 0 {name=l60 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2270 250 0 0 {name=l61 sig_type=std_logic lab=n2}
+T {bit 1 to bit 2 plates} 2230 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2440 220 0 0 {name=C23 model=cparasitic C=0.34f spiceprefix=X}
+C {devices/lab_pin.sym} 2440 190 0 0 {name=l62 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2440 250 0 0 {name=l63 sig_type=std_logic lab=n3}
+T {bit 1 to bit 3 plates} 2400 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2610 220 0 0 {name=C24 model=cparasitic C=0.95f spiceprefix=X}
+C {devices/lab_pin.sym} 2610 190 0 0 {name=l64 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 2610 250 0 0 {name=l65 sig_type=std_logic lab=n3}
+T {bit 2 to bit 3 plates} 2570 270 0 0 0.15 0.15 {}
