@@ -88,7 +88,8 @@ covering part does not exist yet and stands in ``signoff/pending``.
      - Flipping one cross cell leaves both rejection rows passing.
      - minor
      - The planted fault crosses both cells of the M23 pair.
-     - ``[[fault]]`` crossed_m23 against ``spec:rejection_570``
+     - ``[[fault]]`` crossed_m23 against ``spec:centre``
+       (``doc/failures.md`` T16)
    * - R11
      - A 250 ns coupling recovery after power-down.
      - minor
@@ -239,6 +240,12 @@ the whole-unit design or a section of ``doc/failures.md`` is named.
        on the half-unit design (+0.12 against +0.09 dB at tt, +1.75 against
        +1.72 dB at ss_cold, -1.55 against -1.58 dB at ff_hot).
      - benches ``wake`` and ``ac``
+   * - D11
+     - The bank units of v3, u3 and C23 ran as schematics, 26 fF a unit
+       lighter than drawn, so resonator 3 tuned low.
+     - Both units run from their extraction; the design was placed again on
+       the drawn unit (``doc/failures.md`` F21).
+     - bench ``ac``, three corners
 
 4. Second round
 ---------------

@@ -31,31 +31,30 @@ The ports of bpf_capf are listed below in netlist order.
 
 ## 3. Characteristics
 
-A bpf_cap unit gives C(code) = 68.6 fF + 3.71 fF x (15 x 0.095 + 0.905 x code) per side. An open NMOS switch leaves 9.5 % of its bit's capacitance on the node. The LSB plate is made 0.7 % larger than the unit plate to balance its own switch residual, which is larger than that of the wider bits. A bpf_capf unit gives C_ab(code) = 73.6 fF + 3.34 fF x code. An open PMOS switch leaves no measurable coupling (0.02 % of its bit), but the switches load the b side with 30 fF at code 0 rising by 5.06 fF per code, which synth/gm_unit.toml passes on to the synthesis. Seen from the a side, an open bit keeps about 40 % of its plate through the switch junction to the n-well, so the a side gains only 1.98 fF a code and its largest step (7 to 8) lies 29 % above its mean step.
+A bpf_cap unit gives C(code) = 68.6 fF + 3.71 fF x (15 x 0.095 + 0.905 x code) per side from its MIM and switches alone. An open NMOS switch leaves 9.5 % of its bit's capacitance on the node. The LSB plate is made 0.7 % larger than the unit plate to balance its own switch residual, which is larger than that of the wider bits. A bpf_capf unit gives C_ab(code) = 73.6 fF + 3.34 fF x code from its MIM and switches alone. An open PMOS switch leaves no measurable coupling (0.02 % of its bit), but the switches load the b side with 30 fF at code 0 rising by 5.06 fF per code, which the unit table (synth/unit_figures.toml) passes on to the synthesis. Seen from the a side, an open bit keeps about 40 % of its plate through the switch junction to the n-well, so the a side gains only 1.98 fF a code and its largest step (7 to 8) lies 29 % above its mean step.
 
-The trim bench measures Im(Y)/w at 265 MHz at all 16 codes, on four units of each form and on node u2 of the synthesis with its real bpf_gm cells (15 driving, 6 reading), 24 bpf_cap units a side of which 12 have the fixed plate off, and estimated wire and clamp loads. Its figures at the three corners are given below (benches/trim.sp, schematic).
+The drawn unit adds its own wiring (section 4): in bpf_cap 1.36, 2.47, 5.44 and 10.61 fF from the top plate onto the bit plates, 33 to 37 % of each bit's MIM, 1.2 to 7.4 fF from each bit plate to quiet nets and 9.0 fF from the top plate to quiet nets; in bpf_capf 1.32 to 10.53 fF onto the bit plates, 0.56 to 4.80 fF from the bit plates to the switch side, 1.89 fF between the sides, 8.5 fF (a side) and 12.4 fF (b side) to quiet nets. That wiring follows no MIM corner, so at mid code the drawn bpf_cap is 26 fF and the drawn bpf_capf 14 fF heavier than their MIM and switches alone.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| bpf_cap mid-range (fF a unit) | 99.07 | 108.49 | 89.65 |
-| bpf_cap span (%) | 25.43 | 25.52 | 25.30 |
-| bpf_cap largest step (%) | 3.44 | 3.44 | 3.43 |
-| bpf_capf mid-range (fF a unit) | 98.62 | 108.17 | 89.06 |
-| bpf_capf span (%) | 25.40 | 25.31 | 25.52 |
-| bpf_capf largest step (%) | 3.39 | 3.37 | 3.40 |
-| Node u2 mid-range (fF) | 2385 | 2547 | 2233 |
-| Node u2 span (%) | 25.35 | 26.09 | 24.37 |
-| Node u2 largest step (%) | 3.43 | 3.52 | 3.30 |
-| Lowest bit Q, bpf_cap | 92.9 | 65.5 | 121.6 |
-| Lowest bit Q, bpf_capf | 95.3 | 51.9 | 147.6 |
-| span_pct | 25.35 | 25.31 | 24.37 |
-| step_max_pct | 3.44 | 3.52 | 3.43 |
+The trim bench measures Im(Y)/w at 265 MHz at all 16 codes on four units of each form. The columns MIM and switches are the unit schematic as it stood with 0.1 fF per LSB on the bit bottom plates and no other wiring, the runs that the unit table keeps (synth/unit_runs, benches/trim.sp). The columns drawn are the units as drawn for the pair, from their extraction (bench trim of `signoff sim signoff/bpf265.toml trim` on this revision, which lists both units by their layout).
 
-Both unit forms hold a span of 25 % or more in steps of 3.5 % or less at every corner. The u2 node meets both at tt only. Its untrimmed cell capacitance (about a third of the node) does not follow the cap_cmim corner, so its step widens to 3.52 % at ss_cold and its span narrows to 24.37 % at ff_hot. A node meets both rows at every corner only when its parasitic share is near a fifth or less, which is the 5x rule of the synthesis.
+| Figure | tt MIM and switches | tt drawn | ss_cold MIM and switches | ss_cold drawn | ff_hot MIM and switches | ff_hot drawn |
+|---|---|---|---|---|---|---|
+| bpf_cap mid-range (fF a unit) | 99.07 | 125.21 | 108.49 | 134.68 | 89.65 | 115.73 |
+| bpf_cap span (%) | 25.43 | 23.57 | 25.52 | 23.73 | 25.30 | 23.39 |
+| bpf_cap largest step (%) | 3.44 | 4.12 | 3.44 | 4.10 | 3.43 | 4.14 |
+| bpf_cap lowest bit Q | 92.9 | 54.1 | 65.5 | 39.5 | 121.6 | 61.3 |
+| bpf_capf mid-range (fF a unit) | 98.62 | 112.86 | 108.17 | 122.45 | 89.06 | 103.24 |
+| bpf_capf span (%) | 25.40 | 28.60 | 25.31 | 28.21 | 25.52 | 29.07 |
+| bpf_capf largest step (%) | 3.39 | 4.21 | 3.37 | 4.13 | 3.40 | 4.31 |
+| bpf_capf lowest bit Q | 95.3 | 76.5 | 51.9 | 41.9 | 147.6 | 117.2 |
+
+The MIM and switches alone hold a span of 25 % or more in steps of 3.5 % or less at every corner. The drawn bpf_cap misses both: its 9.0 fF to quiet nets does not switch, and its bit wiring is 7 % under to 2 % over binary (doc/bpf_pair.md), so its largest step is 4.1 %. The drawn bpf_capf spans more than its MIM, because the wiring between its sides and onto its bit plates switches with the bits. The lowest bit Q of the drawn bpf_cap falls below 50 at ss_cold (39.5), since the wiring onto each bit adds to the capacitance that its switch carries.
+
+The schematics carry the drawn wiring as estimated wire loads (cap_cpara), so that a simulation of the schematic sees the drawn unit's loads; tests/test_unit_wiring.py holds every estimate of 0.2 fF or more within 10 % of the extraction. Every bench of the sign-off runs both units from their extraction, and the synthesis adds the drawn wiring to the units' MIM and switch figures of the unit table (doc/synthesis.md section 11.3).
 
 ## 4. Wiring in the level above
 
-Every unit of a node is instantiated separately, never with m=. Tie `fbot` of every unit to vssa. Tie `fixed` to the node side for the first `units - fixed_off` units of each node in design.json and to vssa for the rest. Connect `b` of each floating bank to the node named `b` in design.json (v2 for both C12 and C23), because the synthesis counts the switch load there.
+Both units are drawn once, in layout/cap.tcl, and every unit of the filter is that drawing: those of v1, u1, v2, u2 and C12 in bpf_pair, and those of v3, u3 and C23, which the sign-off takes from the unit's own extraction. Every unit of a node is instantiated separately, never with m=. Tie `fbot` of every unit to vssa. Tie `fixed` to the node side for the first `units - fixed_off` units of each node in design.json and to vssa for the rest. Connect `b` of each floating bank to the node named `b` in design.json (v2 for both C12 and C23), because the synthesis counts the switch load there.
 
 ## 5. MOS trim unit bpf_capm
 

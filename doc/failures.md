@@ -96,6 +96,8 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | F18 | A search free to choose each corner's code centred the design at codes 2, 0 and 4, leaving no code below ss_cold (model) | The search takes the code with the lowest score at each corner, and lower codes carry less untrimmed capacitance | The design is placed at codes fixed near the middle with the corner spread the free search found (6, 4, 8), then judged at codes 6, 3 and 8, where its model centres lie within 2% (synth/design.json). gen_core writes them into spice/bpf_codes.spice, which every filter bench and bench pair include, so that the benches and the design never disagree on a code again (bench pair had ff_hot at 11 against 10 in the others) |
 | F19 | The design placed on the composed loads (70 units, codes 6, 3 and 8) gives +1.89 dB at ss_cold with the drawn pair, against +0.73 dB predicted, and 44.7% bandwidth at ff_hot, against 47.0% (bench ac, extracted pair; tt +0.59 dB, 46.2%, centre -0.18%) | Not traced; the model's loads held to 4.7% on the design's own extraction (make pair-loads round), so the gap lies in the cells' corner figures, as with the schematic pair (A2 to A4) | The gain: F20. The bandwidth at ff_hot stays in signoff/pending |
 | F20 | The 265 MHz gain of the drawn-pair design stood 0.59 dB above 0 at tt, so ss_cold read +1.89 dB (bench ac, extracted pair) | The gain calibration (-0.66 dB, bench less model at tt) was taken on the schematic pair's design, and with the drawn pair the bench reads only 0.07 dB under the model | Calibration taken again on this design (-0.07 dB, synth/estimates.toml) and the input cell's gain set with it: the gate shunt grows from 108 to 265 fF a side, and bench ac gives +0.01, +1.30 and -1.41 dB, bench wake +0.04, +1.32 and -1.38 dB (tt, ss_cold, ff_hot), and all 40 mismatch samples at ss_cold pass (0.725 before) |
+| F21 | With the bank units of resonator 3 and C23 run as drawn, the bandwidth fell to 31.5% at tt, 27.8% at ss_cold and 31.6% at ff_hot, the gain at 265 MHz to -1.94 dB at ff_hot, and 0 of 40 mismatch samples passed at ss_cold, where the nominal response peaked 3.1 dB (bench ac, every bank unit from its extraction) | The synthesis gave the drawn wiring only to the pair's units. Those of v3, u3 and C23 kept the MIM and switch figures of the unit schematic, whose estimate was 0.1 fF a LSB on the bit bottom plates, while the drawn bpf_cap carries 26 fF more at mid code and bpf_capf 14 fF (doc/bpf_cap.md section 3), about 0.4 pF a side on v3 and 0.5 pF on u3, so resonator 3 tuned below resonators 1 and 2. Benches ac, wake, noise and im3 ran those units from the same schematic and agreed with the synthesis | Both units are listed by their layout in signoff/bpf265.toml, so every bench runs them from their extraction; their schematics carry the drawn wiring as estimated loads (tests/test_unit_wiring.py); the synthesis gives the units outside the pair the drawn unit's wiring (drawn_bank, doc/synthesis.md section 11); the node fixtures no longer lump the wiring that the units carry themselves. The design was placed again (F22): v3 13 units a side (13 with the fixed plate off), u3 18 (8), C23 1 unit, the pair, C12 and every cell but the input cell (9.5 units, 10 before) unchanged |
+| F22 | The best design of the new search (60.5 units, codes 6, 3 and 8) gave 47.5% at tt but peaked 4.4 dB at 318 MHz at ss_cold, where the band edges closed in to 8.5% (bench ac); the model put that peaking at 1.7 dB | Not traced. As in F7, the model reads the ss_cold response near 300 MHz poorly, and the design's termination cells (2.5 units) damp less than the committed design's (3.5) | The eight best refined designs of the same search were written out and five of them run in bench ac (a second search placed at codes 6, 4 and 8 was not run in the bench). The fifth (score 469.2 against 408.1), which keeps the committed pair and every cell but the input cell and banks resonator 3 and C23 again, holds every row of bench ac at tt and ss_cold and gives +5.1% centre at ff_hot code 8, where the model gives +2.2%; it is judged at codes 6, 3 and 9 (+1.7% at ff_hot). With the calibration taken on it (-0.12 dB) its gain at tt would leave ff_hot at -1.51 dB, so the tt gain is set 0.13 dB above 0 (gain_target_db in synth/estimates.toml), which puts ss_cold and ff_hot equally inside the gain limits |
 
 ## 6. Benches and tools
 
@@ -116,6 +118,7 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | T13 | Bench ac read the gain at 570 MHz too low, so rejection_570 printed 0.15 dB (tt), 0.07 to 0.19 dB (ss_cold, nominal and four samples) and 0.43 dB (ff_hot) under the response (schematic) | The stop band was taken on a log grid of 12%, so 570 MHz was interpolated between 562 and 631 MHz | One linear 2 MHz sweep from 10 MHz to 2 GHz holds 50 and 570 MHz exactly and serves the band and the plot too, which also saves one operating point a run |
 | T14 | Bench wake took 8,400 time points at tt (546 s) and 8,650 at ss_cold (485 s, schematic), where its 150 ps largest step alone needs 3,900 | ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, the sequencer's bridges here | `set xtrtol=7` before the transient: 6,100 to 6,350 points, 386 s at tt, 357 s at ss_cold and 394 s at ff_hot (from 481 s), wake-up within 0.01 ns and tone gain within 0.007 dB on the schematic and the drawn pair |
 | T15 | In samples 5 and 37 of the 40 at ss_cold the operating point of the untrimmed sweep (code 7) converged only by ngspice's transient fallback, after gmin and source stepping failed, and signoff notes that a node may float (bench ac, drawn pair extracted, signoff run) | Not traced | Open: only the printed untrimmed figures of those two samples come from that point; the judged figures of every sample come from the first operating point at the corner's code, found by gmin stepping |
+| T16 | The planted fault crossed_m23 was no longer caught: with M23 reversed the 570 MHz rejection stayed at 26.7, 27.8 and 25.6 dB (tt, ss_cold, ff_hot) against 25 dB (signoff run, fault run) | The design placed for the drawn bank units (F21) rejects 570 MHz by 34 to 37 dB, against 36 to 45 dB before, and the reversed coupling takes about 9 dB off it | The same patch applied to a copy and run in bench ac at the three corners moves the band up by 2.6 points and fails the centre at every corner (4.07%, 4.56% and 4.35%), so the fault is judged on spec:centre |
 
 ## 7. Attempts on the corner response
 

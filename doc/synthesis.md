@@ -55,7 +55,7 @@ The figures of the table are given below (unit_figures.toml, schematic runs of `
 | Buffer input per side (fF, uS) | 35.88, 79.2 | 34.81, 68.3 | 37.24, 90.0 |
 | Clamp load per side (fF) | 2.33 | 2.38 | 2.28 |
 
-The wire loads of V3 and U3 (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`. V1, U1, V2 and U2 are drawn in bpf_pair and take their wire loads from its extraction (section 11).
+The wire loads between the cells of V3 and U3 (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`. V1, U1, V2 and U2 are drawn in bpf_pair and take their wire loads from its extraction, and the bank units of V3, U3 and C23, the same drawn units, take the drawn unit's own wiring (section 11). The bank figures of the table are those of the units' MIM and switches alone; the synthesis adds the drawn wiring to them.
 
 ## 3. Method
 
@@ -242,7 +242,7 @@ The patch `tests/faults/flip_coupling_sign.patch` reverses the sign of the 1-2 c
 
 ## 11. Wire loads of the drawn pair
 
-Resonators 1 and 2 are drawn in bpf_pair, and their four nodes take their wire loads from its extraction in place of the estimate. `make pex` (`signoff extract signoff/bpf_pair.toml bpf_pair -D pex=`) writes `build/extracted/bpf_pair.spice`, which exists only when LVS matches, and `scripts/pair_loads.py` reads it into the generated `synth/pair_loads.toml`. Resonator 3 is not drawn, so V3 and U3 keep the estimate of section 2. The file names its generator, the extraction command and a hash of the netlist, and `synth/design.json` names the file and hash that the design took (`wire_loads`).
+Resonators 1 and 2 are drawn in bpf_pair, and their four nodes take their wire loads from its extraction in place of the estimate. `make pex` (`signoff extract signoff/bpf_pair.toml bpf_pair -D pex=`) writes `build/extracted/bpf_pair.spice`, which exists only when LVS matches, and `scripts/pair_loads.py` reads it into the generated `synth/pair_loads.toml`. Resonator 3 is not drawn, so the wiring between its cells keeps the estimate of section 2. Its bank units and those of C23 are the units drawn for the pair, and the sign-off runs them from their own extraction, so the synthesis gives them the drawn unit's wiring (`drawn_bank` in `synth/network.py`): onto each bit plate, to quiet nets and between the plates, the mean per unit over the pair's sides, and from the unit's pins, from the unit extracted alone (the file's leaf tables). A grounded unit's pin a goes into every code of the unit and its fixed-plate pin into its fixed part; a floating unit's sides go into its a and b loads and the wiring between them into its coupling. The file names its generator, the extraction command and a hash of the netlist, and `synth/design.json` names the file and hash that the design took (`wire_loads`).
 
 For each node side the file holds the wiring capacitance listed below.
 
