@@ -71,7 +71,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", help="ac_response.txt, or a folder holding one")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--title", default="bpf265 response, typical corner, schematic (bench ac)")
+    parser.add_argument("--title", default="bpf265 response, typical corner, bench ac (drawn pair and bank units extracted)")
     args = parser.parse_args(argv)
     frequency, gain = read_response(find_response(args.source))
     plot(frequency, gain, args.out, args.title)
