@@ -20,42 +20,43 @@ clocked wake-up sequencer that raises READY.
 ## Results
 
 The table below gives every locked row of the specification and the rows of the project's own with the
-figures of `signoff run signoff/bpf265.toml` on this revision, at each corner's trim code (6, 3 and 8,
-spice/bpf_codes.spice). Benches ac, wake, im3 and noise run the filter with the drawn pair's extraction
-(build/layout/bpf_pair.pex.spice) and every other cell from its schematic. Benches trim and cmfb judge each
-node on its fixture of schematic cells, where the drawn pair's wiring is lumped per side (see
-`signoff/pending`); benches bias and gmtrack hold no pair. signoff labels every row "on the schematic",
-since the macro as a whole is not drawn. A row marked "missed" is listed with its reason in
-`signoff/pending`.
+figures of `signoff run signoff/bpf265.toml` on this revision, at each corner's trim code (6, 3 and 9,
+spice/bpf_codes.spice). Every bench runs the drawn pair (build/layout/bpf_pair.pex.spice) and the drawn
+bank units bpf_cap and bpf_capf (build/layout/bpf_cap.pex.spice, bpf_capf.pex.spice) from their
+extraction, wherever they stand: in the pair, on resonator 3 and C23, alone or on a node fixture. Every
+other cell runs from its schematic. Benches trim and cmfb judge each node on its fixture, where the rest
+of the drawn pair's wiring is lumped per side (see `signoff/pending`); benches bias and gmtrack hold no
+bank unit. signoff labels every row "on the schematic", since the macro as a whole is not drawn. A row
+marked "missed" is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.01 | 1.30 | -1.41 | ac | met |
-| Centre error after trim (%) | -4 to 4 | -0.19 | 0.32 | 3.05 | ac | met |
-| Fractional bandwidth (%) | 45 to 60 | 46.2 | 46.2 | 44.7 | ac | missed at ff_hot |
-| Rejection at 50 MHz (dB) | 25 or more | 44.5 | 45.7 | 43.7 | ac | met |
-| Rejection at 570 MHz (dB) | 25 or more | 41.9 | 44.5 | 36.4 | ac | met |
-| Centre error at code 7 (%) | printed | -3.7 | -14.6 | 7.1 | ac | printed |
+| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.11 | 1.37 | -1.41 | ac | met |
+| Centre error after trim (%) | -4 to 4 | 1.46 | 1.93 | 1.67 | ac | met |
+| Fractional bandwidth (%) | 45 to 60 | 48.0 | 48.7 | 46.0 | ac | met |
+| Rejection at 50 MHz (dB) | 25 or more | 44.3 | 45.5 | 43.1 | ac | met |
+| Rejection at 570 MHz (dB) | 25 or more | 35.7 | 37.2 | 34.1 | ac | met |
+| Centre error at code 7 (%) | printed | -2.1 | -13.2 | 9.0 | ac | printed |
 | Mismatch yield, 40 samples | 0.975 or more | | 1.000 | | ac | met |
-| Trim span of the narrowest node (%) | 25 or more | 18.4 | 18.9 | 17.6 | trim | missed |
-| Largest trim step of any node (%) | 3.5 or less | 3.51 | 3.61 | 3.58 | trim | missed |
-| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.04 | 1.32 | -1.38 | wake | met (function_tt and function) |
+| Trim span of the narrowest node (%) | 25 or more | 21.4 | 22.1 | 20.6 | trim | missed |
+| Largest trim step of any node (%) | 3.5 or less | 5.08 | 5.23 | 4.90 | trim | missed |
+| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.13 | 1.38 | -1.40 | wake | met (function_tt and function) |
 | Wake-up, PD release to READY and tone settled (ns) | 300 or less | 189 | 189 | 184 | wake | met |
-| Active power (mW) | 10 or less | 9.49 | | | wake | met |
-| Powered-down current (uA) | 10 or less | | | 3.87 | wake | met |
-| CMFB phase margin, worst of six nodes (deg) | 45 or more | 48.8 | 47.0 | 45.9 | cmfb | met |
+| Active power (mW) | 10 or less | 9.44 | | | wake | met |
+| Powered-down current (uA) | 10 or less | | | 3.86 | wake | met |
+| CMFB phase margin, worst of six nodes (deg) | 45 or more | 49.0 | 47.2 | 46.2 | cmfb | met |
 | Bias start-up (ns) | 150 or less | 43.9 | 63.1 | 40.3 | bias | met |
 | Model centre against transistors (%) | -2 to 2 | | | | model | not built |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknown, no violation, slack 0 or more | | | | seq_* | not built |
-| In-band IM3 (dBc), stretch | -35 or less | -10.6 | | | im3 | missed (stretch) |
-| Input-referred noise (nV/rtHz), stretch | 25 or less | 14.3 | | | noise | met (stretch) |
+| In-band IM3 (dBc), stretch | -35 or less | -10.7 | | | im3 | missed (stretch) |
+| Input-referred noise (nV/rtHz), stretch | 25 or less | 14.7 | | | noise | met (stretch) |
 | Spread of G x R, 40 samples (sigma/mean), own | 0.02 or less | | 0.0221 | | gmtrack | missed |
 | Servo phase margin of bpf_bias (deg), own | 45 or more | 54.0 | 69.9 | 52.9 | bias | met |
-| Net node conductance per side, lowest node (uS), own | 0 or more | 28.8 | 14.1 | 56.4 | cmfb | met |
+| Net node conductance per side, lowest node (uS), own | 0 or more | 28.9 | 14.1 | 56.4 | cmfb | met |
 | Net unit conductance per side, 40 samples (uS), own | 0 or more | | 0.98 | | gmtrack | met |
-| Untrimmed share p, worst node, own stretch | 0.15 or less | 0.42 | 0.39 | 0.45 | trim | missed (stretch) |
-| Span over largest step, worst node, own | 7.143 or more | 6.83 | 6.83 | 6.82 | trim | missed |
-| Switched fraction, worst node, own | 0.50 or more | 0.367 | 0.379 | 0.352 | trim | missed |
+| Untrimmed share p, worst node, own stretch | 0.15 or less | 0.65 | 0.63 | 0.68 | trim | missed (stretch) |
+| Span over largest step, worst node, own | 7.143 or more | 5.71 | 5.78 | 5.64 | trim | missed |
+| Switched fraction, worst node, own | 0.50 or more | 0.429 | 0.442 | 0.412 | trim | missed |
 
 The drawn pair is checked on its own by `signoff run signoff/bpf_pair.toml`, from its layout and
 its extraction (figures of that run on this revision).
@@ -66,7 +67,7 @@ its extraction (figures of that run on this revision).
 | LVS against the drawn schematic | match | match | | | lvs | met |
 | LU.b violations, own script | 0 | 0 | | | rules | met |
 | Wide-line spacing violations, own script | 0 | 0 | | | rules | met |
-| Lower transmission zero of the pair (MHz), own | 140 to 180 | 141 | 140 | 148 | pair | met |
+| Lower transmission zero of the pair (MHz), own | 140 to 180 | 141 | 140 | 142 | pair | met |
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
 The last clean CI run (`.ci/run` on a clean clone with an empty HOME, on the revision before this
@@ -89,14 +90,15 @@ make test     # pytest, then `signoff run` on every configuration in signoff/
 datasheet shows. Three longer targets run outside CI and record their runs in `doc/results/`, failures
 too: `make sweep-trim` (every trim code at every corner), `make crossings` (each block's shortest bench
 where process, supply, temperature and passives part ways) and `make unit-table` (the cell figures that the
-synthesis reads, kept in `synth/`). `make pair-loads` places the design again on the drawn pair's
+synthesis reads, kept in `synth/`; it now stops at the bank figures, see `signoff/pending`). `make pair-loads` places the design again on the drawn pair's
 extracted wiring and repeats until the loads hold; it replaces `synth/design.json`.
 
-`make layout` draws bpf_pair in Magic under `build/layout/`, and `make pex` extracts it and merges its
-parallel fingers and MIM units (`scripts/pex_merge.py`). `signoff run signoff/bpf_pair.toml` checks the
+`make layout` draws bpf_pair in Magic under `build/layout/`, its bank units among its leaves, and `make pex`
+extracts the pair and the two bank units and merges their parallel fingers and MIM units
+(`scripts/pex_merge.py`). `signoff run signoff/bpf_pair.toml` checks the
 drawn pair (DRC, LVS, extraction, the own rule checks, its lower zero and a planted layout fault). The
-filter's configuration, `signoff/bpf265.toml`, lists the pair with its layout, so its filter benches run
-with that extraction. `make pair-loads` extracts the pair and its leaves alone (`scripts/leaf_extract.py`),
+filter's configuration, `signoff/bpf265.toml`, lists the pair and the two bank units with their layouts, so
+its benches run them from their extractions. `make pair-loads` extracts the pair and its leaves alone (`scripts/leaf_extract.py`),
 composes the loads of the design from them (`scripts/pair_loads.py`) and places the design again until its
 own extraction moves the loads by less than 5%; each corner's trim code comes with the design
 (`spice/bpf_codes.spice`).

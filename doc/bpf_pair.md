@@ -183,12 +183,12 @@ The results below are from `signoff run signoff/bpf_pair.toml -j 2` on the prese
 |---|---|
 | drc | 0 markers, the kit's KLayout deck (main and extra rules) |
 | lvs | match: every device, size and port (netgen, after Magic's extraction) |
-| pex | 12976 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
+| pex | 12961 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
-| spec zero_low | met: 141 MHz at tt, 140 at ss_cold and 148 at ff_hot, against 140 to 180 MHz |
+| spec zero_low | met: 141 MHz at tt, 140 at ss_cold and 142 at ff_hot, against 140 to 180 MHz |
 
-The run took 3 minutes 54 s on two jobs (drc 142 s, lvs 74 s, pex 74 s, the fault 89 s,
+The run took 53 s on two jobs of an 8-core machine (drc 31 s, lvs 18 s, pex 18 s, the fault 19 s,
 partly in parallel). The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were
 checked by `signoff run signoff/bpf_pair.toml --only drc,lvs`, four at a time in an
 earlier pair with its four loop cells set to them in the pair netlist and the LVS
@@ -206,15 +206,15 @@ transistor fingers and 2,120 MIM units merged into 805 and 543 instances with m 
 ## 5. Extracted figures
 
 Bench `pair` (`benches/pair.sp`) holds V1 at vcm with 1 V differential AC and reads V2,
-with bpf_bias and the corner's trim code (6, 3 and 8, spice/bpf_codes.spice). The figures
+with bpf_bias and the corner's trim code (6, 3 and 9, spice/bpf_codes.spice). The figures
 below are from `signoff sim signoff/bpf_pair.toml pair --corner C --samples 0` on the
 extracted pair of this revision.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Lower transmission zero (MHz) | 141 | 140 | 148 |
-| Zero depth (dB) | -44.5 | -41.8 | -49.4 |
-| \|V2/V1\| at 265 MHz (dB) | 10.1 | 7.7 | 6.3 |
+| Lower transmission zero (MHz) | 141 | 140 | 142 |
+| Zero depth (dB) | -44.5 | -41.8 | -50.2 |
+| \|V2/V1\| at 265 MHz (dB) | 10.1 | 7.7 | 12.8 |
 
 Wiring capacitance on each node side is listed below (fF, `scripts/pair_loads.py` on the
 extraction of `make pex`). Quiet nets include the loop lines; the bank column is the

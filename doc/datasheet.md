@@ -13,13 +13,13 @@ places one above it. All signal paths are fully differential.
 
 The input is AC-coupled onto an input transconductor that drives V1, and V3 drives an AC-coupled
 source-follower buffer. Every transconductor is a whole number of one unit cell, with at most one half
-cell, so the filter is built from 70 units in all. A constant-gm bias servos a replica of the unit so that its transconductance tracks 1/R
+cell, so the filter is built from 69.5 units in all. A constant-gm bias servos a replica of the unit so that its transconductance tracks 1/R
 of the kit's rppd, and a 4-bit capacitor trim takes out the R x C spread of the process. A wake-up
 sequencer brings the bias, the cells and the clamps up in order and raises READY.
 
 ![Frequency response](plots/response_tt.png)
 
-The response above is bench ac at the typical corner, trim code 6, with resonators 1 and 2 as drawn and extracted (signoff run of this revision).
+The response above is bench ac at the typical corner, trim code 6, with resonators 1 and 2 and every bank unit as drawn and extracted (`make response` on this revision).
 
 ## 2. Pins
 
@@ -62,48 +62,51 @@ synthesis places the design at for each corner (spice/bpf_codes.spice), as a tri
 |---|---|---|
 | tt | tt, 1.2 V, 27 C | 6 |
 | ss_cold | ss, 1.08 V, -20 C, passives wcs | 3 |
-| ff_hot | ff, 1.32 V, 85 C, passives bcs | 8 |
+| ff_hot | ff, 1.32 V, 85 C, passives bcs | 9 |
 
 ## 5. Electrical characteristics
 
 The figures below are from the `signoff run` of this revision, at each corner's trim code, with the 100 ohm
-differential source and 0.3 pF on each output. Benches ac, wake, noise and im3 run resonators 1 and 2 as
-drawn and extracted, every other cell from its schematic, and bench trim each node on a fixture of
-schematic cells with the drawn wiring lumped per side. The corners are listed in section 4.
+differential source and 0.3 pF on each output. Every bench runs resonators 1 and 2 (bpf_pair) and every
+bank unit (bpf_cap, bpf_capf) as drawn and extracted, and every other cell from its schematic; bench trim
+takes each node on a fixture that holds its drawn bank units and its schematic cells, with the rest of the
+pair's wiring lumped per side. The corners are listed in section 4.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Unit | Bench |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz | differential output over source EMF | 0.01 | 1.30 | -1.41 | dB | ac |
-| Centre frequency error | after trim | -0.19 | 0.32 | 3.05 | % | ac |
-| Centre frequency error | code 7 | -3.7 | -14.6 | 7.1 | % | ac |
-| Fractional bandwidth | -3 dB edges against peak gain | 46.2 | 46.2 | 44.7 | % | ac |
-| Rejection | 50 MHz, against 265 MHz | 44.5 | 45.7 | 43.7 | dB | ac |
-| Rejection | 570 MHz, against 265 MHz | 41.9 | 44.5 | 36.4 | dB | ac |
-| Settled tone gain | 265 MHz, 4 mV peak differential | 0.04 | 1.32 | -1.38 | dB | wake |
+| Gain at 265 MHz | differential output over source EMF | 0.11 | 1.37 | -1.41 | dB | ac |
+| Centre frequency error | after trim | 1.46 | 1.93 | 1.67 | % | ac |
+| Centre frequency error | code 7 | -2.1 | -13.2 | 9.0 | % | ac |
+| Fractional bandwidth | -3 dB edges against peak gain | 48.0 | 48.7 | 46.0 | % | ac |
+| Rejection | 50 MHz, against 265 MHz | 44.3 | 45.5 | 43.1 | dB | ac |
+| Rejection | 570 MHz, against 265 MHz | 35.7 | 37.2 | 34.1 | dB | ac |
+| Settled tone gain | 265 MHz, 4 mV peak differential | 0.13 | 1.38 | -1.40 | dB | wake |
 | Wake-up time | pd release to ready and tone within 1 dB | 189 | 189 | 184 | ns | wake |
-| Supply power | active, all supplies | 9.49 | | | mW | wake |
-| Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.87 | uA | wake |
-| Input-referred noise | 265 MHz, .noise | 14.3 | | | nV/rtHz | noise |
-| In-band IM3 | two tones of 100 mV peak differential | -10.6 | | | dBc | im3 |
-| Trim span, narrowest node | (C15 - C0)/(C15 + C0) | 18.4 | 18.9 | 17.6 | % | trim |
-| Trim step, largest of any node | of the mid-range capacitance | 3.51 | 3.61 | 3.58 | % | trim |
+| Supply power | active, all supplies | 9.44 | | | mW | wake |
+| Powered-down vdda current | larger of before release and 200 ns after re-entry | | | 3.86 | uA | wake |
+| Input-referred noise | 265 MHz, .noise | 14.7 | | | nV/rtHz | noise |
+| In-band IM3 | two tones of 100 mV peak differential | -10.7 | | | dBc | im3 |
+| Trim span, narrowest node | (C15 - C0)/(C15 + C0) | 21.4 | 22.1 | 20.6 | % | trim |
+| Trim step, largest of any node | of the mid-range capacitance | 5.08 | 5.23 | 4.90 | % | trim |
 
-The figures are those of the design placed on the drawn pair's extracted wiring (synthesis.md section 11.3),
-with the array replica of bpf_bias (B14 in failures.md). The limits of the specification are met at tt for
-every row above but the trim rows and the stretch IM3 row, and at every corner for the gain and the
-settled tone gain, with ff_hot 0.09 dB and 0.12 dB inside the lower limit. At ff_hot the bandwidth is
-outside its limit, because
-the response is sensitive to the lag of the unit transconductor and to its output conductance, both of which
-move over corners. The linearity is poor: a 20 mV tone already compresses the gain by 0.6 dB at tt, so the
-wake bench drives a 4 mV tone.
+The figures are those of the design placed on the drawn pair's extracted wiring, with every bank unit
+carrying the drawn unit's own wiring (synthesis.md section 11.3), and with the array replica of bpf_bias
+(B14 in failures.md). The limits of the specification are met at every corner for every row above but the
+trim rows and the stretch IM3 row. The gain and the settled tone gain lie 0.09 to 0.13 dB inside their limits at
+ss_cold and ff_hot, because the response is sensitive to the lag of the unit transconductor and
+to its output conductance, both of which move over corners; the tt gain is set 0.13 dB above 0 to split
+that margin. The trim rows miss because a half or more of each node does not switch (the cells and the
+drawn wiring) and the drawn bank unit's own steps are uneven (bpf_cap.md section 3). The linearity is poor:
+a 20 mV tone already compresses the gain by 0.6 dB at tt, so the wake bench drives a 4 mV tone.
 
 ## 6. Verification
 
 Every figure in this datasheet is from ngspice, with the kit's junction areas. Resonators 1 and 2
-(bpf_pair) are drawn, pass DRC and LVS (bpf_pair.md) and run as extracted in benches ac, wake, noise and
-im3; resonator 3, the input and output cells and the bias run from their schematics with estimated wire
-loads. Benches trim and cmfb run each node on a fixture of schematic cells, on which the pair's wiring is
-lumped per side at the tt code. The whole macro runs with the sequencer as
+(bpf_pair) are drawn, pass DRC and LVS (bpf_pair.md) and run as extracted in every bench; the bank units
+bpf_cap and bpf_capf, drawn for the pair, run from their own extraction on resonator 3 and C23 and in
+benches trim and cmfb. The rest of resonator 3, the input and output cells and the bias run from their
+schematics with estimated wire loads. Benches trim and cmfb run each node on a fixture, on which the rest
+of the pair's wiring is lumped per side at the tt code. The whole macro runs with the sequencer as
 compiled SystemVerilog in d_cosim (bench wake) at tt, ss_cold and ff_hot. The filter core alone is judged
 in bench ac, with 40 fixed-seed mismatch samples at ss_cold, all of which keep the 265 MHz gain within 2 dB and the in-band peaking below 1.5 dB. Each leaf cell has its own bench (gm, gmtrack,
 cmfb, bias, buf, clamp, trim), described in its note in this folder.

@@ -366,18 +366,16 @@ Its pair did not pass LVS and its ss_cold centre and ff_hot gain missed, so it w
 
 The bank units were redrawn so that their bit plates no longer couple (doc/failures.md L6, L13): each plate sits in a Metal5 grid on the top plate 0.7 um away, and the coupling between any two plates of a unit is 0.95 fF or less. The wiring from the top plate onto each bit is then 1.36, 2.47, 5.44 and 10.72 fF a bpf_cap unit, 33 to 37% of each MIM and within -7% to +2% of its binary share. That wiring does not follow the MIM corner, and with the first redrawn units it was as large as the MIM, so the codes that centre each corner moved closer together (F17). The design is therefore placed for codes that come with it: gen_core writes them into `spice/bpf_codes.spice`, which every filter bench and bench pair include.
 
-`synth/design.json` was placed on the loads of the redrawn pair composed for its counts (`synth/bpf_synth.py --half --bench-codes 6,4,8`, a whole search, about 10 minutes on 4 workers) and is judged at codes 6, 3 and 8, where its model centres lie within 2% (F18). Its own extraction moved the composed loads by 4.7% at most (u1n, the fixed part), under the 5% that `make pair-loads` takes as held. The table below gives the model at those codes on the loads the design took, with the gain calibration, beside bench ac with the drawn pair's extraction in the filter (signoff run of this revision).
+The units of resonator 3 and C23 are the same drawn units (doc/failures.md F21). The synthesis gives them the drawn unit's wiring (section 11), and the sign-off runs them from their extraction wherever they stand, so at mid code a bpf_cap unit weighs 26 fF more and a bpf_capf unit 14 fF more than its MIM and switches alone (doc/bpf_cap.md section 3).
+
+`synth/design.json` is the pair, C12 and the cells of the earlier design, placed on the loads of the redrawn pair composed for its counts, with resonator 3 and C23 banked again on the drawn unit. It came out of a whole search at codes 6, 3 and 8 (`synth/bpf_synth.py --half --bench-codes 6,3,8`, about 9 minutes on 3 workers). The search's best design peaked by 4.4 dB at ss_cold in bench ac, so five of its eight best refined designs were run there, and the fifth by score was kept (F22). It banks v3 with 13 units a side (13 with the fixed plate off), u3 with 18 (8) and C23 with 1 unit, and the input cell with 9.5 units. Bench ac centres it 5.1% high at ff_hot code 8, so it is judged at codes 6, 3 and 9. The pair is drawn as before, and its own extraction moves the composed loads by 4.7% at most (u1n, the fixed part), under the 5% that `make pair-loads` takes as held. The gain calibration was taken on this design (-0.12 dB, bench ac at tt less the model) and the input cell and its gate shunt set so that the expected tt gain is +0.13 dB (`gain_target_db`), which leaves ss_cold and ff_hot equally inside the gain limits in bench ac (F22). The table below gives the model at the design's codes on the loads the design took, with the gain calibration, beside bench ac with the drawn pair and bank units extracted (signoff run of this revision).
 
 | Figure | tt model | tt drawn | ss_cold model | ss_cold drawn | ff_hot model | ff_hot drawn |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | +0.00 | +0.01 | +0.73 | +1.30 | -1.17 | -1.41 |
-| Centre error (%) | -1.94 | -0.19 | -0.77 | +0.32 | +0.17 | +3.05 |
-| Fractional bandwidth (%) | 48.8 | 46.2 | 49.9 | 46.2 | 47.0 | 44.7 |
-| Rejection at 50 MHz (dB) | 43.4 | 44.5 | 43.6 | 45.7 | 42.9 | 43.7 |
-| Rejection at 570 MHz (dB) | 41.0 | 41.9 | 42.4 | 44.5 | 36.2 | 36.4 |
+| Gain at 265 MHz (dB) | +0.13 | +0.11 | +0.85 | +1.37 | -1.09 | -1.41 |
+| Centre error (%) | -0.33 | +1.46 | +0.80 | +1.93 | -1.24 | +1.67 |
+| Fractional bandwidth (%) | 51.0 | 48.0 | 52.5 | 48.7 | 48.7 | 46.0 |
+| Rejection at 50 MHz (dB) | 43.3 | 44.3 | 43.4 | 45.5 | 42.5 | 43.1 |
+| Rejection at 570 MHz (dB) | 35.5 | 35.7 | 35.9 | 37.2 | 34.6 | 34.1 |
 
-The design has 70 units of transconductance, with banks of 19, 7, 16, 11, 15 and 20 units a side on v1, v2, v3, u1, u2 and u3 and 14 bpf_capf units from v1 to v2. The gain calibration was taken on this design (-0.07 dB, bench ac at tt less the model) and the input
-shunt set with it (F20), so the model's gain at tt is the bench's. Over the corners the drawn pair then
-spreads 0.3 dB wider than the model, and it reads 2.3 to 3.7 points narrower; the bandwidth at ff_hot
-misses (F19).
-
+The design has 69.5 units of transconductance, with banks of 19, 7, 13, 11, 15 and 18 units a side on v1, v2, v3, u1, u2 and u3, 14 bpf_capf units from v1 to v2 and 1 from v3 to v2. With one C23 unit the model puts the upper zero at 785 to 845 MHz (622 to 715 MHz with the two units before), so the 570 MHz rejection falls to 34 to 37 dB. Over the corners the drawn filter spreads 0.8 dB wider in gain than the model, centres 1.1 to 2.9 points higher and reads 2.7 to 3.8 points narrower; every row of bench ac is met at every corner.
