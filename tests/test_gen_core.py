@@ -212,3 +212,35 @@ def test_flipped_units_swap_their_plates():
 def test_flipped_beyond_units_fails():
     with pytest.raises(ValueError):
         gen_core.floating_lines({"a": "v1", "b": "v2", "units": 2, "flipped": 3})
+
+
+# ------------------------------------------------------------------------------
+# Wire loads of the pair's nodes
+# ------------------------------------------------------------------------------
+
+def scaled_leaves(monkeypatch, leaves, factor):
+    """Read the pair's loads with the named leaves' own wiring scaled."""
+    read = gen_core.network.read_pair_loads
+
+    def scaled(path):
+        pair = read(path)
+        for name in leaves:
+            pins = pair["leaves"][name]["pin"]
+            for pin, nets in pins.items():
+                pins[pin] = {net: value * factor for net, value in nets.items()}
+        return pair
+
+    monkeypatch.setattr(gen_core.network, "read_pair_loads", scaled)
+
+
+def test_pair_lumps_leave_out_the_bank_units_own_wiring(monkeypatch):
+    """The bank units carry their own wiring (drawn, or as estimates), so the
+    lumps must not move with it, while a transconductor's wiring stays lumped."""
+    design = gen_core.load(ROOT / "synth" / "design.json")
+    base = gen_core.extracted_loads(design)
+    scaled_leaves(monkeypatch, ("bpf_cap", "bpf_capf"), 2.0)
+    doubled = gen_core.extracted_loads(design)
+    assert doubled["ground_ff"] == pytest.approx(base["ground_ff"], rel=1e-12)
+    monkeypatch.undo()
+    scaled_leaves(monkeypatch, ("bpf_gm",), 2.0)
+    assert gen_core.extracted_loads(design)["ground_ff"]["u1p"] > base["ground_ff"]["u1p"] + 1.0

@@ -79,20 +79,20 @@ An open switch leaves about 20 % of a MOS finger on the node (the channel's depl
 
 ## 6. Node trim window
 
-Span and step of a node both scale with its switched fraction f = (C15 - C0) / C_mid. Both rows hold at every corner only if f_ss / f_ff is at most 3.5 R / 25, where R is the node's span over its largest step. With bits of cap_cmim alone, f follows the MIM corner by the node's untrimmed share p, the share that does not scale with cap_cmim (cells, loop, clamp, switch loads). The trim bench prints p, R and f of every node; p is measured by raising cap_carea and cap_cpara by 10 % and reading codes 0 and 15 again. Its figures for the committed design are given below (benches/trim.sp, schematic).
+Span and step of a node both scale with its switched fraction f = (C15 - C0) / C_mid. Both rows hold at every corner only if f_ss / f_ff is at most 3.5 R / 25, where R is the node's span over its largest step. With bits of cap_cmim alone, f follows the MIM corner by the node's untrimmed share p, the share that does not scale with cap_cmim (cells, loop, clamp, switch loads). The trim bench prints p, R and f of every node; p is measured by raising cap_carea and cap_cpara by 10 % and reading codes 0 and 15 again. Its figures for the present design are given below (benches/trim.sp, every bank unit drawn and extracted on the node fixtures, `signoff run signoff/bpf265.toml` of this revision).
 
 | Node | p tt / ss_cold / ff_hot | R tt / ss_cold / ff_hot | f tt / ss_cold / ff_hot | Span (%) | Largest step (%) |
 |---|---|---|---|---|---|
-| V1 | 0.344 / 0.322 / 0.371 | 6.96 / 6.96 / 6.95 | 0.423 / 0.439 / 0.402 | 21.13 / 21.94 / 20.12 | 3.036 / 3.151 / 2.893 |
-| U1 | 0.283 / 0.261 / 0.310 | 7.40 / 7.41 / 7.39 | 0.505 / 0.521 / 0.485 | 25.24 / 26.03 / 24.27 | 3.411 / 3.512 / 3.286 |
-| V2 | 0.464 / 0.437 / 0.493 | 7.13 / 7.12 / 7.13 | 0.508 / 0.501 / 0.512 | 25.40 / 25.07 / 25.59 | 3.563 / 3.519 / 3.588 |
-| U2 | 0.217 / 0.199 / 0.240 | 7.40 / 7.41 / 7.39 | 0.519 / 0.531 / 0.504 | 25.95 / 26.55 / 25.19 | 3.507 / 3.582 / 3.411 |
-| V3 | 0.556 / 0.528 / 0.589 | 7.26 / 7.27 / 7.25 | 0.496 / 0.528 / 0.459 | 24.80 / 26.39 / 22.96 | 3.416 / 3.630 / 3.167 |
-| U3 | 0.160 / 0.147 / 0.177 | 7.40 / 7.41 / 7.39 | 0.504 / 0.512 / 0.494 | 25.22 / 25.62 / 24.72 | 3.409 / 3.457 / 3.347 |
+| V1 | 0.452 / 0.428 / 0.480 | 5.71 / 5.78 / 5.64 | 0.429 / 0.442 / 0.412 | 21.43 / 22.12 / 20.60 | 3.754 / 3.828 / 3.653 |
+| U1 | 0.562 / 0.538 / 0.589 | 5.73 / 5.80 / 5.66 | 0.582 / 0.607 / 0.554 | 29.11 / 30.33 / 27.71 | 5.080 / 5.229 / 4.899 |
+| V2 | 0.478 / 0.453 / 0.506 | 6.56 / 6.60 / 6.53 | 0.492 / 0.487 / 0.496 | 24.60 / 24.34 / 24.80 | 3.748 / 3.689 / 3.801 |
+| U2 | 0.527 / 0.503 / 0.554 | 5.73 / 5.80 / 5.65 | 0.540 / 0.560 / 0.517 | 27.01 / 28.01 / 25.84 | 4.714 / 4.831 / 4.570 |
+| V3 | 0.651 / 0.627 / 0.678 | 5.73 / 5.80 / 5.65 | 0.503 / 0.531 / 0.470 | 25.13 / 26.57 / 23.52 | 4.388 / 4.583 / 4.161 |
+| U3 | 0.420 / 0.398 / 0.447 | 5.72 / 5.79 / 5.65 | 0.502 / 0.515 / 0.487 | 25.12 / 25.76 / 24.36 | 4.388 / 4.446 / 4.312 |
 
-Every node but V2 has f_ss / f_ff above 1.036, the most that R = 7.40 allows, and V1 spans only 21 % because a third of its bank units are the a side of C12 (section 3). V2 takes the b side of both floating banks, whose switch junctions switch with the bits, so its f holds over corners (0.98) but its LSB is 5 % heavy.
+R is 5.6 to 5.8 on every node but V2 (6.5 to 6.6), the drawn bpf_cap's own figure (section 3), so 3.5 R / 25 lies at 0.80 to 0.92 and no node can hold both rows at any corner: a span of 25 % brings a largest step of 4.3 % or more. The drawn wiring, 9 fF a unit on the pins and a third of each bit onto its plate, follows no MIM corner, so p lies 0.1 to 0.3 above its value with the units' MIM and switches alone. V2 takes the b side of both floating banks, whose switch junctions switch with the bits, so its f holds over corners (0.98).
 
-A candidate bank set, synth/design_trim.json, holds every node's largest step at 3.45 % or less and brings V1, V2, U1, U2 and U3 inside the window at every corner. Each node gets one bpf_capm a side, a fixed cap_cmim plate a side and new bpf_cap counts. Two of the four C12 units and the one C23 unit are turned round, so that their switch side, whose PMOS junctions switch with the bits, lies on V1 and V3. The node totals at code 6 are those of the synthesis, except V3, which keeps its present total. The sizes were found by superposing the measured 16-code curves of each unit form on the measured node curves at the three corners. The trim bench confirms them as given below (benches/trim.sp, schematic).
+On the unit schematics without their wiring and an earlier design, a candidate bank set, synth/design_trim.json, held every node's largest step at 3.45 % or less and brought V1, V2, U1, U2 and U3 inside the window at every corner. Each node got one bpf_capm a side, a fixed cap_cmim plate a side and new bpf_cap counts. Two of the four C12 units and the one C23 unit were turned round, so that their switch side, whose PMOS junctions switch with the bits, lay on V1 and V3. The node totals at code 6 were those of the synthesis, except V3, which kept its total. The sizes were found by superposing the measured 16-code curves of each unit form on the measured node curves at the three corners. The trim bench of that revision gave the figures below (benches/trim.sp, schematic units without their wiring).
 
 | Node | bpf_cap units (fixed plates) | bpf_capm cside, wcap (um) | Plate (um) | Span tt / ss_cold / ff_hot (%) | Largest step tt / ss_cold / ff_hot (%) |
 |---|---|---|---|---|---|
@@ -103,4 +103,4 @@ A candidate bank set, synth/design_trim.json, holds every node's largest step at
 | V3 | 1 (0) | 3.30, 0.15 | 2.06 | 24.25 / 25.48 / 22.87 | 3.281 / 3.446 / 3.096 |
 | U3 | 24 (21) | 1.27, 1.77 | 5.46 | 25.46 / 25.68 / 25.16 | 3.419 / 3.440 / 3.384 |
 
-V3 cannot be brought inside the span window. Its cells are three quarters of its capacitance at code 0 and it has no fixed plate left, so the residual of MOS bits finds no room and its switched fraction still falls by about 10 % from ss_cold to ff_hot (doc/failures.md, C7 to C9). The candidate is not taken into design.json, because at the fixed corner codes its nodes weigh 0.8 to 3 % more at ff_hot code 11 and the band there moves down (C6, C9).
+V3 could not be brought inside the span window. Its cells were three quarters of its capacitance at code 0 and it had no fixed plate left, so the residual of MOS bits found no room and its switched fraction still fell by about 10 % from ss_cold to ff_hot (doc/failures.md, C7 to C9). The candidate was not taken into design.json, because at the fixed corner codes its nodes weighed 0.8 to 3 % more at ff_hot code 11 and the band there moved down (C6, C9). It was not tried with the drawn units.
