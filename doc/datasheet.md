@@ -54,8 +54,9 @@ enables can start in any order.
 Trim code 0 gives the smallest capacitance and the highest centre frequency, code 15 the lowest. Every
 capacitor that sets a time constant is trimmed by the same code, the floating couplings C12 and C23
 included, so near each corner's code the response moves in frequency with little change of shape, by
-about 3.5% a code at tt. Far from it the nodes' trims part, and the band peaks by up to 5.7 dB at code 15
-at tt and 15.8 dB at ss_cold (`make sweep-trim`, doc/results/trim_sweep_*.txt). The codes below are the ones the
+about 3.6% a code at tt. Far from it the nodes' trims part, and the band peaks by up to 3.9 dB at code 15
+at tt, 12.3 dB at code 15 at ss_cold and 17.8 dB at code 0 at ff_hot (`make sweep-trim`,
+doc/results/trim_sweep_*.txt). The codes below are the ones the
 synthesis places the design at for each corner (spice/bpf_codes.spice), as a trim would set them.
 
 | Corner | Process, supply, temperature | Trim code |
