@@ -52,38 +52,39 @@ Every device is listed below for one unit (units = 1).
 
 ## 4. Results
 
-Every figure below is from the schematic with no mismatch samples. The cmfb bench places the six node
-fixtures of spice/bpf_nodes.spice (every cell, bank, clamp and wire load on the node, the buffer on V3) on
-one bpf_bias, at each corner's trim code of the ac bench. Each fixture holds a 0 V source between its
+Every figure below is from the `signoff run signoff/bpf265.toml` of this revision, with no mismatch
+samples: the cells from their schematics, the bank units drawn and extracted. The cmfb bench places the six
+node fixtures of spice/bpf_nodes.spice (every cell, bank unit, clamp and wire load on the node, the buffer on
+V3) on one bpf_bias, at each corner's trim code of the ac bench. Each fixture holds a 0 V source between its
 bpf_cmfb and the load gate line. The loop of one node is broken at a time, with the other five closed, and
 the return ratio is taken from one voltage-injection and one current-injection run. The net node
 conductance is taken per side at 1 kHz with a differential test current. On V1 and V3 it includes the
-termination unit (about 0.5 mS).
+termination cells.
 
 The loop margins, with the unity-gain frequency in parentheses, are given below (cmfb bench).
 
 | Node | tt margin (deg) | ss_cold margin (deg) | ff_hot margin (deg) |
 |---|---|---|---|
-| V1 | 66.2 (47 MHz) | 65.9 (48 MHz) | 69.1 (44 MHz) |
-| U1 | 50.5 (63 MHz) | 49.3 (65 MHz) | 54.0 (59 MHz) |
-| V2 | 67.8 (32 MHz) | 66.9 (33 MHz) | 68.0 (30 MHz) |
-| U2 | 49.6 (53 MHz) | 48.3 (54 MHz) | 52.8 (49 MHz) |
-| V3 | 69.8 (68 MHz) | 68.3 (72 MHz) | 72.8 (61 MHz) |
-| U3 | 50.0 (37 MHz) | not finished | 53.2 (35 MHz) |
-| pm_deg (worst) | 49.6 | not finished | 52.8 |
+| V1 | 70.1 (26 MHz) | 77.1 (45 MHz) | 58.0 (24 MHz) |
+| U1 | 50.0 (62 MHz) | 49.4 (66 MHz) | 52.9 (57 MHz) |
+| V2 | 54.1 (24 MHz) | 84.1 (28 MHz) | 46.2 (23 MHz) |
+| U2 | 49.7 (56 MHz) | 48.6 (58 MHz) | 52.6 (52 MHz) |
+| V3 | 65.3 (68 MHz) | 64.1 (71 MHz) | 68.0 (62 MHz) |
+| U3 | 49.0 (43 MHz) | 47.2 (45 MHz) | 52.1 (41 MHz) |
+| pm_deg (worst) | 49.0 | 47.2 | 46.2 |
 
 The net node conductance per side is given below (cmfb bench).
 
 | Node | tt (uS) | ss_cold (uS) | ff_hot (uS) |
 |---|---|---|---|
-| V1 | 524.5 | 473.2 | 594.4 |
-| U1 | 62.0 | 30.6 | 123.7 |
-| V2 | 23.8 | 11.8 | 47.6 |
-| U2 | 71.5 | 35.4 | 142.7 |
-| V3 | 538.8 | 480.3 | 622.9 |
-| U3 | 28.6 | 14.1 | 57.1 |
+| V1 | 1835.5 | 1646.4 | 2054.5 |
+| U1 | 30.3 | 15.1 | 59.3 |
+| V2 | 67.3 | 32.8 | 131.8 |
+| U2 | 35.1 | 17.5 | 68.7 |
+| V3 | 1812.4 | 1634.7 | 2010.3 |
+| U3 | 28.9 | 14.1 | 56.4 |
 
-The common-mode error of the worst node is 9.9 mV at tt, 7.3 mV at ss_cold and 12.1 mV at ff_hot
+The common-mode error of the worst node is 12.4 mV at tt, 10.2 mV at ss_cold and 14.0 mV at ff_hot
 (cmfb bench).
 
 The share of one unit's output capacitance that the loop carries is 12.1 fF per side at tt, 12.2 fF at

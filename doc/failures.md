@@ -22,7 +22,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | G13 | Unit gain 35.6 dB at ff_hot, 40.3 dB at tt, against 40 dB (bench gm) | The negative-conductance tail is mirrored from nb and cancels 7.7 to 8.7 uS while the load and cascode conductance moves from 10.8 to 17.0 uS per side | Open: a tail that follows the conductance it cancels (replica load at the node's Vsd) is not built |
 | G14 | Bench cmfb at ss_cold ran 27 minutes, and in the present form was stopped at 30 minutes after five of six nodes | The operating point of the six node fixtures and bpf_bias fails gmin and source stepping at ss_cold and falls back to the transient operating point, once before every ac analysis | A starting guess (.nodeset) for the loop nodes and the bias block's inner nodes: every analysis converges directly, 36 s at each corner |
 | G15 | One unit of 40 mismatch samples at ss_cold (seeds 10001 to 10040) has a net output conductance of -0.13 uS per side, and its open-loop gain has no finite value (bench gmtrack) | At ss_cold the cross pair cancels all but about 1 uS a side, and its mismatch is of that order | With the array replica of bpf_bias (B14) both sets are positive: 0.98 uS at least on the sign-off's samples, 0.60 uS on seeds 10001 to 10040 (bench gmtrack, ss_cold) |
-| G16 | CMFB loop margin 39.1 degrees on V2 at fast transistors with slow passives, 1.32 V, 85 C (bench cmfb, make crossings), 45.9 at ff_hot; the schematic pair's design gave 52.5 there | The design placed on the drawn loads puts 7 bank units, 14 C12 units and the 14-unit bpf_cmfb on V2, the heaviest node, and its loop crosses at 20.6 MHz with less phase left. Not traced further | Open: listed with the crossings in signoff/pending |
+| G16 | CMFB loop margin 39.1 degrees on V2 at fast transistors with slow passives, 1.32 V, 85 C (bench cmfb, make crossings), 45.9 at ff_hot; the schematic pair's design gave 52.5 there | The design placed on the drawn loads puts 7 bank units, 14 C12 units and the 14-unit bpf_cmfb on V2, the heaviest node, and its loop crosses at 20.6 MHz with less phase left. Not traced further | Open: 44.8 degrees there with the design placed on the drawn bank units (F21, doc/results/crossings.txt); listed with the crossings in signoff/pending |
 
 ## 2. Bias
 
