@@ -241,11 +241,11 @@ the whole-unit design or a section of ``doc/failures.md`` is named.
        +1.72 dB at ss_cold, -1.55 against -1.58 dB at ff_hot).
      - benches ``wake`` and ``ac``
    * - D11
-     - The bank units of v3, u3 and C23 ran as schematics, 26 fF a unit
-       lighter than drawn, so resonator 3 tuned low.
-     - Both units run from their extraction; the design was placed again on
-       the drawn unit (``doc/failures.md`` F21).
-     - bench ``ac``, three corners
+     - Bank units of v3, u3 and C23 ran as schematics, 26 fF lighter than
+       drawn; resonator 3 tuned low.
+     - Units run from their extraction; design placed again on them
+       (``doc/failures.md`` F21).
+     - bench ``ac``
 
 4. Second round
 ---------------
