@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 680 -40 0 0 {name=l15 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 770 -60 0 0 {name=C6 model=cparasitic C=2.01f spiceprefix=X}
 C {devices/lab_pin.sym} 770 -90 0 0 {name=l16 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l17 sig_type=std_logic lab=vssa}
-T {bit 1: 2 x 3.71 fF, switch 4 fingers of 0.2 um, Q above 50 at ss_cold} 620 20 0 0 0.2 0.2 {}
+T {bit 1: 2 x 3.71 fF, switch 4 fingers of 0.2 um, Q of the MIM alone above 50 at ss_cold} 620 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 -130 0 0 {name=C3 model=cap_cmim w=1.52e-6 l=1.52e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -160 0 0 {name=l18 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 940 -100 0 0 {name=l19 sig_type=std_logic lab=n2}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 940 -40 0 0 {name=l23 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 1030 -60 0 0 {name=C7 model=cparasitic C=5.38f spiceprefix=X}
 C {devices/lab_pin.sym} 1030 -90 0 0 {name=l24 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1030 -30 0 0 {name=l25 sig_type=std_logic lab=vssa}
-T {bit 2: 4 x 3.71 fF, switch 8 fingers of 0.2 um, Q above 50 at ss_cold} 880 20 0 0 0.2 0.2 {}
+T {bit 2: 4 x 3.71 fF, switch 8 fingers of 0.2 um, Q of the MIM alone above 50 at ss_cold} 880 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -130 0 0 {name=C4 model=cap_cmim w=1.52e-6 l=1.52e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -160 0 0 {name=l26 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=l27 sig_type=std_logic lab=n3}
@@ -66,9 +66,10 @@ C {devices/lab_pin.sym} 1200 -40 0 0 {name=l31 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 1290 -60 0 0 {name=C8 model=cparasitic C=7.38f spiceprefix=X}
 C {devices/lab_pin.sym} 1290 -90 0 0 {name=l32 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1290 -30 0 0 {name=l33 sig_type=std_logic lab=vssa}
-T {bit 3: 8 x 3.71 fF, switch 16 fingers of 0.2 um, Q above 50 at ss_cold} 1140 20 0 0 0.2 0.2 {}
+T {bit 3: 8 x 3.71 fF, switch 16 fingers of 0.2 um, Q of the MIM alone above 50 at ss_cold} 1140 20 0 0 0.2 0.2 {}
 T {bottom plate wiring to quiet nets, drawn} 1240 -10 0 0 0.2 0.2 {}
 T {Wire loads of the drawn unit, Magic's extraction of the unit alone (make pex, build/extracted/bpf_cap.spice)} 0 80 0 0 0.25 0.25 {}
+T {With this wiring the lowest bit Q at ss_cold is 39.5 (bench trim, drawn unit, doc/bpf_cap.md section 3)} 0 140 0 0 0.2 0.2 {}
 T {trim lines and fbot lumped onto vssa, couplings under 0.05 fF left out} 0 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 60 220 0 0 {name=C9 model=cparasitic C=9.02f spiceprefix=X}
 C {devices/lab_pin.sym} 60 190 0 0 {name=l34 sig_type=std_logic lab=a}

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 420 -40 0 0 {name=l7 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/cap_cpara.sym} 510 -60 0 0 {name=C5 model=cparasitic C=1.06f spiceprefix=X}
 C {devices/lab_pin.sym} 510 -90 0 0 {name=l8 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 510 -30 0 0 {name=l9 sig_type=std_logic lab=vdda}
-T {bit 0: 1 x 3.35 fF, PMOS 2 fingers of 1.8 um, Q above 50 at ss_cold} 360 20 0 0 0.2 0.2 {}
+T {bit 0: 1 x 3.35 fF, PMOS 2 fingers of 1.8 um, Q of the MIM alone above 50 at ss_cold} 360 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 680 -130 0 0 {name=C2 model=cap_cmim w=1.44e-6 l=1.44e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -160 0 0 {name=l10 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l11 sig_type=std_logic lab=n1}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 680 -40 0 0 {name=l15 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/cap_cpara.sym} 770 -60 0 0 {name=C6 model=cparasitic C=1.71f spiceprefix=X}
 C {devices/lab_pin.sym} 770 -90 0 0 {name=l16 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 770 -30 0 0 {name=l17 sig_type=std_logic lab=vdda}
-T {bit 1: 2 x 3.35 fF, PMOS 4 fingers of 1.8 um, Q above 50 at ss_cold} 620 20 0 0 0.2 0.2 {}
+T {bit 1: 2 x 3.35 fF, PMOS 4 fingers of 1.8 um, Q of the MIM alone above 50 at ss_cold} 620 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 940 -130 0 0 {name=C3 model=cap_cmim w=1.44e-6 l=1.44e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -160 0 0 {name=l18 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 940 -100 0 0 {name=l19 sig_type=std_logic lab=n2}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 940 -40 0 0 {name=l23 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/cap_cpara.sym} 1030 -60 0 0 {name=C7 model=cparasitic C=4.70f spiceprefix=X}
 C {devices/lab_pin.sym} 1030 -90 0 0 {name=l24 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1030 -30 0 0 {name=l25 sig_type=std_logic lab=vdda}
-T {bit 2: 4 x 3.35 fF, PMOS 8 fingers of 1.8 um, Q above 50 at ss_cold} 880 20 0 0 0.2 0.2 {}
+T {bit 2: 4 x 3.35 fF, PMOS 8 fingers of 1.8 um, Q of the MIM alone above 50 at ss_cold} 880 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -130 0 0 {name=C4 model=cap_cmim w=1.44e-6 l=1.44e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -160 0 0 {name=l26 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=l27 sig_type=std_logic lab=n3}
@@ -65,9 +65,10 @@ C {devices/lab_pin.sym} 1200 -40 0 0 {name=l31 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/cap_cpara.sym} 1290 -60 0 0 {name=C8 model=cparasitic C=5.87f spiceprefix=X}
 C {devices/lab_pin.sym} 1290 -90 0 0 {name=l32 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1290 -30 0 0 {name=l33 sig_type=std_logic lab=vdda}
-T {bit 3: 8 x 3.35 fF, PMOS 16 fingers of 1.8 um, Q above 50 at ss_cold} 1140 20 0 0 0.2 0.2 {}
+T {bit 3: 8 x 3.35 fF, PMOS 16 fingers of 1.8 um, Q of the MIM alone above 50 at ss_cold} 1140 20 0 0 0.2 0.2 {}
 T {bottom plate wiring to quiet nets, drawn} 1240 -10 0 0 0.2 0.2 {}
 T {Wire loads of the drawn unit, Magic's extraction of the unit alone (make pex, build/extracted/bpf_capf.spice)} 0 80 0 0 0.25 0.25 {}
+T {With this wiring the lowest bit Q at ss_cold is 41.9 (bench trim, drawn unit, doc/bpf_cap.md section 3)} 0 140 0 0 0.2 0.2 {}
 T {substrate (vssa in the level above, no pin here) and trim lines lumped onto vdda, both quiet; couplings under 0.05 fF left out} 0 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 60 220 0 0 {name=C9 model=cparasitic C=8.52f spiceprefix=X}
 C {devices/lab_pin.sym} 60 190 0 0 {name=l34 sig_type=std_logic lab=a}
