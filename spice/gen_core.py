@@ -258,8 +258,7 @@ def extracted_loads(design, root=ROOT):
     unit = network.drawn_unit(pair, "ground")
     if unit is None:
         raise ValueError(f"{source['file']} holds no drawn bank unit")
-    drawn = network.with_wiring(corner["ground"], unit["bank_bit_f"], unit["bank_bottom_f"],
-                                corner["bit_bottom_f"], unit["bank_plate_f"])
+    drawn = network.unit_wired(corner, "ground", unit)
     instances = {key: count for key, count in network.pair_instances(design).items() if key[0] in BANK_LEAVES}
     own = network.leaf_rows(pair["leaves"], instances)
     units = {bank["node"]: int(bank["units"]) for bank in design["grounded"]}

@@ -509,6 +509,18 @@ def with_pair_for(design, corner):
     return dict(corner, pair=compose_pair(pair, design))
 
 
+def _frozen(value):
+    """A hashable copy of nested dictionaries, lists and numbers."""
+    if isinstance(value, dict):
+        return tuple(sorted((key, _frozen(item)) for key, item in value.items()))
+    if isinstance(value, (list, tuple)):
+        return tuple(_frozen(item) for item in value)
+    return value
+
+
+_WIRED = {}
+
+
 def with_wiring(cap, wire, bottom, estimate, plate=None, switch=None):
     """Bank unit figures with the drawn wiring onto its bit plates.
 
@@ -517,8 +529,19 @@ def with_wiring(cap, wire, bottom, estimate, plate=None, switch=None):
     in place of the leaf's own estimate there (estimate per LSB). plate is the
     coupling between the bit plates and switch that of each plate to the
     unit's switch side. The unit's capacitance at every code is taken from
-    the plate network (unit_capacitance).
+    the plate network (unit_capacitance). The search asks for the same few
+    units many times, so each result is kept by the values it came from;
+    callers read it and never change it.
     """
+    key = _frozen((cap, wire, bottom, estimate, plate, switch))
+    if key not in _WIRED:
+        if len(_WIRED) > 4096:
+            _WIRED.clear()
+        _WIRED[key] = _with_wiring(cap, wire, bottom, estimate, plate, switch)
+    return _WIRED[key]
+
+
+def _with_wiring(cap, wire, bottom, estimate, plate, switch):
     share = cap["residual_share"]
     top, ground = [], []
     for k in range(BITS):
@@ -608,6 +631,17 @@ def unit_pins(pair, form):
             "ab_f": pins["a"].get("b", 0.0)}
 
 
+def unit_wired(corner, form, figures):
+    """The corner's unit of a form ("ground" or "floating") with one set of drawn
+    bit wiring: a pair node's (pair["nodes"]) or the drawn unit's (drawn_unit)."""
+    cap = corner[form]
+    if form == "ground":
+        return with_wiring(cap, figures["bank_bit_f"], figures["bank_bottom_f"], corner["bit_bottom_f"],
+                           figures["bank_plate_f"])
+    return with_wiring(cap, figures["float_bit_f"], figures["float_bottom_f"], corner["bit_bottom_f"],
+                       figures["float_plate_f"], figures["float_switch_bit_f"])
+
+
 def drawn_bank(corner, form):
     """Bank unit figures of a drawn unit outside the pair: resonator 3 and C23.
 
@@ -622,13 +656,10 @@ def drawn_bank(corner, form):
     unit, pins = drawn_unit(pair, form), unit_pins(pair, form)
     if unit is None or pins is None:
         return cap
+    wired = unit_wired(corner, form, unit)
     if form == "ground":
-        wired = with_wiring(cap, unit["bank_bit_f"], unit["bank_bottom_f"], corner["bit_bottom_f"],
-                            unit["bank_plate_f"])
         return dict(wired, code_f=[value + pins["a_f"] for value in wired["code_f"]],
                     c_fixed_f=cap["c_fixed_f"] + pins["fixed_f"] - pins["a_fixed_f"])
-    wired = with_wiring(cap, unit["float_bit_f"], unit["float_bottom_f"], corner["bit_bottom_f"],
-                        unit["float_plate_f"], unit["float_switch_bit_f"])
     return dict(wired, code_f=[value + pins["ab_f"] for value in wired["code_f"]],
                 a_ground_f=cap["a_ground_f"] + pins["a_f"], b_ground_f=cap["b_ground_f"] + pins["b_f"])
 
@@ -646,12 +677,7 @@ def node_bank(corner, name, form="ground"):
         return cap
     if name not in pair["nodes"]:
         return drawn_bank(corner, form)
-    node = pair["nodes"][name]
-    if form == "ground":
-        return with_wiring(cap, node["bank_bit_f"], node["bank_bottom_f"], corner["bit_bottom_f"],
-                           node["bank_plate_f"])
-    return with_wiring(cap, node["float_bit_f"], node["float_bottom_f"], corner["bit_bottom_f"],
-                       node["float_plate_f"], node["float_switch_bit_f"])
+    return unit_wired(corner, form, pair["nodes"][name])
 
 
 def floating_bank(corner, item):
