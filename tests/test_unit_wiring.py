@@ -8,23 +8,19 @@
 
 import collections
 import pathlib
-import re
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import pair_loads     # noqa: E402
+
 QUIET = {"bpf_cap": {"vssa", "t0", "t1", "t2", "t3", "fbot"},
          "bpf_capf": {"vdda", "t0b", "t1b", "t2b", "t3b", "untied_substrate"}}
-SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
 LARGE = 0.2e-15
 WITHIN = 0.10
-
-
-def farad(text):
-    match = re.fullmatch(r"(?:c=)?([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fap])?", text.lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a capacitance")
-    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
 def pairs(lines, quiet, estimate):
@@ -44,7 +40,7 @@ def pairs(lines, quiet, estimate):
             a, b, value = words[1], words[2], words[3]
         a, b = ("quiet" if net in quiet else net for net in (a.lower(), b.lower()))
         if a != b:
-            total[tuple(sorted((a, b)))] += farad(value)
+            total[tuple(sorted((a, b)))] += pair_loads.value_of(value.split("=")[-1], line)
     if not total:
         raise ValueError("no capacitance read")
     return total
