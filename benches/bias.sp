@@ -32,7 +32,7 @@ xseq   en_bias   en_cells  nb_s  vcm_s  vbg_s  vcmi_s  vdd_seq   vssa  bpf_bias
 vac    vdd_ac    0         {vdd}
 xac    vdd_ac    vdd_ac    nb_a  vcm_a  vbg_a  vcmi_a  vdd_ac    vssa  bpf_bias
 
-* Line loads as in the core: nb, vcm and vbg wiring and gates
+* Lumped line loads: nb, vcm and vbg wiring and gates
 xcnb_r nb_r   vssa  cparasitic C=8p
 xcnb_s nb_s   vssa  cparasitic C=8p
 xcnb_a nb_a   vssa  cparasitic C=8p

@@ -246,6 +246,12 @@ the whole-unit design or a section of ``doc/failures.md`` is named.
      - Units run from their extraction; design placed again on them
        (``doc/failures.md`` F21).
      - bench ``ac``
+   * - D12
+     - The servo margin of bpf_bias held on 8 pF lumped on nb only; with
+       the filter core on nb it is below 45 degrees at tt and ff_hot.
+     - Documents state the load; row missed on the core
+       (``signoff/pending``).
+     - bench ``bias`` (lumped load only)
 
 4. Second round
 ---------------

@@ -7,7 +7,7 @@
 module bpf_seq #(
   parameter int BIAS_CYCLES = 6,   // bias start-up, 60 ns at 100 MHz
   parameter int CELL_CYCLES = 8,   // tails, loads and CMFB, 80 ns
-  parameter int FREE_CYCLES = 2    // filter settling after the clamps open
+  parameter int FREE_CYCLES = 2    // ready FREE_CYCLES - 1 = 1 cycle after the clamps open
 ) (
   input  logic clk,
   input  logic pd,

@@ -135,7 +135,7 @@ more. The table below gives the schematic figures of `signoff sim signoff/bpf265
 | startup_en_ns | 30.0 | 52.3 | 26.4 |
 | startup_ramp_ns | 43.9 | 63.2 | 40.3 |
 | nb_settle_ns | 19.7 | 19.3 | 19.1 |
-| servo_pm_deg | 54.0 | 69.9 | 52.9 |
+| servo_pm_deg (8 pF lumped on nb) | 54.0 | 69.9 | 52.9 |
 | servo_ugf_mhz | 26.9 | 22.1 | 26.3 |
 | servo_dc_gain_db | 28.0 | 20.1 | 28.9 |
 | i_bias_ua | 675 | 556 | 806 |
@@ -148,6 +148,13 @@ more. The table below gives the schematic figures of `signoff sim signoff/bpf265
 The loop gain at 1 kHz is that of the whole loop, the replica path and the local path through the amplifier
 tail together. It is low (20 dB at ss_cold) because the local path opposes the replica path, but the servo
 error that sets G x R is taken directly (servo_error_mv of gmtrack, 1.8 mV or less).
+
+The servo figures above are taken on the bench's lumped loads: 8 pF on nb, 1 pF on vcm and 0.2 pF on vbg.
+With bpf_bias in the filter core instead (the pair extracted, every other cell from its schematic, code 6),
+the margin found by double injection at the gate of M17 is below 45 degrees at tt and at ff_hot, while the
+loop stays stable at every corner; only the load on the bias outputs differs. That run is not one of the
+project's benches. The row servo_stability is therefore met on the lumped load and missed with the core on
+nb (`signoff/pending`, servo-core-load).
 
 The power-down current at ff_hot rose from 0.425 uA to 1.058 uA with the larger devices, still far below
 the 10 uA of the powered-down row. The array adds 293 uA to the block at tt (675 uA against 382 uA of the
@@ -167,7 +174,7 @@ sigma at xb - xa, against 217 mV across the loads at ss_cold), set against a dro
 1.5% leaves the bias about 1.4%. The vcm generator is unchanged and leaves vcm 26 mV low at ss and 1.32 V.
 
 The crossings were run with the array (`make crossings`, doc/results/crossings.txt, schematic cells; the bias holds no pair). Start-up is
-49.6 ns and 69.1 ns and the servo margin 57.5 and 48.7 degrees at ff_hot_low and ff_hot_wcs. At ss_cold_bcs
+49.6 ns and 69.1 ns and the servo margin 57.5 and 48.7 degrees at ff_hot_low and ff_hot_wcs (8 pF lumped on nb). At ss_cold_bcs
 the servo holds its error to 1.03 mV, but its loop gain at 1 kHz falls to 16.2 dB, under the 20 dB that the
 bench asks before it prints a margin, so the stability row is not met there (doc/failures.md B15). Start-up there is 42.6 ns.
 

@@ -42,7 +42,7 @@ With pd high every current source is off, both sides of every V and U node and t
 to vssa, and the buffer's followers and sinks are off. When pd falls, the sequencer synchronises the release to clk and raises
 en_bias, which starts the bias alone. Six clock cycles later it raises en_cells, which releases the ground
 clamps and starts every tail, load and common-mode loop, while the differential clamps still hold each node
-pair together. Eight cycles later it opens the differential clamps, and two cycles after that it raises
+pair together. Eight cycles later it opens the differential clamps, and one cycle after that it raises
 ready. A high pd returns every output to the power-down state at once, without the clock. Without a clock,
 ready stays low.
 
@@ -116,3 +116,6 @@ The following was not run: the real-number model and its agreement with the tran
 self-checking bench, reset test and OpenROAD flow, a wake-up
 run with vddd 50 mV away from vdda, and a power-up with pd low. The open items and their reasons are in
 `signoff/pending`, and the design failures met so far in `failures.md`.
+
+spice/bpf_pair.spice is the pair with its wiring lumped per side, with which bpf265_core centres far above
+265 MHz; simulate the filter with the pair's extraction (`make pex`, build/layout/bpf_pair.pex.spice).
