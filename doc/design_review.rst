@@ -247,10 +247,10 @@ the whole-unit design or a section of ``doc/failures.md`` is named.
        (``doc/failures.md`` F21).
      - bench ``ac``
    * - D12
-     - The servo margin of bpf_bias held on 8 pF lumped on nb only; with
-       the filter core on nb it is below 45 degrees at tt and ff_hot.
-     - Documents state the load; row missed on the core
-       (``signoff/pending``).
+     - Bias servo margin held only on 8 pF lumped on nb; with the core on
+       nb, double injection outside the benches gives under 45 degrees at
+       tt, ff_hot.
+     - Docs name the load; missed on the core (``signoff/pending``).
      - bench ``bias`` (lumped load only)
 
 4. Second round

@@ -51,7 +51,7 @@ marked "missed" is listed with its reason in `signoff/pending`.
 | In-band IM3 (dBc), stretch | -35 or less | -10.7 | | | im3 | missed (stretch) |
 | Input-referred noise (nV/rtHz), stretch | 25 or less | 14.7 | | | noise | met (stretch) |
 | Spread of G x R, 40 samples (sigma/mean), own | 0.02 or less | | 0.0221 | | gmtrack | missed |
-| Servo phase margin of bpf_bias (deg), own, 8 pF lumped on nb | 45 or more | 54.0 | 69.9 | 52.9 | bias | met on the bench's lumped load; missed with the filter core on nb (below 45 at tt and ff_hot) |
+| Servo phase margin of bpf_bias (deg), own, 8 pF lumped on nb | 45 or more | 54.0 | 69.9 | 52.9 | bias | met on the bench's lumped load; missed with the filter core on nb (below 45 at tt and ff_hot by double injection, a run outside the benches, doc/bpf_bias.md section 5) |
 | Net node conductance per side, lowest node (uS), own | 0 or more | 28.9 | 14.1 | 56.4 | cmfb | met |
 | Net unit conductance per side, 40 samples (uS), own | 0 or more | | 0.98 | | gmtrack | met |
 | Untrimmed share p, worst node, own stretch | 0.15 or less | 0.65 | 0.63 | 0.68 | trim | missed (stretch) |
