@@ -226,15 +226,13 @@ def wire_lines(nodes, cells, extracted=None):
 # Extracted loads of the drawn pair
 # ------------------------------------------------------------------------------
 
-BANK_LEAVES = ("bpf_cap", "bpf_capf")
-
-
 def extracted_loads(design, root=ROOT):
     """Wire loads of the pair's node sides from the extraction that the design took.
 
     Each side gets the wiring composed from the leaves for the design's own
-    counts, less the bank units' own wiring, which every unit carries itself
-    (drawn, from its extraction; schematic, as its estimated wire loads). The
+    counts, less every leaf instance's own wiring, which each leaf carries
+    itself (drawn, from its extraction; schematic, as its estimated wire
+    loads), so that what stays is the pair's wiring between its leaves. The
     difference between the wiring onto the bits of a unit in the pair and of
     the drawn unit is lumped at the design's tt code. Capacitors between two
     node sides stay between them. Returns None where the design took the
@@ -259,8 +257,7 @@ def extracted_loads(design, root=ROOT):
     if unit is None:
         raise ValueError(f"{source['file']} holds no drawn bank unit")
     drawn = network.unit_wired(corner, "ground", unit)
-    instances = {key: count for key, count in network.pair_instances(design).items() if key[0] in BANK_LEAVES}
-    own = network.leaf_rows(pair["leaves"], instances)
+    own = network.leaf_rows(pair["leaves"], network.pair_instances(design))
     units = {bank["node"]: int(bank["units"]) for bank in design["grounded"]}
     ground, between = {}, []
     for node in PAIR_NODES:
@@ -271,7 +268,7 @@ def extracted_loads(design, root=ROOT):
             fixed = row["quiet_f"] + row["cell_inner_f"] + row["other_bank_f"] - own[side]["ground_f"]
             ground[side] = (fixed + units.get(node, 0) * per_unit) * 1e15
             if ground[side] < 0:
-                raise ValueError(f"{side}: the bank units' own wiring exceeds the side's composed wiring")
+                raise ValueError(f"{side}: the leaves' own wiring exceeds the side's composed wiring")
     done = set()
     for side, row in sides_.items():
         others = {other: value - own[side]["node_f"][other] for other, value in row.get("node_f", {}).items()}

@@ -233,14 +233,23 @@ def scaled_leaves(monkeypatch, leaves, factor):
     monkeypatch.setattr(gen_core.network, "read_pair_loads", scaled)
 
 
-def test_pair_lumps_leave_out_the_bank_units_own_wiring(monkeypatch):
-    """The bank units carry their own wiring (drawn, or as estimates), so the
-    lumps must not move with it, while a transconductor's wiring stays lumped."""
+def test_pair_lumps_leave_out_every_leaf_own_wiring(monkeypatch):
+    """Every leaf carries its own wiring (drawn, or as estimates), so the lumps
+    must not move with it, while the wiring between the leaves stays lumped."""
     design = gen_core.load(ROOT / "synth" / "design.json")
     base = gen_core.extracted_loads(design)
-    scaled_leaves(monkeypatch, ("bpf_cap", "bpf_capf"), 2.0)
+    read = gen_core.network.read_pair_loads
+    leaves = tuple(read(ROOT / "synth" / "pair_loads.toml")["leaves"])
+    assert {"bpf_gm", "bpf_gmh", "bpf_clamp", "bpf_cap", "bpf_capf"} <= set(leaves)
+    scaled_leaves(monkeypatch, leaves, 2.0)
     doubled = gen_core.extracted_loads(design)
     assert doubled["ground_ff"] == pytest.approx(base["ground_ff"], rel=1e-12)
     monkeypatch.undo()
-    scaled_leaves(monkeypatch, ("bpf_gm",), 2.0)
-    assert gen_core.extracted_loads(design)["ground_ff"]["u1p"] > base["ground_ff"]["u1p"] + 1.0
+
+    def more_remainder(path):
+        pair = read(path)
+        pair["remainder"]["u1p"]["ground_f"] += 10e-15
+        return pair
+
+    monkeypatch.setattr(gen_core.network, "read_pair_loads", more_remainder)
+    assert gen_core.extracted_loads(design)["ground_ff"]["u1p"] == pytest.approx(base["ground_ff"]["u1p"] + 10.0)

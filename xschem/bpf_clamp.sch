@@ -94,3 +94,30 @@ C {lab_pin.sym} 820 260 0 0 {name=l50 sig_type=std_logic lab=hold_off}
 C {lab_pin.sym} 860 290 0 1 {name=l51 sig_type=std_logic lab=p}
 C {lab_pin.sym} 860 260 0 1 {name=l52 sig_type=std_logic lab=vdda}
 T {gate PMOS, carries at the node CM} 800 310 0 0 0.15 0.15 {}
+
+T {Wire loads of the drawn leaf, Magic's extraction of the leaf alone (synth/pair_loads.toml)} -400 500 0 0 0.3 0.3 {}
+T {lines to supplies, inner nets, en and hold lumped, couplings under 0.1 fF left out} -400 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -340 680 0 0 {name=C1 model=cparasitic C=5.92f spiceprefix=X}
+C {lab_pin.sym} -340 650 0 0 {name=l53 lab=p}
+C {lab_pin.sym} -340 710 0 0 {name=l54 lab=vssa}
+T {p to supplies and inner nets} -380 730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -140 680 0 0 {name=C2 model=cparasitic C=5.94f spiceprefix=X}
+C {lab_pin.sym} -140 650 0 0 {name=l55 lab=n}
+C {lab_pin.sym} -140 710 0 0 {name=l56 lab=vssa}
+T {n to supplies and inner nets} -180 730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 60 680 0 0 {name=C3 model=cparasitic C=1.18f spiceprefix=X}
+C {lab_pin.sym} 60 650 0 0 {name=l57 lab=cmg}
+C {lab_pin.sym} 60 710 0 0 {name=l58 lab=vdda}
+T {cmg to supplies and inner nets} 20 730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 680 0 0 {name=C4 model=cparasitic C=1.27f spiceprefix=X}
+C {lab_pin.sym} 260 650 0 0 {name=l59 lab=p}
+C {lab_pin.sym} 260 710 0 0 {name=l60 lab=n}
+T {p to n} 220 730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 460 680 0 0 {name=C5 model=cparasitic C=1.58f spiceprefix=X}
+C {lab_pin.sym} 460 650 0 0 {name=l61 lab=p}
+C {lab_pin.sym} 460 710 0 0 {name=l62 lab=cmg}
+T {p to cmg} 420 730 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 660 680 0 0 {name=C6 model=cparasitic C=1.56f spiceprefix=X}
+C {lab_pin.sym} 660 650 0 0 {name=l63 lab=n}
+C {lab_pin.sym} 660 710 0 0 {name=l64 lab=cmg}
+T {n to cmg} 620 730 0 0 0.15 0.15 {}

@@ -90,7 +90,47 @@ C {lab_pin.sym} 1100 -370 0 0 {name=l72 lab=cmg}
 T {matches C1} 1060 -340 0 0 0.2 0.2 {}
 
 T {Estimated wire loads} 900 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1250 0 0 0 {name=C6 model=cparasitic C="'units*3f'" spiceprefix=X}
-C {lab_pin.sym} 1250 -30 0 0 {name=l79 lab=cmg}
-C {lab_pin.sym} 1250 30 0 0 {name=l80 lab=vssa}
-T {sense drains to diode} 1210 50 0 0 0.2 0.2 {}
+
+T {Wire loads of the drawn leaf, Magic's extraction of the leaf alone (synth/pair_loads.toml)} -600 450 0 0 0.3 0.3 {}
+T {lines to supplies, inner nets, vcm lumped, couplings under 0.1 fF left out} -600 490 0 0 0.2 0.2 {}
+T {straight-line fit over the drawn counts, within 8% at each} -600 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -540 630 0 0 {name=C6 model=cparasitic C="'3.82f + units*0.970f'" spiceprefix=X}
+C {lab_pin.sym} -540 600 0 0 {name=l81 lab=outp}
+C {lab_pin.sym} -540 660 0 0 {name=l82 lab=vssa}
+T {outp to supplies and inner nets} -580 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -340 630 0 0 {name=C7 model=cparasitic C="'5.88f + units*1.079f'" spiceprefix=X}
+C {lab_pin.sym} -340 600 0 0 {name=l83 lab=outn}
+C {lab_pin.sym} -340 660 0 0 {name=l84 lab=vssa}
+T {outn to supplies and inner nets} -380 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -140 630 0 0 {name=C8 model=cparasitic C="'5.25f + units*1.483f'" spiceprefix=X}
+C {lab_pin.sym} -140 600 0 0 {name=l85 lab=cmg}
+C {lab_pin.sym} -140 660 0 0 {name=l86 lab=vdda}
+T {cmg to supplies and inner nets} -180 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 60 630 0 0 {name=C9 model=cparasitic C="'5.04f + units*1.066f'" spiceprefix=X}
+C {lab_pin.sym} 60 600 0 0 {name=l87 lab=nb}
+C {lab_pin.sym} 60 660 0 0 {name=l88 lab=vssa}
+T {nb to supplies and inner nets} 20 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 630 0 0 {name=C10 model=cparasitic C="'1.01f + units*0.168f'" spiceprefix=X}
+C {lab_pin.sym} 260 600 0 0 {name=l89 lab=outp}
+C {lab_pin.sym} 260 660 0 0 {name=l90 lab=outn}
+T {outp to outn} 220 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 460 630 0 0 {name=C11 model=cparasitic C="'3.16f + units*0.173f'" spiceprefix=X}
+C {lab_pin.sym} 460 600 0 0 {name=l91 lab=outp}
+C {lab_pin.sym} 460 660 0 0 {name=l92 lab=cmg}
+T {outp to cmg} 420 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 660 630 0 0 {name=C12 model=cparasitic C="'3.45f + units*0.170f'" spiceprefix=X}
+C {lab_pin.sym} 660 600 0 0 {name=l93 lab=outn}
+C {lab_pin.sym} 660 660 0 0 {name=l94 lab=cmg}
+T {outn to cmg} 620 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 860 630 0 0 {name=C13 model=cparasitic C="'0.44f + units*0.055f'" spiceprefix=X}
+C {lab_pin.sym} 860 600 0 0 {name=l95 lab=cmg}
+C {lab_pin.sym} 860 660 0 0 {name=l96 lab=nb}
+T {cmg to nb} 820 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -540 790 0 0 {name=C14 model=cparasitic C="'2.81f + units*0.111f'" spiceprefix=X}
+C {lab_pin.sym} -540 760 0 0 {name=l97 lab=outp}
+C {lab_pin.sym} -540 820 0 0 {name=l98 lab=nb}
+T {outp to nb} -580 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -340 790 0 0 {name=C15 model=cparasitic C="'0.06f + units*0.003f'" spiceprefix=X}
+C {lab_pin.sym} -340 760 0 0 {name=l99 lab=outn}
+C {lab_pin.sym} -340 820 0 0 {name=l100 lab=nb}
+T {outn to nb} -380 840 0 0 0.15 0.15 {}

@@ -82,3 +82,69 @@ C {lab_pin.sym} 1150 -30 0 0 {name=l77 lab=d2}
 C {lab_pin.sym} 1150 30 0 0 {name=l78 lab=vssa}
 T {pair to cascode} 1110 50 0 0 0.2 0.2 {}
 
+T {Wire loads of the drawn leaf, Magic's extraction of the leaf alone (synth/pair_loads.toml)} -600 450 0 0 0.3 0.3 {}
+T {lines to supplies, inner nets lumped, couplings under 0.1 fF left out} -600 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -540 630 0 0 {name=C6 model=cparasitic C=2.62f spiceprefix=X}
+C {lab_pin.sym} -540 600 0 0 {name=l79 lab=outp}
+C {lab_pin.sym} -540 660 0 0 {name=l80 lab=vssa}
+T {outp to supplies and inner nets} -580 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -340 630 0 0 {name=C7 model=cparasitic C=3.52f spiceprefix=X}
+C {lab_pin.sym} -340 600 0 0 {name=l81 lab=outn}
+C {lab_pin.sym} -340 660 0 0 {name=l82 lab=vssa}
+T {outn to supplies and inner nets} -380 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -140 630 0 0 {name=C8 model=cparasitic C=1.84f spiceprefix=X}
+C {lab_pin.sym} -140 600 0 0 {name=l83 lab=inp}
+C {lab_pin.sym} -140 660 0 0 {name=l84 lab=vssa}
+T {inp to supplies and inner nets} -180 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 60 630 0 0 {name=C9 model=cparasitic C=1.00f spiceprefix=X}
+C {lab_pin.sym} 60 600 0 0 {name=l85 lab=inn}
+C {lab_pin.sym} 60 660 0 0 {name=l86 lab=vssa}
+T {inn to supplies and inner nets} 20 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 630 0 0 {name=C10 model=cparasitic C=6.45f spiceprefix=X}
+C {lab_pin.sym} 260 600 0 0 {name=l87 lab=cmg}
+C {lab_pin.sym} 260 660 0 0 {name=l88 lab=vdda}
+T {cmg to supplies and inner nets} 220 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 460 630 0 0 {name=C11 model=cparasitic C=3.96f spiceprefix=X}
+C {lab_pin.sym} 460 600 0 0 {name=l89 lab=nb}
+C {lab_pin.sym} 460 660 0 0 {name=l90 lab=vssa}
+T {nb to supplies and inner nets} 420 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 660 630 0 0 {name=C12 model=cparasitic C=0.14f spiceprefix=X}
+C {lab_pin.sym} 660 600 0 0 {name=l91 lab=outn}
+C {lab_pin.sym} 660 660 0 0 {name=l92 lab=inp}
+T {outn to inp} 620 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 860 630 0 0 {name=C13 model=cparasitic C=1.25f spiceprefix=X}
+C {lab_pin.sym} 860 600 0 0 {name=l93 lab=inp}
+C {lab_pin.sym} 860 660 0 0 {name=l94 lab=nb}
+T {inp to nb} 820 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -540 790 0 0 {name=C14 model=cparasitic C=0.56f spiceprefix=X}
+C {lab_pin.sym} -540 760 0 0 {name=l95 lab=outp}
+C {lab_pin.sym} -540 820 0 0 {name=l96 lab=inn}
+T {outp to inn} -580 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -340 790 0 0 {name=C15 model=cparasitic C=0.67f spiceprefix=X}
+C {lab_pin.sym} -340 760 0 0 {name=l97 lab=inp}
+C {lab_pin.sym} -340 820 0 0 {name=l98 lab=inn}
+T {inp to inn} -380 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -140 790 0 0 {name=C16 model=cparasitic C=1.25f spiceprefix=X}
+C {lab_pin.sym} -140 760 0 0 {name=l99 lab=inn}
+C {lab_pin.sym} -140 820 0 0 {name=l100 lab=nb}
+T {inn to nb} -180 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 60 790 0 0 {name=C17 model=cparasitic C=2.26f spiceprefix=X}
+C {lab_pin.sym} 60 760 0 0 {name=l101 lab=outp}
+C {lab_pin.sym} 60 820 0 0 {name=l102 lab=cmg}
+T {outp to cmg} 20 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 260 790 0 0 {name=C18 model=cparasitic C=2.02f spiceprefix=X}
+C {lab_pin.sym} 260 760 0 0 {name=l103 lab=outn}
+C {lab_pin.sym} 260 820 0 0 {name=l104 lab=cmg}
+T {outn to cmg} 220 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 460 790 0 0 {name=C19 model=cparasitic C=0.11f spiceprefix=X}
+C {lab_pin.sym} 460 760 0 0 {name=l105 lab=inp}
+C {lab_pin.sym} 460 820 0 0 {name=l106 lab=cmg}
+T {inp to cmg} 420 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 660 790 0 0 {name=C20 model=cparasitic C=0.11f spiceprefix=X}
+C {lab_pin.sym} 660 760 0 0 {name=l107 lab=inn}
+C {lab_pin.sym} 660 820 0 0 {name=l108 lab=cmg}
+T {inn to cmg} 620 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 860 790 0 0 {name=C21 model=cparasitic C=0.82f spiceprefix=X}
+C {lab_pin.sym} 860 760 0 0 {name=l109 lab=outp}
+C {lab_pin.sym} 860 820 0 0 {name=l110 lab=nb}
+T {outp to nb} 820 840 0 0 0.15 0.15 {}
