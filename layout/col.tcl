@@ -199,6 +199,7 @@ proc bpf::clamp {name devs} {
     set n {}; set p {}
     foreach d $devs {
         lassign $d dn nodes model pr
+        if {![string match -nocase "*mos" $model]} continue
         set ng [bpf::val [dict get $pr ng]]
         set row [list [string range $model end-3 end] [expr {[bpf::val [dict get $pr w]] / $ng}] [bpf::val [dict get $pr l]] [expr {int(round($ng))}] \
                      [lindex $nodes 0] [lindex $nodes 1] [lindex $nodes 2]]

@@ -584,8 +584,13 @@ TAU_COUPLE_S  = 9e-9          # input high-pass time constant, inside the wake-u
 
 
 def input_gates(design, row):
+    """Gate capacitance a side of the input cell, with its drawn leaf's wiring where the loads hold it."""
     probe = Network(FILTER_NODES, [], c_in=row["c_in_f"], half=network.half_figures(row))
-    return sum(probe.cell_figure(cell["units"], "c_in") for cell in design["cells"] if cell["from"] == "in")
+    gates = sum(probe.cell_figure(cell["units"], "c_in") for cell in design["cells"] if cell["from"] == "in")
+    pair = row.get("pair")
+    if pair and "leaves" in pair:
+        gates += network.core_loads(pair["leaves"], design["cells"])["gate_f"]
+    return gates
 
 
 def set_gain(design, figs, quantum=1.0):
@@ -950,9 +955,11 @@ def wire_source(figs):
     source = pair["source"]
     units = ("; bank units of v3, u3 and C23 with the drawn unit's own wiring from the same file"
              if network.drawn_unit(pair, "ground") and network.unit_pins(pair, "ground") else "")
+    cells = ("; cells placed outside the pair, on any node and the input gates, with their drawn leaf's"
+             " own wiring from the same file" if "leaves" in pair else "")
     return {"v1_u1_v2_u2": {"file": relative(source["file"]), "extracted": source.get("extracted"),
                             "sha256": source.get("sha256"), "run": source.get("run")},
-            "v3_u3": estimate + units}
+            "v3_u3": estimate + units + cells}
 
 
 def relative(path):

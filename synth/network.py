@@ -501,6 +501,121 @@ def compose_pair(pair, design):
     return composed
 
 
+# ==============================================================================
+# Leaf wiring of the cells that the core places outside the pair
+# ==============================================================================
+
+CORE_SIDES = tuple(node + half for node in FILTER_NODES for half in "pn") + ("gip", "gin")
+QUIET_NETS = {"nb": "nb", "vcm": "vcm", "en": "en", "hold": "hold", "vdda": "vdda", "vssa": "vssa"}
+
+
+def _sides_of(node):
+    return ("gip", "gin") if node == "in" else (node + "p", node + "n")
+
+
+def core_instances(cells):
+    """Leaf instances that spice/gen_core.py places in bpf265_core around the pair:
+    the input cell, the terminations, resonator 3's cells and the second cross pair,
+    with the bpf_cmfb and the clamp of v3 and u3. Returns {(leaf, ((pin, net), ...)): count}.
+    """
+    counts = {}
+
+    def add(leaf, pins, number=1):
+        if number:
+            key = (leaf, tuple(sorted(pins.items())))
+            counts[key] = counts.get(key, 0) + number
+
+    for cell in cells:
+        if cell["from"] in PAIR_NODES and cell["to"] in PAIR_NODES and cell["from"] != cell["to"]:
+            continue
+        units = cell["units"]
+        if units < 0.5 or (2 * units) % 1:
+            raise ValueError(f"cell {cell['name']}: {units} units is not a positive multiple of 0.5")
+        in_p, in_n = _sides_of(cell["from"])
+        out_p, out_n = _sides_of(cell["to"])
+        if cell["sign"] < 0:
+            out_p, out_n = out_n, out_p
+        pins = {"inp": in_p, "inn": in_n, "outp": out_p, "outn": out_n, "cmg": "cm_" + cell["to"],
+                "nb": "nb", "vdda": "vdda", "vssa": "vssa"}
+        add("bpf_gm", pins, int(units))
+        add("bpf_gmh", pins, int(2 * units % 2))
+    for node in FILTER_NODES:
+        if node in PAIR_NODES:
+            continue
+        p, n = _sides_of(node)
+        units = sum(cell["units"] for cell in cells if cell["to"] == node)
+        if units:
+            add(cmfb_leaf(units), {"outp": p, "outn": n, "cmg": "cm_" + node, **QUIET_NETS})
+        add("bpf_clamp", {"p": p, "n": n, "cmg": "cm_" + node, **QUIET_NETS})
+    return counts
+
+
+def core_loads(leaves, cells):
+    """Differential loads of the leaf wiring that the core places outside the pair.
+
+    The rules of the pair hold: the p-to-n wiring counts twice, a capacitor
+    between like sides of two nodes is floating, and one between opposite
+    sides puts twice its value to ground and its value as a negative floating
+    capacitor. Wiring between a node and the input gates counts to ground on
+    both. Returns {"fixed": {node: F}, "coupling": [(a, b, F)], "gate_f": F},
+    gate_f per gate side.
+    """
+    rows = {side: {"ground_f": 0.0, "other_side_f": 0.0,
+                   "node_f": {other: 0.0 for other in CORE_SIDES if other not in (side, _partner_core(side))}}
+            for side in CORE_SIDES}
+    for (leaf, pins), count in core_instances(cells).items():
+        pins = dict(pins)
+        for pin, nets in leaf_for(leaves, leaf).items():
+            side = pins.get(pin)
+            if side is None:
+                raise KeyError(f"leaf pin {pin} of {leaf} has no net in the core")
+            if side not in rows:
+                continue
+            row = rows[side]
+            for net, value in nets.items():
+                there = "vssa" if net == "inner" else pins[net]
+                if there == side:
+                    continue
+                if there == _partner_core(side):
+                    row["other_side_f"] += count * value
+                elif there in row["node_f"]:
+                    row["node_f"][there] += count * value
+                else:
+                    row["ground_f"] += count * value
+
+    def mean(node, key):
+        p, n = _sides_of(node)
+        return (rows[p][key] + rows[n][key]) / 2
+
+    def between(first, second):
+        p, n = _sides_of(first)
+        q, m = _sides_of(second)
+        same = (rows[p]["node_f"][q] + rows[n]["node_f"][m]) / 2
+        cross = (rows[p]["node_f"][m] + rows[n]["node_f"][q]) / 2
+        return same, cross
+
+    fixed = {}
+    for node in (*FILTER_NODES, "in"):
+        fixed[node] = mean(node, "ground_f") + 2 * mean(node, "other_side_f")
+        for other in (*FILTER_NODES, "in"):
+            if other == node:
+                continue
+            same, cross = between(node, other)
+            fixed[node] += 2 * cross + ((same - cross) if "in" in (node, other) else 0.0)
+    coupling = []
+    for k, node in enumerate(FILTER_NODES):
+        for other in FILTER_NODES[k + 1:]:
+            same, cross = between(node, other)
+            if same or cross:
+                coupling.append((node, other, same - cross))
+    gate = fixed.pop("in")
+    return {"fixed": fixed, "coupling": coupling, "gate_f": gate}
+
+
+def _partner_core(side):
+    return {"gip": "gin", "gin": "gip"}.get(side) or _partner(side)
+
+
 def with_pair_for(design, corner):
     """The corner with the drawn pair's loads composed for the design's counts."""
     pair = corner.get("pair")
@@ -917,7 +1032,9 @@ def load_figures(corner, cells, floating, input_shunt=0.0):
 
     The switches of a floating bank load its b side, by b_ground_f a unit at
     code 0, which counts as untrimmed parasitic there, and its bit plates load
-    the a side by a_ground_f.
+    the a side by a_ground_f. The cells placed outside the pair add their
+    drawn leaf's own wiring (core_loads) to the nodes and input gates they
+    land on, as the pair's own cells do through its composed loads.
     """
     extra = {name: corner["c_clamp_f"] + corner["wire_node_f"] for name in FILTER_NODES}
     wire_pin = {name: corner["wire_pin_f"] for name in FILTER_NODES}
@@ -927,6 +1044,14 @@ def load_figures(corner, cells, floating, input_shunt=0.0):
             extra[name] = corner["c_clamp_f"] + node["fixed_f"]
             wire_pin[name] = 0.0
     extra["v3"] += corner["c_buf_f"]
+    coupling = list(pair["coupling"]) if pair else []
+    gate_wire = 0.0
+    if pair and "leaves" in pair:
+        core = core_loads(pair["leaves"], cells)
+        for name, value in core["fixed"].items():
+            extra[name] += value
+        coupling += core["coupling"]
+        gate_wire = core["gate_f"]
     for item in floating:
         cap_f = floating_bank(corner, item)
         extra[item["b"]] += item["units"] * cap_f["b_ground_f"]
@@ -934,8 +1059,8 @@ def load_figures(corner, cells, floating, input_shunt=0.0):
     probe = Network(FILTER_NODES, [], half=half_figures(corner), c_in=corner["c_in_f"])
     gate = sum(probe.cell_figure(cell["units"], "c_in") for cell in cells if cell["from"] == "in")
     return {"c_in": corner["c_in_f"], "c_out": corner["c_out_f"], "extra": extra,
-            "wire_pin": wire_pin, "coupling": pair["coupling"] if pair else [],
-            "input_gain": corner["c_couple_f"] / (corner["c_couple_f"] + gate + input_shunt),
+            "wire_pin": wire_pin, "coupling": coupling,
+            "input_gain": corner["c_couple_f"] / (corner["c_couple_f"] + gate + gate_wire + input_shunt),
             "loss": {"v3": corner["g_buf_s"]}, "delay": lag_delay(corner["lag_deg"]),
             "half": half_figures(corner)}
 

@@ -572,3 +572,91 @@ def test_bank_outside_the_pair_carries_the_drawn_wiring(tmp_path):
     # without the leaves the unit is taken as it is
     bare = dict(corner, pair={key: value for key, value in pair.items() if key != "leaves"})
     assert network.node_bank(bare, "v3") is bank
+
+
+# ==============================================================================
+# Leaf wiring of the cells outside the pair
+# ==============================================================================
+
+def core_leaves():
+    """gm: outp 4 fF to vssa and 1 fF to inn, outn 4 fF, inp 2 fF; clamp 3 fF a
+    side; the loop 1 fF a side at 1 unit and 3 fF at 3."""
+    def loop(value):
+        return {"pin": {"outp": {"vssa": value}, "outn": {"vssa": value}, "vssa": {"outp": value, "outn": value}}}
+    return network._read_leaves({
+        "bpf_gm": {"pin": {"outp": {"vssa": 4 * FF, "inn": 1 * FF}, "outn": {"vssa": 4 * FF},
+                           "inp": {"vssa": 2 * FF}, "inn": {"outp": 1 * FF},
+                           "vssa": {"outp": 4 * FF, "outn": 4 * FF, "inp": 2 * FF}}},
+        "bpf_clamp": {"pin": {"p": {"vssa": 3 * FF}, "n": {"vssa": 3 * FF}, "vssa": {"p": 3 * FF, "n": 3 * FF}}},
+        "bpf_cmfb_1": dict(loop(1 * FF), units=1), "bpf_cmfb_3": dict(loop(3 * FF), units=3)}, "case")
+
+
+def cell(name, start, end, sign=1, units=1):
+    return {"name": name, "from": start, "to": end, "units": units, "sign": sign}
+
+
+def test_core_wiring_between_opposite_sides():
+    """gm_a3 straight puts 1 fF from u3p to v3n, so both nodes take 2 x 0.5 fF
+    to ground and -0.5 fF between them. u3: 4 + 1 (loop of one unit) + 3
+    (clamp) + 1; v3: 1 (inputs) + 3 (clamp) + 1, and no loop."""
+    loads = network.core_loads(core_leaves(), [cell("gm_a3", "v3", "u3")])
+    assert loads["fixed"]["u3"] == near(9 * FF)
+    assert loads["fixed"]["v3"] == near(5 * FF)
+    assert loads["fixed"]["v1"] == 0 and loads["gate_f"] == 0
+    assert loads["coupling"] == [("v3", "u3", near(-0.5 * FF))]
+
+
+def test_core_wiring_follows_the_sign():
+    """Crossed, u3n meets v3n: a floating 0.5 fF and nothing to ground."""
+    loads = network.core_loads(core_leaves(), [cell("gm_a3", "v3", "u3", sign=-1)])
+    assert loads["fixed"]["u3"] == near(8 * FF)
+    assert loads["fixed"]["v3"] == near(4 * FF)
+    assert loads["coupling"] == [("v3", "u3", near(0.5 * FF))]
+
+
+def test_core_wiring_of_the_input_cell_and_the_loop_count():
+    """gm_in of 3 units: v1 takes 3 x 4.5 fF, the gates 3 x 1.5 fF; gm_t3 of 2
+    units gives v3 a loop of 2 units (2 fF) and 2 x (4 + 4 + 2) / 2 fF; crossed
+    onto itself, its outp and inn both land on v3n, so their 1 fF drops out."""
+    loads = network.core_loads(core_leaves(), [cell("gm_in", "in", "v1", units=3),
+                                               cell("gm_t3", "v3", "v3", sign=-1, units=2)])
+    assert loads["fixed"]["v1"] == near(13.5 * FF)
+    assert loads["gate_f"] == near(4.5 * FF)
+    assert loads["fixed"]["v3"] == near((2 * 5 + 2 + 3) * FF)
+    assert loads["fixed"]["u3"] == near(3 * FF)
+
+
+def test_core_wiring_leaves_the_pair_cells_out():
+    loads = network.core_loads(core_leaves(), [cell("gm_a1", "v1", "u1", units=4)])
+    assert loads["fixed"]["v1"] == 0 and loads["fixed"]["u1"] == 0
+
+
+def test_core_wiring_enters_the_network(tmp_path):
+    """With the leaves, v3 carries gm_t3's wiring and the input divider its gates'."""
+    _, out = composed_file(tmp_path)
+    bank = {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF, "r_switch_lsb_ohm": 100.0}
+    corner = {"c_clamp_f": 2 * FF, "wire_node_f": 10 * FF, "wire_pin_f": 1.5 * FF, "c_buf_f": 30 * FF,
+              "c_in_f": 12 * FF, "c_out_f": 40 * FF, "c_couple_f": 2e-12, "g_buf_s": 1e-4, "lag_deg": 0.0,
+              "g_unit_s": 0.5e-3, "g_out_side_s": 1e-6, "buffer_gain": 0.8, "bit_bottom_f": 0.0,
+              "g_half_s": 0.25e-3, "g_out_half_side_s": 0.5e-6, "c_in_half_f": 6 * FF, "c_out_half_f": 20 * FF,
+              "ground": bank, "floating": dict(bank, a_ground_f=0.0, b_ground_f=0.0, b_ground_step_f=0.0)}
+    cells = [cell("gm_in", "in", "v1"), cell("gm_t3", "v3", "v3", sign=-1)]
+    pair = network.read_pair_loads(out)
+    wired = network.load_figures(dict(corner, pair=pair), cells, [])
+    core = network.core_loads(pair["leaves"], cells)
+    assert core["fixed"]["v3"] > 0 and core["gate_f"] > 0
+    assert wired["extra"]["v3"] == near(2 * FF + 10 * FF + 30 * FF + core["fixed"]["v3"])
+    assert wired["input_gain"] == near(2e-12 / (2e-12 + 12 * FF + core["gate_f"]))
+    plain = network.load_figures(corner, cells, [])
+    assert plain["extra"]["v3"] == near(42 * FF) and plain["input_gain"] == near(2e-12 / (2e-12 + 12 * FF))
+
+
+def test_core_wiring_needs_every_pin_and_leaf():
+    leaves = core_leaves()
+    leaves["bpf_clamp"]["pin"]["bulk"] = {"p": 1 * FF}
+    with pytest.raises(KeyError):
+        network.core_loads(leaves, [cell("gm_a3", "v3", "u3")])
+    leaves = core_leaves()
+    del leaves["bpf_clamp"]
+    with pytest.raises(KeyError):
+        network.core_loads(leaves, [cell("gm_a3", "v3", "u3")])

@@ -366,7 +366,9 @@ def test_input_parts_keep_the_time_constant(figs, design):
     placed = synth.set_gain(design, figs)
     parts = synth.input_coupling(placed, figs)
     gates = sum(cell["units"] for cell in placed["cells"] if cell["from"] == "in") * figs["tt"]["c_in_f"]
-    total = figs["tt"]["c_couple_f"] + placed["input_shunt_f"] + gates
+    wiring = synth.network.core_loads(figs["tt"]["pair"]["leaves"], placed["cells"])["gate_f"]
+    assert 20e-15 < wiring < 100e-15
+    total = figs["tt"]["c_couple_f"] + placed["input_shunt_f"] + gates + wiring
     assert parts["res_ohm"] * total == pytest.approx(synth.TAU_COUPLE_S, rel=1e-6)
     assert parts["cap_w_um"] ** 2 * synth.MIM_F_PER_UM2 == pytest.approx(figs["tt"]["c_couple_f"], rel=1e-6)
 

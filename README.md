@@ -31,32 +31,34 @@ marked "missed" is listed with its reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.11 | 1.37 | -1.41 | ac | met |
-| Centre error after trim (%) | -4 to 4 | 1.46 | 1.93 | 1.67 | ac | met |
-| Fractional bandwidth (%) | 45 to 60 | 48.0 | 48.7 | 46.0 | ac | met |
-| Rejection at 50 MHz (dB) | 25 or more | 44.3 | 45.5 | 43.1 | ac | met |
-| Rejection at 570 MHz (dB) | 25 or more | 35.7 | 37.2 | 34.1 | ac | met |
+| Gain at 265 MHz (dB) | -1.5 to 1.5 | 0.15 | 1.22 | -1.32 | ac | met |
+| Centre error after trim (%) | -4 to 4 | 1.38 | 1.41 | 1.90 | ac | met |
+| Fractional bandwidth (%) | 45 to 60 | 50.2 | 51.3 | 48.2 | ac | met |
+| Rejection at 50 MHz (dB) | 25 or more | 43.4 | 44.2 | 42.4 | ac | met |
+| Rejection at 570 MHz (dB) | 25 or more | 35.0 | 36.9 | 33.0 | ac | met |
 | Centre error at code 7 (%) | printed | -2.1 | -13.2 | 9.0 | ac | printed |
 | Mismatch yield, 40 samples | 0.975 or more | | 1.000 | | ac | met |
-| Trim span of the narrowest node (%) | 25 or more | 21.4 | 22.1 | 20.6 | trim | missed |
-| Largest trim step of any node (%) | 3.5 or less | 5.08 | 5.23 | 4.90 | trim | missed |
-| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.13 | 1.38 | -1.40 | wake | met (function_tt and function) |
+| Trim span of the narrowest node (%) | 25 or more | 19.9 | 20.5 | 19.1 | trim | missed |
+| Largest trim step of any node (%) | 3.5 or less | 4.78 | 4.91 | 4.61 | trim | missed |
+| Settled tone gain, whole macro (dB) | -1.5 to 1.5 | 0.16 | 1.21 | -1.31 | wake | met (function_tt and function) |
 | Wake-up, PD release to READY and tone settled (ns) | 300 or less | 189 | 189 | 184 | wake | met |
-| Active power (mW) | 10 or less | 9.44 | | | wake | met |
-| Powered-down current (uA) | 10 or less | | | 3.86 | wake | met |
-| CMFB phase margin, worst of six nodes (deg) | 45 or more | 49.0 | 47.2 | 46.2 | cmfb | met |
+| Active power (mW) | 10 or less | 9.88 | | | wake | met |
+| Powered-down current (uA) | 10 or less | | | 4.01 | wake | met |
+| CMFB phase margin, worst of six nodes (deg) | 45 or more | 52.0 | 50.9 | 48.6 | cmfb | met |
 | Bias start-up (ns) | 150 or less | 43.9 | 63.1 | 40.3 | bias | met |
 | Model centre against transistors (%) | -2 to 2 | | | | model | not built |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknown, no violation, slack 0 or more | | | | seq_* | not built |
-| In-band IM3 (dBc), stretch | -35 or less | -10.7 | | | im3 | missed (stretch) |
-| Input-referred noise (nV/rtHz), stretch | 25 or less | 14.7 | | | noise | met (stretch) |
+| In-band IM3 (dBc), stretch | -35 or less | -11.1 | | | im3 | missed (stretch) |
+| Input-referred noise (nV/rtHz), stretch | 25 or less | 13.0 | | | noise | met (stretch) |
 | Spread of G x R, 40 samples (sigma/mean), own | 0.02 or less | | 0.0221 | | gmtrack | missed |
-| Servo phase margin of bpf_bias (deg), own, 8 pF lumped on nb | 45 or more | 54.0 | 69.9 | 52.9 | bias | met on the bench's lumped load; missed with the filter core on nb (below 45 at tt and ff_hot by double injection, a run outside the benches, doc/bpf_bias.md section 5) |
-| Net node conductance per side, lowest node (uS), own | 0 or more | 28.9 | 14.1 | 56.4 | cmfb | met |
+| Gain at 265 MHz, ff_hot at 1.08 V (dB), own | -1.5 to 1.5 | | | -1.85 | ac | missed |
+| Fractional bandwidth, ff_hot at 1.08 V (%), own | 45 to 60 | | | 47.9 | ac | met |
+| Servo phase margin of bpf_bias (deg), own, 8 pF lumped on nb | 45 or more | 54.0 | 69.9 | 52.9 | bias | met on the bench's lumped load; missed with the filter core on nb of the design before doc/failures.md F23 (below 45 at tt and ff_hot by double injection, a run outside the benches, not taken again; doc/bpf_bias.md section 5) |
+| Net node conductance per side, lowest node (uS), own | 0 or more | 30.3 | 15.1 | 59.3 | cmfb | met |
 | Net unit conductance per side, 40 samples (uS), own | 0 or more | | 0.98 | | gmtrack | met |
-| Untrimmed share p, worst node, own stretch | 0.15 or less | 0.65 | 0.63 | 0.68 | trim | missed (stretch) |
+| Untrimmed share p, worst node, own stretch | 0.15 or less | 0.58 | 0.55 | 0.61 | trim | missed (stretch) |
 | Span over largest step, worst node, own | 7.143 or more | 5.71 | 5.78 | 5.64 | trim | missed |
-| Switched fraction, worst node, own | 0.50 or more | 0.429 | 0.442 | 0.412 | trim | missed |
+| Switched fraction, worst node, own | 0.50 or more | 0.398 | 0.410 | 0.383 | trim | missed |
 
 The drawn pair is checked on its own by `signoff run signoff/bpf_pair.toml`, from its layout and
 its extraction (figures of that run on this revision).
@@ -67,7 +69,7 @@ its extraction (figures of that run on this revision).
 | LVS against the drawn schematic | match | match | | | lvs | met |
 | LU.b violations, own script | 0 | 0 | | | rules | met |
 | Wide-line spacing violations, own script | 0 | 0 | | | rules | met |
-| Lower transmission zero of the pair (MHz), own | 140 to 180 | 141 | 140 | 142 | pair | met |
+| Lower transmission zero of the pair (MHz), own | 140 to 180 | 140 | 140 | 142 | pair | met |
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
 The last clean CI run (`.ci/run` on a clean clone with an empty HOME, on the revision before this

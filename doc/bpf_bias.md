@@ -150,11 +150,12 @@ tail together. It is low (20 dB at ss_cold) because the local path opposes the r
 error that sets G x R is taken directly (servo_error_mv of gmtrack, 1.8 mV or less).
 
 The servo figures above are taken on the bench's lumped loads: 8 pF on nb, 1 pF on vcm and 0.2 pF on vbg.
-With bpf_bias in the filter core instead (the pair extracted, every other cell from its schematic, code 6),
-the margin found by double injection at the gate of M17 is below 45 degrees at tt and at ff_hot, while the
-loop stays stable at every corner; only the load on the bias outputs differs. That run is not one of the
-project's benches. The row servo_stability is therefore met on the lumped load and missed with the core on
-nb (`signoff/pending`, servo-core-load).
+With bpf_bias in the filter core of the design placed before failures.md F23 instead (the pair extracted,
+every other cell from its schematic, code 6), the margin found by double injection at the gate of M17 was
+below 45 degrees at tt and at ff_hot, while the loop stayed stable at every corner; only the load on the bias
+outputs differs. That run is not one of the project's benches, and it was not taken again on the present
+design. The row servo_stability is therefore met on the lumped load and missed with the core on nb
+(`signoff/pending`, servo-core-load).
 
 The power-down current at ff_hot rose from 0.425 uA to 1.058 uA with the larger devices, still far below
 the 10 uA of the powered-down row. The array adds 293 uA to the block at tt (675 uA against 382 uA of the

@@ -27,6 +27,11 @@ The ground clamps are W = 0.8 um and the gate W = 0.5 um (NMOS) and 1.5 um (PMOS
 are the smallest that keep about 25% margin at ss_cold on both times below, to limit the capacitance added
 to the node.
 
+C1 to C6 (cap_cpara) carry the wiring of the drawn leaf, from Magic's extraction of bpf_clamp alone (the leaf
+tables of synth/pair_loads.toml): 8.8 fF a side, of which 5.9 fF is lumped onto vssa (supplies, en, hold and
+the leaf's own nets), 1.6 fF runs to cmg and 1.3 fF from p to n. tests/test_leaf_wiring.py holds each estimate
+to within 10% of the drawn leaf.
+
 ## 4. Results
 
 The testbench clamp grounds 2 pF per side from the node common mode, shorts a 0.3 V difference held on

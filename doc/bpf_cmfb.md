@@ -48,7 +48,13 @@ Every device is listed below for one unit (units = 1).
 | M8, M9, M11, M12 | nmos | 1u / 1u | Long, for linear range over the node swing |
 | M10, M13 | nmos | 2u / 0.5u | One nb reference, 5 uA each |
 | C1, C2 | cap_cmim | 1.6u x 1.6u | Feed-forward onto cmg, sets the loop phase |
-| C6 | cap_cpara | 3 fF | Estimated wire load of the sense drains |
+| C6 to C15 | cap_cpara | a + b x units | Pin wiring of the drawn leaf, see below |
+
+C6 to C15 carry the wiring of each pin of the drawn leaf, from Magic's extraction of bpf_cmfb alone at each
+drawn count (the leaf tables of synth/pair_loads.toml), as a straight line in units fitted over those
+counts, within 8% at each. At 10 units that is 25.0 fF on outp and 24.6 fF on outn, 31.1 fF on cmg and
+20.7 fF on nb. Wiring to the supplies, vcm and the leaf's own nets is lumped onto vssa (cmg's onto vdda).
+tests/test_leaf_wiring.py holds every estimate of 0.2 fF or more to within 10% of each drawn count.
 
 ## 4. Results
 

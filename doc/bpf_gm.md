@@ -53,6 +53,15 @@ M0 at 13u in 6 fingers (6.5 x the reference) and M5, M6 at 18u in 3 fingers.
 | M3, M4 | nmos | 6u / 0.15u / 2 | Short L for a fast cascode node, width leaves the pair its Vds at ff_hot |
 | M5, M6 | pmos | 36u / 0.75u / 6 | Vdsat 0.16 V (tt) to 0.18 V (ff_hot) at Vsd 0.25 V, L for gain at ff_hot |
 | C3 to C5 | cap_cpara | 2 to 3 fF | Estimated wire loads on tail and pair drains |
+| C6 to C21 | cap_cpara | 0.11 to 11.9 fF | Pin wiring of the drawn leaf, see below |
+
+C6 to C21 carry the wiring of each pin of the drawn leaf, from Magic's extraction of bpf_gm alone (the leaf
+tables of synth/pair_loads.toml): 8.0 fF on outp, 7.4 fF on outn, 4.1 fF on inp and 3.8 fF on inn, of which
+2.6 to 2.8 fF runs from each output to cmg and 1.3 fF from each input to nb. Wiring to the supplies and to
+the leaf's own nets is lumped onto vssa (cmg's onto vdda), and couplings under 0.1 fF are left out. bpf_gmh
+carries its own leaf's figures in the same places (6.3, 5.8, 4.0 and 3.7 fF). tests/test_leaf_wiring.py holds
+every estimate of 0.2 fF or more to within 10% of the drawn leaf. The pair's extraction holds this wiring
+itself, so the pair's schematic view and the node fixtures leave it out of their lumps.
 
 ## 4. Headroom
 
