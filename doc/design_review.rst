@@ -252,6 +252,12 @@ the whole-unit design or a section of ``doc/failures.md`` is named.
        tt, ff_hot.
      - Docs name the load; missed on the core (``signoff/pending``).
      - bench ``bias`` (lumped load only)
+   * - D13
+     - Cells outside the pair carried none of their drawn leaf's wiring;
+       band narrowed to 43.9% at ff_hot.
+     - Leaf schematics carry it, synthesis counts it, design placed again
+       (``doc/failures.md`` F23).
+     - bench ``ac``, row ``bandwidth_low_supply``
 
 4. Second round
 ---------------

@@ -36,13 +36,16 @@ to within 10% of the drawn leaf.
 
 The testbench clamp grounds 2 pF per side from the node common mode, shorts a 0.3 V difference held on
 1.5 pF per side, and measures the capacitance added to p by an idle clamp (en high, hold low) at 265 MHz.
-It also prints the largest static supply current of the four states of en and hold. The deck is not yet in
-the sign-off configuration, so the figures below come from runs by hand of the same deck on the schematic,
-with the kit's corner libraries.
+It also prints the largest static supply current of the four states of en and hold. No row of the
+sign-off judges the bench, so the figures below come from `signoff sim signoff/bpf265.toml clamp` on this
+revision, on the schematic with its drawn leaf wiring.
 
 | Figure | Target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| discharge_ns (below 50 mV) | 20 | 8.8 | 12.2 | 7.7 |
-| short_ns (below 1 mV) | 20 | 8.8 | 15.6 | 6.0 |
-| cpar_ff (per side) | | 2.33 | 2.38 | 2.28 |
+| discharge_ns (below 50 mV) | 20 | 8.8 | 12.3 | 7.7 |
+| short_ns (below 1 mV) | 20 | 8.8 | 15.7 | 6.1 |
+| cpar_ff (per side) | | 10.6 | 11.5 | 9.7 |
 | i_static_na | | 25.2 | 25.0 | 32.6 |
+
+cpar_ff holds the leaf wiring of section 3. The unit table's runs (synth/unit_runs) predate that wiring and
+give 2.33, 2.38 and 2.28 fF; the synthesis takes those and adds the leaf wiring itself.

@@ -51,8 +51,9 @@ Every device is listed below for one unit (units = 1).
 | C6 to C15 | cap_cpara | a + b x units | Pin wiring of the drawn leaf, see below |
 
 C6 to C15 carry the wiring of each pin of the drawn leaf, from Magic's extraction of bpf_cmfb alone at each
-drawn count (the leaf tables of synth/pair_loads.toml), as a straight line in units fitted over those
-counts, within 8% at each. At 10 units that is 25.0 fF on outp and 24.6 fF on outn, 31.1 fF on cmg and
+drawn count (the leaf tables of synth/pair_loads.toml), as a straight line in units fitted over the
+counts drawn for an earlier design (7.5, 9, 11.5 and 15 units), within 8% at each and within 7% at the counts
+in synth/pair_loads.toml now (7, 8, 14 and 22). At 10 units that is 25.0 fF on outp and 24.6 fF on outn, 31.1 fF on cmg and
 20.7 fF on nb. Wiring to the supplies, vcm and the leaf's own nets is lumped onto vssa (cmg's onto vdda).
 tests/test_leaf_wiring.py holds every estimate of 0.2 fF or more to within 10% of each drawn count.
 
@@ -71,24 +72,24 @@ The loop margins, with the unity-gain frequency in parentheses, are given below 
 
 | Node | tt margin (deg) | ss_cold margin (deg) | ff_hot margin (deg) |
 |---|---|---|---|
-| V1 | 70.1 (26 MHz) | 77.1 (45 MHz) | 58.0 (24 MHz) |
-| U1 | 50.0 (62 MHz) | 49.4 (66 MHz) | 52.9 (57 MHz) |
-| V2 | 54.1 (24 MHz) | 84.1 (28 MHz) | 46.2 (23 MHz) |
-| U2 | 49.7 (56 MHz) | 48.6 (58 MHz) | 52.6 (52 MHz) |
-| V3 | 65.3 (68 MHz) | 64.1 (71 MHz) | 68.0 (62 MHz) |
-| U3 | 49.0 (43 MHz) | 47.2 (45 MHz) | 52.1 (41 MHz) |
-| pm_deg (worst) | 49.0 | 47.2 | 46.2 |
+| V1 | 73.0 (24 MHz) | 82.0 (42 MHz) | 61.0 (23 MHz) |
+| U1 | 53.9 (60 MHz) | 53.6 (62 MHz) | 56.3 (55 MHz) |
+| V2 | 59.7 (22 MHz) | 87.3 (31 MHz) | 48.6 (21 MHz) |
+| U2 | 53.5 (55 MHz) | 53.1 (57 MHz) | 56.0 (50 MHz) |
+| V3 | 68.4 (62 MHz) | 67.3 (64 MHz) | 70.9 (58 MHz) |
+| U3 | 52.0 (44 MHz) | 50.9 (45 MHz) | 54.6 (41 MHz) |
+| pm_deg (worst) | 52.0 | 50.9 | 48.6 |
 
 The net node conductance per side is given below (cmfb bench).
 
 | Node | tt (uS) | ss_cold (uS) | ff_hot (uS) |
 |---|---|---|---|
-| V1 | 1835.5 | 1646.4 | 2054.5 |
-| U1 | 30.3 | 15.1 | 59.3 |
+| V1 | 1846.2 | 1651.4 | 2076.2 |
+| U1 | 33.7 | 16.4 | 65.9 |
 | V2 | 67.3 | 32.8 | 131.8 |
-| U2 | 35.1 | 17.5 | 68.7 |
-| V3 | 1812.4 | 1634.7 | 2010.3 |
-| U3 | 28.9 | 14.1 | 56.4 |
+| U2 | 38.3 | 18.7 | 74.9 |
+| V3 | 2068.8 | 1868.6 | 2288.5 |
+| U3 | 30.3 | 15.1 | 59.3 |
 
 The common-mode error of the worst node is 12.4 mV at tt, 10.2 mV at ss_cold and 14.0 mV at ff_hot
 (cmfb bench).
@@ -98,12 +99,11 @@ ss_cold and 12.1 fF at ff_hot (gm bench, cout_cmfb_ff, a bpf_cmfb of one unit al
 
 ## 5. Limits of the bench
 
-The ss_cold operating point of the six fixtures fails gmin and source stepping and is found by the
-transient operating point, once before every ac analysis, although the sweep is cut to 10 points a decade
-from 1 MHz to 1 GHz. The ss_cold run of this revision was stopped by its 30-minute limit after five of the
-six nodes, so the margin of U3 and the worst figure at ss_cold are missing from the table above. In the
-first form of the cell the same run took 27 minutes.
+The bench finds every operating point from its starting guess (.nodeset in benches/cmfb.sp); the log of this
+revision's run shows no gmin or source stepping at any corner. The sweep is 10 points a decade from 1 MHz
+to 1 GHz.
 
 The negative-conductance tail is mirrored from nb and does not yet follow the output conductance it cancels,
-so the net node conductance moves with the corner, from 11.8 uS (V2, ss_cold) to 142.7 uS (U2, ff_hot).
+so the net node conductance of the U nodes and V2 moves with the corner, from 15.1 uS (U3, ss_cold) to
+131.8 uS (V2, ff_hot).
 Mismatch samples were run on the unit bench only (bpf_gm.md, section 6).

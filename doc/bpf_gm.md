@@ -86,6 +86,11 @@ by 0 V sources, with G = (current into outp - current into outn) / (v(inp) - v(i
 spread of |G| from 150 to 400 MHz. The output conductance is per side (the bench drives 1 V across both
 outputs and doubles the current), and the unit's gain is G over it.
 
+These runs are the ones kept in synth/unit_runs, taken before the schematic carried its drawn leaf's pin
+wiring (C6 to C21). The capacitances below are therefore those of the devices and the inner-net estimates
+alone; the leaf wiring adds about 8 fF a side to cout_unit_ff and 4 fF to cin_unit_ff, and the synthesis
+adds it to these figures itself (synthesis.md section 11.1).
+
 The gm bench runs each corner at two reference currents. The unit current (iunit) is the reference that gives
 G = 0.5 mS at that corner and stands for the constant-gm bias, and 5 uA is the fixed reference. The figures
 that the synthesis and the real-number model take are those at the unit current, listed first (gm bench).

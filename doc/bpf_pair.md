@@ -8,7 +8,7 @@ drawn in Magic with the IHP SG13G2 kit's own device generators. `make layout` bu
 ![bpf_pair layout](plots/bpf_pair_layout.png)
 
 Rendered from `build/layout/bpf_pair.gds` by KLayout (`make layout-plot`, scripts/plot_layout.py; active, poly, Metal1 to Metal5,
-MIM and TopMetal1 shown). The drawing is 607.8 um x 685.6 um (416,773 um², bpf_pair.area_um2).
+MIM and TopMetal1 shown). The drawing is 607.8 um x 652.8 um (3.9679e5 um², bpf_pair.area_um2).
 
 ## 1. Floorplan
 
@@ -28,16 +28,16 @@ clamps below them, the v clamps, loops and banks above. A trunk runs only betwee
 first and last rows of its net, so the u trunks end at the transconductors from below
 and the v trunks from above.
 
-The present design (synth/design.json) has the cells below in the pair, drawn in 18 rows.
+The present design (synth/design.json) has the cells below in the pair, drawn in 17 rows.
 
 | Node | Transconductors driving it | bpf_cmfb | Bank units a side |
 |---|---|---|---|
-| v1 | gm_b1, 7 units | 20.5 units | 19, with 14 C12 units (bpf_capf) to v2 |
-| u1 | gm_a1, 5.5 units; gm_x21, 1 unit | 6.5 units | 11 |
-| v2 | gm_b2, 14 units | 14 units | 7 |
-| u2 | gm_a2, 5 units; gm_x12, 0.5 unit | 7.5 units | 15 |
+| v1 | gm_b1, 7 units | 22.5 units | 19, with 14 C12 units (bpf_capf) to v2 |
+| u1 | gm_a1, 6 units; gm_x21, 1 unit | 7 units | 11 |
+| v2 | gm_b2, 14 units | 14 units | 5 |
+| u2 | gm_a2, 5 units; gm_x12, 0.5 unit | 8 units | 15 |
 
-174 instances: 32 bpf_gm, 2 bpf_gmh, 4 bpf_cmfb, 104 bpf_cap, 28 bpf_capf, 4 bpf_clamp.
+170 instances: 33 bpf_gm, 1 bpf_gmh, 4 bpf_cmfb, 100 bpf_cap, 28 bpf_capf, 4 bpf_clamp.
 The rows, their order and their lengths come from the netlist, so a change of unit
 counts in synth/design.json moves them. The fixed MIM of each bank unit is strapped by
 its own nets: to its node (a TopMetal1 bridge) or to its bottom plate on vssa (a TopVia1).
@@ -54,7 +54,7 @@ Each transistor comes from `sg13g2::sg13_lv_nmos` or `sg13_lv_pmos` (through
 | bpf_gmh | 16.0 x 21.6 | bpf_gm at half width: a 6-finger tail, 1.75 um pair fingers and 3-finger loads, drawn by the same procedure |
 | bpf_cap | 27.4 x 33.6 | the 1, 2, 4, 8 unit MIMs in a 3 x 5 array about one centre, in a Metal5 grid on the top plate, joined by TopMetal1 strips over the rows (section 3); six NMOS switch devices under the array, one for each column gap; the fixed MIM above the array |
 | bpf_capf | 27.4 x 35.8 | the same array, PMOS switches to b in an n-well, the fixed MIM between a and b |
-| bpf_cmfb | 21.3 to 30.5 x 47.3 to 53.5 | one device a row and one Metal3 column a net, one cell for each unit count (7.5, 9, 11.5, 15); port lines nb, outp, cmg, outn, vcm at 0.9 um pitch, so that each side lies between its loop line and a quiet line; the two MIMs over the port lines on one bottom plate (cmg) |
+| bpf_cmfb | 19.5 to 41.5 x 48.1 to 54.9 | one device a row and one Metal3 column a net, one cell for each unit count (7, 8, 14, 22.5); port lines nb, outp, cmg, outn, vcm at 0.9 um pitch, so that each side lies between its loop line and a quiet line; the two MIMs over the port lines on one bottom plate (cmg) |
 | bpf_clamp | 11.7 x 47.1 | one device a row, one column a net, as bpf_cmfb; port lines en, p, cmg, n, hold |
 
 A device of bpf_cmfb has units x w over ceil(units) fingers. Its fingers are drawn on
@@ -63,7 +63,8 @@ otherwise in two rows of fingers 10 nm apart whose widths add up to it exactly. 
 11.5 units the cross pair is 3 fingers of 0.28 um and 9 of 0.29 um (3.45 um); one width
 would give 3.48 um, and at 9.5 units 2.90 um against 2.85 um, outside the 1% that LVS
 allows. Every count from 5 to 20 units in 0.5-unit steps matches and is free of DRC
-markers (section 4). A transconductor of any half-unit count is whole bpf_gm cells and
+markers (section 4), and so does the 22.5-unit cell of the present v1 in the pair's own
+signoff run. A transconductor of any half-unit count is whole bpf_gm cells and
 at most one bpf_gmh, so its count only changes the number of instances.
 
 The drain vias of a device under 0.32 um are drawn 30 nm below the diffusion centre,
@@ -176,31 +177,31 @@ the one-plate bit 0. The unit's width and height are now set by the array (in bp
 
 ## 4. Checks
 
-The results below are from `signoff run signoff/bpf_pair.toml -j 2` on the present design
+The results below are from `signoff run signoff/bpf_pair.toml` on the present design
 (synth/design.json, placed on the loads of this layout), which ends in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | drc | 0 markers, the kit's KLayout deck (main and extra rules) |
 | lvs | match: every device, size and port (netgen, after Magic's extraction) |
-| pex | 12961 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
+| pex | 12679 fF of wiring capacitance in all (bpf_pair.wiring_fF), coupling included |
 | faults | swapped_fixed_straps (tests/faults/) fails lvs |
 | spec rule_lu_b, rule_wide_spacing | met: 0 and 0 (bench rules) |
-| spec zero_low | met: 141 MHz at tt, 140 at ss_cold and 142 at ff_hot, against 140 to 180 MHz |
+| spec zero_low | met: 140 MHz at tt, 140 at ss_cold and 142 at ff_hot, against 140 to 180 MHz |
 
-The run took 53 s on two jobs of an 8-core machine (drc 31 s, lvs 18 s, pex 18 s, the fault 19 s,
-partly in parallel). The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were
+The run took 88 s on an 8-core machine that ran the filter's own sign-off at the same time (drc 41 s,
+lvs 34 s, pex 34 s, spec 46 s, the fault 41 s, partly in parallel). The bpf_cmfb counts from 5 to 20 units in 0.5-unit steps were
 checked by `signoff run signoff/bpf_pair.toml --only drc,lvs`, four at a time in an
 earlier pair with its four loop cells set to them in the pair netlist and the LVS
 schematic: LVS matched at every count and DRC gave 0 markers. The counts from 7 to 12.5
 units were checked before the drain stripes of section 2 were lengthened, the others
-after it. The present design's 20.5 units lie outside that range and pass in the run above.
+after it. The present design's 22.5 units on v1 lie outside that range and pass in the run above.
 
 The LVS schematic, `build/layout/bpf_pair.lvs.spice`, is the pair as drawn
 (`spice/gen_core.py --drawn`, without the estimated wire loads) with the leaves'
 subcircuits, their cparasitic loads left out too. The netlist that the benches simulate,
-`build/layout/bpf_pair.pex.spice` (`make pex`), is Magic's extraction with its 5,676
-transistor fingers and 2,120 MIM units merged into 805 and 543 instances with m copies
+`build/layout/bpf_pair.pex.spice` (`make pex`), is Magic's extraction with its 5,589
+transistor fingers and 2,056 MIM units merged into 786 and 531 instances with m copies
 (`scripts/pex_merge.py`).
 
 ## 5. Extracted figures
@@ -212,9 +213,9 @@ extracted pair of this revision.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Lower transmission zero (MHz) | 141 | 140 | 142 |
-| Zero depth (dB) | -44.5 | -41.8 | -50.2 |
-| \|V2/V1\| at 265 MHz (dB) | 10.1 | 7.7 | 12.8 |
+| Lower transmission zero (MHz) | 140 | 140 | 142 |
+| Zero depth (dB) | -44.0 | -41.4 | -49.3 |
+| \|V2/V1\| at 265 MHz (dB) | 7.0 | 5.5 | 8.0 |
 
 Wiring capacitance on each node side is listed below (fF, `scripts/pair_loads.py` on the
 extraction of `make pex`). Quiet nets include the loop lines; the bank column is the
@@ -222,17 +223,17 @@ wiring onto the bank units' bit plates.
 
 | Side | Total | To quiet nets | Cell inner nets | To its other side | To other nodes | Bank units | Onto bit plates |
 |---|---|---|---|---|---|---|---|
-| v1p | 1137 | 420 | 16 | 13 | 35 | 19 + 14 C12 | 652 |
-| v1n | 1141 | 414 | 17 | 13 | 45 | 19 + 14 C12 | 652 |
-| u1p | 466 | 220 | 11 | 9 | 7 | 11 | 219 |
-| u1n | 465 | 217 | 12 | 9 | 9 | 11 | 219 |
-| v2p | 767 | 432 | 20 | 12 | 37 | 7 | 140 |
-| v2n | 776 | 427 | 20 | 12 | 52 | 7 | 140 |
-| u2p | 624 | 291 | 11 | 15 | 9 | 15 | 299 |
-| u2n | 616 | 279 | 12 | 15 | 13 | 15 | 299 |
+| v1p | 1137 | 419 | 17 | 13 | 35 | 19 + 14 C12 | 652 |
+| v1n | 1142 | 413 | 18 | 13 | 45 | 19 + 14 C12 | 652 |
+| u1p | 463 | 217 | 11 | 9 | 7 | 11 | 219 |
+| u1n | 463 | 215 | 12 | 9 | 8 | 11 | 219 |
+| v2p | 703 | 408 | 20 | 12 | 38 | 5 | 100 |
+| v2n | 713 | 405 | 20 | 12 | 51 | 5 | 100 |
+| u2p | 623 | 291 | 11 | 14 | 8 | 15 | 299 |
+| u2n | 614 | 277 | 12 | 14 | 13 | 15 | 299 |
 
 The wiring onto the bit plates (about 20 fF a unit, 33 to 37% of each bit's MIM) switches
 with the bits. The rest follows the unit counts: a design's loads are composed from the
-leaves extracted alone and a remainder of 28 to 60 fF a side (doc/synthesis.md section
-11.1), and this design's own extraction moved them by 4.7% at most against the loads it
+leaves extracted alone and a remainder of 24 to 59 fF a side (doc/synthesis.md section
+11.1), and this design's own extraction moved them by 0.6% at most against the loads it
 was placed on. The filter's configuration, signoff/bpf265.toml, runs with this extraction.

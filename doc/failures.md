@@ -22,7 +22,7 @@ from the schematic unless an entry says otherwise, and each names the bench that
 | G13 | Unit gain 35.6 dB at ff_hot, 40.3 dB at tt, against 40 dB (bench gm) | The negative-conductance tail is mirrored from nb and cancels 7.7 to 8.7 uS while the load and cascode conductance moves from 10.8 to 17.0 uS per side | Open: a tail that follows the conductance it cancels (replica load at the node's Vsd) is not built |
 | G14 | Bench cmfb at ss_cold ran 27 minutes, and in the present form was stopped at 30 minutes after five of six nodes | The operating point of the six node fixtures and bpf_bias fails gmin and source stepping at ss_cold and falls back to the transient operating point, once before every ac analysis | A starting guess (.nodeset) for the loop nodes and the bias block's inner nodes: every analysis converges directly, 36 s at each corner |
 | G15 | One unit of 40 mismatch samples at ss_cold (seeds 10001 to 10040) has a net output conductance of -0.13 uS per side, and its open-loop gain has no finite value (bench gmtrack) | At ss_cold the cross pair cancels all but about 1 uS a side, and its mismatch is of that order | With the array replica of bpf_bias (B14) both sets are positive: 0.98 uS at least on the sign-off's samples, 0.60 uS on seeds 10001 to 10040 (bench gmtrack, ss_cold) |
-| G16 | CMFB loop margin 39.1 degrees on V2 at fast transistors with slow passives, 1.32 V, 85 C (bench cmfb, make crossings), 45.9 at ff_hot; the schematic pair's design gave 52.5 there | The design placed on the drawn loads puts 7 bank units, 14 C12 units and the 14-unit bpf_cmfb on V2, the heaviest node, and its loop crosses at 20.6 MHz with less phase left. Not traced further | Open: 44.8 degrees there with the design placed on the drawn bank units (F21, doc/results/crossings.txt); listed with the crossings in signoff/pending |
+| G16 | CMFB loop margin 39.1 degrees on V2 at fast transistors with slow passives, 1.32 V, 85 C (bench cmfb, make crossings), 45.9 at ff_hot; the schematic pair's design gave 52.5 there | The design placed on the drawn loads puts 7 bank units, 14 C12 units and the 14-unit bpf_cmfb on V2, the heaviest node, and its loop crosses at 20.6 MHz with less phase left. Not traced further | Open: 44.8 degrees there with the design placed on the drawn bank units (F21), 42.7 degrees once the cells carry their drawn leaf's wiring (F23, doc/results/crossings.txt); listed with the crossings in signoff/pending |
 
 ## 2. Bias
 
@@ -98,6 +98,7 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | F20 | The 265 MHz gain of the drawn-pair design stood 0.59 dB above 0 at tt, so ss_cold read +1.89 dB (bench ac, extracted pair) | The gain calibration (-0.66 dB, bench less model at tt) was taken on the schematic pair's design, and with the drawn pair the bench reads only 0.07 dB under the model | Calibration taken again on this design (-0.07 dB, synth/estimates.toml) and the input cell's gain set with it: the gate shunt grows from 108 to 265 fF a side, and bench ac gives +0.01, +1.30 and -1.41 dB, bench wake +0.04, +1.32 and -1.38 dB (tt, ss_cold, ff_hot), and all 40 mismatch samples at ss_cold pass (0.725 before) |
 | F21 | With the bank units of resonator 3 and C23 run as drawn, the bandwidth fell to 31.5% at tt, 27.8% at ss_cold and 31.6% at ff_hot, the gain at 265 MHz to -1.94 dB at ff_hot, and 0 of 40 mismatch samples passed at ss_cold, where the nominal response peaked 3.1 dB (bench ac, every bank unit from its extraction) | The synthesis gave the drawn wiring only to the pair's units. Those of v3, u3 and C23 kept the MIM and switch figures of the unit schematic, whose estimate was 0.1 fF a LSB on the bit bottom plates, while the drawn bpf_cap carries 26 fF more at mid code and bpf_capf 14 fF (doc/bpf_cap.md section 3), about 0.4 pF a side on v3 and 0.5 pF on u3, so resonator 3 tuned below resonators 1 and 2. Benches ac, wake, noise and im3 ran those units from the same schematic and agreed with the synthesis | Both units are listed by their layout in signoff/bpf265.toml, so every bench runs them from their extraction; their schematics carry the drawn wiring as estimated loads (tests/test_unit_wiring.py); the synthesis gives the units outside the pair the drawn unit's wiring (drawn_bank, doc/synthesis.md section 11); the node fixtures no longer lump the wiring that the units carry themselves. The design was placed again (F22): v3 13 units a side (13 with the fixed plate off), u3 18 (8), C23 1 unit, the pair, C12 and every cell but the input cell (9.5 units, 10 before) unchanged |
 | F22 | The best design of the new search (60.5 units, codes 6, 3 and 8) gave 47.5% at tt but peaked 4.4 dB at 318 MHz at ss_cold, where the band edges closed in to 8.5% (bench ac); the model put that peaking at 1.7 dB | Not traced. As in F7, the model reads the ss_cold response near 300 MHz poorly, and the design's termination cells (2.5 units) damp less than the committed design's (3.5) | The eight best refined designs of the same search were written out and five of them run in bench ac (a second search placed at codes 6, 4 and 8 was not run in the bench). The fifth (score 469.2 against 408.1), which keeps the committed pair and every cell but the input cell and banks resonator 3 and C23 again, holds every row of bench ac at tt and ss_cold and gives +5.1% centre at ff_hot code 8, where the model gives +2.2%; it is judged at codes 6, 3 and 9 (+1.7% at ff_hot). With the calibration taken on it (-0.12 dB) its gain at tt would leave ff_hot at -1.51 dB, so the tt gain is set 0.13 dB above 0 (gain_target_db in synth/estimates.toml), which puts ss_cold and ff_hot equally inside the gain limits |
+| F23 | With the cells outside the pair carrying their drawn leaf's wiring, bench ac gave 43.9% and -1.68 dB at ff_hot, 43.4% and -2.18 dB at ff_hot with vdda at 1.08 V, 43.7% at tt and 39.6% with 2.1 dB of peaking at ss_cold (design of F22, codes 6, 3 and 9, pair and bank units extracted) | The synthesis counted each leaf's own wiring only for the cells between two nodes of the pair. gm_in, gm_t1, resonator 3's cells, gm_x23, gm_x32 and the bpf_cmfb and clamp of V3 and U3 took none of it, and their schematics carried only 2 to 3 fF on the inner nets of bpf_gm, so the benches agreed with the synthesis. A transconductor output carries 7.4 to 8.0 fF a side and a bpf_cmfb 20 to 41 fF, about 137 fF a side on V1, 218 fF on V3 and 136 fF on U3, which tuned resonators 1 and 3 low and narrowed the band | The schematics of bpf_gm, bpf_gmh, bpf_clamp and bpf_cmfb carry their drawn leaf's pin wiring (tests/test_leaf_wiring.py), the pair's schematic view and the node fixtures leave every leaf's own wiring out of their lumps, the synthesis adds it for the cells outside the pair and the input gates (core_loads), and the rows gain_265_low_supply and bandwidth_low_supply run bench ac at ff_hot and 1.08 V. The design was placed again (section 7, A5 to A12): 74 units, gain +0.15, +1.22 and -1.32 dB, bandwidth 50.2, 51.3 and 48.2%, 40 of 40 mismatch samples; at 1.08 V 47.9% and -1.85 dB, still missed. The trim span of V1 falls from 20.6 to 19.1% at ff_hot |
 
 ## 6. Benches and tools
 
@@ -122,8 +123,11 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 
 ## 7. Attempts on the corner response
 
-The rows gain_265 and bandwidth miss at ss_cold and ff_hot. The attempts below were run on the schematic with
-bench ac (or the same deck run by hand with the corner's model sections), each with the corner's trim code.
+The rows gain_265 and bandwidth miss at ss_cold and ff_hot. Attempts A1 to A4 below were run on the schematic
+with bench ac (or the same deck run by hand with the corner's model sections), each with the corner's trim
+code. A5 to A13 place the design again after F23, each built in a scratch copy (make build) and run with
+`signoff sim` bench ac at codes 6, 3 and 9 with the drawn pair and bank units extracted, A13 in the signoff
+run; the changes are against the design of F22.
 
 | No. | Change | tt | ss_cold | ff_hot | Result |
 |---|---|---|---|---|---|
@@ -131,6 +135,15 @@ bench ac (or the same deck run by hand with the corner's model sections), each w
 | A2 | rppd of about 460 ohm in series with each used bank unit, design not placed again | -2.11, -1.42, 40.6 | not run | -4.35, -1.88, 40.2 | Damping rises everywhere; the tt to ff_hot gap stays 2.2 dB, because the trim code cancels the resistor's R x C spread while the lag does not follow it |
 | A3 | Always-on NMOS (W 1 um, L 0.13 um) in series with each used fixed plate, design not placed again | -1.47, -0.69, 42.0 | -0.67, -1.83, 36.4 | -3.24, -1.22, 41.8 | The ss_cold to ff_hot spread falls from 4.4 to 2.6 dB, as the switch resistance moves the same way as the lag; FBW misses until the design is placed again with the switch modelled |
 | A4 | Half-unit design of the three-corner synthesis (63.5 units, gm_x12 of one half cell), placed again, ff_hot at the synthesis's code 10 | +0.09, -1.80, 47.4 | +1.72, -0.04, 50.0 | -1.58, -0.40, 44.6 (code 11: -1.83, -3.41, 44.3) | Kept. The ss_cold peaking is gone, so bandwidth and centre are met there; gain misses by 0.22 dB at ss_cold and 0.08 dB at ff_hot, and bandwidth by 0.43 points at ff_hot. The spread of 3.3 dB is wider than the 3 dB window, so no gain setting meets both ends |
+| A5 | After F23, design of F22 with gm_a3 and gm_x32 a half unit more, input cell set again (11.5 units) | -0.13, +0.12, 49.3 | +1.20, +0.91, 46.9 | -1.73, +0.55, 48.1 | 1.08 V at ff_hot: -2.26 dB, 47.7%. Gain spread of 2.93 dB between ss_cold and ff_hot leaves no margin |
+| A6 | A5 with one V1 unit less | -0.11, +0.43, 49.4 | +1.19, +0.99, 46.5 | -1.71, +0.91, 48.2 | 1.08 V: -2.23 dB. Spread 2.90 dB |
+| A7 | A5 with two V1 units less | -0.07, +0.89, 49.5 | +1.24, +1.60, 45.8 | -1.65, +1.43, 48.3 | 1.08 V: -2.16 dB. Spread 2.90 dB, ss_cold at the bandwidth limit |
+| A8 | A7 with one V2 unit less | -0.09, +1.77, 49.6 | +1.16, +2.74, 45.2 | -1.63, +2.27, 48.9 | ss_cold peaks 1.64 dB, so the nominal response fails the mismatch criterion |
+| A9 | Model search from A5 for a wider band (gm_a1 +0.5, V1 -3, V2 -2, V3 -1, U3 -1, U1 +1 with two fixed plates on) | -0.21, +1.47, 54.9 | +0.65, +1.08, 53.8 | -1.53, +2.31, 53.1 | Spread 2.18 dB, but ss_cold peaks 1.58 dB |
+| A10 | Model search from A5 holding the model spread (gm_a1 +0.5, one fixed plate on at V1 and U1, V2 -2, V3 -1, U3 -1) | -0.11, +2.04, 52.7 | +0.96, +1.96, 51.6 | -1.57, +2.66, 50.8 | 1.08 V: -2.10 dB, 50.4%. Spread 2.53 dB, ss_cold peaking 1.19 dB |
+| A11 | A10 with the gain calibration taken on it (offset -0.36 dB, tt target +0.20 dB, input cell 11.5 units) | +0.18, +1.90, 52.6 | +1.24, +1.82, 51.7 | -1.29, +2.52, 50.7 | 1.08 V: -1.82 dB. Its extraction moved the U1 loads by 6.9%; on the new loads signoff run passed 34 of 40 mismatch samples (six peak 1.51 to 1.71 dB) |
+| A12 | A11 with gm_t3 a half unit more, input cell 12 units | +0.13, +1.44, 49.6 | +1.13, +1.42, 49.8 | -1.30, +1.99, 47.8 | ss_cold peaking 0.90 dB. gm_t1 a half unit more gave 1.13 dB, gm_x23 a half unit more 1.71 dB, both terminations 0.80 dB at 76 units |
+| A13 | A12 with one more U3 fixed plate left off | +0.15, +1.38, 50.2 | +1.22, +1.41, 51.3 | -1.32, +1.90, 48.2 | Kept (signoff run): ss_cold peaking 0.63 dB (bench ac), 40 of 40 mismatch samples, 74 units, 9.88 mW; 1.08 V: -1.85 dB, 47.9% |
 
 A3 needs the synthesis to model the switch as a bank admittance jwC/(1 + jwRC) with R per corner, to score
 all three corners, and a new port on bpf_cap for the fixed plate's switch side.

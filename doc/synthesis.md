@@ -55,7 +55,7 @@ The figures of the table are given below (unit_figures.toml, schematic runs of `
 | Buffer input per side (fF, uS) | 35.88, 79.2 | 34.81, 68.3 | 37.24, 90.0 |
 | Clamp load per side (fF) | 2.33 | 2.38 | 2.28 |
 
-The wire loads between the cells of V3 and U3 (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`. V1, U1, V2 and U2 are drawn in bpf_pair and take their wire loads from its extraction, and the bank units of V3, U3 and C23, the same drawn units, take the drawn unit's own wiring (section 11). The bank figures of the table are those of the units' MIM and switches alone; the synthesis adds the drawn wiring to them.
+The wire loads between the cells of V3 and U3 (10 fF a node side plus 1.5 fF a unit pin), the 2 pF input coupling capacitor and the gain calibration are not measured and stand in `synth/estimates.toml`. V1, U1, V2 and U2 are drawn in bpf_pair and take their wire loads from its extraction, and the bank units of V3, U3 and C23, the same drawn units, take the drawn unit's own wiring (section 11). The cells placed outside the pair (gm_in, gm_t1, resonator 3's cells, gm_x23 and gm_x32, and the bpf_cmfb and clamp of V3 and U3) take their drawn leaf's own wiring on the node or input gate that each pin lands on (section 11.1). The bank figures of the table are those of the units' MIM and switches alone, and the transconductor and clamp figures come from runs of schematics that did not yet carry their leaf's wiring; the synthesis adds the drawn wiring to both.
 
 ## 3. Method
 
@@ -242,7 +242,7 @@ The patch `tests/faults/flip_coupling_sign.patch` reverses the sign of the 1-2 c
 
 ## 11. Wire loads of the drawn pair
 
-Resonators 1 and 2 are drawn in bpf_pair, and their four nodes take their wire loads from its extraction in place of the estimate. `make pex` (`signoff extract signoff/bpf_pair.toml bpf_pair -D pex=`) writes `build/extracted/bpf_pair.spice`, which exists only when LVS matches, and `scripts/pair_loads.py` reads it into the generated `synth/pair_loads.toml`. Resonator 3 is not drawn, so the wiring between its cells keeps the estimate of section 2. Its bank units and those of C23 are the units drawn for the pair, and the sign-off runs them from their own extraction, so the synthesis gives them the drawn unit's wiring (`drawn_bank` in `synth/network.py`): onto each bit plate, to quiet nets and between the plates, the mean per unit over the pair's sides, and from the unit's pins, from the unit extracted alone (the file's leaf tables). A grounded unit's pin a goes into every code of the unit and its fixed-plate pin into its fixed part; a floating unit's sides go into its a and b loads and the wiring between them into its coupling. The file names its generator, the extraction command and a hash of the netlist, and `synth/design.json` names the file and hash that the design took (`wire_loads`).
+Resonators 1 and 2 are drawn in bpf_pair, and their four nodes take their wire loads from its extraction in place of the estimate. `make pex` (`signoff extract signoff/bpf_pair.toml bpf_pair -D pex=`) writes `build/extracted/bpf_pair.spice`, which exists only when LVS matches, and `scripts/pair_loads.py` reads it into the generated `synth/pair_loads.toml`. Resonator 3 is not drawn, so the wiring between its cells keeps the estimate of section 2, while each of its cells carries its own leaf's wiring (section 11.1). Its bank units and those of C23 are the units drawn for the pair, and the sign-off runs them from their own extraction, so the synthesis gives them the drawn unit's wiring (`drawn_bank` in `synth/network.py`): onto each bit plate, to quiet nets and between the plates, the mean per unit over the pair's sides, and from the unit's pins, from the unit extracted alone (the file's leaf tables). A grounded unit's pin a goes into every code of the unit and its fixed-plate pin into its fixed part; a floating unit's sides go into its a and b loads and the wiring between them into its coupling. The file names its generator, the extraction command and a hash of the netlist, and `synth/design.json` names the file and hash that the design took (`wire_loads`).
 
 For each node side the file holds the wiring capacitance listed below.
 
@@ -263,7 +263,7 @@ For each node side the file holds the wiring capacitance listed below.
 | remainder.SIDE | what the drawn instances do not explain: trunks, port lines, straps, coupling between cells | fixed, see below |
 | side.SIDE.instances | each leaf pin that lands on the side: its instances and their own wiring in all | not read, a breakdown for review |
 
-The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. In the extraction of the 75-unit design (`synth/pair_loads.toml`) V1 to V2 carries +30.8 fF (beside C12), V2 to U2 +2.8 fF and V1 to U1 -1.7 fF, the last mostly from 7.6 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, couplings of this size moved the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on an earlier extraction, bench codes), so they stay couplings.
+The p and n sides are averaged. Between two nodes, a capacitor that joins like sides is a floating capacitor, and one that joins opposite sides puts twice its value on each node to ground and its value as a negative floating capacitor. The floating part enters the network as a capacitor between the nodes. In the extraction of the 75-unit design (then in `synth/pair_loads.toml`) V1 to V2 carries +30.8 fF (beside C12), V2 to U2 +2.8 fF and V1 to U1 -1.7 fF, the last mostly from 7.6 fF of v1n to u1p that is not matched on the other side. Taken as ground instead, couplings of this size moved the model by 0.2 to 0.3 dB and up to one point of bandwidth (design of section 8 on an earlier extraction, bench codes), so they stay couplings.
 
 The wiring onto a bit's bottom plate is in parallel with that bit's MIM, so it switches with the bit. It is not binary-weighted: a bpf_cap unit carries 2.33, 1.70, 3.10 and 8.13 fF onto bits 0 to 3, against bit capacitances of 3.71, 7.42, 14.8 and 29.7 fF at tt, and 2.84, 2.31, 3.31 and 5.18 fF from the bottom plates to quiet nets, against the leaf's own estimate of 0.1 fF per LSB. The drawn unit's residual share is then 0.198 and its largest step, from code 7 to 8, 1.66 times its mean step (tt, model from the table of section 2 and these loads). No unit count moves that ratio, so the synthesis holds a drawn node to its mean step in the window of section 3, and the largest step of a drawn node is printed as it is.
 
@@ -271,7 +271,7 @@ The bottom plates of the bits in one drawn unit also couple to each other, by 56
 
 The coupling bends the drawn unit's trim curve. At tt a bpf_cap unit with the wiring of these loads gives 14.2 fF at code 0 and 70.9 fF at code 15 with or without coupling, but 48.9 fF at code 6 against 35.4 fF without it, because an open bit beside a closed one sees the coupling as capacitance to its switch side. Its largest step, from code 0 to 1, is 12.5 fF, 3.3 times its mean step, and its smallest 0.2 fF. The drawn nodes therefore step by 6.8 to 11.2% of their mid-range capacitance at their largest step against 3.5% (model, all three corners), which only a drawn unit with a grounded line between its bit plates can mend. The C12 unit spans 22.0% on its own (tt) where the schematic unit spans 25.4%.
 
-The schematic pair (`spice/bpf_pair.spice`) and the node fixtures of bench trim and cmfb (`spice/bpf_nodes.spice`) take the same loads as cap_cpara: each side's fixed load to vssa with the bank wiring lumped at the design's tt code, and the capacitors between sides as they were extracted. The fixtures put the wiring to the other nodes to ground. Bench trim therefore does not see the drawn bank's uneven steps, which only the extracted pair shows. The lumped bank wiring follows the plate network of the grounded banks at that code, but the C12 unit's wiring from its switch side (float_switch_f) stays on v2 to ground and its plate network is not carried, so there the schematic pair does not follow the model.
+The schematic pair (`spice/bpf_pair.spice`) and the node fixtures of bench trim and cmfb (`spice/bpf_nodes.spice`) take the same loads as cap_cpara: each side's fixed load, less the wiring that the leaves carry themselves (section 11.1), to vssa with the bank wiring lumped at the design's tt code, and the capacitors between sides as they were extracted. The fixtures put the wiring to the other nodes to ground. Bench trim therefore does not see the drawn bank's uneven steps, which only the extracted pair shows. The lumped bank wiring follows the plate network of the grounded banks at that code, but the C12 unit's wiring from its switch side (float_switch_f) stays on v2 to ground and its plate network is not carried, so there the schematic pair does not follow the model.
 
 The schematic pair and the node fixtures take the side figures composed for the design that they hold (section 11.1).
 
@@ -281,18 +281,22 @@ Most of a drawn node's wiring lies inside its leaf cells, so it moves with the d
 
 `network.compose_pair` places the instances of a design as `spice/gen_core.py` does (the cells of the pair in whole and half units, one bpf_cmfb and one clamp a node, the bank units with their fixed plates on the node or on vssa, the C12 units) and adds each instance's wiring to the side that each pin lands on: to ground, to the node's other side, or to another node side. The remainder is added unchanged, and the bank units' bit wiring stays per unit. A bpf_cmfb of a count that was not drawn is interpolated linearly in units between the nearest drawn counts, or extrapolated from the two nearest. `build_network` composes the loads for the design that it builds, so every design that the search scores carries its own wiring. While the prototype is fitted and quantised the bank counts are not yet known, and the banks are taken there as extracted. At the counts of the design that was drawn the composed loads equal the extraction.
 
-Each leaf instance carries the wiring below, from each pin to everything but the bank bit plates (fF, leaves of the 75-unit design drawn in a scratch copy, `synth/pair_loads.toml`).
+Each leaf instance carries the wiring below, from each pin to everything but the bank bit plates (fF, `synth/pair_loads.toml`, leaves of the pair as drawn before the last move of section 11.3, whose bpf_cmfb on v1 served 22 units where it now serves 22.5).
 
 | Leaf | Wiring per instance |
 |---|---|
 | bpf_gm | outp 7.99, outn 7.38, inp 4.12, inn 3.80 |
 | bpf_gmh | outp 6.33, outn 5.82, inp 4.04, inn 3.65 |
-| bpf_cmfb | 21.3 a side at 7.5 units, 22.7 at 9, 27.3 at 11.5, 31.4 at 15, 34.2 at 17, 36.0 at 17.5 |
+| bpf_cmfb | 19.8 on outp at 7 units, 21.3 at 8, 30.0 at 14 and 41.3 at 22, outn within 0.4 of it |
 | bpf_clamp | 8.8 a side |
 | bpf_cap | 6.1 from the top plate, and 2.3 from the fixed plate where it is strapped to the node |
 | bpf_capf | 6.7 on its plate side, 11.2 on its switch side |
 
-The remainder is 41 to 73 fF a side, 11 to 21% of the wiring that is not on bank bit plates.
+The remainder in `synth/pair_loads.toml` is 23 to 60 fF a side, 5 to 13% of the wiring that is not on bank bit plates.
+
+The schematics of bpf_gm, bpf_gmh, bpf_clamp and bpf_cmfb carry the same pin wiring as estimated wire loads (cparasitic), bpf_cmfb as a straight line in units fitted over its drawn counts, within 8% at each (doc/bpf_gm.md section 3, tests/test_leaf_wiring.py). The pair's extraction holds that wiring itself, so gen_core takes every leaf instance's own wiring out of each side's composed load, and the schematic pair and the node fixtures lump only what the leaves do not hold. The bpf_cmfb lines were fitted to the counts drawn for the design of F22 (7.5, 9, 11.5 and 15 units) and lie 0.6 to 0.9 fF a side above the tables of 7, 8, 14 and 22 units, so the schematic views carry that much more on each loop's node than the synthesis counts.
+
+bpf265_core places the input cell, the terminations, resonator 3's cells, gm_x23, gm_x32 and the bpf_cmfb and clamp of V3 and U3 outside the pair, where they run from these schematics. The synthesis places the same instances (`core_instances` in `synth/network.py`) and adds each one's wiring by the rules of the pair (`core_loads`): to ground, twice where it joins the node's own other side, and between two nodes as a floating capacitor or, across opposite sides, as twice its value to ground and a negative floating capacitor. Wiring between a node and the input gates counts to ground on both, and the input gates' share enters the input divider. For the design in `synth/design.json` this adds 137 fF a side to V1 (gm_in and gm_t1), 218 fF to V3, 136 fF to U3, 9 and 21 fF to V2 and U2 and 55 fF to each input gate, and couples V3 to U3 by 2.1 fF.
 
 The composition was checked against an extraction that it had not seen. The loads of the design in `synth/design.json` (63.5 units, drawn and extracted by `make build`) were composed for the 75-unit design of F14, which was then drawn and extracted in a scratch copy. The table below gives each side's wiring in all and the part that is not on bank bit plates (fF).
 
@@ -324,7 +328,7 @@ The design placed on these loads was kept as `synth/design_drawn.json` until the
 | half units, full search, plate coupling (75 units) | the row above, drawn again with the present layout (665, 291, 478, 418) | 6, 2, 10 | 837 | 480 | 722 | 482 | 65.1% |
 | half units, full search, composed loads (61 units) | extraction of the row above, with its leaves | 6, 2, 10 | 734 | 444 | 573 | 385 | 3.3% against the composed loads |
 
-The last search ran whole (23 minutes on 2 workers) and found a design that scores 370 against 846 for the 75-unit design on the same loads, but not better at every corner (ss_cold 141 against 65), so it was taken from the candidate file. Its own extraction moved the loads by 3.3% at most against those composed for it (U1, the fixed part), so the design holds its loads. A refined search on its own extraction kept every count and moved only gm_in by a half unit to set the gain, which the model puts 0.08 dB higher at tt. `synth/design_drawn.json` is the design before that step, and `synth/pair_loads.toml` holds the loads that it took, from the extraction of the 75-unit design (drawn as `synth/design.json` of the scratch copy, which the file's source names).
+The last search ran whole (23 minutes on 2 workers) and found a design that scores 370 against 846 for the 75-unit design on the same loads, but not better at every corner (ss_cold 141 against 65), so it was taken from the candidate file. Its own extraction moved the loads by 3.3% at most against those composed for it (U1, the fixed part), so the design holds its loads. A refined search on its own extraction kept every count and moved only gm_in by a half unit to set the gain, which the model puts 0.08 dB higher at tt. `synth/design_drawn.json` was the design before that step, and `synth/pair_loads.toml` then held the loads that it took, from the extraction of the 75-unit design (drawn as `synth/design.json` of the scratch copy, which the file's source names).
 
 Its own extraction moved the loads by the amounts below (fF).
 
@@ -368,14 +372,20 @@ The bank units were redrawn so that their bit plates no longer couple (doc/failu
 
 The units of resonator 3 and C23 are the same drawn units (doc/failures.md F21). The synthesis gives them the drawn unit's wiring (section 11), and the sign-off runs them from their extraction wherever they stand, so at mid code a bpf_cap unit weighs 26 fF more and a bpf_capf unit 14 fF more than its MIM and switches alone (doc/bpf_cap.md section 3).
 
-`synth/design.json` is the pair, C12 and the cells of the earlier design, placed on the loads of the redrawn pair composed for its counts, with resonator 3 and C23 banked again on the drawn unit. It came out of a whole search at codes 6, 3 and 8 (`synth/bpf_synth.py --half --bench-codes 6,3,8`, about 9 minutes on 3 workers). The search's best design peaked by 4.4 dB at ss_cold in bench ac, so five of its eight best refined designs were run there, and the fifth by score was kept (F22). It banks v3 with 13 units a side (13 with the fixed plate off), u3 with 18 (8) and C23 with 1 unit, and the input cell with 9.5 units. Bench ac centres it 5.1% high at ff_hot code 8, so it is judged at codes 6, 3 and 9. The pair is drawn as before, and its own extraction moves the composed loads by 4.7% at most (u1n, the fixed part), under the 5% that `make pair-loads` takes as held. The gain calibration was taken on this design (-0.12 dB, bench ac at tt less the model) and the input cell and its gate shunt set so that the expected tt gain is +0.13 dB (`gain_target_db`), which leaves ss_cold and ff_hot equally inside the gain limits in bench ac (F22). The table below gives the model at the design's codes on the loads the design took, with the gain calibration, beside bench ac with the drawn pair and bank units extracted (signoff run of this revision).
+The leaf cells that bpf265_core places outside the pair carry their drawn leaf's wiring as well (section 11.1, doc/failures.md F23). `synth/design.json` was placed again on it from the design of F22, whose cells and banks came out of a whole search at codes 6, 3 and 8 (`synth/bpf_synth.py --half --bench-codes 6,3,8`). A whole search on the new loads spread the model's gain over 3.3 dB between the corners, and a refine kept every count, so the counts were moved by hand from the design of F22, each set judged in bench ac at tt, ss_cold, ff_hot and ff_hot at 1.08 V (doc/failures.md A5 to A13). The moves were chosen on the model: first by a coordinate search that held each node's trim span to 93% of the earlier design's or more, penalised a gain spread between ss_cold and ff_hot above 1.5 to 2.0 dB (by run) and asked for more bandwidth than the specification, because bench ac reads 2 to 5 points narrower, and last by a scan of single moves for less peaking at ss_cold. The search script was not kept; `bpf_synth.py --design synth/design.json --set-gain` writes the design from its counts. Its own extraction moves the composed loads by 0.6% at most, after the loads were taken again once (6.9% on u1's fixed part before). The gain calibration was taken on the design before its gain was set (-0.36 dB, bench ac at tt less the model), and the input cell and its gate shunt set so that the expected tt gain is +0.20 dB (`gain_target_db`), which splits the gain margin between ss_cold and ff_hot in bench ac. The table below gives the model at the design's codes on the loads the design took, with the gain calibration, beside bench ac with the drawn pair and bank units extracted (signoff run of this revision).
 
 | Figure | tt model | tt drawn | ss_cold model | ss_cold drawn | ff_hot model | ff_hot drawn |
 |---|---|---|---|---|---|---|
-| Gain at 265 MHz (dB) | +0.13 | +0.11 | +0.85 | +1.37 | -1.09 | -1.41 |
-| Centre error (%) | -0.33 | +1.46 | +0.80 | +1.93 | -1.24 | +1.67 |
-| Fractional bandwidth (%) | 51.0 | 48.0 | 52.5 | 48.7 | 48.7 | 46.0 |
-| Rejection at 50 MHz (dB) | 43.3 | 44.3 | 43.4 | 45.5 | 42.5 | 43.1 |
-| Rejection at 570 MHz (dB) | 35.5 | 35.7 | 35.9 | 37.2 | 34.6 | 34.1 |
+| Gain at 265 MHz (dB) | +0.20 | +0.15 | +0.95 | +1.22 | -0.99 | -1.32 |
+| Centre error (%) | -0.12 | +1.38 | +0.57 | +1.41 | -0.74 | +1.90 |
+| Fractional bandwidth (%) | 53.0 | 50.2 | 55.5 | 51.3 | 49.6 | 48.2 |
+| Rejection at 50 MHz (dB) | 42.8 | 43.4 | 42.8 | 44.2 | 42.0 | 42.4 |
+| Rejection at 570 MHz (dB) | 35.1 | 35.0 | 35.8 | 36.9 | 34.1 | 33.0 |
 
-The design has 69.5 units of transconductance, with banks of 19, 7, 13, 11, 15 and 18 units a side on v1, v2, v3, u1, u2 and u3, 14 bpf_capf units from v1 to v2 and 1 from v3 to v2. With one C23 unit the model puts the upper zero at 785 to 845 MHz (622 to 715 MHz with the two units before), so the 570 MHz rejection falls to 34 to 37 dB. Over the corners the drawn filter spreads 0.8 dB wider in gain than the model, centres 1.1 to 2.9 points higher and reads 2.7 to 3.8 points narrower; every row of bench ac is met at every corner.
+The design has the cells below (units of 0.5 mS at tt), 74 units in all.
+
+| Cell | gm_in | gm_t1 | gm_t3 | gm_a1 | gm_b1 | gm_a2 | gm_b2 | gm_a3 | gm_b3 | gm_x12 | gm_x21 | gm_x23 | gm_x32 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Units | 12 | 3.5 | 4 | 6 | 7 | 5 | 14 | 4.5 | 12 | 0.5 | 1 | 2 | 2.5 |
+
+Its banks are 19, 5, 12, 11, 15 and 17 units a side on v1, v2, v3, u1, u2 and u3 (18, 0, 12, 10, 13 and 9 of them with the fixed plate off), with 14 bpf_capf units from v1 to v2 and 1 from v3 to v2. The model puts the upper zero at 792 to 850 MHz, so the 570 MHz rejection stays at 33 to 37 dB. Over the corners the drawn filter spreads 0.6 dB wider in gain than the model, centres 0.8 to 2.6 points higher and reads 1.4 to 4.2 points narrower; every row of bench ac is met at every corner. At ff_hot with vdda at 1.08 V bench ac gives 47.9% and -1.85 dB, which misses the gain row there (`signoff/pending`).
