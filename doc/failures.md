@@ -118,7 +118,7 @@ The attempts below bring the nodes inside the trim window (span 25% or more and 
 | T12 | Bench ac spent 36 of its 45 s at tt (schematic) on its three operating points, each found by gmin stepping after Newton failed (700 to 830 iterations) | From zero volts Newton does not converge on the six common-mode loops and the bias block's loops | A starting guess (.nodeset) on the core's loop nets and the bias block in ac, im3 and noise: 30 to 50 iterations an operating point at tt and ff_hot, figures unchanged to five digits (schematic and drawn pair). At ss_cold KLU still fails Newton, even from the exact operating point of those nets. Sparse 1.3 converged there on the nominal run but not on mismatch samples, where its gmin stepping took 80 to 116 s a run, so bench ac stays on KLU and skips the direct attempt at ss_cold (option noopiter) |
 | T13 | Bench ac read the gain at 570 MHz too low, so rejection_570 printed 0.15 dB (tt), 0.07 to 0.19 dB (ss_cold, nominal and four samples) and 0.43 dB (ff_hot) under the response (schematic) | The stop band was taken on a log grid of 12%, so 570 MHz was interpolated between 562 and 631 MHz | One linear 2 MHz sweep from 10 MHz to 2 GHz holds 50 and 570 MHz exactly and serves the band and the plot too, which also saves one operating point a run |
 | T14 | Bench wake took 8,400 time points at tt (546 s) and 8,650 at ss_cold (485 s, schematic), where its 150 ps largest step alone needs 3,900 | ngspice lowers trtol from 7 to 1 for the whole circuit when it holds XSPICE devices, the sequencer's bridges here | `set xtrtol=7` before the transient: 6,100 to 6,350 points, 386 s at tt, 357 s at ss_cold and 394 s at ff_hot (from 481 s), wake-up within 0.01 ns and tone gain within 0.007 dB on the schematic and the drawn pair |
-| T15 | In samples 5 and 37 of the 40 at ss_cold the operating point of the untrimmed sweep (code 7) converged only by ngspice's transient fallback, after gmin and source stepping failed, and signoff notes that a node may float (bench ac, drawn pair extracted, signoff run) | Not traced | Open: only the printed untrimmed figures of those two samples come from that point; the judged figures of every sample come from the first operating point at the corner's code, found by gmin stepping |
+| T15 | In samples 5 and 37 of the 40 at ss_cold the operating point of the untrimmed sweep (code 7) converged only by ngspice's transient fallback, after gmin and source stepping failed, and signoff notes that a node may float (bench ac, drawn pair extracted, signoff run); on the design of F23 it is sample 11, with a singular matrix reported at the loop tail of v2's bpf_cmfb | Not traced | Open: only the printed untrimmed figures of that sample come from that point; the judged figures of every sample come from the first operating point at the corner's code, found by gmin stepping |
 | T16 | The planted fault crossed_m23 was no longer caught: with M23 reversed the 570 MHz rejection stayed at 26.7, 27.8 and 25.6 dB (tt, ss_cold, ff_hot) against 25 dB (signoff run, fault run) | The design placed for the drawn bank units (F21) rejects 570 MHz by 34 to 37 dB, against 36 to 45 dB before, and the reversed coupling takes about 9 dB off it | The same patch applied to a copy and run in bench ac at the three corners moves the band up by 2.6 points and fails the centre at every corner (4.07%, 4.56% and 4.35%), so the fault is judged on spec:centre |
 
 ## 7. Attempts on the corner response
