@@ -584,13 +584,7 @@ TAU_COUPLE_S  = 9e-9          # input high-pass time constant, inside the wake-u
 
 
 def input_gates(design, row):
-    """Gate capacitance a side of the input cell, with its drawn leaf's wiring where the loads hold it."""
-    probe = Network(FILTER_NODES, [], c_in=row["c_in_f"], half=network.half_figures(row))
-    gates = sum(probe.cell_figure(cell["units"], "c_in") for cell in design["cells"] if cell["from"] == "in")
-    pair = row.get("pair")
-    if pair and "leaves" in pair:
-        gates += network.core_loads(pair["leaves"], design["cells"])["gate_f"]
-    return gates
+    return network.input_gate_f(row, design["cells"])
 
 
 def set_gain(design, figs, quantum=1.0):

@@ -323,6 +323,49 @@ def _design_parts(design):
     return cells, banks, design["floating"]
 
 
+def _sides_of(node):
+    return ("gip", "gin") if node == "in" else (node + "p", node + "n")
+
+
+def _adder(counts):
+    """Counts leaf instances by leaf and pin nets, as {(leaf, ((pin, net), ...)): count}."""
+    def add(leaf, pins, number=1):
+        if number:
+            key = (leaf, tuple(sorted(pins.items())))
+            counts[key] = counts.get(key, 0) + number
+    return add
+
+
+def _add_transconductor(add, cell):
+    """A cell's whole bpf_gm units and its half unit, outputs crossed for sign -1."""
+    units = cell["units"]
+    if units < 0.5 or (2 * units) % 1:
+        raise ValueError(f"cell {cell['name']}: {units} units is not a positive multiple of 0.5")
+    in_p, in_n = _sides_of(cell["from"])
+    out_p, out_n = _sides_of(cell["to"])
+    if cell["sign"] < 0:
+        out_p, out_n = out_n, out_p
+    pins = {"inp": in_p, "inn": in_n, "outp": out_p, "outn": out_n, "cmg": "cm_" + cell["to"],
+            "nb": "nb", "vdda": "vdda", "vssa": "vssa"}
+    add("bpf_gm", pins, int(units))
+    add("bpf_gmh", pins, int(2 * units % 2))
+
+
+def _add_node_cells(add, node, cells):
+    """A node's one bpf_cmfb, sized by the units that drive it, and its clamp."""
+    p, n = _sides_of(node)
+    units = sum(cell["units"] for cell in cells if cell["to"] == node)
+    if units:
+        add(cmfb_leaf(units), {"outp": p, "outn": n, "cmg": "cm_" + node, "nb": "nb",
+                               "vcm": "vcm", "vdda": "vdda", "vssa": "vssa"})
+    add("bpf_clamp", {"p": p, "n": n, "cmg": "cm_" + node, "en": "en", "hold": "hold",
+                      "vdda": "vdda", "vssa": "vssa"})
+
+
+def _in_pair(cell):
+    return cell["from"] in PAIR_NODES and cell["to"] in PAIR_NODES and cell["from"] != cell["to"]
+
+
 def pair_instances(design):
     """Leaf instances of the drawn pair, as spice/gen_core.py places them.
 
@@ -330,34 +373,12 @@ def pair_instances(design):
     """
     cells, banks, floating = _design_parts(design)
     counts = {}
-
-    def add(leaf, pins, number=1):
-        if number:
-            key = (leaf, tuple(sorted(pins.items())))
-            counts[key] = counts.get(key, 0) + number
-
-    quiet = {"nb": "nb", "vdda": "vdda", "vssa": "vssa"}
+    add = _adder(counts)
     for cell in cells:
-        if not (cell["from"] in PAIR_NODES and cell["to"] in PAIR_NODES and cell["from"] != cell["to"]):
-            continue
-        units = cell["units"]
-        if units < 0.5 or (2 * units) % 1:
-            raise ValueError(f"cell {cell['name']}: {units} units is not a positive multiple of 0.5")
-        out_p, out_n = cell["to"] + "p", cell["to"] + "n"
-        if cell["sign"] < 0:
-            out_p, out_n = out_n, out_p
-        pins = {"inp": cell["from"] + "p", "inn": cell["from"] + "n", "outp": out_p, "outn": out_n,
-                "cmg": "cm_" + cell["to"], **quiet}
-        add("bpf_gm", pins, int(units))
-        add("bpf_gmh", pins, int(2 * units % 2))
-
+        if _in_pair(cell):
+            _add_transconductor(add, cell)
     for node in PAIR_NODES:
-        units = sum(cell["units"] for cell in cells if cell["to"] == node)
-        if units:
-            add(cmfb_leaf(units), {"outp": node + "p", "outn": node + "n", "cmg": "cm_" + node, "nb": "nb",
-                                   "vcm": "vcm", "vdda": "vdda", "vssa": "vssa"})
-        add("bpf_clamp", {"p": node + "p", "n": node + "n", "cmg": "cm_" + node, "en": "en", "hold": "hold",
-                          "vdda": "vdda", "vssa": "vssa"})
+        _add_node_cells(add, node, cells)
 
     trim = {f"t{k}": f"t{k}" for k in range(BITS)}
     for bank in banks:
@@ -412,10 +433,10 @@ def leaf_for(leaves, name):
     return result
 
 
-def empty_rows():
+def empty_rows(sides=PAIR_SIDES):
     return {side: {"ground_f": 0.0, "other_side_f": 0.0,
-                   "node_f": {other: 0.0 for other in PAIR_SIDES if other not in (side, _partner(side))}}
-            for side in PAIR_SIDES}
+                   "node_f": {other: 0.0 for other in sides if other not in (side, _partner(side))}}
+            for side in sides}
 
 
 def add_instance(rows, pins_of_leaf, pins, count=1):
@@ -443,8 +464,8 @@ def add_instance(rows, pins_of_leaf, pins, count=1):
     return rows
 
 
-def leaf_rows(leaves, instances):
-    rows = empty_rows()
+def leaf_rows(leaves, instances, sides=PAIR_SIDES):
+    rows = empty_rows(sides)
     for (leaf, pins), count in instances.items():
         add_instance(rows, leaf_for(leaves, leaf), dict(pins), count)
     return rows
@@ -506,11 +527,6 @@ def compose_pair(pair, design):
 # ==============================================================================
 
 CORE_SIDES = tuple(node + half for node in FILTER_NODES for half in "pn") + ("gip", "gin")
-QUIET_NETS = {"nb": "nb", "vcm": "vcm", "en": "en", "hold": "hold", "vdda": "vdda", "vssa": "vssa"}
-
-
-def _sides_of(node):
-    return ("gip", "gin") if node == "in" else (node + "p", node + "n")
 
 
 def core_instances(cells):
@@ -519,34 +535,13 @@ def core_instances(cells):
     with the bpf_cmfb and the clamp of v3 and u3. Returns {(leaf, ((pin, net), ...)): count}.
     """
     counts = {}
-
-    def add(leaf, pins, number=1):
-        if number:
-            key = (leaf, tuple(sorted(pins.items())))
-            counts[key] = counts.get(key, 0) + number
-
+    add = _adder(counts)
     for cell in cells:
-        if cell["from"] in PAIR_NODES and cell["to"] in PAIR_NODES and cell["from"] != cell["to"]:
-            continue
-        units = cell["units"]
-        if units < 0.5 or (2 * units) % 1:
-            raise ValueError(f"cell {cell['name']}: {units} units is not a positive multiple of 0.5")
-        in_p, in_n = _sides_of(cell["from"])
-        out_p, out_n = _sides_of(cell["to"])
-        if cell["sign"] < 0:
-            out_p, out_n = out_n, out_p
-        pins = {"inp": in_p, "inn": in_n, "outp": out_p, "outn": out_n, "cmg": "cm_" + cell["to"],
-                "nb": "nb", "vdda": "vdda", "vssa": "vssa"}
-        add("bpf_gm", pins, int(units))
-        add("bpf_gmh", pins, int(2 * units % 2))
+        if not _in_pair(cell):
+            _add_transconductor(add, cell)
     for node in FILTER_NODES:
-        if node in PAIR_NODES:
-            continue
-        p, n = _sides_of(node)
-        units = sum(cell["units"] for cell in cells if cell["to"] == node)
-        if units:
-            add(cmfb_leaf(units), {"outp": p, "outn": n, "cmg": "cm_" + node, **QUIET_NETS})
-        add("bpf_clamp", {"p": p, "n": n, "cmg": "cm_" + node, **QUIET_NETS})
+        if node not in PAIR_NODES:
+            _add_node_cells(add, node, cells)
     return counts
 
 
@@ -560,28 +555,7 @@ def core_loads(leaves, cells):
     both. Returns {"fixed": {node: F}, "coupling": [(a, b, F)], "gate_f": F},
     gate_f per gate side.
     """
-    rows = {side: {"ground_f": 0.0, "other_side_f": 0.0,
-                   "node_f": {other: 0.0 for other in CORE_SIDES if other not in (side, _partner_core(side))}}
-            for side in CORE_SIDES}
-    for (leaf, pins), count in core_instances(cells).items():
-        pins = dict(pins)
-        for pin, nets in leaf_for(leaves, leaf).items():
-            side = pins.get(pin)
-            if side is None:
-                raise KeyError(f"leaf pin {pin} of {leaf} has no net in the core")
-            if side not in rows:
-                continue
-            row = rows[side]
-            for net, value in nets.items():
-                there = "vssa" if net == "inner" else pins[net]
-                if there == side:
-                    continue
-                if there == _partner_core(side):
-                    row["other_side_f"] += count * value
-                elif there in row["node_f"]:
-                    row["node_f"][there] += count * value
-                else:
-                    row["ground_f"] += count * value
+    rows = leaf_rows(leaves, core_instances(cells), CORE_SIDES)
 
     def mean(node, key):
         p, n = _sides_of(node)
@@ -610,10 +584,6 @@ def core_loads(leaves, cells):
                 coupling.append((node, other, same - cross))
     gate = fixed.pop("in")
     return {"fixed": fixed, "coupling": coupling, "gate_f": gate}
-
-
-def _partner_core(side):
-    return {"gip": "gin", "gin": "gip"}.get(side) or _partner(side)
 
 
 def with_pair_for(design, corner):
@@ -1027,6 +997,17 @@ def half_figures(corner):
             "c_in": corner["c_in_half_f"], "c_out": corner["c_out_half_f"]}
 
 
+def input_gate_f(corner, cells, core=None):
+    """Gate capacitance a side of the input cell, with its drawn leaf's wiring
+    where the corner's loads hold the leaves (core, where already composed)."""
+    probe = Network(FILTER_NODES, [], half=half_figures(corner), c_in=corner["c_in_f"])
+    gate = sum(probe.cell_figure(cell["units"], "c_in") for cell in cells if cell["from"] == "in")
+    if core is None:
+        pair = corner.get("pair")
+        core = core_loads(pair["leaves"], cells) if pair and "leaves" in pair else None
+    return gate + (core["gate_f"] if core else 0.0)
+
+
 def load_figures(corner, cells, floating, input_shunt=0.0):
     """Pin, wire, clamp and buffer loads, and the input coupling divider.
 
@@ -1045,22 +1026,19 @@ def load_figures(corner, cells, floating, input_shunt=0.0):
             wire_pin[name] = 0.0
     extra["v3"] += corner["c_buf_f"]
     coupling = list(pair["coupling"]) if pair else []
-    gate_wire = 0.0
-    if pair and "leaves" in pair:
-        core = core_loads(pair["leaves"], cells)
+    core = core_loads(pair["leaves"], cells) if pair and "leaves" in pair else None
+    if core:
         for name, value in core["fixed"].items():
             extra[name] += value
         coupling += core["coupling"]
-        gate_wire = core["gate_f"]
     for item in floating:
         cap_f = floating_bank(corner, item)
         extra[item["b"]] += item["units"] * cap_f["b_ground_f"]
         extra[item["a"]] += item["units"] * cap_f["a_ground_f"]
-    probe = Network(FILTER_NODES, [], half=half_figures(corner), c_in=corner["c_in_f"])
-    gate = sum(probe.cell_figure(cell["units"], "c_in") for cell in cells if cell["from"] == "in")
+    gate = input_gate_f(corner, cells, core)
     return {"c_in": corner["c_in_f"], "c_out": corner["c_out_f"], "extra": extra,
             "wire_pin": wire_pin, "coupling": coupling,
-            "input_gain": corner["c_couple_f"] / (corner["c_couple_f"] + gate + gate_wire + input_shunt),
+            "input_gain": corner["c_couple_f"] / (corner["c_couple_f"] + gate + input_shunt),
             "loss": {"v3": corner["g_buf_s"]}, "delay": lag_delay(corner["lag_deg"]),
             "half": half_figures(corner)}
 

@@ -478,6 +478,16 @@ def test_remainder_above_the_leaves_fails(tmp_path):
         network.compose_pair(pair, design)
 
 
+def case_corner():
+    """Corner figures of a small case: one unit of 0.5 mS, 12 and 40 fF pins, bank units of 4 fF a LSB."""
+    bank = {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF, "r_switch_lsb_ohm": 100.0}
+    return {"c_clamp_f": 2 * FF, "wire_node_f": 10 * FF, "wire_pin_f": 1.5 * FF, "c_buf_f": 30 * FF,
+            "c_in_f": 12 * FF, "c_out_f": 40 * FF, "c_couple_f": 2e-12, "g_buf_s": 1e-4, "lag_deg": 0.0,
+            "g_unit_s": 0.5e-3, "g_out_side_s": 1e-6, "buffer_gain": 0.8, "bit_bottom_f": 0.0,
+            "g_half_s": 0.25e-3, "g_out_half_side_s": 0.5e-6, "c_in_half_f": 6 * FF, "c_out_half_f": 20 * FF,
+            "ground": bank, "floating": dict(bank, a_ground_f=0.0, b_ground_f=0.0, b_ground_step_f=0.0)}
+
+
 def test_network_takes_the_loads_of_its_own_counts(tmp_path):
     """build_network composes the pair for the design it builds.
 
@@ -486,13 +496,7 @@ def test_network_takes_the_loads_of_its_own_counts(tmp_path):
     coupling, counted on both nodes, falls by 1.5 fF.
     """
     _, out = composed_file(tmp_path)
-    bank = {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF, "r_switch_lsb_ohm": 100.0}
-    corner = {"c_clamp_f": 2 * FF, "wire_node_f": 10 * FF, "wire_pin_f": 1.5 * FF, "c_buf_f": 30 * FF,
-              "c_in_f": 12 * FF, "c_out_f": 40 * FF, "c_couple_f": 2e-12, "g_buf_s": 1e-4, "lag_deg": 0.0,
-              "g_unit_s": 0.5e-3, "g_out_side_s": 1e-6, "buffer_gain": 0.8, "bit_bottom_f": 0.0,
-              "g_half_s": 0.25e-3, "g_out_half_side_s": 0.5e-6, "c_in_half_f": 6 * FF, "c_out_half_f": 20 * FF,
-              "ground": bank, "floating": dict(bank, a_ground_f=0.0, b_ground_f=0.0, b_ground_step_f=0.0),
-              "pair": network.read_pair_loads(out)}
+    corner = dict(case_corner(), pair=network.read_pair_loads(out))
     parasitic = {}
     for units in (1, 2):
         case = design_with(units=units)
@@ -634,12 +638,7 @@ def test_core_wiring_leaves_the_pair_cells_out():
 def test_core_wiring_enters_the_network(tmp_path):
     """With the leaves, v3 carries gm_t3's wiring and the input divider its gates'."""
     _, out = composed_file(tmp_path)
-    bank = {"c_lsb_f": 4 * FF, "residual_share": 0.1, "c_fixed_f": 70 * FF, "r_switch_lsb_ohm": 100.0}
-    corner = {"c_clamp_f": 2 * FF, "wire_node_f": 10 * FF, "wire_pin_f": 1.5 * FF, "c_buf_f": 30 * FF,
-              "c_in_f": 12 * FF, "c_out_f": 40 * FF, "c_couple_f": 2e-12, "g_buf_s": 1e-4, "lag_deg": 0.0,
-              "g_unit_s": 0.5e-3, "g_out_side_s": 1e-6, "buffer_gain": 0.8, "bit_bottom_f": 0.0,
-              "g_half_s": 0.25e-3, "g_out_half_side_s": 0.5e-6, "c_in_half_f": 6 * FF, "c_out_half_f": 20 * FF,
-              "ground": bank, "floating": dict(bank, a_ground_f=0.0, b_ground_f=0.0, b_ground_step_f=0.0)}
+    corner = case_corner()
     cells = [cell("gm_in", "in", "v1"), cell("gm_t3", "v3", "v3", sign=-1)]
     pair = network.read_pair_loads(out)
     wired = network.load_figures(dict(corner, pair=pair), cells, [])
