@@ -72,8 +72,8 @@ its extraction (figures of that run on this revision).
 | Lower transmission zero of the pair (MHz), own | 140 to 180 | 140 | 140 | 142 | pair | met |
 | Planted layout fault swapped_fixed_straps | caught by lvs | caught | | | faults | met |
 
-The last clean CI run (`.ci/run` on a clean clone with an empty HOME, on 62c8f29, after which only
-documents and one reason in signoff/pending changed) took 751 s (12.5 minutes) on 8 cores with 3,211 s of user and 35 s of system time (54.1
+The last clean CI run (`.ci/run` on a clean clone with an empty HOME, on the revision before this
+paragraph) took 794 s (13.2 minutes) on 8 cores with 3,331 s of user and 35 s of system time (56.1
 CPU-minutes), within the 30 minutes and 90 CPU-minutes aimed at. It runs both configurations: the
 sign-off of bpf265, whose benches run the drawn pair and bank units from their extraction, and that of
 bpf_pair, which adds about 1.5 minutes. Bench ac with its 40 mismatch samples and the three whole-macro
